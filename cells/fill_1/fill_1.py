@@ -1,0 +1,3 @@
+def build(tech, template, name="elkora__fill_1", sites=1):
+    """Rails, wells, thick oxide and implant bands, nothing else."""
+    return template.new_cell(name, sites, tech)

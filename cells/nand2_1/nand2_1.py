@@ -1,0 +1,41 @@
+from elkora.geometry import Rect, um
+from elkora.primitives import Rules, diffusion_row, gate_pad, lanes, mcon_room, poly_gate, strap_over
+
+
+def build(tech, template, name="elkora__nand2_1", sites=5, wn=0.75, wp=1.5):
+    """Y = !(A & B): two n devices in series with no contact at the inner node, two p devices in parallel."""
+    rules = Rules(tech)
+    cell = template.new_cell(name, sites, tech)
+    n_bottom, _ = template.n_band()
+    _, p_top = template.p_band()
+
+    # DEVICES
+    n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn),
+                          [("sd", "VGND"), ("gate", "A"), ("sd", None), ("gate", "B"), ("sd", "Y")])
+    p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top,
+                          [("sd", "VPWR"), ("gate", "A"), ("sd", "Y"), ("gate", "B"), ("sd", "VPWR")])
+    for (_, n_gate), (net, p_gate) in zip(n_row["gates"], p_row["gates"]):
+        poly_gate(cell, rules, n_gate, p_gate, net)
+
+    # SUPPLY STRAPS
+    strap_over(cell, rules, n_row["sd"][0][3], y0=0, net="VGND", sideways=True)
+    for index in (0, -1):
+        strap_over(cell, rules, p_row["sd"][index][3], y1=cell.height, net="VPWR")
+
+    # INPUTS, on the lane above the n diffusion
+    low, _ = lanes(rules, n_row["gates"][0][1].y1, p_row["gates"][0][1].y0)
+    a_pad = gate_pad(cell, rules, n_row["gates"][0][1], low, "A", mcon_room(rules, template.track_x(1), template.track_y(4)))
+    b_pad = gate_pad(cell, rules, n_row["gates"][1][1], low, "B", mcon_room(rules, template.track_x(2), template.track_y(3)))
+
+    # OUTPUT, a bar one li space above the input pads joins the p drains to the n drain
+    bar_y = max(a_pad.y1, b_pad.y1) + rules.li_space
+    n_out = n_row["sd"][-1][3]
+    bar = cell.add("M1", Rect(p_row["sd"][1][3][0].x0, bar_y, n_out[0].x1, bar_y + rules.li), "Y")
+    strap_over(cell, rules, p_row["sd"][1][3], y0=bar.y0, net="Y")
+    room = mcon_room(rules, template.track_x(sites - 1), template.track_y(2))
+    output = strap_over(cell, rules, n_out, x1=room.x1, y1=bar.y1, net="Y")
+
+    cell.pin("A", "M1", a_pad, "INPUT")
+    cell.pin("B", "M1", b_pad, "INPUT")
+    cell.pin("Y", "M1", output, "OUTPUT")
+    return cell

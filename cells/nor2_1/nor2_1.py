@@ -1,0 +1,41 @@
+from elkora.geometry import Rect, um
+from elkora.primitives import Rules, diffusion_row, gate_pad, lanes, mcon_room, poly_gate, strap_over
+
+
+def build(tech, template, name="elkora__nor2_1", sites=5, wn=0.75, wp=1.5):
+    """Y = !(A | B): two n devices in parallel, two p devices in series with no contact at the inner node."""
+    rules = Rules(tech)
+    cell = template.new_cell(name, sites, tech)
+    n_bottom, _ = template.n_band()
+    _, p_top = template.p_band()
+
+    # DEVICES
+    n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn),
+                          [("sd", "VGND"), ("gate", "A"), ("sd", "Y"), ("gate", "B"), ("sd", "VGND")])
+    p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top,
+                          [("sd", "VPWR"), ("gate", "A"), ("sd", None), ("gate", "B"), ("sd", "Y")])
+    for (_, n_gate), (net, p_gate) in zip(n_row["gates"], p_row["gates"]):
+        poly_gate(cell, rules, n_gate, p_gate, net)
+
+    # SUPPLY STRAPS
+    for index in (0, -1):
+        strap_over(cell, rules, n_row["sd"][index][3], y0=0, net="VGND", sideways=True)
+    strap_over(cell, rules, p_row["sd"][0][3], y1=cell.height, net="VPWR", sideways=True)
+
+    # INPUTS, on the lane below the p diffusion
+    _, high = lanes(rules, n_row["gates"][0][1].y1, p_row["gates"][0][1].y0)
+    a_pad = gate_pad(cell, rules, n_row["gates"][0][1], high, "A", mcon_room(rules, template.track_x(1), template.track_y(5)))
+    b_pad = gate_pad(cell, rules, n_row["gates"][1][1], high, "B", mcon_room(rules, template.track_x(2), template.track_y(5)))
+
+    # OUTPUT, a bar one li space below the input pads joins the n drain to the p drain
+    bar_top = min(a_pad.y0, b_pad.y0) - rules.li_space
+    p_out = p_row["sd"][-1][3]
+    bar = cell.add("M1", Rect(n_row["sd"][1][3][0].x0, bar_top - rules.li, p_out[0].x1, bar_top), "Y")
+    strap_over(cell, rules, n_row["sd"][1][3], y1=bar.y1, net="Y")
+    room = mcon_room(rules, template.track_x(sites - 1), template.track_y(7))
+    output = strap_over(cell, rules, p_out, x1=room.x1, y0=bar.y0, net="Y")
+
+    cell.pin("A", "M1", a_pad, "INPUT")
+    cell.pin("B", "M1", b_pad, "INPUT")
+    cell.pin("Y", "M1", output, "OUTPUT")
+    return cell

@@ -1,0 +1,50 @@
+from elkora.geometry import Rect, um
+from elkora.primitives import Rules, diffusion_row, mcon_room, poly_contact, poly_gate, strap_over
+
+
+def build(tech, template, name="elkora__tiehilo_1", sites=5, wn=0.75, wp=0.75):
+    """HI from a pfet whose gate a diode-connected nfet holds low, LO from an nfet whose gate a diode-connected pfet holds high.
+
+    The left poly column is the nfet diode's node (ng), the right one the pfet diode's (pg). There is no cross-coupled
+    pair, so there is no second state with both outputs floating at power-up.
+    """
+    rules = Rules(tech)
+    cell = template.new_cell(name, sites, tech)
+    n_bottom, _ = template.n_band()
+    _, p_top = template.p_band()
+
+    # DEVICES
+    n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn),
+                          [("sd", "ng"), ("gate", "ng"), ("sd", "VGND"), ("gate", "pg"), ("sd", "LO")])
+    p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top,
+                          [("sd", "HI"), ("gate", "ng"), ("sd", "VPWR"), ("gate", "pg"), ("sd", "pg")])
+    for (_, n_gate), (net, p_gate) in zip(n_row["gates"], p_row["gates"]):
+        poly_gate(cell, rules, n_gate, p_gate, net)
+
+    # SUPPLY STRAPS
+    strap_over(cell, rules, n_row["sd"][1][3], y0=0, net="VGND")
+    strap_over(cell, rules, p_row["sd"][1][3], y1=cell.height, net="VPWR")
+
+    # DIODE CONNECTIONS
+    n_top, p_bottom = n_row["gates"][0][1].y1, p_row["gates"][0][1].y0
+    half = rules.licon // 2
+    low = n_top + rules.licon_diff + half
+    high = p_bottom - rules.licon_pdiff - half
+    for net, column, cuts, y in (("ng", 0, n_row["sd"][0][3], low), ("pg", 1, p_row["sd"][-1][3], high)):
+        gate = n_row["gates"][column][1]
+        pad = poly_contact(cell, rules, (gate.x0 + gate.x1) // 2, y, net)
+        strap = strap_over(cell, rules, cuts, net=net)
+        cell.add("M1", Rect(strap.x0, min(strap.y0, pad.y0), strap.x1, max(strap.y1, pad.y1)), net)
+        cell.add("M1", Rect(min(strap.x0, pad.x0), pad.y0, max(strap.x1, pad.x1), pad.y1), net)
+
+    # OUTPUTS
+    outputs = []
+    for net, cuts, track in (("HI", p_row["sd"][0][3], 0), ("LO", n_row["sd"][-1][3], sites - 1)):
+        x = template.track_x(track)
+        strap = strap_over(cell, rules, cuts, net=net)
+        y = next(y for y in template.usable_tracks_y() if strap.y0 <= y - rules.mcon // 2 and y + rules.mcon // 2 <= strap.y1)
+        room = mcon_room(rules, x, y)
+        outputs.append((net, strap_over(cell, rules, cuts, x0=room.x0, x1=room.x1, net=net)))
+    for net, strap in outputs:
+        cell.pin(net, "M1", strap, "OUTPUT")
+    return cell

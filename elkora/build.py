@@ -1,0 +1,74 @@
+"""Builds every cell's views: GDS under build/gds, and .mag, LEF and CDL under build/views.
+
+The committed views/ are copies of build/views made by `make views`; signoff's rebuilt check compares the two.
+"""
+
+import argparse
+import importlib.util
+import sys
+from pathlib import Path
+
+from . import gds, lef, mag
+from . import template as templates
+from . import tech as techfile
+from .netlist import read_schematic, render
+
+ROOT = Path(__file__).resolve().parent.parent
+PREFIX = "elkora__"
+MAGIC_LAYERS = {"M1": "locali", "M2": "metal1", "M3": "metal2"}
+
+
+def generator(name, root=ROOT):
+    path = root / "cells" / name / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"elkora_cells.{name}", path)
+    if spec is None or not path.exists():
+        raise FileNotFoundError(f"no generator {path}")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.build
+
+
+def cell_names(root=ROOT):
+    return sorted(path.name for path in (root / "cells").iterdir() if (path / f"{path.name}.py").exists())
+
+
+def ordered_ports(cell, ports):
+    """The cell's pins in the schematic's port order, for Magic's port numbers."""
+    by_name = {pin.name: pin for pin in cell.pins}
+    missing = [port for port in ports if port not in by_name]
+    extra = [name for name in by_name if name not in ports]
+    if missing or extra:
+        raise ValueError(f"{cell.name}: layout pins and schematic ports differ (missing {missing}, extra {extra})")
+    return [(pin.name, MAGIC_LAYERS[pin.layer], pin.rect, pin.direction, pin.use) for pin in map(by_name.get, ports)]
+
+
+def build_cell(name, tech, template, views, root=ROOT):
+    cell = generator(name, root)(tech, template)
+    schematic = read_schematic(root / "cells" / name / f"{name}.sp", tech)
+    if schematic.name != cell.name:
+        raise ValueError(f"cells/{name}: the schematic is {schematic.name}, the layout {cell.name}")
+    schematic.source = f"cells/{name}/{name}.sp"
+    gds.write(root / "build" / "gds" / f"{cell.name}.gds", [cell], tech)
+    mag.write(views / "mag" / f"{cell.name}.mag", cell, ordered_ports(cell, schematic.ports))
+    lef.write_cell(views / "lef" / f"{cell.name}.lef", cell, tech, template.site_name)
+    (views / "cdl").mkdir(parents=True, exist_ok=True)
+    (views / "cdl" / f"{cell.name}.cdl").write_text(render(schematic, tech))
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m elkora.build")
+    parser.add_argument("cells", nargs="*", help="cell folders under cells/ (default: every one)")
+    parser.add_argument("--views", type=Path, default=ROOT / "build" / "views", help="where the views go")
+    args = parser.parse_args(argv)
+    tech, template = techfile.load(), templates.load()
+    for name in args.cells or cell_names():
+        cell = build_cell(name, tech, template, args.views)
+        print(f"{cell.name}: {len(cell.shapes)} shapes, {cell.width / 10000:.2f} x {cell.height / 10000:.2f} um")
+    (args.views / "lef").mkdir(parents=True, exist_ok=True)
+    (args.views / "lef" / "elkora_hv.tlef").write_text(lef.tech_lef(tech, template))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

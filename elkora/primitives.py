@@ -1,0 +1,173 @@
+"""Transistors, contacts, via stacks and straps, sized from the technology rules at the point of use."""
+
+from dataclasses import dataclass
+
+from .geometry import GRID, GeometryError, Rect
+
+
+def snap_down(value):
+    return value // GRID * GRID
+
+
+def snap_up(value):
+    return -(-value // GRID) * GRID
+
+
+@dataclass(frozen=True)
+class Rules:
+    """The rule values the primitives use, in angstrom."""
+
+    tech: object
+
+    def __getattr__(self, name):
+        group, key = RULES[name]
+        return self.tech.rule(group, key)
+
+
+RULES = {
+    "licon": ("CO", "width"),
+    "licon_space": ("CO", "space"),
+    "licon_gate": ("CO", "POgatespace"),
+    "licon_diff": ("CO", "DIFFspace"),
+    "licon_pdiff": ("CO", "PDIFFspace"),
+    "diff_licon": ("NDIFF", "COenclosure"),
+    "diff_licon_end": ("NDIFF", "COencOpposite"),
+    "tap_licon_end": ("PTAP", "COencOpposite"),
+    "poly_licon": ("PO", "COenclosure"),
+    "poly_licon_end": ("PO", "COencOpposite"),
+    "poly_space": ("PO", "space"),
+    "poly_endcap": ("PO", "endcap"),
+    "poly_diff": ("PO", "DIFFspace"),
+    "poly_width": ("PO", "width"),
+    "diff_overhang": ("NDIFF", "POextension"),
+    "diff_width": ("NDIFF", "width"),
+    "diff_space": ("NDIFF", "space"),
+    "li": ("M1", "width"),
+    "li_space": ("M1", "space"),
+    "li_licon": ("M1", "COenclosure"),
+    "li_licon_end": ("M1", "COencOpposite"),
+    "mcon": ("VIA1", "width"),
+    "mcon_space": ("VIA1", "space"),
+    "met1": ("M2", "width"),
+    "met1_mcon": ("M2", "VIA1enclosure"),
+    "met1_mcon_end": ("M2", "VIA1encOpposite"),
+    "npc_licon": ("NPC", "COenclosure"),
+}
+
+
+def contact_count(length, size, space):
+    """How many cuts of size and space fit in length."""
+    return max(0, (length + space) // (size + space))
+
+
+def contacts_along_y(cell, rules, x0, y0, y1, net=""):
+    """A column of licons from x0, centred in y0..y1; returns the cuts."""
+    size, space = rules.licon, rules.licon_space
+    count = contact_count(y1 - y0, size, space)
+    if count < 1:
+        raise GeometryError(f"{cell.name}: no room for a licon between y {y0} and {y1}")
+    span = count * size + (count - 1) * space
+    start = snap_down(y0 + (y1 - y0 - span) // 2)
+    cuts = []
+    for index in range(count):
+        y = start + index * (size + space)
+        cuts.append(cell.add("CO", Rect(x0, y, x0 + size, y + size), net))
+    return cuts
+
+
+def region_widths(rules, kind, parts):
+    """The width of each part of a diffusion row, gates included."""
+    length = rules.tech.device("nch_hv" if kind == "NDIFF" else "pch_hv").min_length
+    end = rules.diff_licon_end + rules.licon + rules.licon_gate
+    shared = 2 * rules.licon_gate + rules.licon
+    # An uncontacted series node takes the contacted width, so n and p gates line up in one poly column.
+    series = max(rules.poly_space, rules.diff_overhang, shared)
+    widths = []
+    for index, (what, net) in enumerate(parts):
+        if what == "gate":
+            widths.append(length)
+        elif index in (0, len(parts) - 1):
+            widths.append(end)
+        else:
+            widths.append(shared if net is not None else series)
+    return widths
+
+
+def diffusion_row(cell, rules, kind, x0, y0, y1, parts):
+    """A strip of diffusion crossed by gates, left to right, centred in the cell when x0 is None.
+
+    parts alternates source/drain regions and gates: ("sd", net, or None for an uncontacted series node) and
+    ("gate", net). Returns {"gates": [(net, Rect over diffusion)], "sd": [(net, x_left, x_right, cuts)], "right": x}.
+    """
+    widths = region_widths(rules, kind, parts)
+    if x0 is None:
+        x0 = snap_down((cell.width - sum(widths)) // 2)
+    x, gates, regions = x0, [], []
+    for index, ((what, net), width) in enumerate(zip(parts, widths)):
+        if what == "gate":
+            gates.append((net, Rect(x, y0, x + width, y1)))
+        elif net is None:
+            regions.append((net, x, x + width, []))
+        else:
+            cut_x = x + (rules.diff_licon_end if index == 0 else rules.licon_gate)
+            cuts = contacts_along_y(cell, rules, cut_x, y0 + rules.diff_licon_end, y1 - rules.diff_licon_end, net)
+            regions.append((net, x, x + width, cuts))
+        x += width
+    cell.add(kind, Rect(x0, y0, x, y1))
+    return {"gates": gates, "sd": regions, "right": x}
+
+
+def poly_gate(cell, rules, bottom, top, net=""):
+    """A poly column from the bottom gate to the top gate, past each by the endcap."""
+    return cell.add("PO", Rect(bottom.x0, bottom.y0 - rules.poly_endcap, top.x1, top.y1 + rules.poly_endcap), net)
+
+
+def poly_contact(cell, rules, x, y, net=""):
+    """A licon on poly centred at (x, y), with its poly pad, li cover and NPC; returns the li rect."""
+    size = rules.licon
+    cut = cell.add("CO", Rect.centred(x, y, size, size), net)
+    cell.add("PO", cut.grown(rules.poly_licon, rules.poly_licon_end), net)
+    cell.add("NPC", cut.grown(rules.npc_licon))
+    return cell.add("M1", cut.grown(rules.li_licon, rules.li_licon_end), net)
+
+
+def mcon_room(rules, x, y):
+    """The square an mcon at a track crossing (x, y) would take."""
+    return Rect.centred(x, y, rules.mcon, rules.mcon)
+
+
+def lanes(rules, n_top, p_bottom):
+    """Centre heights of a licon on poly just above the n diffusion and just below the p diffusion."""
+    half = rules.licon // 2
+    return n_top + rules.licon_diff + half, p_bottom - rules.licon_pdiff - half
+
+
+def gate_pad(cell, rules, gate, y, net, room=None):
+    """A poly contact on the middle of a gate column at height y, its li stretched over an mcon's room if given."""
+    pad = poly_contact(cell, rules, (gate.x0 + gate.x1) // 2, y, net)
+    if room is not None:
+        pad = cell.add("M1", pad.union_box(room), net)
+    return pad
+
+
+def mcon(cell, rules, x, y, net=""):
+    """An mcon centred at (x, y) with its met1 cover; the li under it is the caller's."""
+    size = rules.mcon
+    cut = cell.add("VIA1", Rect.centred(x, y, size, size), net)
+    cell.add("M2", cut.grown(rules.met1_mcon_end, rules.met1_mcon), net)
+    return cut
+
+
+def strap_over(cell, rules, cuts, x0=None, x1=None, y0=None, y1=None, net="", sideways=False):
+    """li over a column of licons, stretched to the given edges.
+
+    The li reaches past the ends of the column by its one-direction enclosure, or past its sides when sideways is set,
+    which keeps the strap's ends flush with the end cuts.
+    """
+    box = cuts[0]
+    for cut in cuts[1:]:
+        box = box.union_box(cut)
+    box = box.grown(rules.li_licon_end, rules.li_licon) if sideways else box.grown(rules.li_licon, rules.li_licon_end)
+    box = Rect(box.x0 if x0 is None else min(box.x0, x0), box.y0 if y0 is None else min(box.y0, y0),
+               box.x1 if x1 is None else max(box.x1, x1), box.y1 if y1 is None else max(box.y1, y1))
+    return cell.add("M1", box, net)

@@ -1,0 +1,60 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO elkora__buf_2
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN elkora__buf_2 0.000 0.000 ;
+  SIZE 3.360 BY 4.070 ;
+  SYMMETRY Y ;
+  SITE elkora_hv ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.360 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 3.360 4.310 ;
+    END
+  END VPWR
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.815 1.395 1.285 1.750 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.575 2.245 3.640 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.360 0.085 ;
+      RECT 0.000 3.985 3.360 4.155 ;
+      RECT 0.425 0.575 0.595 3.640 ;
+      RECT 0.425 1.920 1.765 2.090 ;
+      RECT 1.125 0.000 1.455 1.165 ;
+      RECT 1.125 2.370 1.455 4.070 ;
+      RECT 1.595 1.730 1.765 2.060 ;
+      RECT 2.685 0.000 3.015 1.165 ;
+      RECT 2.685 2.370 3.015 4.070 ;
+  END
+END elkora__buf_2
+
+END LIBRARY

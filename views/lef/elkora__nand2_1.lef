@@ -1,0 +1,66 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO elkora__nand2_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN elkora__nand2_1 0.000 0.000 ;
+  SIZE 2.400 BY 4.070 ;
+  SYMMETRY Y ;
+  SITE elkora_hv ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.400 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 2.400 4.310 ;
+    END
+  END VPWR
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.395 0.895 1.750 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.115 1.210 1.675 1.725 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.895 0.575 2.245 2.090 ;
+    END
+  END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.400 0.085 ;
+      RECT 0.000 3.985 2.400 4.155 ;
+      RECT 0.255 0.000 0.585 1.165 ;
+      RECT 0.335 2.290 0.505 4.070 ;
+      RECT 1.115 1.920 1.285 3.640 ;
+      RECT 1.115 1.920 2.065 2.090 ;
+      RECT 1.895 2.290 2.065 4.070 ;
+  END
+END elkora__nand2_1
+
+END LIBRARY

@@ -1,0 +1,37 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO elkora__tap_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN elkora__tap_1 0.000 0.000 ;
+  SIZE 0.480 BY 4.070 ;
+  SYMMETRY Y ;
+  SITE elkora_hv ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.480 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 0.480 4.310 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.480 0.085 ;
+      RECT 0.000 3.985 0.480 4.155 ;
+  END
+END elkora__tap_1
+
+END LIBRARY
