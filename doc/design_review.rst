@@ -92,3 +92,44 @@ Findings from our own runs
      - every cell carries psdm from y = -0.21 to 0.21 um and nsdm from 3.86 to 4.28 um along its row edges, the
        extent of the tap's strip implants, so the taps' implants merge into the bands
      - signoff run: abutment; tests/test_xor.py (the bands are mask hints that Magic writes back)
+
+Cases from a second review
+--------------------------
+
+A second review read the plan and the specification and simulated nothing. Each case that held for the plan is
+below, with what we did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 27 33
+
+   * - #
+     - case
+     - fix
+     - status
+   * - S1
+     - A block narrower than 60 um gets no met4 strap, so its VPWR rails, 8.14 um apart with no well between them,
+       are joined by nothing. LVS can still match by the common label.
+     - every block of more than one row gets at least one VPWR and one VGND met4 strap with vias to every rail,
+       whatever its width; 60 um stays the pitch for more straps
+     - not built yet: the platform's pdn.tcl brings it, and signoff's routed check on the comparator; listed in
+       signoff/pending
+   * - S2
+     - spare_1 has output pins only and all five gate inputs on its tie's LO net, so a metal change cannot free
+       and drive one input.
+     - each gate input of spare_1 gets its own li1 pad on a track crossing, tied to LO by its own met1 link that a
+       metal change can cut; the datasheet names the links
+     - not built yet: spare_1 brings it; listed in signoff/pending
+   * - S3
+     - Nothing compares delay or energy with the kit's cells, and an area equal to the kit's passes the locked
+       goals, so a cell no better than the kit's ships signed off.
+     - benches/anchors.sp measures each logic cell's rise and fall delay and internal energy at the kit's point
+       (0.2 ns, 10 fF), and signoff/elkora.anchors.toml bounds them by the kit's figures at tt and ss; area goals
+       there are strictly below the kit's
+     - fixed; every figure that does not beat the kit is a row of signoff/pending with its value
+   * - S4
+     - The ff, sf and fs corners run only in ``make corners``, which neither ``make test`` nor a release calls,
+       so inv_vm_frac can miss at sf while CI passes.
+     - ``make test`` runs ``make corners`` and fails with it; the corners configuration takes its rows unchanged
+       from the locked main limits
+     - not built yet: the spread bench brings it; listed in signoff/pending

@@ -58,6 +58,15 @@ def read(path):
     return layout, tops[0]
 
 
+def shapes(layout, top, number, datatype):
+    """Polygons, boxes and paths of one layer; labels are text and take no area."""
+    import klayout.db as db
+
+    found = top.begin_shapes_rec(layout.layer(number, datatype))
+    found.shape_flags = db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths
+    return found
+
+
 def differences(first, second):
     """{(layer, datatype): XOR area in um2} over every layer either file holds; empty when the two agree."""
     import klayout.db as db
@@ -68,8 +77,7 @@ def differences(first, second):
     layers = {(info.layer, info.datatype) for layout in (layout_a, layout_b) for info in layout.layer_infos()}
     found = {}
     for number, datatype in sorted(layers):
-        regions = [db.Region(top.begin_shapes_rec(layout.layer(number, datatype)))
-                   for layout, top in ((layout_a, top_a), (layout_b, top_b))]
+        regions = [db.Region(shapes(layout, top, number, datatype)) for layout, top in ((layout_a, top_a), (layout_b, top_b))]
         left = regions[0] ^ regions[1]
         if not left.is_empty():
             found[number, datatype] = left.area() * layout_a.dbu ** 2

@@ -1,0 +1,131 @@
+import json
+import math
+
+import pytest
+
+from elkora import build, tech, template
+from elkora.geometry import Rect, Shape
+from elkora.netlist import read_schematic
+from elkora.tech import MissingRule
+
+SITES = {"tap_1": 1, "fill_1": 1, "inv_1": 3, "buf_2": 7, "nand2_1": 5, "nor2_1": 5, "tiehilo_1": 5}
+
+
+def tech_with(tmp_path, change):
+    data = json.loads(tech.DEFAULT.read_text())
+    change(data)
+    path = tmp_path / "sky130A.json"
+    path.write_text(json.dumps(data, indent=1))
+    return tech.load(path)
+
+
+def build_all(technology):
+    rows = template.load()
+    return {name: build.generator(name)(technology, rows) for name in build.cell_names()}
+
+
+def distance(first, second):
+    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
+    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
+    return math.hypot(dx, dy)
+
+
+def smallest_gap(shapes):
+    """The least distance between two disjoint shapes of different nets, in angstrom; None when there is no pair."""
+    least = None
+    for index, first in enumerate(shapes):
+        for second in shapes[index + 1:]:
+            if first.net and first.net == second.net:
+                continue
+            gap = distance(first.rect, second.rect)
+            if gap > 0 and (least is None or gap < least):
+                least = gap
+    return least
+
+
+def smallest_li_gap(cells):
+    gaps = [smallest_gap([shape for shape in cell.shapes if shape.layer == "M1"]) for cell in cells.values()]
+    return min(gap for gap in gaps if gap is not None)
+
+
+@pytest.fixture(scope="module")
+def real():
+    return tech.load()
+
+
+@pytest.fixture(scope="module")
+def cells(real):
+    return build_all(real)
+
+
+# GAP MEASUREMENT
+
+def test_smallest_gap_takes_the_least_in_either_order():
+    wide = [Shape("M1", Rect(0, 0, 100, 100), "A"), Shape("M1", Rect(400, 0, 500, 100), "B")]
+    near = [Shape("M1", Rect(0, 1000, 100, 1100), "C"), Shape("M1", Rect(300, 1000, 400, 1100), "D")]
+    assert smallest_gap(wide + near) == 200
+    assert smallest_gap(near + wide) == 200
+    assert smallest_gap(near[::-1] + wide[::-1]) == 200
+
+
+def test_smallest_gap_is_euclidean_at_corners():
+    corner = [Shape("M1", Rect(0, 0, 100, 100), "A"), Shape("M1", Rect(400, 500, 500, 600), "B")]
+    assert smallest_gap(corner) == 500  # 300 by 400
+
+
+def test_touching_and_same_net_pairs_are_no_gap():
+    touching = [Shape("M1", Rect(0, 0, 100, 100), "A"), Shape("M1", Rect(100, 0, 200, 100), "B")]
+    same = [Shape("M1", Rect(0, 0, 100, 100), "A"), Shape("M1", Rect(150, 0, 200, 100), "A")]
+    unnamed = [Shape("M1", Rect(0, 0, 100, 100)), Shape("M1", Rect(150, 0, 200, 100))]
+    assert smallest_gap(touching) is None
+    assert smallest_gap(same) is None
+    assert smallest_gap(unnamed) == 50  # an empty net is no net, so the pair counts
+
+
+# LI SPACING
+
+def test_smallest_li_gap_is_the_li_rule(real, cells):
+    # Design review R7: the li spacing fault is caught only because a primitive sets a gap from this rule.
+    assert smallest_li_gap(cells) == real.rule("M1", "space") == 1700  # exactly 0.17 um
+
+
+def test_narrow_li_rule_moves_the_smallest_gap(tmp_path):
+    narrow = tech_with(tmp_path, lambda data: data["rules"]["M1"].update(space=14))
+    assert smallest_li_gap(build_all(narrow)) == 1400  # exactly 0.14 um, so DRC can catch it
+
+
+def test_missing_li_rule_is_refused(tmp_path):
+    missing = tech_with(tmp_path, lambda data: data["rules"]["M1"].pop("space"))
+    with pytest.raises(MissingRule, match="no rule M1.space"):
+        build.generator("inv_1")(missing, template.load())
+
+
+def test_missing_generator_is_refused():
+    with pytest.raises(FileNotFoundError, match="no generator"):
+        build.generator("nothing_1")
+
+
+# ROW AND PORTS
+
+def test_cells_are_whole_sites_of_the_row(cells):
+    assert set(cells) == set(SITES)
+    for name, cell in cells.items():
+        assert cell.width % 4800 == 0, name
+        assert cell.height == 40700, name
+        assert cell.width // 4800 == SITES[name], name
+
+
+def test_pins_are_the_schematic_ports(real, cells):
+    for name, cell in cells.items():
+        schematic = read_schematic(build.ROOT / "cells" / name / f"{name}.sp", real)
+        assert schematic.name == cell.name
+        assert sorted(pin.name for pin in cell.pins) == sorted(schematic.ports), name
+
+
+def test_schematic_gates_are_at_least_half_a_micron(real):
+    count = 0
+    for name in build.cell_names():
+        for device in read_schematic(build.ROOT / "cells" / name / f"{name}.sp", real).devices:
+            assert round(device.l * 10000) >= 5000, f"{name} {device.name} l={device.l}"
+            count += 1
+    assert count == 20  # every FET of the seven schematics
