@@ -2,7 +2,7 @@ from elkora.geometry import Rect, um
 from elkora.primitives import Rules, diffusion_row, gate_pad, lanes, mcon_room, poly_gate, strap_over
 
 
-def build(tech, template, name="elkora__buf_2", sites=7, wn=0.75, wp=1.5):
+def build(tech, template, name="elkora__buf_2", sites=7, wn=0.75, wp=1.2):
     """X = A: an inverter driving a two-finger output inverter, all three devices of a row in one diffusion.
 
     The first stage's drain (n1) sits on the left end, shares its source with the first output finger, and reaches
@@ -38,7 +38,7 @@ def build(tech, template, name="elkora__buf_2", sites=7, wn=0.75, wp=1.5):
     stage = strap_over(cell, rules, n_row["sd"][0][3] + p_row["sd"][0][3], net="n1")
     n1_pad = gate_pad(cell, rules, first, high, "n1")
     bar_y = a_pad.y1 + rules.li_space
-    cell.add("M1", Rect(stage.x0, bar_y, n1_pad.x1, bar_y + rules.li), "n1")
+    cell.add("M1", Rect(stage.x0, bar_y, n1_pad.x1, max(bar_y + rules.li, n1_pad.y0 + rules.li)), "n1")
 
     # OUTPUT
     room = mcon_room(rules, template.track_x(4), template.track_y(2))

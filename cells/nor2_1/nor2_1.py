@@ -2,7 +2,7 @@ from elkora.geometry import Rect, um
 from elkora.primitives import Rules, diffusion_row, gate_pad, lanes, mcon_room, poly_gate, strap_over
 
 
-def build(tech, template, name="elkora__nor2_1", sites=5, wn=0.75, wp=1.5):
+def build(tech, template, name="elkora__nor2_1", sites=5, wn=0.73, wp=1.48):
     """Y = !(A | B): two n devices in parallel, two p devices in series with no contact at the inner node."""
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)

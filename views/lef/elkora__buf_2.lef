@@ -40,20 +40,20 @@ MACRO elkora__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 0.575 2.245 3.640 ;
+        RECT 1.985 0.575 2.245 3.620 ;
     END
   END X
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 3.360 0.085 ;
       RECT 0.000 3.985 3.360 4.155 ;
-      RECT 0.425 0.575 0.595 3.640 ;
-      RECT 0.425 1.920 1.765 2.090 ;
+      RECT 0.425 0.575 0.595 3.620 ;
+      RECT 0.425 1.920 1.765 2.200 ;
       RECT 1.125 0.000 1.455 1.165 ;
-      RECT 1.125 2.370 1.455 4.070 ;
-      RECT 1.595 1.730 1.765 2.060 ;
+      RECT 1.125 2.690 1.455 4.070 ;
+      RECT 1.595 2.030 1.765 2.360 ;
       RECT 2.685 0.000 3.015 1.165 ;
-      RECT 2.685 2.370 3.015 4.070 ;
+      RECT 2.685 2.690 3.015 4.070 ;
   END
 END elkora__buf_2
 

@@ -32,7 +32,7 @@ MACRO elkora__nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.730 0.895 2.120 ;
+        RECT 0.635 1.750 0.895 2.120 ;
     END
   END A
   PIN B
@@ -40,7 +40,7 @@ MACRO elkora__nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.730 1.675 2.120 ;
+        RECT 1.115 1.750 1.675 2.120 ;
     END
   END B
   PIN Y
@@ -48,18 +48,18 @@ MACRO elkora__nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.895 1.390 2.245 3.640 ;
+        RECT 1.895 1.410 2.245 3.650 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.985 2.400 4.155 ;
-      RECT 0.255 0.000 0.585 1.165 ;
-      RECT 0.255 2.370 0.585 4.070 ;
-      RECT 1.115 0.575 1.285 1.560 ;
-      RECT 1.115 1.390 2.065 1.560 ;
-      RECT 1.815 0.000 2.145 1.165 ;
+      RECT 0.255 0.000 0.585 1.155 ;
+      RECT 0.255 2.380 0.585 4.070 ;
+      RECT 1.115 0.565 1.285 1.580 ;
+      RECT 1.115 1.410 2.065 1.580 ;
+      RECT 1.815 0.000 2.145 1.155 ;
   END
 END elkora__nor2_1
 

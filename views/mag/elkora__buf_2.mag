@@ -9,9 +9,9 @@ rect 130 107 230 257
 rect 286 107 386 257
 rect 442 107 542 257
 << mvpmos >>
-rect 130 443 230 743
-rect 286 443 386 743
-rect 442 443 542 743
+rect 130 503 230 743
+rect 286 503 386 743
+rect 442 503 542 743
 << mvndiff >>
 rect 73 107 130 131
 rect 230 107 286 131
@@ -42,58 +42,46 @@ rect 230 233 286 257
 rect 386 233 442 257
 rect 542 233 599 257
 << mvpdiff >>
-rect 73 443 130 474
-rect 230 443 286 474
-rect 386 443 442 474
-rect 542 443 599 474
-rect 73 474 85 508
-rect 119 474 130 508
-rect 230 474 241 508
-rect 275 474 286 508
-rect 386 474 397 508
-rect 431 474 442 508
-rect 542 474 553 508
-rect 587 474 599 508
-rect 73 508 130 542
-rect 230 508 286 542
-rect 386 508 442 542
-rect 542 508 599 542
-rect 73 542 85 576
-rect 119 542 130 576
-rect 230 542 241 576
-rect 275 542 286 576
-rect 386 542 397 576
-rect 431 542 442 576
-rect 542 542 553 576
-rect 587 542 599 576
-rect 73 576 130 610
-rect 230 576 286 610
-rect 386 576 442 610
-rect 542 576 599 610
-rect 73 610 85 644
-rect 119 610 130 644
-rect 230 610 241 644
-rect 275 610 286 644
-rect 386 610 397 644
-rect 431 610 442 644
-rect 542 610 553 644
-rect 587 610 599 644
-rect 73 644 130 678
-rect 230 644 286 678
-rect 386 644 442 678
-rect 542 644 599 678
-rect 73 678 85 712
-rect 119 678 130 712
-rect 230 678 241 712
-rect 275 678 286 712
-rect 386 678 397 712
-rect 431 678 442 712
-rect 542 678 553 712
-rect 587 678 599 712
-rect 73 712 130 743
-rect 230 712 286 743
-rect 386 712 442 743
-rect 542 712 599 743
+rect 73 503 130 538
+rect 230 503 286 538
+rect 386 503 442 538
+rect 542 503 599 538
+rect 73 538 85 572
+rect 119 538 130 572
+rect 230 538 241 572
+rect 275 538 286 572
+rect 386 538 397 572
+rect 431 538 442 572
+rect 542 538 553 572
+rect 587 538 599 572
+rect 73 572 130 606
+rect 230 572 286 606
+rect 386 572 442 606
+rect 542 572 599 606
+rect 73 606 85 640
+rect 119 606 130 640
+rect 230 606 241 640
+rect 275 606 286 640
+rect 386 606 397 640
+rect 431 606 442 640
+rect 542 606 553 640
+rect 587 606 599 640
+rect 73 640 130 674
+rect 230 640 286 674
+rect 386 640 442 674
+rect 542 640 599 674
+rect 73 674 85 708
+rect 119 674 130 708
+rect 230 674 241 708
+rect 275 674 286 708
+rect 386 674 397 708
+rect 431 674 442 708
+rect 542 674 553 708
+rect 587 674 599 708
+rect 73 708 130 743
+rect 230 708 286 743
+rect 386 708 442 743
+rect 542 708 599 743
 << poly >>
 rect 130 81 230 107
 rect 286 81 386 107
@@ -104,12 +92,12 @@ rect 442 257 542 272
 rect 286 272 542 302
 rect 130 295 163 329
 rect 197 295 230 329
-rect 286 302 386 362
-rect 442 302 542 443
-rect 130 329 230 443
-rect 286 362 319 396
-rect 353 362 386 396
-rect 286 396 386 443
+rect 286 302 386 422
+rect 442 302 542 503
+rect 130 329 230 503
+rect 286 422 319 456
+rect 353 422 386 456
+rect 286 456 386 503
 rect 130 743 230 769
 rect 286 743 386 769
 rect 442 743 542 769
@@ -123,25 +111,21 @@ rect 241 199 275 233
 rect 397 199 431 233
 rect 553 199 587 233
 << mvpdiffc >>
-rect 85 474 119 508
-rect 241 474 275 508
-rect 397 474 431 508
-rect 553 474 587 508
-rect 85 542 119 576
-rect 241 542 275 576
-rect 397 542 431 576
-rect 553 542 587 576
-rect 85 610 119 644
-rect 241 610 275 644
-rect 397 610 431 644
-rect 553 610 587 644
-rect 85 678 119 712
-rect 241 678 275 712
-rect 397 678 431 712
-rect 553 678 587 712
+rect 85 538 119 572
+rect 241 538 275 572
+rect 397 538 431 572
+rect 553 538 587 572
+rect 85 606 119 640
+rect 241 606 275 640
+rect 397 606 431 640
+rect 553 606 587 640
+rect 85 674 119 708
+rect 241 674 275 708
+rect 397 674 431 708
+rect 553 674 587 708
 << polycont >>
 rect 163 295 197 329
-rect 319 362 353 396
+rect 319 422 353 456
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -170,50 +154,41 @@ rect 431 199 449 233
 rect 537 199 553 233
 rect 587 199 603 233
 rect 85 233 119 384
-rect 397 233 449 474
+rect 397 233 449 538
 rect 163 279 257 295
 rect 197 295 257 329
 rect 163 329 257 350
-rect 319 346 353 362
-rect 85 384 319 396
-rect 85 396 353 418
-rect 85 418 119 474
-rect 225 474 241 508
-rect 275 474 291 508
-rect 431 474 449 508
-rect 537 474 553 508
-rect 587 474 603 508
-rect 85 508 119 542
-rect 225 508 291 542
-rect 397 508 449 542
-rect 537 508 603 542
-rect 225 542 241 576
-rect 275 542 291 576
-rect 431 542 449 576
-rect 537 542 553 576
-rect 587 542 603 576
-rect 85 576 119 610
-rect 225 576 291 610
-rect 397 576 449 610
-rect 537 576 603 610
-rect 225 610 241 644
-rect 275 610 291 644
-rect 431 610 449 644
-rect 537 610 553 644
-rect 587 610 603 644
-rect 85 644 119 678
-rect 225 644 291 678
-rect 397 644 449 678
-rect 537 644 603 678
-rect 225 678 241 712
-rect 275 678 291 712
-rect 431 678 449 712
-rect 537 678 553 712
-rect 587 678 603 712
-rect 85 712 119 728
-rect 225 712 291 797
-rect 397 712 449 728
-rect 537 712 603 797
+rect 85 384 353 422
+rect 85 422 319 440
+rect 85 440 119 538
+rect 319 456 353 472
+rect 225 538 241 572
+rect 275 538 291 572
+rect 431 538 449 572
+rect 537 538 553 572
+rect 587 538 603 572
+rect 85 572 119 606
+rect 225 572 291 606
+rect 397 572 449 606
+rect 537 572 603 606
+rect 225 606 241 640
+rect 275 606 291 640
+rect 431 606 449 640
+rect 537 606 553 640
+rect 587 606 603 640
+rect 85 640 119 674
+rect 225 640 291 674
+rect 397 640 449 674
+rect 537 640 603 674
+rect 225 674 241 708
+rect 275 674 291 708
+rect 431 674 449 708
+rect 537 674 553 708
+rect 587 674 603 708
+rect 85 708 119 724
+rect 225 708 291 797
+rect 397 708 449 724
+rect 537 708 603 797
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -261,7 +236,7 @@ rect 0 831 672 862
 << labels >>
 flabel locali s 163 279 257 350 0 FreeSans 100 0 0 0 A
 port 1 nsew signal input
-flabel locali s 397 115 449 728 0 FreeSans 100 0 0 0 X
+flabel locali s 397 115 449 724 0 FreeSans 100 0 0 0 X
 port 2 nsew signal output
 flabel metal1 s 0 -48 672 48 0 FreeSans 100 0 0 0 VGND
 port 3 nsew ground bidirectional
@@ -271,7 +246,7 @@ port 4 nsew power bidirectional
 string FIXED_BBOX 0 0 672 814
 string MASKHINTS_HVI -66 -84 738 898
 string MASKHINTS_HVNTM -22 70 694 346
-string MASKHINTS_NPC 143 275 217 349 299 342 373 416
+string MASKHINTS_NPC 143 275 217 349 299 402 373 476
 string MASKHINTS_NSDM 0 42 672 377 0 772 672 856
 string MASKHINTS_PSDM 0 377 672 772 0 -42 672 42
 string LEFclass CORE

@@ -5,93 +5,93 @@ timestamp 0
 << nwell >>
 rect -66 377 546 897
 << mvnmos >>
-rect 112 107 212 257
-rect 268 107 368 257
+rect 112 107 212 253
+rect 268 107 368 253
 << mvpmos >>
-rect 112 443 212 743
-rect 268 443 368 743
+rect 112 447 212 743
+rect 268 447 368 743
 << mvndiff >>
-rect 55 107 112 131
-rect 212 107 268 131
-rect 368 107 425 131
-rect 55 131 67 165
-rect 101 131 112 165
-rect 212 131 223 165
-rect 257 131 268 165
-rect 368 131 379 165
-rect 413 131 425 165
-rect 55 165 112 199
-rect 212 165 268 199
-rect 368 165 425 199
-rect 55 199 67 233
-rect 101 199 112 233
-rect 212 199 223 233
-rect 257 199 268 233
-rect 368 199 379 233
-rect 413 199 425 233
-rect 55 233 112 257
-rect 212 233 268 257
-rect 368 233 425 257
+rect 55 107 112 129
+rect 212 107 268 129
+rect 368 107 425 129
+rect 55 129 67 163
+rect 101 129 112 163
+rect 212 129 223 163
+rect 257 129 268 163
+rect 368 129 379 163
+rect 413 129 425 163
+rect 55 163 112 197
+rect 212 163 268 197
+rect 368 163 425 197
+rect 55 197 67 231
+rect 101 197 112 231
+rect 212 197 223 231
+rect 257 197 268 231
+rect 368 197 379 231
+rect 413 197 425 231
+rect 55 231 112 253
+rect 212 231 268 253
+rect 368 231 425 253
 << mvpdiff >>
-rect 55 443 112 474
-rect 212 443 268 743
-rect 368 443 425 474
-rect 55 474 67 508
-rect 101 474 112 508
-rect 368 474 379 508
-rect 413 474 425 508
-rect 55 508 112 542
-rect 368 508 425 542
-rect 55 542 67 576
-rect 101 542 112 576
-rect 368 542 379 576
-rect 413 542 425 576
-rect 55 576 112 610
-rect 368 576 425 610
-rect 55 610 67 644
-rect 101 610 112 644
-rect 368 610 379 644
-rect 413 610 425 644
-rect 55 644 112 678
-rect 368 644 425 678
-rect 55 678 67 712
-rect 101 678 112 712
-rect 368 678 379 712
-rect 413 678 425 712
-rect 55 712 112 743
-rect 368 712 425 743
+rect 55 447 112 476
+rect 212 447 268 743
+rect 368 447 425 476
+rect 55 476 67 510
+rect 101 476 112 510
+rect 368 476 379 510
+rect 413 476 425 510
+rect 55 510 112 544
+rect 368 510 425 544
+rect 55 544 67 578
+rect 101 544 112 578
+rect 368 544 379 578
+rect 413 544 425 578
+rect 55 578 112 612
+rect 368 578 425 612
+rect 55 612 67 646
+rect 101 612 112 646
+rect 368 612 379 646
+rect 413 612 425 646
+rect 55 646 112 680
+rect 368 646 425 680
+rect 55 680 67 714
+rect 101 680 112 714
+rect 368 680 379 714
+rect 413 680 425 714
+rect 55 714 112 743
+rect 368 714 425 743
 << poly >>
 rect 112 81 212 107
 rect 268 81 368 107
-rect 112 257 212 362
-rect 268 257 368 362
-rect 112 362 145 396
-rect 179 362 212 396
-rect 268 362 301 396
-rect 335 362 368 396
-rect 112 396 212 443
-rect 268 396 368 443
+rect 112 253 212 366
+rect 268 253 368 366
+rect 112 366 145 400
+rect 179 366 212 400
+rect 268 366 301 400
+rect 335 366 368 400
+rect 112 400 212 447
+rect 268 400 368 447
 rect 112 743 212 769
 rect 268 743 368 769
 << mvndiffc >>
-rect 67 131 101 165
-rect 223 131 257 165
-rect 379 131 413 165
-rect 67 199 101 233
-rect 223 199 257 233
-rect 379 199 413 233
+rect 67 129 101 163
+rect 223 129 257 163
+rect 379 129 413 163
+rect 67 197 101 231
+rect 223 197 257 231
+rect 379 197 413 231
 << mvpdiffc >>
-rect 67 474 101 508
-rect 379 474 413 508
-rect 67 542 101 576
-rect 379 542 413 576
-rect 67 610 101 644
-rect 379 610 413 644
-rect 67 678 101 712
-rect 379 678 413 712
+rect 67 476 101 510
+rect 379 476 413 510
+rect 67 544 101 578
+rect 379 544 413 578
+rect 67 612 101 646
+rect 379 612 413 646
+rect 67 680 101 714
+rect 379 680 413 714
 << polycont >>
-rect 145 362 179 396
-rect 301 362 335 396
+rect 145 366 179 400
+rect 301 366 335 400
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -99,49 +99,49 @@ rect 161 -17 223 17
 rect 257 -17 319 17
 rect 353 -17 415 17
 rect 449 -17 480 17
-rect 51 17 117 131
-rect 363 17 429 131
-rect 223 115 257 131
-rect 51 131 67 165
-rect 101 131 117 165
-rect 363 131 379 165
-rect 413 131 429 165
-rect 51 165 117 199
-rect 223 165 257 199
-rect 363 165 429 199
-rect 51 199 67 233
-rect 101 199 117 233
-rect 363 199 379 233
-rect 413 199 429 233
-rect 223 233 257 278
-rect 223 278 449 312
-rect 379 312 449 474
-rect 127 346 179 362
-rect 223 346 335 362
-rect 127 362 145 396
-rect 223 362 301 396
-rect 127 396 179 424
-rect 223 396 335 424
-rect 51 474 67 508
-rect 101 474 117 508
-rect 413 474 449 508
-rect 51 508 117 542
-rect 379 508 449 542
-rect 51 542 67 576
-rect 101 542 117 576
-rect 413 542 449 576
-rect 51 576 117 610
-rect 379 576 449 610
-rect 51 610 67 644
-rect 101 610 117 644
-rect 413 610 449 644
-rect 51 644 117 678
-rect 379 644 449 678
-rect 51 678 67 712
-rect 101 678 117 712
-rect 413 678 449 712
-rect 51 712 117 797
-rect 379 712 449 728
+rect 51 17 117 129
+rect 363 17 429 129
+rect 223 113 257 129
+rect 51 129 67 163
+rect 101 129 117 163
+rect 363 129 379 163
+rect 413 129 429 163
+rect 51 163 117 197
+rect 223 163 257 197
+rect 363 163 429 197
+rect 51 197 67 231
+rect 101 197 117 231
+rect 363 197 379 231
+rect 413 197 429 231
+rect 223 231 257 282
+rect 223 282 449 316
+rect 379 316 449 476
+rect 127 350 179 366
+rect 223 350 335 366
+rect 127 366 145 400
+rect 223 366 301 400
+rect 127 400 179 424
+rect 223 400 335 424
+rect 51 476 67 510
+rect 101 476 117 510
+rect 413 476 449 510
+rect 51 510 117 544
+rect 379 510 449 544
+rect 51 544 67 578
+rect 101 544 117 578
+rect 413 544 449 578
+rect 51 578 117 612
+rect 379 578 449 612
+rect 51 612 67 646
+rect 101 612 117 646
+rect 413 612 449 646
+rect 51 646 117 680
+rect 379 646 449 680
+rect 51 680 67 714
+rect 101 680 117 714
+rect 413 680 449 714
+rect 51 714 117 797
+rect 379 714 449 730
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -177,11 +177,11 @@ rect 353 797 415 831
 rect 449 797 480 831
 rect 0 831 480 862
 << labels >>
-flabel locali s 127 346 179 424 0 FreeSans 100 0 0 0 A
+flabel locali s 127 350 179 424 0 FreeSans 100 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 346 335 424 0 FreeSans 100 0 0 0 B
+flabel locali s 223 350 335 424 0 FreeSans 100 0 0 0 B
 port 2 nsew signal input
-flabel locali s 379 278 449 728 0 FreeSans 100 0 0 0 Y
+flabel locali s 379 282 449 730 0 FreeSans 100 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 s 0 -48 480 48 0 FreeSans 100 0 0 0 VGND
 port 4 nsew ground bidirectional
@@ -191,7 +191,7 @@ port 5 nsew power bidirectional
 string FIXED_BBOX 0 0 480 814
 string MASKHINTS_HVI -66 -84 546 898
 string MASKHINTS_HVNTM -22 70 502 346
-string MASKHINTS_NPC 125 342 199 416 281 342 355 416
+string MASKHINTS_NPC 125 346 199 420 281 346 355 420
 string MASKHINTS_NSDM 0 42 480 377 0 772 480 856
 string MASKHINTS_PSDM 0 377 480 772 0 -42 480 42
 string LEFclass CORE

@@ -1,0 +1,230 @@
+import re
+from bisect import bisect_right
+from dataclasses import dataclass, field
+
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def named(self, kind, name):
+        found = [group for group in self.all(kind) if group.arguments[:1] == [name]]
+        if len(found) != 1:
+            raise LibertyError(f"{self.kind} {self.arguments}: {len(found)} {kind} groups named {name}")
+        return found[0]
+
+    def value(self, name):
+        if name not in self.attributes:
+            raise LibertyError(f"{self.kind} {self.arguments}: no {name}")
+        return self.attributes[name]
+
+
+# WRITER
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table(kind, template, slews, loads, values, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{",
+             f'{pad}    index_1 ("{row(slews)}");',
+             f'{pad}    index_2 ("{row(loads)}");',
+             f"{pad}    values ( \\"]
+    lines += [f'{pad}        "{row(line)}"' + (", \\" if index < len(values) - 1 else " \\")
+              for index, line in enumerate(values)]
+    lines += [f"{pad}    );", f"{pad}}}"]
+    return lines
+
+
+def pg_pins():
+    return ["        pg_pin (VPWR) {", "            voltage_name : VPWR;", "            pg_type : primary_power;",
+            "        }", "        pg_pin (VGND) {", "            voltage_name : VGND;",
+            "            pg_type : primary_ground;", "        }"]
+
+
+def cell_lines(cell):
+    """A cell from a dict: name, area, flags, leakage [(when, watts)], inputs, outputs."""
+    lines = [f"    cell ({cell['name']}) {{", f"        area : {number(cell['area'])};"]
+    lines += [f"        {flag} : true;" for flag in cell.get("flags", ())]
+    leakage = cell.get("leakage", [])
+    if leakage:
+        average = sum(power for _, power in leakage) / len(leakage)
+        lines.append(f"        cell_leakage_power : {number(average * 1e9)};")
+    for when, power in leakage:
+        lines += ["        leakage_power () {", "            related_pg_pin : VPWR;"]
+        if when:
+            lines.append(f'            when : "{when}";')
+        lines += [f"            value : {number(power * 1e9)};", "        }"]
+    lines += pg_pins()
+    for pin in cell.get("inputs", []):
+        lines += [f"        pin ({pin['name']}) {{", "            direction : input;",
+                  "            related_power_pin : VPWR;", "            related_ground_pin : VGND;",
+                  f"            capacitance : {number(pin['capacitance'])};",
+                  f"            rise_capacitance : {number(pin['rise_capacitance'])};",
+                  f"            fall_capacitance : {number(pin['fall_capacitance'])};",
+                  f"            max_transition : {number(pin['max_transition'])};", "        }"]
+    for pin in cell.get("outputs", []):
+        lines += [f"        pin ({pin['name']}) {{", "            direction : output;",
+                  f'            function : "{pin["function"]}";',
+                  "            related_power_pin : VPWR;", "            related_ground_pin : VGND;"]
+        if "max_capacitance" in pin:
+            lines += [f"            max_capacitance : {number(pin['max_capacitance'])};",
+                      f"            max_transition : {number(pin['max_transition'])};"]
+        for arc in pin.get("arcs", []):
+            slews, loads = arc["slews"], arc["loads"]
+            lines += ["            timing () {", f'                related_pin : "{arc["pin"]}";',
+                      f"                timing_sense : {arc['sense']};", "                timing_type : combinational;"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table(kind, "delay_template", slews, loads, arc[kind], 16)
+            lines += ["            }", "            internal_power () {",
+                      f'                related_pin : "{arc["pin"]}";']
+            for kind in ("rise_power", "fall_power"):
+                lines += table(kind, "energy_template", slews, loads, arc[kind], 16)
+            lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def write(path, corner, cells):
+    """A library for one corner (name, process, vdd, temp) with times in ns, loads in pF and energies in pJ."""
+    vdd = corner["vdd"]
+    lines = [f"library (elkora__{corner['name']}) {{",
+             "    delay_model : table_lookup;",
+             '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
+             '    pulling_resistance_unit : "1kohm";', '    leakage_power_unit : "1nW";',
+             "    capacitive_load_unit (1, pf);", ""]
+    lines += ["    /* THRESHOLDS */"]
+    for edge in ("rise", "fall"):
+        lines += [f"    input_threshold_pct_{edge} : 50;", f"    output_threshold_pct_{edge} : 50;",
+                  f"    slew_lower_threshold_pct_{edge} : 20;", f"    slew_upper_threshold_pct_{edge} : 80;"]
+    lines += ["    slew_derate_from_library : 1;", ""]
+    lines += ["    /* CONDITIONS */",
+              "    nom_process : 1;", f"    nom_voltage : {number(vdd)};",
+              f"    nom_temperature : {number(corner['temp'])};",
+              f"    operating_conditions ({corner['name']}) {{", "        process : 1;",
+              f"        voltage : {number(vdd)};", f"        temperature : {number(corner['temp'])};",
+              "        tree_type : balanced_tree;", "    }",
+              f"    default_operating_conditions : {corner['name']};",
+              f"    voltage_map (VPWR, {number(vdd)});", "    voltage_map (VGND, 0);",
+              f"    default_max_transition : {number(corner['max_transition'])};",
+              "    default_cell_leakage_power : 0;", "    default_inout_pin_cap : 0;",
+              "    default_input_pin_cap : 0;", "    default_output_pin_cap : 0;", "    default_fanout_load : 1;",
+              "    default_leakage_power_density : 0;", ""]
+    lines += ["    /* TEMPLATES */"]
+    for kind, name in (("lu_table_template", "delay_template"), ("power_lut_template", "energy_template")):
+        lines += [f"    {kind} ({name}) {{", "        variable_1 : input_net_transition;",
+                  "        variable_2 : total_output_net_capacitance;", '        index_1 ("1, 2");',
+                  '        index_2 ("1, 2");', "    }"]
+    for cell in cells:
+        lines.append("")
+        lines += cell_lines(cell)
+    lines.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# READER
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+
+
+def tokens(text):
+    position = 0
+    for match in TOKEN.finditer(text):
+        if match.start() != position:
+            raise LibertyError(f"unreadable text at character {position}")
+        position = match.end()
+        token = match.group()
+        if token.isspace() or token.startswith("/*") or token == "\\\n":
+            continue
+        yield token
+    if position != len(text):
+        raise LibertyError(f"unreadable text at character {position}")
+
+
+def unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+def parse_body(stream, kind, arguments):
+    group = Group(kind, arguments)
+    for token in stream:
+        if token == "}":
+            return group
+        name = token
+        mark = next(stream, None)
+        if mark == ":":
+            value = next(stream, None)
+            if next(stream, None) != ";" or value is None:
+                raise LibertyError(f"{kind} {arguments}: attribute {name} is not ended by ;")
+            group.attributes[name] = unquote(value)
+        elif mark == "(":
+            values = []
+            for item in stream:
+                if item == ")":
+                    break
+                if item != ",":
+                    values.append(unquote(item))
+            else:
+                raise LibertyError(f"{kind} {arguments}: {name} ( is not closed")
+            after = next(stream, None)
+            if after == "{":
+                group.groups.append(parse_body(stream, name, values))
+            elif after == ";":
+                group.attributes.setdefault(name, []).append(values)
+            else:
+                raise LibertyError(f"{kind} {arguments}: {name} (...) is followed by {after!r}")
+        else:
+            raise LibertyError(f"{kind} {arguments}: {name} is followed by {mark!r}")
+    raise LibertyError(f"{kind} {arguments}: the file ends inside the group")
+
+
+def read(path):
+    stream = tokens(path.read_text())
+    if next(stream, None) != "library" or next(stream, None) != "(":
+        raise LibertyError(f"{path}: no library group")
+    name = next(stream, None)
+    if next(stream, None) != ")" or next(stream, None) != "{":
+        raise LibertyError(f"{path}: the library group is not opened")
+    library = parse_body(stream, "library", [unquote(name)])
+    if next(stream, None) is not None:
+        raise LibertyError(f"{path}: text after the library group")
+    return library
+
+
+def floats(text):
+    return [float(value) for value in text.split(",")]
+
+
+def lookup(group, slew, load):
+    """A table's value at an input slew and a load inside its index, by bilinear interpolation as STA does."""
+    slews, loads = floats(group.value("index_1")[0][0]), floats(group.value("index_2")[0][0])
+    values = [floats(line) for line in group.value("values")[0]]
+    if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
+        raise LibertyError(f"{group.kind}: values are not {len(slews)} by {len(loads)}")
+    if not slews[0] <= slew <= slews[-1]:
+        raise LibertyError(f"{group.kind}: slew {slew} lies outside {slews[0]} to {slews[-1]}")
+    if not loads[0] <= load <= loads[-1]:
+        raise LibertyError(f"{group.kind}: load {load} lies outside {loads[0]} to {loads[-1]}")
+    i = min(bisect_right(slews, slew), len(slews) - 1) - 1
+    j = min(bisect_right(loads, load), len(loads) - 1) - 1
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])

@@ -14,12 +14,12 @@ On a fresh machine of the project's kind (Magic, Netgen, KLayout, ngspice and `s
 under PDK_ROOT):
 
 ```
-make          # installs the package and builds the library: build/gds and build/views
+make          # installs the package, builds the layouts, extracts and characterises: build/gds, build/views
 make test     # pytest, then the whole sign-off; fails when sign-off fails
 ```
 
-`make views` copies the built .mag, LEF and CDL views over the committed ones in views/; run it after changing a
-generator, schematic, template or the technology file, and commit the result.
+`make views` copies the built views over the committed ones in views/, characterising on the way; run it after
+changing a generator, schematic, template or the technology file, and commit the result.
 
 ## Cells
 
@@ -33,6 +33,9 @@ generator, schematic, template or the technology file, and commit the result.
 | elkora__nand2_1 | Y = !(A & B) | 5 | 9.768 |
 | elkora__nor2_1 | Y = !(A \| B) | 5 | 9.768 |
 
+Device sizes (w/l in um) are in each schematic: inv_1 and nand2_1 have n devices of 0.75 and p devices of 1.5,
+nor2_1 0.73 and 1.48, buf_2 0.75 and 1.2 on all three fingers, tiehilo_1 0.75 on all four, every gate 0.5 long.
+
 Cells have no taps of their own, so every row needs elkora__tap_1 within the latch-up distance of each diffusion.
 The cells still to be built are listed in signoff/pending.
 
@@ -44,8 +47,19 @@ The cells still to be built are listed in signoff/pending.
 | Magic layout | views/mag/NAME.mag | yes |
 | CDL, rendered from cells/NAME/NAME.sp | views/cdl/NAME.cdl | yes |
 | LEF and technology LEF | views/lef/NAME.lef, views/lef/elkora_hv.tlef | yes |
+| extracted netlist, from `signoff extract` | build/extracted/NAME.spice | no |
+| Liberty at tt_025C_3v30 and ss_100C_3v00 | views/lib/elkora__CORNER.lib | yes |
+| Verilog model with specify delays at 0.2 ns and 10 fF | views/verilog/NAME.v | yes |
 
 The committed views are generated files; `signoff`'s rebuilt check compares them with a fresh build.
+
+## Characterisation
+
+`python -m elkora.characterise` simulates each cell's extracted netlist in ngspice at tt_025C_3v30 (tt, 3.3 V,
+25 C) and ss_100C_3v00 (ss, 3.0 V, 100 C), one single-threaded ngspice process a cell and corner, with the model
+cards that signoff's decks include. Tables are 7 by 7 over input slew (0.05 to 3.0 ns, 20 to 80 percent) and load
+(0.5 fF to max_capacitance), with the inner points placed where the delay bends. Delays are at 50 percent, and a
+delay is the slowest over the side states its `when` allows.
 
 ## Sign-off
 
