@@ -15,7 +15,7 @@ from .netlist import read_schematic, render
 
 ROOT = Path(__file__).resolve().parent.parent
 PREFIX = "elkora__"
-MAGIC_LAYERS = {"M1": "locali", "M2": "metal1", "M3": "metal2"}
+MAGIC_LAYERS = {"M1": "locali", "M2": "metal1", "M3": "metal2", "PW": "pwell", "NW": "nwell"}
 
 
 def generator(name, root=ROOT):
@@ -49,7 +49,8 @@ def build_cell(name, tech, template, views, root=ROOT):
         raise ValueError(f"cells/{name}: the schematic is {schematic.name}, the layout {cell.name}")
     schematic.source = f"cells/{name}/{name}.sp"
     gds.write(root / "build" / "gds" / f"{cell.name}.gds", [cell], tech)
-    mag.write(views / "mag" / f"{cell.name}.mag", cell, ordered_ports(cell, schematic.ports))
+    labels = [(label.name, MAGIC_LAYERS[label.layer], label.rect) for label in cell.labels]
+    mag.write(views / "mag" / f"{cell.name}.mag", cell, ordered_ports(cell, schematic.ports), labels)
     lef.write_cell(views / "lef" / f"{cell.name}.lef", cell, tech, template.site_name)
     (views / "cdl").mkdir(parents=True, exist_ok=True)
     (views / "cdl" / f"{cell.name}.cdl").write_text(render(schematic, tech))

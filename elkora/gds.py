@@ -72,9 +72,10 @@ def text(number, texttype, x, y, string):
 def structure(cell, tech):
     parts = [record(BGNSTR, shorts(*STAMP, *STAMP)), record(STRNAME, ascii(cell.name))]
     for shape in cell.shapes:
-        parts.append(boundary(*tech.gds(shape.layer), shape.rect))
+        if tech.layer(shape.layer).number is not None:
+            parts.append(boundary(*tech.gds(shape.layer), shape.rect))
     parts.append(boundary(*tech.gds("PR"), cell.boundary))
-    for pin in cell.pins:
+    for pin in cell.pins + cell.labels:
         number, datatype = tech.gds(tech.layer(pin.layer).pin)
         parts.append(boundary(number, datatype, pin.rect))
         x, y = (pin.rect.x0 + pin.rect.x1) // 100 * 50, (pin.rect.y0 + pin.rect.y1) // 100 * 50

@@ -119,6 +119,7 @@ class Cell:
     height: int
     shapes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
     properties: dict = field(default_factory=dict)
 
     def add(self, layer, rect, net=""):
@@ -131,6 +132,12 @@ class Cell:
         if not any(shape.layer == layer and shape.rect.contains(rect) for shape in self.shapes):
             raise GeometryError(f"{self.name}: pin {name} on {layer} {rect} lies on no {layer} shape")
         self.pins.append(Pin(name, layer, rect, direction, use))
+
+    def label(self, name, layer, rect):
+        """A port label that names a well or the substrate; it joins a pin of that name at the level above."""
+        if not any(shape.layer == layer and shape.rect.contains(rect) for shape in self.shapes):
+            raise GeometryError(f"{self.name}: label {name} on {layer} {rect} lies on no {layer} shape")
+        self.labels.append(Pin(name, layer, rect))
 
     def on(self, layer):
         return [shape.rect for shape in self.shapes if shape.layer == layer]

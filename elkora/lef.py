@@ -74,17 +74,68 @@ def site_lef(template):
             f"  SIZE {number(template.site)} BY {number(template.height)} ;\nEND {template.site_name}\n")
 
 
+# Sheet resistance (ohm/sq), area and edge capacitance (pF/um2, pF/um) and minimum area (um2) of each metal, and
+# the resistance of one cut (ohm): the kit's nominal values, as its sky130_fd_sc_hd technology LEF states them.
+KIT_ELECTRICAL = {
+    "M1": {"rpersq": 12.8, "cpersqdist": 36.9866e-6, "edgecap": 40.697e-6, "area": 0.0561},
+    "M2": {"rpersq": 0.125, "cpersqdist": 25.7784e-6, "edgecap": 40.567e-6, "area": 0.083},
+    "M3": {"rpersq": 0.125, "cpersqdist": 16.9423e-6, "edgecap": 37.759e-6, "area": 0.0676},
+    "M4": {"rpersq": 0.047, "cpersqdist": 12.3729e-6, "edgecap": 40.989e-6, "area": 0.24},
+    "M5": {"rpersq": 0.047, "cpersqdist": 8.41537e-6, "edgecap": 36.676e-6, "area": 0.24},
+    "VIA1": {"resistance": 9.3}, "VIA2": {"resistance": 4.5}, "VIA3": {"resistance": 3.41}, "VIA4": {"resistance": 3.41},
+}
+
+
+def via_enclosures(tech, cut):
+    """The enclosure of a cut by the metal below and above, each (all sides, one direction), in angstrom.
+
+    The technology file sizes a via as Magic draws it, the cut plus its border, so the metals' enclosure of the real
+    cut is the border plus their enclosure of the drawn via.
+    """
+    below, above = tech.layer(cut).previous, tech.layer(cut).next
+    border = tech.rule(cut, "cutborder")
+    found = []
+    for metal in (below, above):
+        found.append((border + tech.rule(metal, f"{cut}enclosure"), border + tech.rule(metal, f"{cut}encOpposite")))
+    return below, above, found
+
+
+def via_lines(tech, cut):
+    """A fixed via with the smallest cut, long enclosures along each metal's routing direction, and its generate rule."""
+    below, above, enclosures = via_enclosures(tech, cut)
+    half = tech.rule(cut, "cut") // 2
+    directions = tech.route["directions"]
+    name = f"{KIT_NAMES[below].upper()}{KIT_NAMES[above].upper()}_PR"
+    lines = [f"VIA {name} DEFAULT", f"  LAYER {KIT_NAMES[cut]} ;", f"    RECT {number(-half)} {number(-half)} {number(half)} {number(half)} ;"]
+    for metal, (side, end) in zip((below, above), enclosures):
+        along_x = directions[metal] == "h"
+        x, y = (half + end, half + side) if along_x else (half + side, half + end)
+        lines += [f"  LAYER {KIT_NAMES[metal]} ;", f"    RECT {number(-x)} {number(-y)} {number(x)} {number(y)} ;"]
+    lines += [f"END {name}", "", f"VIARULE {name} GENERATE"]
+    for metal, (side, end) in zip((below, above), enclosures):
+        lines += [f"  LAYER {KIT_NAMES[metal]} ;", f"    ENCLOSURE {number(side)} {number(end)} ;"]
+    pitch = tech.rule(cut, "cut") + tech.rule(cut, "cutspace")
+    lines += [f"  LAYER {KIT_NAMES[cut]} ;", f"    RECT {number(-half)} {number(-half)} {number(half)} {number(half)} ;",
+              f"    SPACING {number(pitch)} BY {number(pitch)} ;", f"END {name}", ""]
+    return lines
+
+
 def tech_lef(tech, template):
-    """Units, the site, and the routing and cut layers li1 to met4 with the template's track pitches."""
+    """Units, the site, the layers li1 to met4 with the template's track pitches, and the vias between them."""
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
-             f"MANUFACTURINGGRID {to_um(tech.grid * 10):.3f} ;", "", site_lef(template)]
+             f"MANUFACTURINGGRID {to_um(tech.grid * 10):.3f} ;", "", site_lef(template),
+             "LAYER nwell", "  TYPE MASTERSLICE ;", "END nwell", "", "LAYER pwell", "  TYPE MASTERSLICE ;", "END pwell", ""]
     directions = tech.route["directions"]
     for name in tech.chain("M1", "M5"):
-        kit = KIT_NAMES[name]
+        kit, electrical = KIT_NAMES[name], KIT_ELECTRICAL[name]
         if name.startswith("VIA"):
+            _, _, ((below_side, below_end), (above_side, above_end)) = via_enclosures(tech, name)
             lines += [f"LAYER {kit}", "  TYPE CUT ;", f"  WIDTH {number(tech.rule(name, 'cut'))} ;",
-                      f"  SPACING {number(tech.rule(name, 'cutspace'))} ;", f"END {kit}", ""]
+                      f"  SPACING {number(tech.rule(name, 'cutspace'))} ;",
+                      f"  ENCLOSURE BELOW {number(below_side)} {number(below_end)} ;",
+                      f"  ENCLOSURE ABOVE {number(above_side)} {number(above_end)} ;",
+                      f"  RESISTANCE {electrical['resistance']:g} ;", f"END {kit}", ""]
             continue
         vertical = directions[name] == "v"
         pitch = template.a("tracks", "vertical_pitch" if vertical else "horizontal_pitch")
@@ -94,6 +145,12 @@ def tech_lef(tech, template):
             pitch, offset = 2 * pitch, 2 * offset
         lines += [f"LAYER {kit}", "  TYPE ROUTING ;", f"  DIRECTION {'VERTICAL' if vertical else 'HORIZONTAL'} ;",
                   f"  PITCH {number(pitch)} ;", f"  OFFSET {number(offset)} ;", f"  WIDTH {number(width)} ;",
-                  f"  SPACING {number(space)} ;", f"END {kit}", ""]
+                  f"  SPACING {number(space)} ;", f"  AREA {electrical['area']:g} ;",
+                  f"  RESISTANCE RPERSQ {electrical['rpersq']:g} ;",
+                  f"  CAPACITANCE CPERSQDIST {electrical['cpersqdist']:g} ;",
+                  f"  EDGECAPACITANCE {electrical['edgecap']:g} ;", f"END {kit}", ""]
+    for name in tech.chain("M1", "M5"):
+        if name.startswith("VIA"):
+            lines += via_lines(tech, name)
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"

@@ -19,7 +19,7 @@ METAL_TYPES = {"M1": "locali", "M2": "metal1", "M3": "metal2", "M4": "metal3", "
 CONTACTS = [("PO", "polycont"), ("NTAP", "mvnsubdiffcont"), ("PTAP", "mvpsubdiffcont"), ("PDIFF", "mvpdiffc")]
 DIFFUSIONS = [("NTAP", "mvnsubdiff"), ("PTAP", "mvpsubdiff"), ("PDIFF", "mvpdiff")]
 ORDER = [
-    "nwell", "mvnmos", "mvpmos", "mvndiff", "mvpdiff", "mvndiode", "mvnsubdiff", "mvpsubdiff", "poly",
+    "nwell", "pwell", "mvnmos", "mvpmos", "mvndiff", "mvpdiff", "mvndiode", "mvnsubdiff", "mvpsubdiff", "poly",
     "mvndiffc", "mvpdiffc", "mvndiodec", "mvnsubdiffcont", "mvpsubdiffcont", "polycont",
     "locali", "viali", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4"]
 
@@ -54,6 +54,8 @@ def plane_types(stack):
     kinds = []
     if "NW" in stack:
         kinds.append("nwell")
+    elif "PW" in stack:
+        kinds.append("pwell")
     active = active_type(stack)
     if active:
         kinds.append(active)
@@ -116,8 +118,9 @@ def rect_text(rect):
     return " ".join(str(internal(value)) for value in (rect.x0, rect.y0, rect.x1, rect.y1))
 
 
-def render(cell, ports):
-    """ports: [(name, magic layer, Rect, direction, use)] in port order."""
+def render(cell, ports, labels=()):
+    """ports: [(name, magic layer, Rect, direction, use)] in port order; labels: [(name, magic layer, Rect)] that
+    name a well or the substrate, each joining the port of its name."""
     lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     found = tiles(cell)
     for kind in ORDER:
@@ -131,6 +134,11 @@ def render(cell, ports):
     for number, (name, layer, rect, direction, use) in enumerate(ports, 1):
         lines.append(f"flabel {layer} s {rect_text(rect)} 0 FreeSans 100 0 0 0 {name}")
         lines.append(f"port {number} nsew {use.lower()} {DIRECTIONS[direction]}")
+    numbers = {port[0]: (number, port[4]) for number, port in enumerate(ports, 1)}
+    for name, layer, rect in labels:
+        number, use = numbers[name]
+        lines.append(f"flabel {layer} s {rect_text(rect)} 0 FreeSans 100 0 0 0 {name}")
+        lines.append(f"port {number} nsew {use.lower()} bidirectional")
     lines.append("<< properties >>")
     lines.append(f"string FIXED_BBOX 0 0 {internal(cell.width)} {internal(cell.height)}")
     for layer, mask in sorted(HINTED.items(), key=lambda item: item[1]):
@@ -143,8 +151,8 @@ def render(cell, ports):
     return "\n".join(lines) + "\n"
 
 
-def write(path, cell, ports):
+def write(path, cell, ports, labels=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(cell, ports))
+    path.write_text(render(cell, ports, labels))
     return path

@@ -125,9 +125,20 @@ def test_tech_lef_has_the_site_and_layers(real, rows):
     lines = [line.strip() for line in text.splitlines()]
     site = lines.index("SITE elkora_hv")
     assert "SIZE 0.480 BY 4.070 ;" in lines[site:lines.index("END elkora_hv")]
-    layers = [line.split()[1] for line in lines if line.startswith("LAYER ")]
-    assert layers == ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+    layers = [line.split()[1] for line in text.splitlines() if line.startswith("LAYER ")]
+    assert layers == ["nwell", "pwell", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
     li = lines.index("LAYER li1")
     assert lines[li + 2:li + 4] == ["DIRECTION VERTICAL ;", "PITCH 0.480 ;"]
     met1 = lines.index("LAYER met1")
     assert lines[met1 + 2:met1 + 5] == ["DIRECTION HORIZONTAL ;", "PITCH 0.370 ;", "OFFSET 0.185 ;"]
+
+
+def test_vias_enclose_the_real_cut(real, rows):
+    """Magic draws a via with its border, so the tech LEF's enclosures add the border to the metals' own."""
+    lines = [line.strip() for line in lef.tech_lef(real, rows).splitlines()]
+    via = lines.index("LAYER via")
+    assert lines[via + 2] == "WIDTH 0.150 ;"                        # via.1a
+    assert lines[via + 4] == "ENCLOSURE BELOW 0.055 0.085 ;"        # via.4a, via.5a
+    via3 = lines.index("LAYER via3")
+    assert lines[via3 + 4] == "ENCLOSURE BELOW 0.060 0.090 ;"       # via3.4, via3.5
+    assert "VIARULE LI1MET1_PR GENERATE" in lines

@@ -14,6 +14,14 @@ SITE elkora_hv
   SIZE 0.480 BY 4.070 ;
 END elkora_hv
 
+LAYER nwell
+  TYPE MASTERSLICE ;
+END nwell
+
+LAYER pwell
+  TYPE MASTERSLICE ;
+END pwell
+
 LAYER li1
   TYPE ROUTING ;
   DIRECTION VERTICAL ;
@@ -21,12 +29,19 @@ LAYER li1
   OFFSET 0.240 ;
   WIDTH 0.170 ;
   SPACING 0.170 ;
+  AREA 0.0561 ;
+  RESISTANCE RPERSQ 12.8 ;
+  CAPACITANCE CPERSQDIST 3.69866e-05 ;
+  EDGECAPACITANCE 4.0697e-05 ;
 END li1
 
 LAYER mcon
   TYPE CUT ;
   WIDTH 0.170 ;
   SPACING 0.190 ;
+  ENCLOSURE BELOW 0.000 0.000 ;
+  ENCLOSURE ABOVE 0.030 0.060 ;
+  RESISTANCE 9.3 ;
 END mcon
 
 LAYER met1
@@ -36,12 +51,19 @@ LAYER met1
   OFFSET 0.185 ;
   WIDTH 0.140 ;
   SPACING 0.140 ;
+  AREA 0.083 ;
+  RESISTANCE RPERSQ 0.125 ;
+  CAPACITANCE CPERSQDIST 2.57784e-05 ;
+  EDGECAPACITANCE 4.0567e-05 ;
 END met1
 
 LAYER via
   TYPE CUT ;
   WIDTH 0.150 ;
   SPACING 0.170 ;
+  ENCLOSURE BELOW 0.055 0.085 ;
+  ENCLOSURE ABOVE 0.055 0.085 ;
+  RESISTANCE 4.5 ;
 END via
 
 LAYER met2
@@ -51,12 +73,19 @@ LAYER met2
   OFFSET 0.240 ;
   WIDTH 0.140 ;
   SPACING 0.140 ;
+  AREA 0.0676 ;
+  RESISTANCE RPERSQ 0.125 ;
+  CAPACITANCE CPERSQDIST 1.69423e-05 ;
+  EDGECAPACITANCE 3.7759e-05 ;
 END met2
 
 LAYER via2
   TYPE CUT ;
   WIDTH 0.200 ;
   SPACING 0.200 ;
+  ENCLOSURE BELOW 0.040 0.085 ;
+  ENCLOSURE ABOVE 0.065 0.065 ;
+  RESISTANCE 3.41 ;
 END via2
 
 LAYER met3
@@ -66,12 +95,19 @@ LAYER met3
   OFFSET 0.370 ;
   WIDTH 0.300 ;
   SPACING 0.300 ;
+  AREA 0.24 ;
+  RESISTANCE RPERSQ 0.047 ;
+  CAPACITANCE CPERSQDIST 1.23729e-05 ;
+  EDGECAPACITANCE 4.0989e-05 ;
 END met3
 
 LAYER via3
   TYPE CUT ;
   WIDTH 0.200 ;
   SPACING 0.200 ;
+  ENCLOSURE BELOW 0.060 0.090 ;
+  ENCLOSURE ABOVE 0.065 0.065 ;
+  RESISTANCE 3.41 ;
 END via3
 
 LAYER met4
@@ -81,6 +117,86 @@ LAYER met4
   OFFSET 0.480 ;
   WIDTH 0.300 ;
   SPACING 0.300 ;
+  AREA 0.24 ;
+  RESISTANCE RPERSQ 0.047 ;
+  CAPACITANCE CPERSQDIST 8.41537e-06 ;
+  EDGECAPACITANCE 3.6676e-05 ;
 END met4
+
+VIA LI1MET1_PR DEFAULT
+  LAYER mcon ;
+    RECT -0.085 -0.085 0.085 0.085 ;
+  LAYER li1 ;
+    RECT -0.085 -0.085 0.085 0.085 ;
+  LAYER met1 ;
+    RECT -0.145 -0.115 0.145 0.115 ;
+END LI1MET1_PR
+
+VIARULE LI1MET1_PR GENERATE
+  LAYER li1 ;
+    ENCLOSURE 0.000 0.000 ;
+  LAYER met1 ;
+    ENCLOSURE 0.030 0.060 ;
+  LAYER mcon ;
+    RECT -0.085 -0.085 0.085 0.085 ;
+    SPACING 0.360 BY 0.360 ;
+END LI1MET1_PR
+
+VIA MET1MET2_PR DEFAULT
+  LAYER via ;
+    RECT -0.075 -0.075 0.075 0.075 ;
+  LAYER met1 ;
+    RECT -0.160 -0.130 0.160 0.130 ;
+  LAYER met2 ;
+    RECT -0.130 -0.160 0.130 0.160 ;
+END MET1MET2_PR
+
+VIARULE MET1MET2_PR GENERATE
+  LAYER met1 ;
+    ENCLOSURE 0.055 0.085 ;
+  LAYER met2 ;
+    ENCLOSURE 0.055 0.085 ;
+  LAYER via ;
+    RECT -0.075 -0.075 0.075 0.075 ;
+    SPACING 0.320 BY 0.320 ;
+END MET1MET2_PR
+
+VIA MET2MET3_PR DEFAULT
+  LAYER via2 ;
+    RECT -0.100 -0.100 0.100 0.100 ;
+  LAYER met2 ;
+    RECT -0.140 -0.185 0.140 0.185 ;
+  LAYER met3 ;
+    RECT -0.165 -0.165 0.165 0.165 ;
+END MET2MET3_PR
+
+VIARULE MET2MET3_PR GENERATE
+  LAYER met2 ;
+    ENCLOSURE 0.040 0.085 ;
+  LAYER met3 ;
+    ENCLOSURE 0.065 0.065 ;
+  LAYER via2 ;
+    RECT -0.100 -0.100 0.100 0.100 ;
+    SPACING 0.400 BY 0.400 ;
+END MET2MET3_PR
+
+VIA MET3MET4_PR DEFAULT
+  LAYER via3 ;
+    RECT -0.100 -0.100 0.100 0.100 ;
+  LAYER met3 ;
+    RECT -0.190 -0.160 0.190 0.160 ;
+  LAYER met4 ;
+    RECT -0.165 -0.165 0.165 0.165 ;
+END MET3MET4_PR
+
+VIARULE MET3MET4_PR GENERATE
+  LAYER met3 ;
+    ENCLOSURE 0.060 0.090 ;
+  LAYER met4 ;
+    ENCLOSURE 0.065 0.065 ;
+  LAYER via3 ;
+    RECT -0.100 -0.100 0.100 0.100 ;
+    SPACING 0.400 BY 0.400 ;
+END MET3MET4_PR
 
 END LIBRARY
