@@ -117,8 +117,9 @@ below, with what we did about it.
    * - S2
      - spare_1 has output pins only and all five gate inputs on its tie's LO net, so a metal change cannot free
        and drive one input.
-     - each gate input of spare_1 gets its own li1 pad on a track crossing, tied to LO by its own met1 link that a
-       metal change can cut; the datasheet names the links
+     - every gate input and output of spare_1 and its tie's HI and LO are pins; the block's netlist ties the inputs
+       to the instance's own LO, so a metal change reroutes the block (first planned as met1 links inside the cell,
+       changed after finding C6 below)
      - not built yet: spare_1 brings it; listed in signoff/pending
    * - S3
      - Nothing compares delay or energy with the kit's cells, and an area equal to the kit's passes the locked
@@ -133,3 +134,62 @@ below, with what we did about it.
      - ``make test`` runs ``make corners`` and fails with it; the corners configuration takes its rows unchanged
        from the locked main limits
      - not built yet: the spread bench brings it; listed in signoff/pending
+
+Review of the changes to the plan
+---------------------------------
+
+doc/plan_changes.md was given to a reviewer who had no part in it, with the plan and the locked limits only. The
+reviewer ran Magic, netgen and ngspice on small layouts and decks of its own for findings C1, C2, C4, C5 and C8
+(C3 and C8 in part), and reasoned about C6 and C7 without a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 52
+
+   * - #
+     - failing case
+     - severity
+     - what we did
+   * - C1
+     - The strict area goals cannot be met: inv_1, buf_2, nand2_1, nor2_1 and tiehilo_1 each need their target
+       sites (buf_2 needs 2.89 um against 2.88 um for six sites), so five rows stay open and block every release.
+     - high
+     - kept. The second review asked that every figure that does not beat the kit be listed, and these five do not;
+       the rows say why no site can be saved. Whether a release may stand on equal areas is the specification's
+       call, not ours.
+   * - C2
+     - The kit's Liberty splits the load's CV^2 between rise and fall, so comparing edge by edge passes the rise and
+       fails the fall whatever the design.
+     - high in the review, none here
+     - no change: benches/anchors.sp compares the energy of one rise plus one fall less CV^2, the same sum as the
+       kit's rise plus fall figure, which the reviewer found to agree per cycle
+   * - C3
+     - inv_1 has the kit's device sizes, so a bound of "no slower than the kit" is decided by a few fF of wiring.
+     - medium
+     - not taken: the rows bound by the kit's figure without a tolerance, because a band would pass a cell no
+       better than the kit's. The misses are listed with the sizing study's reasons.
+   * - C4
+     - decap_4 cannot have two gates 1.05 um long: both gate contacts must sit in the 0.41 um between the endcaps,
+       0.21 um from the other gate, which takes 0.48 um of each device's far side. L = 0.875 um gives 6.8 fF at tt
+       (6.74 to 6.87 fF over five corners); the 9 fF stretch is out of reach even at L = 1.105 um (8.46 fF).
+     - medium
+     - taken: each gate is drawn as long as the other gate's contact pad allows, and the stretch row is listed
+       as out of reach
+   * - C5
+     - decap_4's drains are not contacted, so Magic extracts each on a floating net of its own.
+     - low
+     - taken: both sides of each gate are contacted to the device's rail
+   * - C6
+     - spare_1's stubs are inside the cell, so cutting one in one instance needs a new master with its own views,
+       and without a LEF pin OpenROAD cannot route to the freed pad.
+     - high
+     - taken: spare_1 brings every gate input and output and its tie's HI and LO out as li1 pins; the block's
+       netlist ties the inputs to the same instance's LO, and a metal change reroutes the block
+   * - C7
+     - With one nand2 input freed and the other tied low, NAND(A, 0) = 1, so nand2 cannot serve as an inverter.
+     - low
+     - taken with C6: HI is a pin, so a metal change can tie the other input high
+   * - C8
+     - ``make corners`` has no line in the CI budget.
+     - low
+     - open until the spread bench is built; its time will be measured and reported
