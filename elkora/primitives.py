@@ -171,3 +171,38 @@ def strap_over(cell, rules, cuts, x0=None, x1=None, y0=None, y1=None, net="", si
     box = Rect(box.x0 if x0 is None else min(box.x0, x0), box.y0 if y0 is None else min(box.y0, y0),
                box.x1 if x1 is None else max(box.x1, x1), box.y1 if y1 is None else max(box.y1, y1))
     return cell.add("M1", box, net)
+
+
+def gap(first, second):
+    """The Euclidean distance between two rectangles, 0 where they touch or overlap."""
+    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0)
+    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def pin_access(cell, rules, template, base, net, direction="INPUT"):
+    """Make a pin of base: the nearest track crossing inside it, or else a tab of li from it to the nearest crossing
+    whose mcon room keeps one li space from every li shape of another net. Returns the pin's rectangle."""
+    others = [shape.rect for shape in cell.shapes if shape.layer == "M1" and shape.net and shape.net != net]
+    columns = range(round(cell.width / template.a("tracks", "vertical_pitch")))
+    crossings = [(template.track_x(column), y) for column in columns for y in template.usable_tracks_y()]
+    centre_x, centre_y = (base.x0 + base.x1) / 2, (base.y0 + base.y1) / 2
+    crossings.sort(key=lambda point: abs(point[0] - centre_x) + abs(point[1] - centre_y))
+    edge = template.a("keepout", "li")
+    for x, y in crossings:
+        room = mcon_room(rules, x, y)
+        if base.contains(room):
+            cell.pin(net, "M1", base, direction)
+            return base
+    for x, y in crossings:
+        room = mcon_room(rules, x, y)
+        overlap_y0 = max(base.y0, min(room.y0, base.y1 - rules.li))
+        overlap_y1 = min(base.y1, max(room.y1, base.y0 + rules.li))
+        tab = room.union_box(Rect(base.x0, overlap_y0, base.x1, overlap_y1))
+        if tab.x0 < edge or tab.x1 > cell.width - edge:
+            continue
+        if all(gap(tab, other) >= rules.li_space for other in others):
+            cell.add("M1", tab, net)
+            cell.pin(net, "M1", tab, direction)
+            return tab
+    raise ValueError(f"{cell.name}: no track crossing for pin {net} near {base}")
