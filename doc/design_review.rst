@@ -22,7 +22,8 @@ Findings of the first review
        28.8 to 57.6 um from a tap, and LU.2 and LU.3 fail on the routed block.
      - high
      - pass ``-distance 14.4``, derived by a function that models tapcell's pattern (worst row start 14.49 um)
-     - not built yet: the platform brings the tests of the distance function and signoff's routed DRC
+     - tests/test_taps.py (the pattern with its row starts, and d just past the limit); signoff run: routed DRC of
+       the comparator
    * - R2
      - diode_2 in 2 sites puts two abutted diodes 0.67 um apart, under Magic's MV N-diode spacing of 1.07 um; a
        diode drawn edge to edge sits 0.15 um from inv_1's diffusion (diff/tap.15a).
@@ -64,7 +65,8 @@ Findings of the first review
        never picks decap_4.
      - high
      - set_dont_touch on the spares before floorplan; decap_4 and diode_2 placed by our own step before the fillers
-     - not built yet: the comparator block brings signoff's routed check
+     - signoff run: routed, on the comparator with every row cell built so far; spare_1 and decap_4 are not built
+       yet and bring their own placement steps
    * - R9
      - The reference device map has no diode and renames w, l and nf, which the kit's subcircuits do not take.
      - medium
@@ -112,8 +114,8 @@ below, with what we did about it.
        are joined by nothing. LVS can still match by the common label.
      - every block of more than one row gets at least one VPWR and one VGND met4 strap with vias to every rail,
        whatever its width; 60 um stays the pitch for more straps
-     - not built yet: the platform's pdn.tcl brings it, and signoff's routed check on the comparator; listed in
-       signoff/pending
+     - fixed: platform/elkora_hv/pdn.tcl sets at least one pair; signoff run: routed LVS and DRC of the
+       comparator, whose core of 38.4 um gets one pair
    * - S2
      - spare_1 has output pins only and all five gate inputs on its tie's LO net, so a metal change cannot free
        and drive one input.

@@ -21,7 +21,7 @@ SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 SLEW_FIRST, SLEW_LAST = 0.05, 3.0       # ns, 20 to 80 percent
 LOAD_FIRST = 0.0005                     # pF
 MAX_TRANSITION = 3.0                    # ns, the top of the slew index
-TABLE_POINTS = 7
+TABLE_POINTS = liberty.TABLE_POINTS
 CANDIDATES = 13                         # simulated along each axis; the table keeps seven of them
 ALLOWANCE = (0.05, 0.002)               # signoff's arcs bar: 5 percent or 2 ps
 SIZING_STEPS = 8

@@ -30,9 +30,10 @@ def cell_lef(cell, tech, site):
     pin_layer = tech.route["pinlayer"]
     if pin_layer not in KIT_NAMES:
         raise LefError(f"ROUTE pinlayer {pin_layer} is no routing layer")
-    lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0.000 0.000 ;", f"  FOREIGN {cell.name} 0.000 0.000 ;",
-             f"  SIZE {number(cell.width)} BY {number(cell.height)} ;", "  SYMMETRY Y ;",
-             f"  SITE {site} ;"]
+    # Rows alternate R0 and MX, so every cell takes both flips.
+    lines = [f"MACRO {cell.name}", f"  CLASS {cell.properties.get('LEFclass', 'CORE')} ;", "  ORIGIN 0.000 0.000 ;",
+             f"  FOREIGN {cell.name} 0.000 0.000 ;", f"  SIZE {number(cell.width)} BY {number(cell.height)} ;",
+             f"  SYMMETRY {cell.properties.get('LEFsymmetry', 'X Y')} ;", f"  SITE {site} ;"]
     placed = []
     for pin in cell.pins:
         layer = pin.layer if pin.use in SUPPLIES else pin_layer

@@ -3,6 +3,9 @@ from bisect import bisect_right
 from dataclasses import dataclass, field
 
 
+TABLE_POINTS = 7
+
+
 class LibertyError(ValueError):
     pass
 
@@ -127,10 +130,13 @@ def write(path, corner, cells):
               "    default_input_pin_cap : 0;", "    default_output_pin_cap : 0;", "    default_fanout_load : 1;",
               "    default_leakage_power_density : 0;", ""]
     lines += ["    /* TEMPLATES */"]
-    for kind, name in (("lu_table_template", "delay_template"), ("power_lut_template", "energy_template")):
-        lines += [f"    {kind} ({name}) {{", "        variable_1 : input_net_transition;",
-                  "        variable_2 : total_output_net_capacitance;", '        index_1 ("1, 2");',
-                  '        index_2 ("1, 2");', "    }"]
+    # Every table states its own indices; the templates hold as many placeholder points, which ABC insists on.
+    placeholder = ", ".join(str(point) for point in range(1, TABLE_POINTS + 1))
+    for kind, name, slew in (("lu_table_template", "delay_template", "input_net_transition"),
+                             ("power_lut_template", "energy_template", "input_transition_time")):
+        lines += [f"    {kind} ({name}) {{", f"        variable_1 : {slew};",
+                  "        variable_2 : total_output_net_capacitance;", f'        index_1 ("{placeholder}");',
+                  f'        index_2 ("{placeholder}");', "    }"]
     for cell in cells:
         lines.append("")
         lines += cell_lines(cell)

@@ -62,7 +62,7 @@ class Template:
         """An empty cell of that many sites with rails, straps, wells, thick oxide and implant bands."""
         width, height = sites * self.site, self.height
         cell = Cell(name, width, height)
-        cell.properties.update({"LEFclass": "CORE", "LEFsite": self.site_name, "LEFsymmetry": self.get("site", "symmetry")})
+        cell.properties.update({"LEFclass": "CORE", "LEFsite": self.site_name, "LEFsymmetry": "X Y"})
         well = self.a("nwell", "side_overhang")
         cell.add("NW", Rect(-well, self.a("nwell", "bottom"), width + well, self.a("nwell", "top")))
         oxide = self.a("hvi", "side_overhang")

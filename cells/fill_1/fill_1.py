@@ -1,3 +1,5 @@
 def build(tech, template, name="elkora__fill_1", sites=1):
     """Rails, wells, thick oxide and implant bands, nothing else."""
-    return template.new_cell(name, sites, tech)
+    cell = template.new_cell(name, sites, tech)
+    cell.properties["LEFclass"] = "CORE SPACER"
+    return cell

@@ -6,6 +6,7 @@ def build(tech, template, name="elkora__tap_1", sites=1):
     """Well and substrate ties: a p tap strip on the VGND edge and an n tap strip on the VPWR edge."""
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    cell.properties["LEFclass"] = "CORE WELLTAP"
     half = template.a("tap", "strip_height") // 2
 
     # Strips run the full width, so abutted taps merge; their implants are drawn as Magic grows them.

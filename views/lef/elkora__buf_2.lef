@@ -7,7 +7,7 @@ MACRO elkora__buf_2
   ORIGIN 0.000 0.000 ;
   FOREIGN elkora__buf_2 0.000 0.000 ;
   SIZE 3.360 BY 4.070 ;
-  SYMMETRY Y ;
+  SYMMETRY X Y ;
   SITE elkora_hv ;
   PIN VGND
     DIRECTION INOUT ;

@@ -7,7 +7,7 @@ MACRO elkora__inv_1
   ORIGIN 0.000 0.000 ;
   FOREIGN elkora__inv_1 0.000 0.000 ;
   SIZE 1.440 BY 4.070 ;
-  SYMMETRY Y ;
+  SYMMETRY X Y ;
   SITE elkora_hv ;
   PIN VGND
     DIRECTION INOUT ;

@@ -3,11 +3,11 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO elkora__tap_1
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0.000 0.000 ;
   FOREIGN elkora__tap_1 0.000 0.000 ;
   SIZE 0.480 BY 4.070 ;
-  SYMMETRY Y ;
+  SYMMETRY X Y ;
   SITE elkora_hv ;
   PIN VGND
     DIRECTION INOUT ;

@@ -43,14 +43,14 @@ library (elkora__tt_025C_3v30) {
     lu_table_template (delay_template) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 ("1, 2");
-        index_2 ("1, 2");
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
     power_lut_template (energy_template) {
-        variable_1 : input_net_transition;
+        variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
-        index_1 ("1, 2");
-        index_2 ("1, 2");
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
 
     cell (elkora__tap_1) {

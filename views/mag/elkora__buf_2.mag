@@ -251,5 +251,5 @@ string MASKHINTS_NSDM 0 42 672 377 0 772 672 856
 string MASKHINTS_PSDM 0 377 672 772 0 -42 672 42
 string LEFclass CORE
 string LEFsite elkora_hv
-string LEFsymmetry Y
+string LEFsymmetry X Y
 << end >>

@@ -32,7 +32,7 @@ string MASKHINTS_HVI -66 -84 162 898
 string MASKHINTS_HVNTM -22 70 118 346
 string MASKHINTS_NSDM 0 42 96 377 0 772 96 856
 string MASKHINTS_PSDM 0 377 96 772 0 -42 96 42
-string LEFclass CORE
+string LEFclass CORE SPACER
 string LEFsite elkora_hv
-string LEFsymmetry Y
+string LEFsymmetry X Y
 << end >>

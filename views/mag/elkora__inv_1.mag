@@ -144,5 +144,5 @@ string MASKHINTS_NSDM 0 42 288 377 0 772 288 856
 string MASKHINTS_PSDM 0 377 288 772 0 -42 288 42
 string LEFclass CORE
 string LEFsite elkora_hv
-string LEFsymmetry Y
+string LEFsymmetry X Y
 << end >>

@@ -196,5 +196,5 @@ string MASKHINTS_NSDM 0 42 480 377 0 772 480 856
 string MASKHINTS_PSDM 0 377 480 772 0 -42 480 42
 string LEFclass CORE
 string LEFsite elkora_hv
-string LEFsymmetry Y
+string LEFsymmetry X Y
 << end >>

@@ -1,0 +1,56 @@
+# PROCESS AND LIBRARIES
+export PROCESS = 130
+export ELKORA_HOME ?= $(abspath $(PLATFORM_DIR)/../..)
+
+export TECH_LEF ?= $(ELKORA_HOME)/views/lef/elkora_hv.tlef
+export SC_LEF ?= $(ELKORA_HOME)/build/platform/elkora_hv/elkora_hv_merged.lef
+export LIB_FILES ?= $(ELKORA_HOME)/views/lib/elkora__tt_025C_3v30.lib \
+                    $(ADDITIONAL_LIBS)
+export GDS_FILES ?= $(wildcard $(ELKORA_HOME)/build/gds/elkora__*.gds) \
+                    $(ADDITIONAL_GDS)
+
+export DONT_USE_CELLS += elkora__tap_1 elkora__fill_1  # row cells, never logic
+
+# Wider fills go in front, because filler_placement tries the masters in this order.
+export FILL_CELLS ?= \
+    elkora__fill_1
+
+# SYNTHESIS
+export TIEHI_CELL_AND_PORT = elkora__tiehilo_1 HI
+export TIELO_CELL_AND_PORT = elkora__tiehilo_1 LO
+export MIN_BUF_CELL_AND_PORTS = elkora__buf_2 A X
+
+export ABC_DRIVER_CELL = elkora__buf_2
+export ABC_LOAD_IN_FF = 10
+
+# The Liberty is in ns and ABC takes ps.
+ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
+  ifneq ($(wildcard $(SDC_FILE)),)
+    export ABC_CLOCK_PERIOD_IN_PS := $(shell sed -nE "s/^set\s+clk_period\s+(\S+).*|.*-period\s+(\S+).*/\1\2/p" $(SDC_FILE) | head -1 | awk '{print $$1 * 1000}')
+  endif
+endif
+
+# FLOORPLAN
+export PLACE_SITE = elkora_hv
+export IO_PLACER_H ?= met3
+export IO_PLACER_V ?= met2
+
+export TAP_CELL_NAME = elkora__tap_1
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+
+# PLACE
+export PLACE_DENSITY ?= 0.60
+
+# ROUTE
+export MIN_ROUTING_LAYER ?= met1
+export MAX_ROUTING_LAYER ?= met4
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+
+# No antenna diode is drawn yet and the technology LEF carries no antenna rules.
+export SKIP_ANTENNA_REPAIR ?= 1
+export SKIP_ANTENNA_REPAIR_POST_DRT ?= 1
+
+# FINISHING
+export KLAYOUT_TECH_FILE = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyt
+export GDS_LAYER_MAP = $(PLATFORM_DIR)/elkora_hv.map

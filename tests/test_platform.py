@@ -1,0 +1,88 @@
+import os
+import re
+from glob import glob
+from pathlib import Path
+
+import pytest
+
+from elkora import build, template
+
+ROOT = Path(__file__).resolve().parent.parent
+PLATFORM = ROOT / "platform" / "elkora_hv"
+PREFIX = "elkora__"
+
+
+def settings(path):
+    """{NAME: value} of the export lines of a config.mk, continuation lines joined."""
+    text = re.sub(r"\\\n", " ", path.read_text())
+    found = {}
+    for line in text.splitlines():
+        matched = re.match(r"\s*export\s+(\w+)\s*(\?=|\+=|:=|=)\s*(.*)$", line)
+        if matched:
+            name, how, value = matched.groups()
+            found[name] = f"{found.get(name, '')} {value}".strip() if how == "+=" else value.strip()
+    return found
+
+
+def expand(value):
+    places = {"PLATFORM_DIR": str(PLATFORM), "ELKORA_HOME": str(ROOT), "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+              "ADDITIONAL_LIBS": "", "ADDITIONAL_GDS": ""}
+    value = re.sub(r"\$\((\w+)\)", lambda name: places.get(name.group(1), name.group(0)), value)
+    return re.sub(r"\$\(wildcard ([^)]*)\)", r"\1", value)
+
+
+@pytest.fixture(scope="module")
+def config():
+    return settings(PLATFORM / "config.mk")
+
+
+def test_config_names_only_library_cells(config):
+    built = {PREFIX + name for name in build.cell_names()}
+    named = {word for value in config.values() for word in value.split() if re.fullmatch(rf"{PREFIX}\w+", word)}
+    assert named, "config.mk names no cell"
+    assert named <= built, f"config.mk names cells the library lacks: {sorted(named - built)}"
+
+
+def test_config_names_the_row_cells_it_must(config):
+    assert config["TAP_CELL_NAME"] == f"{PREFIX}tap_1"
+    assert config["TIEHI_CELL_AND_PORT"].split() == [f"{PREFIX}tiehilo_1", "HI"]
+    assert config["TIELO_CELL_AND_PORT"].split() == [f"{PREFIX}tiehilo_1", "LO"]
+    assert config["FILL_CELLS"].split()[-1] == f"{PREFIX}fill_1"
+
+
+def test_config_files_exist(config):
+    makefile = (ROOT / "Makefile").read_text()
+    for name, value in config.items():
+        for word in expand(value).split():
+            if "/" not in word or "(" in word or ")" in word:
+                continue
+            relative = Path(word).relative_to(ROOT) if word.startswith(str(ROOT)) else None
+            if relative and relative.parts[0] == "build":
+                # Generated: the GDS by make cells, the merged LEF by the Makefile's own rule.
+                made = relative.parts[1] == "gds" or str(relative) in makefile
+                assert made, f"{name}: nothing makes {relative}"
+            elif "*" in word:
+                assert glob(word), f"{name}: {word} matches no file"
+            else:
+                assert Path(word).exists(), f"{name}: {word} does not exist"
+
+
+def test_tracks_follow_the_template():
+    rows = template.load()
+    tracks = {}
+    for line in (PLATFORM / "make_tracks.tcl").read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["make_tracks"]:
+            tracks[words[1]] = {words[index].lstrip("-"): float(words[index + 1]) for index in range(2, len(words), 2)}
+    vertical = (rows.get("tracks", "vertical_offset"), rows.get("tracks", "vertical_pitch"))
+    horizontal = (rows.get("tracks", "horizontal_offset"), rows.get("tracks", "horizontal_pitch"))
+    for layer in ("li1", "met1", "met2"):
+        assert (tracks[layer]["x_offset"], tracks[layer]["x_pitch"]) == vertical, layer
+        assert (tracks[layer]["y_offset"], tracks[layer]["y_pitch"]) == horizontal, layer
+
+
+def test_cells_can_sit_in_flipped_rows():
+    # Rows alternate R0 and MX, and tapcell and the placers put a master in an MX row only with X symmetry.
+    for path in sorted((ROOT / "views" / "lef").glob(f"{PREFIX}*.lef")):
+        symmetry = re.search(r"^\s*SYMMETRY\s+([^;]*);", path.read_text(), re.MULTILINE)
+        assert symmetry and "X" in symmetry.group(1).split(), f"{path.name} cannot be flipped into an MX row"

@@ -1,0 +1,98 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from elkora import taps
+from elkora.geometry import to_um, um
+from elkora.taps import TapError
+
+ROOT = Path(__file__).resolve().parent.parent
+TAPCELL_TCL = ROOT / "platform" / "elkora_hv" / "tapcell.tcl"
+
+
+@pytest.fixture(scope="module")
+def geometry():
+    return taps.row_geometry()
+
+
+def model(geometry, rows, length, distance):
+    return [[to_um(x) for x in taps.tapcell_columns(row, rows, um(length), um(distance), geometry)]
+            for row in range(rows)]
+
+
+def test_inner_rows_alternate_between_d_and_2d(geometry):
+    every_d = [14.4, 28.8, 43.2, 57.6, 72.0, 86.4]
+    assert model(geometry, 5, 100.8, 14.4) == [every_d, [28.8, 57.6, 86.4], [14.4, 43.2, 72.0],
+                                               [28.8, 57.6, 86.4], every_d]
+
+
+def test_distance_off_the_site_grid_rounds_d_and_2d_down_apart(geometry):
+    columns = model(geometry, 3, 100.8, 14.7)
+    assert columns[0] == [14.4, 28.8, 43.2, 57.6, 72.0, 86.4]
+    assert columns[1] == [29.28, 58.56, 87.84]
+
+
+def test_narrow_block_leaves_odd_rows_without_a_tap(geometry):
+    columns = model(geometry, 5, 28.8, 14.4)
+    assert columns[1] == columns[3] == []
+    assert taps.worst_distance(14.4, 5, 28.8, geometry).distance <= taps.LATCH_UP  # the neighbours' taps reach
+
+
+def test_block_shorter_than_one_distance_gets_no_tap(geometry):
+    assert taps.worst_distance(14.4, 4, 14.4, geometry).distance == math.inf
+
+
+def test_plan_distance_is_derived(geometry):
+    assert taps.derive_distance(geometry=geometry) == 14.4
+
+
+def test_worst_point_is_a_row_start(geometry):
+    worst = taps.worst_case(14.4, geometry)
+    assert worst.x == pytest.approx(0.15, abs=1e-9)       # the diffusion keep-out
+    assert worst.along == pytest.approx(14.49, abs=1e-9)  # contact centre at d + 0.24
+    assert worst.distance == pytest.approx(math.hypot(14.49, 1.855), abs=1e-9)
+
+
+def test_next_site_is_refused(geometry):
+    with pytest.raises(TapError, match=r"15\.08"):
+        taps.checked_distance(14.88, geometry=geometry)
+
+
+def test_limit_is_held_to_the_hundredth(geometry):
+    with pytest.raises(TapError):
+        taps.checked_distance(14.88, limit=15.08, geometry=geometry)
+    assert taps.checked_distance(14.88, limit=15.09, geometry=geometry) == 14.88
+
+
+def test_platform_passes_the_derived_distance(geometry):
+    found = re.search(r"-distance\s+([0-9.]+)", TAPCELL_TCL.read_text())
+    assert found, f"{TAPCELL_TCL} gives tapcell no -distance"
+    assert float(found.group(1)) == taps.derive_distance(geometry=geometry)
+
+
+@pytest.mark.skipif(shutil.which("openroad") is None, reason="OpenROAD is not installed")
+@pytest.mark.parametrize("distance, rows, length", [(14.4, 5, 100.8), (14.7, 6, 60.48), (14.4, 4, 28.8)])
+def test_model_matches_openroad_tapcell(tmp_path, geometry, distance, rows, length):
+    site, height = to_um(geometry.site), to_um(geometry.height)
+    (tmp_path / "tap.lef").write_text(
+        f"VERSION 5.8 ;\nSITE row\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {site} BY {height} ;\nEND row\n"
+        f"MACRO tap\n  CLASS CORE ;\n  SIZE {to_um(geometry.tap_width)} BY {height} ;\n  SYMMETRY X Y ;\n"
+        f"  SITE row ;\nEND tap\nEND LIBRARY\n")
+    (tmp_path / "top.v").write_text("module top (); endmodule\n")
+    (tmp_path / "taps.tcl").write_text(
+        "read_lef tap.lef\nread_verilog top.v\nlink_design top\n"
+        f"initialize_floorplan -die_area {{0 0 {length} {rows * height}}} "
+        f"-core_area {{0 0 {length} {rows * height}}} -site row\n"
+        f"tapcell -distance {distance} -tapcell_master tap\n"
+        "foreach inst [[ord::get_db_block] getInsts] { puts \"TAP [$inst getLocation]\" }\n")
+    run = subprocess.run(["openroad", "-exit", "-no_init", "taps.tcl"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    placed = [[] for _ in range(rows)]
+    for x, y in re.findall(r"^TAP (\d+) (\d+)$", run.stdout, re.MULTILINE):
+        placed[round(int(y) / 1000 / height)].append(int(x) / 1000)
+    assert [sorted(row) for row in placed] == model(geometry, rows, length, distance)

@@ -14,9 +14,11 @@ On a fresh machine of the project's kind (Magic, Netgen, KLayout, ngspice and `s
 under PDK_ROOT):
 
 ```
-make          # installs the package, builds the layouts, extracts and characterises: build/gds, build/views
-make test     # pytest, then the whole sign-off; fails when sign-off fails
+make          # installs the package, builds the layouts, extracts, characterises and routes the comparator
+make test     # pytest, the comparator, then the whole sign-off; fails when sign-off fails
 ```
+
+`make` also needs OpenROAD-flow-scripts at FLOW_HOME (default /opt/orfs/flow) with Yosys and OpenROAD on PATH.
 
 `make views` copies the built views over the committed ones in views/, characterising on the way; run it after
 changing a generator, schematic, template or the technology file, and commit the result.
@@ -60,6 +62,20 @@ The committed views are generated files; `signoff`'s rebuilt check compares them
 cards that signoff's decks include. Tables are 7 by 7 over input slew (0.05 to 3.0 ns, 20 to 80 percent) and load
 (0.5 fF to max_capacitance), with the inner points placed where the delay bends. Delays are at 50 percent, and a
 delay is the slowest over the side states its `when` allows.
+
+## Platform and block
+
+platform/elkora_hv is our own OpenROAD-flow-scripts platform for the row; the flow reads it through PLATFORM_DIR
+and nothing is copied into the flow's folder. It takes the technology LEF views/lef/elkora_hv.tlef, written from
+tech/sky130A.json, and a cell LEF that `make` merges from views/lef into build/platform/elkora_hv. Tracks come from
+the template (0.48 um across, 0.37 um up on met1), pdn.tcl draws met1 rails on the rows and at least one VPWR and
+one VGND met4 strap pair, and tapcell.tcl places elkora__tap_1 at the distance that `python -m elkora.taps` derives
+from the latch-up rules LU.2 and LU.3 and from tapcell's own pattern. Parasitics are the kit's RC figures, and the
+KLayout technology is the kit's.
+
+blocks/eq4 is a 4-bit equality comparator with a 2-bit constant block identifier, so that synthesis places tie
+cells. `make block` runs the flow on it and leaves build/block/6_final.odb and 6_final.gds, which signoff's routed
+check reads. The block uses every row cell built so far.
 
 ## Sign-off
 
