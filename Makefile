@@ -3,7 +3,7 @@ export TIMEFORMAT := step took %R s
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all install cells views xor extract characterise block test pytest signoff clean
+.PHONY: all install cells views xor extract characterise block corners test pytest signoff clean
 
 all: characterise block
 
@@ -56,7 +56,11 @@ pytest: characterise
 signoff: characterise
 	$(SIGNOFF) run signoff/elkora.toml
 
-test: pytest block
+# The spread rows at all five corners; tt and ss run again in the whole sign-off.
+corners: characterise
+	time $(SIGNOFF) run signoff/elkora_corners.toml --only spec
+
+test: pytest block corners
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . | sed 's/^/  /'
 	time $(SIGNOFF) run signoff/elkora.toml
 

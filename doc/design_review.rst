@@ -135,7 +135,8 @@ below, with what we did about it.
        so inv_vm_frac can miss at sf while CI passes.
      - ``make test`` runs ``make corners`` and fails with it; the corners configuration takes its rows unchanged
        from the locked main limits
-     - not built yet: the spread bench brings it; listed in signoff/pending
+     - fixed: ``make test`` runs ``make corners``, whose configuration includes the main configuration and both
+       locked limits files
 
 Review of the changes to the plan
 ---------------------------------
@@ -175,12 +176,14 @@ reviewer ran Magic, netgen and ngspice on small layouts and decks of its own for
        0.21 um from the other gate, which takes 0.48 um of each device's far side. L = 0.875 um gives 6.8 fF at tt
        (6.74 to 6.87 fF over five corners); the 9 fF stretch is out of reach even at L = 1.105 um (8.46 fF).
      - medium
-     - taken: each gate is drawn as long as the other gate's contact pad allows, and the stretch row is listed
-       as out of reach
+     - taken in another form: each gate runs off its diffusion at one end, so only one side of each device needs
+       contacts and the other gate's contact pad sits beyond the diffusion. Both gates are 0.975 um long, and
+       decap_c is 9.28 to 9.43 fF over the five corners (``make corners``), so the stretch row is met
    * - C5
      - decap_4's drains are not contacted, so Magic extracts each on a floating net of its own.
      - low
-     - taken: both sides of each gate are contacted to the device's rail
+     - taken: each device has diffusion on one side of its gate only, contacted to its rail; signoff run: lvs of
+       elkora__decap_4
    * - C6
      - spare_1's stubs are inside the cell, so cutting one in one instance needs a new master with its own views,
        and without a LEF pin OpenROAD cannot route to the freed pad.
@@ -194,4 +197,5 @@ reviewer ran Magic, netgen and ngspice on small layouts and decks of its own for
    * - C8
      - ``make corners`` has no line in the CI budget.
      - low
-     - open until the spread bench is built; its time will be measured and reported
+     - taken: ``make corners`` is a step of ``make test``, and its time is reported with the CI steps (20 s on
+       8 cores)

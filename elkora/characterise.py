@@ -56,11 +56,12 @@ class Arc:
     states: tuple                       # side inputs that let the pin through, as ((name, level), ...)
 
 
-# Tap and fill cells carry no logic and are kept out of synthesis and resizing. The tie cell stays usable,
+# Tap, fill and decap cells carry no logic and are kept out of synthesis and resizing. The tie cell stays usable,
 # because hilomap places it and repair_tie_fanout copies it.
 CELLS = (
     Cell("elkora__tap_1", flags=("dont_touch", "dont_use")),
     Cell("elkora__fill_1", flags=("dont_touch", "dont_use")),
+    Cell("elkora__decap_4", flags=("dont_touch", "dont_use")),
     Cell("elkora__tiehilo_1", outputs=(("HI", "1"), ("LO", "0"))),
     Cell("elkora__inv_1", ("A",), (("Y", "!A"),)),
     Cell("elkora__buf_2", ("A",), (("X", "A"),)),

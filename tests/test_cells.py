@@ -8,7 +8,7 @@ from elkora.geometry import Rect, Shape
 from elkora.netlist import read_schematic
 from elkora.tech import MissingRule
 
-SITES = {"tap_1": 1, "fill_1": 1, "inv_1": 3, "buf_2": 7, "nand2_1": 5, "nor2_1": 5, "tiehilo_1": 5}
+SITES = {"tap_1": 1, "fill_1": 1, "decap_4": 4, "inv_1": 3, "buf_2": 7, "nand2_1": 5, "nor2_1": 5, "tiehilo_1": 5}
 
 
 def tech_with(tmp_path, change):
@@ -128,4 +128,4 @@ def test_schematic_gates_are_at_least_half_a_micron(real):
         for device in read_schematic(build.ROOT / "cells" / name / f"{name}.sp", real).devices:
             assert round(device.l * 10000) >= 5000, f"{name} {device.name} l={device.l}"
             count += 1
-    assert count == 20  # every FET of the seven schematics
+    assert count == 22  # every FET of the schematics

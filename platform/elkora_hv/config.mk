@@ -9,7 +9,7 @@ export LIB_FILES ?= $(ELKORA_HOME)/views/lib/elkora__tt_025C_3v30.lib \
 export GDS_FILES ?= $(wildcard $(ELKORA_HOME)/build/gds/elkora__*.gds) \
                     $(ADDITIONAL_GDS)
 
-export DONT_USE_CELLS += elkora__tap_1 elkora__fill_1  # row cells, never logic
+export DONT_USE_CELLS += elkora__tap_1 elkora__fill_1 elkora__decap_4  # row cells, never logic
 
 # Wider fills go in front, because filler_placement tries the masters in this order.
 export FILL_CELLS ?= \
@@ -43,6 +43,7 @@ export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 export PLACE_DENSITY ?= 0.60
 
 # ROUTE
+export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/rowcells.tcl
 export MIN_ROUTING_LAYER ?= met1
 export MAX_ROUTING_LAYER ?= met4
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl

@@ -81,6 +81,20 @@ library (elkora__tt_025C_3v30) {
         }
     }
 
+    cell (elkora__decap_4) {
+        area : 7.8144;
+        dont_touch : true;
+        dont_use : true;
+        pg_pin (VPWR) {
+            voltage_name : VPWR;
+            pg_type : primary_power;
+        }
+        pg_pin (VGND) {
+            voltage_name : VGND;
+            pg_type : primary_ground;
+        }
+    }
+
     cell (elkora__tiehilo_1) {
         area : 9.768;
         cell_leakage_power : 2.80505e-07;

@@ -29,6 +29,7 @@ changing a generator, schematic, template or the technology file, and commit the
 |---|---|---|---|
 | elkora__tap_1 | n-well tie to VPWR, substrate tie to VGND | 1 | 1.9536 |
 | elkora__fill_1 | rails and bands only | 1 | 1.9536 |
+| elkora__decap_4 | VPWR to VGND capacitance, 9.36 fF at tt and 3.3 V | 4 | 7.8144 |
 | elkora__tiehilo_1 | HI = 1, LO = 0 | 5 | 9.768 |
 | elkora__inv_1 | Y = !A | 3 | 5.8608 |
 | elkora__buf_2 | X = A, two-finger output | 7 | 13.6752 |
@@ -37,6 +38,7 @@ changing a generator, schematic, template or the technology file, and commit the
 
 Device sizes (w/l in um) are in each schematic: inv_1 and nand2_1 have n devices of 0.75 and p devices of 1.5,
 nor2_1 0.73 and 1.48, buf_2 0.75 and 1.2 on all three fingers, tiehilo_1 0.75 on all four, every gate 0.5 long.
+decap_4 has one n gate of 1.01 by 0.975 um on VPWR and one p gate of 1.5 by 0.975 um on VGND.
 
 Cells have no taps of their own, so every row needs elkora__tap_1 within the latch-up distance of each diffusion.
 The cells still to be built are listed in signoff/pending.
@@ -75,7 +77,16 @@ KLayout technology is the kit's.
 
 blocks/eq4 is a 4-bit equality comparator with a 2-bit constant block identifier, so that synthesis places tie
 cells. `make block` runs the flow on it and leaves build/block/6_final.odb and 6_final.gds, which signoff's routed
-check reads. The block uses every row cell built so far.
+check reads. The block uses every row cell built so far. filler_placement fills a gap with the first master that
+fits, so platform/elkora_hv/rowcells.tcl places one elkora__decap_4 at the left end of every free run of four sites
+or more before global routing, and the fillers take the rest.
+
+## Spread and mismatch
+
+benches/spread.sp measures the inv_1 switching threshold, the tie outputs' offsets from the rails with 1 uA drawn
+or fed, and the decap_4 capacitance at 3.3 V, in one ngspice session a corner. The whole sign-off runs it at tt and
+ss, with 30 mismatch samples at tt. `make corners`, a step of `make test`, runs the same rows at ff_n40C_3v60,
+sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. doc/spread.md gives the figures.
 
 ## Sign-off
 

@@ -32,12 +32,14 @@ with it. signoff/elkora_corners.toml includes both locked limits files, so the r
 
 ## decap_4
 
-Four sites. One thick-oxide nfet in the n band with its gate on VPWR and both sides on VGND, and one thick-oxide
-pfet in the p band with its gate on VGND and both sides on VPWR. Both gate contacts sit between the rows, and each
-must be 0.21 um from the other gate, so each gate is as long as the other gate's contact pad allows, about 0.86 um,
-over the full band width (1.01 um n, 1.5 um p). The n gate's contact is strapped in li1 up to VPWR across the p
-device's VPWR strap, and the p gate's down to VGND, so no li1 crosses a net of its own. The review measured 6.8 fF
-for this size at tt and 3.3 V, so the 9 fF stretch is out of reach.
+Four sites. One thick-oxide nfet in the n band with its gate on VPWR and its diffusion on VGND, and one
+thick-oxide pfet in the p band with its gate on VGND and its diffusion on VPWR. Each gate runs off its diffusion at
+one end, past it by the poly overhang, so each device has diffusion and contacts on one side of its gate only. The
+other gate's contact pad then sits beyond the diffusion, and both gates are 0.975 um long over the full band width
+(1.01 um n, 1.5 um p). The n gate's contact is strapped in li1 up to VPWR across the p device's VPWR strap, and the
+p gate's down to VGND, so no li1 crosses a net of its own. The first layout, with both sides of each gate
+contacted and 0.86 um gates, gave 6.8 fF at tt and 3.3 V. The drawn cell gives 9.36 fF, so the 9 fF stretch is met
+(doc/spread.md).
 
 ## diode_2
 
