@@ -1,0 +1,238 @@
+import math
+import re
+import statistics
+
+import pytest
+
+from elkora import characterise, models, netlist, spread, tech
+from elkora.spread import SpreadError
+
+CELLS = characterise.ROOT / "cells"
+EPSILON_0 = 8.8541878128e-12            # F/m
+LOAD = 1e-6                             # A, drawn from HI and fed into LO
+SMALL_VDS = 1e-3                        # V, for the on-resistance
+OFFSET = 0.01                           # V, the threshold step for the sensitivities
+SEEDS = tuple(range(1, 31))
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return characterise.corners()[spread.TYPICAL]
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    found = spread.run(spread.TYPICAL)[0]
+    return found, (spread.FOLDER / spread.TYPICAL / "run.log").read_text()
+
+
+@pytest.fixture(scope="module")
+def library(corner):
+    return models.Library(corner["process"])
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return tech.load().devices
+
+
+def schematic(name):
+    return netlist.read_schematic(CELLS / name / f"{name}.sp")
+
+
+def geometry(instance):
+    return {"w": instance.w, "l": instance.l, "nf": float(instance.nf), "mult": 1.0}
+
+
+def second_simulation(name, corner, netlist_lines, control, names):
+    """Figures of a small deck of the kit's own devices at the corner, run like the bench."""
+    lines = [f"* {name}", *characterise.model_lines(corner["process"], characterise.pdk_root()),
+             f".temp {corner['temp']}", f"vpwr vpwr 0 {corner['vdd']}", *netlist_lines,
+             ".control", *control, f'echo "{spread.END}"', ".endc", ".end"]
+    output = spread.simulate(spread.FOLDER / name, "\n".join(lines) + "\n")
+    return spread.figures(output, names)[0]
+
+
+def instance_line(instance, devices, nets):
+    device = devices[instance.generic]
+    ports = " ".join(nets[instance.nets[port]] for port in device.ports)
+    return f"{instance.name.lower()} {ports} {device.model} w={instance.w} l={instance.l} nf={instance.nf}"
+
+
+def inner(instance, devices):
+    """ngspice's name of the kit's MOSFET inside a subcircuit instance."""
+    return f"@m.{instance.name.lower()}.m{devices[instance.generic].model}"
+
+
+# RUNNER
+
+def test_deck_is_title_models_corner_cells_then_bench(tmp_path, corner):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench title\nvdd vpwr 0 {vdd}\n.control\nop\n.endc\n.end\n\n")
+    netlists = [spread.EXTRACTED / f"{name}.spice" for name in spread.CELLS]
+    lines = spread.deck_text(bench, corner, netlists, characterise.pdk_root()).splitlines()
+    assert lines[0] == "* bench title"
+    order = [lines.index(line) for line in (".param MC_MM_SWITCH=0", ".temp 25", ".param vdd=3.3",
+                                            f".include {netlists[0].resolve()}", "vdd vpwr 0 {vdd}")]
+    assert order == sorted(order)
+    assert lines[-4:] == [".control", f'echo "{spread.END}"', ".endc", ".end"] and lines.count(".end") == 1
+    mismatch = spread.deck_text(bench, corner, netlists, characterise.pdk_root(), mismatch=True)
+    assert ".param MC_MM_SWITCH=1" in mismatch.splitlines() and "MC_MM_SWITCH=0" not in mismatch
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(SpreadError, match="signoff extract"):
+        spread.run(folder=tmp_path / "run", extracted=tmp_path)
+
+
+def test_bench_without_end_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench title\nvdd vpwr 0 {vdd}\n")
+    with pytest.raises(SpreadError, match="does not end with .end"):
+        spread.run(folder=tmp_path / "run", bench=bench)
+
+
+def test_bench_that_ngspice_refuses_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench title\nvdd vpwr 0 {vdd}\nxinv a y 0 vpwr elkora__nowhere\n"
+                     ".control\nop\nprint v(y)\n.endc\n.end\n")
+    with pytest.raises(SpreadError, match="ngspice"):
+        spread.run(folder=tmp_path / "run", bench=bench)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: re.sub(r"^decap_c = (\S+)", r"decap_c = \1x", text, flags=re.M), "unreadable figure"),
+    (lambda text: re.sub(r"^tie_lo_rise = .*$", "tie_lo_rise =", text, flags=re.M), "unreadable figure"),
+    (lambda text: text[:text.index("decap_c")], "stops after 0 of 1"),
+    (lambda text: re.sub(r"^inv_vm .*\n", "", text, flags=re.M), "printed no inv_vm"),
+    (lambda text: re.sub(r"^(decap_c = .*)$", r"\1\n\1", text, flags=re.M), "decap_c twice"),
+    (lambda text: text.replace(spread.END, "Error: measure inv_vm failed\n" + spread.END), "ngspice reported"),
+])
+def test_garbled_or_truncated_output_fails(nominal, change, says):
+    text = nominal[1]
+    assert spread.figures(text, spread.FIGURES)
+    changed = change(text)
+    assert changed != text
+    with pytest.raises(SpreadError, match=says):
+        spread.figures(changed, spread.FIGURES)
+
+
+def test_output_of_fewer_runs_than_seeds_fails(nominal):
+    with pytest.raises(SpreadError, match="stops after 1 of 2"):
+        spread.figures(nominal[1], spread.FIGURES, 2)
+
+
+# HAND CALCULATIONS
+
+def test_decap_against_the_oxide_capacitance_of_its_gates(nominal, library, devices):
+    """Both gates are in strong inversion at 3.3 V (the n gate on VPWR, the p gate on VGND, each device's
+    channel, source, drain and body on the other rail, and |Vgs| = 3.3 V far above |Vt| of about 1 V), so each
+    adds its full oxide capacitance epsrox e0 / toxe over the drawn W x L. The extracted wiring between the
+    rails adds to it.
+
+    Hand 7.23 fF of gates (2.93 n, 4.30 p) and 1.83 fF of wiring make 9.06 fF; the bench measures 9.36 fF at tt,
+    a ratio of 1.03. The model's overlap capacitance adds about 1.14 fF, the shorter electrical length (dlc)
+    takes about 0.79 fF and the inversion charge centroid about 0.2 fF, each under 13 percent of the hand value
+    and partly cancelling, so the band is 0.8 to 1.25. A bench off by 2 (ratio 2.07 or 0.52) lands outside it."""
+    cell = schematic("decap_4")
+    oxide = 0.0
+    for instance in cell.devices:
+        rails = {instance.nets[port] for port in ("D", "S", "B")}
+        gate = "VPWR" if instance.generic == "nch_hv" else "VGND"
+        assert instance.nets["G"] == gate and rails == {"VPWR", "VGND"} - {gate}, instance.name
+        device = devices[instance.generic]
+        toxe = library.model_parameter(device, "toxe", geometry(instance))
+        epsrox = library.model_parameter(device, "epsrox", geometry(instance))
+        oxide += epsrox * EPSILON_0 / toxe * instance.w * instance.l * 1e-12 * 1e15
+    wiring = 0.0
+    for line in (spread.EXTRACTED / "elkora__decap_4.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc" and {words[1], words[2]} == {"VGND", "VPWR"}:
+            wiring += float(words[3]) * 1e15
+    hand = oxide + wiring
+    measured = nominal[0]["decap_c"]
+    assert 0.8 < measured / hand < 1.25, f"decap_c {measured:.3f} fF, hand {hand:.3f} fF"
+
+
+def test_tie_offsets_against_the_on_resistance_of_their_drivers(nominal, corner, devices):
+    """The on-resistance comes from a second simulation. The kit's model bin for W 0.75, L 0.5 has a negative
+    base u0 for the p device, which only its length and width terms make physical, so a hand Ron from u0, vth0
+    and Cox would not be worth a band. The driver of each output is simulated alone, its gate on the far
+    rail as the tie's diode-connected device holds it at DC, at 1 mV across it.
+
+    Hand 1 uA x 9.71 kOhm = 9.71 mV against tie_hi_drop 9.74 mV, and 1 uA x 2.96 kOhm = 2.96 mV against
+    tie_lo_rise 2.96 mV at tt. The bench's offsets of 10 and 3 mV leave the driver deep in its linear region,
+    where Ron at 10 mV differs from Ron at 1 mV by about 0.3 percent, and the diode-connected device leaves the
+    driver's gate on the rail at DC, so the ratios are 1.002 and 1.001. A gate hold that slipped by more than
+    about 0.1 V would leave the band of 5 percent, and so would a factor of 2 in the load, the offset or the node
+    measured."""
+    cell = schematic("tiehilo_1")
+    rails = {"VPWR": "vpwr", "VGND": "0"}
+    drivers = {}
+    for output, generic, far in (("HI", "pch_hv", "VGND"), ("LO", "nch_hv", "VPWR")):
+        found = [instance for instance in cell.devices
+                 if instance.generic == generic and output in (instance.nets["D"], instance.nets["S"])]
+        assert len(found) == 1, output
+        instance = found[0]
+        other = {instance.nets["D"], instance.nets["S"]} - {output}
+        assert len(other) == 1 and other <= set(rails), instance.name
+        drivers[output] = (instance, other.pop(), far)
+    lines, control = [], ["op"]
+    for output, (instance, rail, far) in drivers.items():
+        node = output.lower()
+        level = corner["vdd"] if rail == "VPWR" else 0.0
+        forced = level - SMALL_VDS if rail == "VPWR" else level + SMALL_VDS
+        nets = {**rails, output: node, instance.nets["G"]: rails[far]}
+        lines += [f"v{node} {node} 0 {forced}", instance_line(instance, devices, nets)]
+        control += [f"let ron_{node} = {SMALL_VDS} / abs(i(v{node}))", f"print ron_{node}"]
+    resistance = second_simulation("tie_on_resistance", corner, lines, control, ("ron_hi", "ron_lo"))
+
+    figures = nominal[0]
+    for figure, output in (("tie_hi_drop", "hi"), ("tie_lo_rise", "lo")):
+        hand = LOAD * resistance[f"ron_{output}"]
+        measured = figures[figure]
+        assert 0.95 < measured / hand < 1.05, f"{figure} {measured * 1e3:.3f} mV, hand {hand * 1e3:.3f} mV"
+
+
+def test_inverter_threshold_spread_against_pelgrom(library, corner, devices):
+    """sigma_Vt of each device is the model file's matching constant over sqrt(W L) of the drawn device: 8.2 mV um
+    over sqrt(0.75 x 0.5) = 13.4 mV for the n device and 12 mV um over sqrt(1.5 x 0.5) = 13.9 mV for the p device.
+    The sensitivities dVm/dVt come from a second simulation that steps each device's delvto, the parameter that
+    the mismatch term moves: 0.520 for the n device and 0.503 for the p device at tt (square law with Wp/Wn = 2
+    would give r/(1+r) and 1/(1+r), near 0.5 each). Hand sigma_Vm = 9.85 mV.
+
+    The bench with mismatch on seeds 1 to 30 measures 11.2 mV, a ratio of 1.14. The devices' drawn delvto for
+    these seeds spread 1.25 (n) and 1.20 (p) times the model's sigma, which is sampling: 30 samples put the
+    sample sigma within 0.67 to 1.34 of the true one 99 times in 100 (chi with 29 degrees of freedom), and Vm
+    follows delvto linearly here (to 0.1 mV). That range is the band. A bench off by 2 (2.28 or 0.57) lands
+    outside it."""
+    cell = schematic("inv_1")
+    sigma = {}
+    for instance in cell.devices:
+        constant = library.mismatch(devices[instance.generic])["delvto"]
+        sigma[instance.name] = constant / math.sqrt(instance.w * instance.l)
+        assert sigma[instance.name] == pytest.approx(
+            library.mismatch(devices[instance.generic], geometry(instance))["delvto"], rel=1e-9)
+
+    nets = {"A": "a", "Y": "y", "VPWR": "vpwr", "VGND": "0"}
+    lines = ["vin a 0 0", *(instance_line(instance, devices, nets) for instance in cell.devices)]
+    sweep = f"dc vin 0 {corner['vdd']} 0.5m"
+    control, names = [], []
+    for instance in cell.devices:
+        for label, step in (("up", OFFSET), ("down", -OFFSET)):
+            name = f"vm_{instance.name.lower()}_{label}"
+            control += [f"alter {inner(instance, devices)}[delvto] = {step}", sweep,
+                        f"meas dc {name} when v(y)=v(a)"]
+            names.append(name)
+        control.append(f"alter {inner(instance, devices)}[delvto] = 0")
+    thresholds = second_simulation("inv_sensitivity", corner, lines, control, tuple(names))
+    sensitivity = {instance.name: (thresholds[f"vm_{instance.name.lower()}_up"]
+                                   - thresholds[f"vm_{instance.name.lower()}_down"]) / (2 * OFFSET)
+                   for instance in cell.devices}
+    assert all(0 < value < 1 for value in sensitivity.values()), sensitivity
+    hand = math.sqrt(sum((sensitivity[name] * sigma[name]) ** 2 for name in sigma))
+
+    samples = spread.run(spread.TYPICAL, seeds=SEEDS)
+    measured = statistics.stdev(sample["inv_vm"] for sample in samples)
+    assert len(samples) == len(SEEDS)
+    assert 0.67 < measured / hand < 1.34, f"inv_vm sigma {measured * 1e3:.2f} mV, hand {hand * 1e3:.2f} mV"
