@@ -3,7 +3,7 @@ export TIMEFORMAT := step took %R s
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all install cells views xor extract characterise block corners test pytest signoff clean
+.PHONY: all install cells views xor extract characterise block corners datasheets test pytest signoff clean
 
 all: characterise block
 
@@ -59,6 +59,10 @@ signoff: characterise
 # The spread rows at all five corners; tt and ss run again in the whole sign-off.
 corners: characterise
 	time $(SIGNOFF) run signoff/elkora_corners.toml --only spec
+
+# Datasheets read the Liberty in views/lib and the spread figures of the last sign-off and corners runs.
+datasheets: install
+	$(PYTHON) -m elkora.datasheet
 
 test: pytest block corners
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . | sed 's/^/  /'

@@ -29,7 +29,7 @@ Findings of the first review
        diode drawn edge to edge sits 0.15 um from inv_1's diffusion (diff/tap.15a).
      - high
      - diode_2 takes 3 sites, one diode at most 0.37 um wide, 0.535 um from each side edge
-     - not built yet: diode_2 brings signoff's drc and abutment with every cell
+     - signoff run: drc of elkora__diode_2 and abutment with every cell in every flip
    * - R3
      - A 0.17 um tap strip that keeps the 0.15 um side keep-out is 0.18 um long, under the tap area (psd.10b,
        nsd.10b) and the contact overlap (licon.7).
@@ -64,15 +64,17 @@ Findings of the first review
      - The routed block lacks spare_1 and decap_4: eliminate_dead_logic removes the spares, and filler_placement
        never picks decap_4.
      - high
-     - set_dont_touch on the spares before floorplan; decap_4 and diode_2 placed by our own step before the fillers
-     - signoff run: routed, on the comparator with every row cell built so far; spare_1 and decap_4 are not built
-       yet and bring their own placement steps
+     - set_dont_touch on the spares before floorplan (platform/elkora_hv/keep_spares.tcl, which joins their rails
+       first, because global_connect leaves dont_touch cells alone); diode_2 on every input port and decap_4 in
+       every free run of four sites, placed by platform/elkora_hv/rowcells.tcl before global routing
+     - signoff run: routed, whose uses items find every one of the twelve cells in the comparator
    * - R9
      - The reference device map has no diode and renames w, l and nf, which the kit's subcircuits do not take.
      - medium
      - ndio_hv maps onto sky130_fd_pr__diode_pw2nd_11v0 with area and perim; the property map keeps w, l and nf
-     - tests/test_netlist.py (rendering); signoff's lvs of every cell; diode_2 brings its lvs and the
-       hand-calculation test of its capacitance
+     - tests/test_netlist.py (rendering); signoff run: lvs of every cell, elkora__diode_2 included;
+       tests/test_characterise.py compares the DIODE pin's capacitance at 0 V and vdd with the model's junction
+       terms
 
 Findings from our own runs
 --------------------------
@@ -94,6 +96,27 @@ Findings from our own runs
      - every cell carries psdm from y = -0.21 to 0.21 um and nsdm from 3.86 to 4.28 um along its row edges, the
        extent of the tap's strip implants, so the taps' implants merge into the bands
      - signoff run: abutment; tests/test_xor.py (the bands are mask hints that Magic writes back)
+   * - R11
+     - The routed comparator failed LVS on the two spares' VPWR and VGND: set_dont_touch before floorplan keeps
+       global_connect in pdn.tcl from joining a dont_touch cell's rails, so each spare's rails were nets of their
+       own. Found by signoff's routed check on the first block with spares.
+     - high
+     - keep_spares.tcl adds the rail connections and runs global_connect before set_dont_touch
+     - signoff run: routed LVS of the comparator
+   * - R12
+     - signoff's logic check wants every output of a cell with inputs to take two levels, so spare_1's HI and LO,
+       constants of its own tie, can never pass it (tiehilo_1, with no inputs, passes).
+     - medium
+     - none possible in the cell; listed in signoff/pending as a tool row. The characteriser holds every constant
+       output within 1 percent of its rail in every input state (32 for spare_1) and fails otherwise
+     - tests/test_characterise.py (a level just past 1 percent either side, and the 32 states of spare_1)
+   * - R13
+     - decap_c counts all capacitance between the rails. About 1.1 fF of the 9.36 fF is the n-well junction and
+       rail wiring that any four sites of a tied row carry, so decap_4 adds about 8.3 fF over fill_4. Found while
+       comparing decap_c with Cox times the drawn gate area.
+     - low
+     - none: the row is the specification's, and the stretch is met as it is defined. doc/spread.md says so
+     - tests/test_spread.py (decap_c against the hand calculation)
 
 Cases from a second review
 --------------------------
@@ -122,7 +145,8 @@ below, with what we did about it.
      - every gate input and output of spare_1 and its tie's HI and LO are pins; the block's netlist ties the inputs
        to the instance's own LO, so a metal change reroutes the block (first planned as met1 links inside the cell,
        changed after finding C6 below)
-     - not built yet: spare_1 brings it; listed in signoff/pending
+     - fixed: spare_1 has the twelve pins, and blocks/eq4 ties each spare's inputs to its own LO; signoff run:
+       lvs of elkora__spare_1 and routed LVS of the comparator with two spares
    * - S3
      - Nothing compares delay or energy with the kit's cells, and an area equal to the kit's passes the locked
        goals, so a cell no better than the kit's ships signed off.

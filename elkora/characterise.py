@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -27,10 +28,14 @@ ALLOWANCE = (0.05, 0.002)               # signoff's arcs bar: 5 percent or 2 ps
 SIZING_STEPS = 8
 SIZING_TOLERANCE = 0.002                # of max_transition
 CAPACITANCE_SLEW, CAPACITANCE_LOAD = 0.2, 0.01  # ns, pF
+JUNCTION_STEP = 0.01                    # V
 SPECIFY_SLEW, SPECIFY_LOAD = 0.2, 0.01  # ns, pF, inside every table
 SETTLED = 0.01                          # of vdd, at the end of each run
 START = 0.1                             # ns before the input ramp
-STEP = (1e-12, 2e-12)                   # s, tran step and largest internal step
+STEP = (1e-12, 2e-12)                   # s, tran step and least of the largest internal steps
+# The largest internal step is a run's length over RUN_STEPS. Against a fixed 2 ps, this moved no table delay by
+# more than 0.15 ps on inv_1 and nand2_1 at tt and nor2_1 and buf_2 at ss, and runs 2.5 times as fast.
+RUN_STEPS = 2000
 REACHED = 1e-18                         # s, how near its stop a tran must end
 GMIN, LEAKAGE_GMIN = 1e-12, 1e-15       # S, ngspice's default and the one for leakage
 VERILOG_CORNER = "tt_025C_3v30"
@@ -56,17 +61,24 @@ class Arc:
     states: tuple                       # side inputs that let the pin through, as ((name, level), ...)
 
 
-# Tap, fill and decap cells carry no logic and are kept out of synthesis and resizing. The tie cell stays usable,
+# Tap, fill, decap and diode cells carry no logic and are kept out of synthesis and resizing. spare_1 is
+# instantiated by hand and kept by set_dont_touch in the block, so synthesis must not pick it. The tie cell stays usable,
 # because hilomap places it and repair_tie_fanout copies it.
 CELLS = (
     Cell("elkora__tap_1", flags=("dont_touch", "dont_use")),
     Cell("elkora__fill_1", flags=("dont_touch", "dont_use")),
+    Cell("elkora__fill_2", flags=("dont_touch", "dont_use")),
+    Cell("elkora__fill_4", flags=("dont_touch", "dont_use")),
     Cell("elkora__decap_4", flags=("dont_touch", "dont_use")),
+    Cell("elkora__diode_2", ("DIODE",), flags=("dont_touch", "dont_use")),
     Cell("elkora__tiehilo_1", outputs=(("HI", "1"), ("LO", "0"))),
     Cell("elkora__inv_1", ("A",), (("Y", "!A"),)),
     Cell("elkora__buf_2", ("A",), (("X", "A"),)),
     Cell("elkora__nand2_1", ("A", "B"), (("Y", "!(A&B)"),)),
     Cell("elkora__nor2_1", ("A", "B"), (("Y", "!(A|B)"),)),
+    Cell("elkora__spare_1", ("INV_A", "NOR_A", "NOR_B", "NAND_A", "NAND_B"),
+         (("INV_Y", "!INV_A"), ("NOR_Y", "!(NOR_A|NOR_B)"), ("NAND_Y", "!(NAND_A&NAND_B)"), ("HI", "1"), ("LO", "0")),
+         flags=("dont_use",)),
 )
 BY_NAME = {cell.name: cell for cell in CELLS}
 
@@ -126,14 +138,17 @@ def arcs(cell):
     """An arc for each input that an output depends on, with the side states that let it through."""
     found = []
     for output, function in cell.outputs:
+        named = set(re.findall(r"[A-Za-z_]\w*", function))
         for pin in cell.inputs:
-            others = [name for name in cell.inputs if name != pin]
+            others = [name for name in cell.inputs if name != pin and name in named]
+            # Inputs of other gates in the cell sit low, as the block ties them.
+            idle = {name: 0 for name in cell.inputs if name != pin and name not in named}
             states, senses = [], set()
             for levels in product((0, 1), repeat=len(others)):
-                side = dict(zip(others, levels))
+                side = {**dict(zip(others, levels)), **idle}
                 low, high = evaluate(function, {**side, pin: 0}), evaluate(function, {**side, pin: 1})
                 if low != high:
-                    states.append(tuple(side.items()))
+                    states.append(tuple(sorted(side.items(), key=lambda item: cell.inputs.index(item[0]))))
                     senses.add(high - low)
             if not states:
                 continue
@@ -146,6 +161,20 @@ def arcs(cell):
 
 def output_edge(arc, input_edge):
     return input_edge if arc.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[input_edge]
+
+
+def constants(cell):
+    """Outputs whose function is a constant, as (pin, level)."""
+    return [(pin, int(function)) for pin, function in cell.outputs if function in ("0", "1")]
+
+
+def held_levels(cell, vector, value, vdd):
+    """Refuses a constant output that strays from its rail in an input state."""
+    for pin, level in constants(cell):
+        found = value[f"level_{node(pin)}"]
+        if abs(found - vdd * level) > SETTLED * vdd:
+            raise CharacteriseError(f"{cell.name}: {pin} sits at {found:.4g} V with {vector or 'no input'}, "
+                                    f"not at {vdd * level:.4g} V")
 
 
 def vectors(cell):
@@ -305,7 +334,9 @@ class Deck:
         self.lines += [f"alter cload_{out} = {load}",
                        f"let stop = {end:.6g} + {stop}",
                        "let stop = $&stop",
-                       f"tran {STEP[0]} $&stop 0 {STEP[1]}",
+                       f"let largest = stop / {RUN_STEPS}",
+                       f"if largest < {STEP[1]}", f"let largest = {STEP[1]}", "end",
+                       f"tran {STEP[0]} $&stop 0 $&largest",
                        "let shortfall = stop - time[length(time) - 1]",
                        'echo "reached $&shortfall"']
         low, high = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
@@ -325,13 +356,15 @@ class Deck:
         """Power from every source, the inputs' too, in each input state. ngspice's default gmin of 1e-12 S would
         add about 3 pW a node at 3.3 V, more than the devices leak at 25 C, so these runs take 1e-15 S."""
         self.lines.append(f"option gmin={LEAKAGE_GMIN}")
+        held = [f"level_{node(pin)}" for pin, _ in constants(self.cell)]
         for vector in vectors(self.cell):
             self.levels(vector)
             power = " + ".join([f"{self.vdd} * i(vpwr)"] + [f"{self.vdd * vector[pin]} * i(v_{node(pin)})"
                                                                for pin in self.cell.inputs])
-            number = self.expect("leakage", when(self.cell, vector), ["supply"])
+            number = self.expect("leakage", when(self.cell, vector), ["supply", *held])
             self.lines += ["op", f"let supply = -({power})"]
-            self.echo(number, ["supply"])
+            self.lines += [f"let {name} = v({name.removeprefix('level_')})" for name in held]
+            self.echo(number, ["supply", *held])
             self.lines.append("destroy all")
         self.lines.append(f"option gmin={GMIN}")
 
@@ -382,6 +415,35 @@ class Deck:
                         self.echo(number, ["load", "delay", "transition", "supply", "final", "finish"])
                         self.lines.append("destroy all")
 
+    def tran(self, stop):
+        self.lines += [f"tran {STEP[0]} {stop:.6g} 0 {STEP[1]}",
+                       "let shortfall = " + f"{stop:.6g}" + " - time[length(time) - 1]",
+                       'echo "reached $&shortfall"']
+
+    def swing(self, pin):
+        """Charge into a pin that drives no output, over a full swing each way."""
+        for input_edge in ("rise", "fall"):
+            self.levels({pin: 0 if input_edge == "rise" else 1})
+            end = self.ramp(pin, input_edge, CAPACITANCE_SLEW)
+            self.tran(end + 6e-9)
+            self.lines.append(f"meas tran input integ i(v_{node(pin)}) from=0")
+            number = self.expect("capacitance", (pin, input_edge), ["input"])
+            self.echo(number, ["input"])
+            self.lines.append("destroy all")
+
+    def junction(self, pin):
+        """Small-signal capacitance of a pin at VGND and at vdd, from the charge of a step of JUNCTION_STEP."""
+        for level in (0, 1):
+            first = self.vdd * level
+            last = first + JUNCTION_STEP if level == 0 else first - JUNCTION_STEP
+            start, end = START * 1e-9, (START + 1) * 1e-9
+            self.lines.append(f"alter v_{node(pin)} pwl = [ 0 {first} {start:.6g} {first} {end:.6g} {last:.6g} ]")
+            self.tran(end + 2e-9)
+            self.lines.append(f"meas tran input integ i(v_{node(pin)}) from=0")
+            number = self.expect("junction", (pin, level), ["input"])
+            self.echo(number, ["input"])
+            self.lines.append("destroy all")
+
     def capacitance(self, arc):
         for input_edge in ("rise", "fall"):
             self.transient(arc, arc.states[0], input_edge, CAPACITANCE_SLEW, CAPACITANCE_LOAD * 1e-12, "6e-9",
@@ -416,7 +478,12 @@ def deck_text(cell, corner, netlist, root):
     for index, arc in enumerate(cell_arcs):
         deck.grid(arc, index)
     for pin in cell.inputs:
-        deck.capacitance(next(arc for arc in cell_arcs if arc.pin == pin))
+        driving = [arc for arc in cell_arcs if arc.pin == pin]
+        if driving:
+            deck.capacitance(driving[0])
+        else:
+            deck.swing(pin)
+            deck.junction(pin)
     deck.lines.append('echo "result end"')
     lines += ["", ".control", *deck.lines, ".endc", ".end"]
     return "\n".join(lines) + "\n", deck.runs
@@ -432,12 +499,14 @@ FAULT = re.compile(r"error|failed|abort|cannot|can't|not found|no such|too small
 # to a hair under the stop time. That message is let through, since every tran must show that it reached its stop.
 LAST_STEP = re.compile(r"^doAnalyses: TRAN:  Timestep too small; time = \S+, timestep = \S+: trouble with node "
                        r"\S+$|^tran simulation\(s\) aborted$")
+# The kit's diode models set IKR to 0, for which ngspice warns once and leaves high injection out.
+DIODE_IKR = re.compile(r"^Warning: \S+: IKR too small - model effect disabled!$")
 
 
 def parse(text, runs):
     """Each run's numbers from ngspice's output; any error, failed measure, garbled or missing line fails."""
     lines = [line.strip() for line in text.splitlines()]
-    faults = [line for line in lines if FAULT.search(line) and not LAST_STEP.match(line)]
+    faults = [line for line in lines if FAULT.search(line) and not LAST_STEP.match(line) and not DIODE_IKR.match(line)]
     if faults:
         more = f" (and {len(faults) - 1} more)" if len(faults) > 1 else ""
         raise CharacteriseError(f"ngspice reported: {faults[0]}{more}")
@@ -489,6 +558,7 @@ def results(cell, corner, runs, values):
     for number, (kind, key, _) in enumerate(runs):
         value = values[number]
         if kind == "leakage":
+            held_levels(cell, key, value, vdd)
             leakage[key] = value["supply"]
         elif kind == "sizing":
             output, pin, state, input_edge = key
@@ -526,9 +596,14 @@ def results(cell, corner, runs, values):
     for number, (kind, key, _) in enumerate(runs):
         if kind == "capacitance":
             pin, input_edge = key
-            arc = next(arc for arc in cell_arcs if arc.pin == pin)
-            settled(cell, arc, arc.states[0], input_edge, values[number]["final"], vdd)
+            arc = next((arc for arc in cell_arcs if arc.pin == pin), None)
+            if arc:
+                settled(cell, arc, arc.states[0], input_edge, values[number]["final"], vdd)
             found["capacitance"].setdefault(pin, {})[input_edge] = abs(values[number]["input"]) / vdd * 1e12
+        elif kind == "junction":
+            pin, level = key
+            found.setdefault("junction", {}).setdefault(pin, {})[str(level)] = \
+                abs(values[number]["input"]) / JUNCTION_STEP * 1e12
     return found
 
 
@@ -547,16 +622,26 @@ def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None):
     netlist = netlist or root / "build" / "extracted" / f"{cell_name}.spice"
     folder.mkdir(parents=True, exist_ok=True)
     text, runs = deck_text(cell, corner, netlist, pdk_root())
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     (folder / "result.json").unlink(missing_ok=True)
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    output = process.stdout + process.stderr
-    (folder / "run.log").write_text(output)
-    if process.returncode != 0:
-        raise CharacteriseError(f"{cell_name} at {corner_name}: ngspice exited with {process.returncode}, "
-                                f"see {folder / 'run.log'}")
+
+    # A finished run of the same deck on the same netlist is read again rather than simulated again.
+    stamp, log = folder / "deck.sha256", folder / "run.log"
+    key = hashlib.sha256(text.encode() + netlist.read_bytes()).hexdigest()
+    if stamp.exists() and stamp.read_text().strip() == key and log.exists():
+        output = log.read_text()
+    else:
+        stamp.unlink(missing_ok=True)
+        (folder / "deck.sp").write_text(text)
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                                 text=True)
+        output = process.stdout + process.stderr
+        log.write_text(output)
+        if process.returncode != 0:
+            raise CharacteriseError(f"{cell_name} at {corner_name}: ngspice exited with {process.returncode}, "
+                                    f"see {log}")
+        stamp.write_text(key + "\n")
     try:
         found = results(cell, corner, runs, parse(output, runs))
     except CharacteriseError as error:
@@ -642,7 +727,7 @@ def write_library(corner, root, target):
     cells = []
     for cell in CELLS:
         found = None
-        if cell.outputs:
+        if cell.outputs or cell.inputs:
             path = root / "build" / "char" / corner["name"] / cell.name / "result.json"
             if not path.exists():
                 raise CharacteriseError(f"{path} is missing: characterise {cell.name} at {corner['name']} first")
@@ -660,18 +745,18 @@ def job(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elkora.characterise")
-    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every one with logic)")
+    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every one with signal pins)")
     parser.add_argument("--corner", action="append", help="a corner of signoff/elkora.limits.toml (default: every one)")
     args = parser.parse_args(argv)
     known = corners()
     chosen_corners = args.corner or list(known)
-    chosen_cells = args.cells or [cell.name for cell in CELLS if cell.outputs]
+    chosen_cells = args.cells or [cell.name for cell in CELLS if cell.outputs or cell.inputs]
     for name in chosen_corners:
         if name not in known:
             raise SystemExit(f"characterise: no corner {name} in {LIMITS}")
     for name in chosen_cells:
-        if name not in BY_NAME or not BY_NAME[name].outputs:
-            raise SystemExit(f"characterise: {name} is no cell with logic")
+        if name not in BY_NAME or not (BY_NAME[name].outputs or BY_NAME[name].inputs):
+            raise SystemExit(f"characterise: {name} is no cell with pins to characterise")
     for name in chosen_cells:
         subcircuit_ports(ROOT / "build" / "extracted" / f"{name}.spice", name)
 

@@ -8,7 +8,8 @@ from elkora.geometry import Rect, Shape
 from elkora.netlist import read_schematic
 from elkora.tech import MissingRule
 
-SITES = {"tap_1": 1, "fill_1": 1, "decap_4": 4, "inv_1": 3, "buf_2": 7, "nand2_1": 5, "nor2_1": 5, "tiehilo_1": 5}
+SITES = {"tap_1": 1, "fill_1": 1, "fill_2": 2, "fill_4": 4, "decap_4": 4, "diode_2": 3, "inv_1": 3, "buf_2": 7,
+         "nand2_1": 5, "nor2_1": 5, "tiehilo_1": 5, "spare_1": 16}
 
 
 def tech_with(tmp_path, change):
@@ -126,6 +127,8 @@ def test_schematic_gates_are_at_least_half_a_micron(real):
     count = 0
     for name in build.cell_names():
         for device in read_schematic(build.ROOT / "cells" / name / f"{name}.sp", real).devices:
+            if device.l is None:
+                continue
             assert round(device.l * 10000) >= 5000, f"{name} {device.name} l={device.l}"
             count += 1
-    assert count == 22  # every FET of the schematics
+    assert count == 36  # every FET of the schematics

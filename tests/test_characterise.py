@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -208,6 +209,87 @@ def test_output_that_does_not_settle_fails():
     characterise.settled(cell, arc, (), "rise", 0.02, 3.3)
     with pytest.raises(CharacteriseError, match="ends at"):
         characterise.settled(cell, arc, (), "rise", 0.05, 3.3)
+
+
+# CONSTANT OUTPUTS
+
+SPARE = characterise.BY_NAME["elkora__spare_1"]
+
+
+@pytest.mark.parametrize("pin, level, fails", [("HI", 3.3 * 0.991, False), ("HI", 3.3 * 0.989, True),
+                                               ("LO", 3.3 * 0.009, False), ("LO", 3.3 * 0.011, True)])
+def test_constant_output_off_its_rail_fails(pin, level, fails):
+    value = {"level_hi": 3.3, "level_lo": 0.0, f"level_{pin.lower()}": level}
+    if fails:
+        with pytest.raises(CharacteriseError, match=f"{pin} sits at"):
+            characterise.held_levels(SPARE, "INV_A", value, 3.3)
+    else:
+        characterise.held_levels(SPARE, "INV_A", value, 3.3)
+
+
+def test_constant_output_not_measured_fails():
+    with pytest.raises(KeyError):
+        characterise.held_levels(SPARE, "INV_A", {"level_hi": 3.3}, 3.3)
+
+
+@pytest.mark.parametrize("corner_name", ["tt_025C_3v30", "ss_100C_3v00"])
+def test_spare_ties_hold_in_every_input_state(corner_name):
+    found = json.loads(built(BUILD / "char" / corner_name / "elkora__spare_1" / "result.json").read_text())
+    assert len(found["leakage"]) == 2 ** len(SPARE.inputs)
+
+
+# DIODE PIN, AGAINST THE MODEL'S JUNCTION TERMS
+
+def diode_card(process):
+    """ndiode_h's junction parameters at a process, the corner scaling of its capacitance applied."""
+    combined = characterise.pdk_root() / characterise.MODELS.parent / "continuous"
+    corner = (combined / f"parameters_fet_{process}.spice").read_text()
+    shift = re.search(r"^\.param sw_nsd_pw_cj = \{0\.00135\+corner_factor\*(\S+)\}", corner, re.M)
+    assert shift, f"parameters_fet_{process}.spice sets no sw_nsd_pw_cj"
+    scale = (0.00135 + float(shift.group(1))) / 1.35e-3
+    text = (combined / "models_diodes.spice").read_text()
+    card = text[text.index(".model ndiode_h d"):]
+    card = card[:card.index("\n.", 1)]
+    found = {}
+    for name, value in re.findall(r"^\+\s*(\w+)\s*=\s*\{?([^}\s]+)\}?", card, re.M):
+        found[name] = value
+    factor = lambda value: eval(value.replace("sw_func_nsd_pw_cj", repr(scale)), {"__builtins__": {}})
+    return {name: factor(found[name]) for name in ("cj", "mj", "pb", "cjsw", "mjsw", "php", "cta", "ctp", "tpb",
+                                                   "tphp", "tref")}
+
+
+def junction(card, area_um2, perim_um, bias, temp):
+    """Area and sidewall depletion capacitance in pF, with tlevc = 1 temperature terms."""
+    rise = temp - card["tref"]
+    area = card["cj"] * (1 + card["cta"] * rise) * area_um2 / (1 + bias / (card["pb"] - card["tpb"] * rise)) ** card["mj"]
+    side = card["cjsw"] * (1 + card["ctp"] * rise) * perim_um / (1 + bias / (card["php"] - card["tphp"] * rise)) ** card["mjsw"]
+    return (area + side) * 1e12
+
+
+def wiring(netlist, net):
+    """The extracted capacitance of a net to every other node, in pF."""
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("C") and net in words[1:3]:
+            total += float(words[3])
+    return total * 1e12
+
+
+@pytest.mark.parametrize("corner_name", ["tt_025C_3v30", "ss_100C_3v00"])
+def test_diode_capacitance_against_its_junction(corner_name):
+    corner = CORNERS[corner_name]
+    netlist = built(BUILD / "extracted" / "elkora__diode_2.spice")
+    device = re.search(r"sky130_fd_pr__diode_pw2nd_11v0 perim=(\S+) area=(\S+)", netlist.read_text())
+    perim, area = float(device.group(1)), float(device.group(2))
+    card = diode_card(corner["process"])
+    found = json.loads(built(BUILD / "char" / corner_name / "elkora__diode_2" / "result.json").read_text())
+    for level, bias in (("0", 0.0), ("1", corner["vdd"])):
+        hand = junction(card, area, perim, bias, corner["temp"]) + wiring(netlist, "DIODE")
+        simulated = found["junction"]["DIODE"][level]
+        # The two biases differ by a quarter, so 5 percent also catches them swapped.
+        assert abs(simulated - hand) <= 0.05 * hand, f"{bias} V: {simulated * 1e3:.4f} fF, hand {hand * 1e3:.4f} fF"
+    assert found["junction"]["DIODE"]["0"] > 1.2 * found["junction"]["DIODE"]["1"]
 
 
 # LARGEST LOAD, AGAINST A SECOND SIMULATION

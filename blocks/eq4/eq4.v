@@ -11,4 +11,20 @@ module eq4 (
   assign eq = (a == b);
   assign id = BLOCK_ID;
 
+  // SPARE GATES
+  // Each input is tied to LO of its own instance, so a metal change can free and drive it.
+  wire [1:0] spare_lo;
+
+  (* keep *)
+  elkora__spare_1 spare_0 (
+    .INV_A(spare_lo[0]), .NOR_A(spare_lo[0]), .NOR_B(spare_lo[0]), .NAND_A(spare_lo[0]), .NAND_B(spare_lo[0]),
+    .INV_Y(), .NOR_Y(), .NAND_Y(), .HI(), .LO(spare_lo[0])
+  );
+
+  (* keep *)
+  elkora__spare_1 spare_1 (
+    .INV_A(spare_lo[1]), .NOR_A(spare_lo[1]), .NOR_B(spare_lo[1]), .NAND_A(spare_lo[1]), .NAND_B(spare_lo[1]),
+    .INV_Y(), .NOR_Y(), .NAND_Y(), .HI(), .LO(spare_lo[1])
+  );
+
 endmodule

@@ -9,10 +9,13 @@ export LIB_FILES ?= $(ELKORA_HOME)/views/lib/elkora__tt_025C_3v30.lib \
 export GDS_FILES ?= $(wildcard $(ELKORA_HOME)/build/gds/elkora__*.gds) \
                     $(ADDITIONAL_GDS)
 
-export DONT_USE_CELLS += elkora__tap_1 elkora__fill_1 elkora__decap_4  # row cells, never logic
+export DONT_USE_CELLS += elkora__tap_1 elkora__fill_1 elkora__fill_2 elkora__fill_4 elkora__decap_4 \
+                         elkora__diode_2 elkora__spare_1  # row cells and spares, never logic
 
 # Wider fills go in front, because filler_placement tries the masters in this order.
 export FILL_CELLS ?= \
+    elkora__fill_4 \
+    elkora__fill_2 \
     elkora__fill_1
 
 # SYNTHESIS
@@ -48,7 +51,8 @@ export MIN_ROUTING_LAYER ?= met1
 export MAX_ROUTING_LAYER ?= met4
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 
-# No antenna diode is drawn yet and the technology LEF carries no antenna rules.
+# The technology LEF carries no antenna rules, so repair_antennas has nothing to go by; rowcells.tcl puts a
+# diode_2 on every input port instead.
 export SKIP_ANTENNA_REPAIR ?= 1
 export SKIP_ANTENNA_REPAIR_POST_DRT ?= 1
 

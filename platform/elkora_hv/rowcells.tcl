@@ -34,14 +34,69 @@ proc elkora_free_runs { block row } {
   return $runs
 }
 
+proc elkora_master { name } {
+  set master [[ord::get_db] findMaster $name]
+  if { $master == "NULL" } {
+    error "no master $name in the cell LEF"
+  }
+  return $master
+}
+
+# ANTENNA DIODES
+# One diode_2 on the net of every input port, in the free run of three sites or more nearest the port's pin.
+proc elkora_place_diodes { master_name } {
+  set block [ord::get_db_block]
+  set master [elkora_master $master_name]
+  set placed 0
+  foreach bterm [$block getBTerms] {
+    if { [$bterm getIoType] != "INPUT" || [$bterm getSigType] != "SIGNAL" } {
+      continue
+    }
+    set pin_box [$bterm getBBox]
+    set pin_x [expr {([$pin_box xMin] + [$pin_box xMax]) / 2}]
+    set pin_y [expr {([$pin_box yMin] + [$pin_box yMax]) / 2}]
+
+    set best {}
+    foreach row [$block getRows] {
+      set site_width [[$row getSite] getWidth]
+      set sites [expr {[$master getWidth] / $site_width}]
+      lassign [$row getOrigin] row_x row_y
+      set middle [expr {$row_y + [[$row getSite] getHeight] / 2}]
+      foreach run [elkora_free_runs $block $row] {
+        lassign $run start length
+        if { $length < $sites } {
+          continue
+        }
+        set first [expr {$row_x + $start * $site_width}]
+        set last [expr {$row_x + ($start + $length - $sites) * $site_width}]
+        set wanted [expr {$pin_x - [$master getWidth] / 2}]
+        set x [expr {min($last, max($first, $first + (($wanted - $first) / $site_width) * $site_width))}]
+        set distance [expr {abs($x + [$master getWidth] / 2 - $pin_x) + abs($middle - $pin_y)}]
+        if { $best == {} || $distance < [lindex $best 0] } {
+          set best [list $distance $x $row_y [$row getOrient]]
+        }
+      }
+    }
+    if { $best == {} } {
+      error "no free run of the width of $master_name for the diode of [$bterm getName]"
+    }
+
+    lassign $best distance x y orient
+    set inst [odb::dbInst_create $block $master "elkora_diode_$placed"]
+    $inst setOrient $orient
+    $inst setLocation $x $y
+    $inst setPlacementStatus PLACED
+    [$inst findITerm DIODE] connect [$bterm getNet]
+    incr placed
+  }
+  puts "rowcells: placed $placed $master_name"
+}
+
 # DECAPS
 # One decap_4 at the left end of every free run of four sites or more; the rest of the run is left to the fillers.
 proc elkora_place_decaps { master_name } {
   set block [ord::get_db_block]
-  set master [[ord::get_db] findMaster $master_name]
-  if { $master == "NULL" } {
-    error "no master $master_name in the cell LEF"
-  }
+  set master [elkora_master $master_name]
   set sites [expr {[$master getWidth] / [[[lindex [$block getRows] 0] getSite] getWidth]}]
 
   set placed 0
@@ -63,6 +118,7 @@ proc elkora_place_decaps { master_name } {
   puts "rowcells: placed $placed $master_name"
 }
 
+elkora_place_diodes elkora__diode_2
 elkora_place_decaps elkora__decap_4
 global_connect
 check_placement

@@ -1,0 +1,34 @@
+from elkora.geometry import Rect, um
+from elkora.primitives import Rules, contacts_along_y, mcon_room, strap_over
+
+
+def build(tech, template, name="elkora__diode_2", sites=3, width=0.37, margin=0.535):
+    """An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, its anode VGND by the taps.
+
+    The diffusion keeps margin from each side edge, so two abutted diodes lie twice that apart (hvntm.2 + 2 hvntm.3).
+    """
+    rules = Rules(tech)
+    cell = template.new_cell(name, sites, tech)
+    cell.properties["LEFclass"] = "CORE ANTENNACELL"
+    bottom, top = template.n_band()
+    left = um(margin)
+    diode = Rect(left, bottom, left + um(width), top)
+    if diode.x1 > cell.width - left:
+        raise ValueError(f"{name}: a {width} um diode does not fit {sites} sites with {margin} um margins")
+    cell.add("NDIFF", diode, "DIODE")
+    cell.add("DIODE", diode)
+
+    # CATHODE
+    x = template.track_x(sites // 2)
+    cuts = contacts_along_y(cell, rules, x - rules.licon // 2, bottom + rules.diff_licon_end, top - rules.diff_licon_end, "DIODE")
+    strap = strap_over(cell, rules, cuts, net="DIODE")
+    room = mcon_room(rules, x, next(y for y in template.usable_tracks_y() if strap.y0 <= y - rules.mcon // 2))
+    if not strap.contains(room):
+        raise ValueError(f"{name}: the DIODE strap holds no track crossing")
+    cell.pin("DIODE", "M1", strap, "INPUT")
+
+    # ANODE, the substrate, named VGND as the row's taps tie it
+    substrate = cell.add("PW", Rect.centred(template.track_x(0), (bottom + template.a("implant", "nsdm_bottom")) // 100 * 50,
+                                            rules.li, rules.li))
+    cell.label("VGND", "PW", substrate)
+    return cell

@@ -1,0 +1,4 @@
+* elkora__diode_2: antenna diode, cathode on DIODE, anode on the substrate (VGND)
+.SUBCKT elkora__diode_2 DIODE VGND VPWR
+XD1 VGND DIODE ndio_hv area=0.3737 perim=2.76
+.ENDS elkora__diode_2

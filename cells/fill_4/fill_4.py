@@ -1,0 +1,5 @@
+def build(tech, template, name="elkora__fill_4", sites=4):
+    """Rails, wells, thick oxide and implant bands, nothing else."""
+    cell = template.new_cell(name, sites, tech)
+    cell.properties["LEFclass"] = "CORE SPACER"
+    return cell

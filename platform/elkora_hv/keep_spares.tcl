@@ -1,0 +1,11 @@
+# eliminate_dead_logic at floorplan removes any cell whose outputs reach no port, so the spares are kept here.
+# global_connect leaves dont_touch cells alone, so their rails are joined first.
+set spares [get_cells -quiet -filter "ref_name == elkora__spare_1" *]
+if { [llength $spares] == 0 } {
+  error "no elkora__spare_1 in the netlist"
+}
+add_global_connection -net {VPWR} -pin_pattern {^VPWR$} -power
+add_global_connection -net {VGND} -pin_pattern {^VGND$} -ground
+global_connect
+set_dont_touch $spares
+puts "keep_spares: [llength $spares] elkora__spare_1 kept"

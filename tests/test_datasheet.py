@@ -1,0 +1,186 @@
+import json
+import re
+import shutil
+import xml.etree.ElementTree as ElementTree
+
+import pytest
+
+from elkora import build, datasheet, liberty, render, tech, template
+from elkora.datasheet import DatasheetError, Sources
+
+SVG = "{http://www.w3.org/2000/svg}"
+VIEWS = datasheet.ROOT / "views"
+VALUES = """row,where,value,unit,netlist
+inv_vm_frac,tt_025C_3v30,0.461,V/V,layout
+inv_vm_frac,ss_100C_3v00,0.474,V/V,layout
+inv_vm_sigma,"tt_025C_3v30, sigma of 3 samples",0.0112,V,layout
+tie_hi_drop,tt_025C_3v30,0.0097,V,layout
+tie_hi_drop,ss_100C_3v00,0.0141,V,layout
+tie_lo_rise,tt_025C_3v30,0.0030,V,layout
+tie_lo_rise,ss_100C_3v00,0.0044,V,layout
+tie_hi_drop_mismatch,tt_025C_3v30 sample 1,0.0097,V,layout
+tie_hi_drop_mismatch,tt_025C_3v30 sample 2,0.0099,V,layout
+tie_lo_rise_mismatch,tt_025C_3v30 sample 1,0.0031,V,layout
+tie_lo_rise_mismatch,tt_025C_3v30 sample 2,0.0029,V,layout
+fill_current,tt_025C_3v30,0.0,pA,layout
+fill_current,ss_100C_3v00,0.0,pA,layout
+diode_reverse,tt_025C_3v30,0.0035,pA,layout
+diode_reverse,ss_100C_3v00,0.22,pA,layout
+diode_forward,tt_025C_3v30,0.687,V,layout
+diode_forward,ss_100C_3v00,0.612,V,layout
+"""
+CELLS = ["inv_1", "tiehilo_1", "fill_1"]
+JUNCTION = {"tt_025C_3v30": {"0": 0.000658, "1": 0.000511}, "ss_100C_3v00": {"0": 0.000763, "1": 0.000582}}
+
+
+def signoff_folder(tmp_path, text=VALUES):
+    path = tmp_path / "signoff" / "elkora" / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return tmp_path / "signoff"
+
+
+def results_folder(tmp_path):
+    for corner, biases in JUNCTION.items():
+        path = tmp_path / "char" / corner / "elkora__diode_2" / "result.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps({"cell": "elkora__diode_2", "corner": corner, "junction": {"DIODE": biases}}))
+    return tmp_path / "char"
+
+
+def diode_sources(tmp_path):
+    return Sources(VIEWS, signoff_folder(tmp_path), characterisation=results_folder(tmp_path))
+
+
+def views_copy(tmp_path):
+    for kind in ("lib", "lef"):
+        shutil.copytree(VIEWS / kind, tmp_path / "views" / kind)
+    return tmp_path / "views"
+
+
+def failure(tmp_path, sources, cells=CELLS):
+    out = tmp_path / "out"
+    with pytest.raises(DatasheetError) as error:
+        datasheet.write(cells, sources, out)
+    assert not out.exists()
+    return str(error.value)
+
+
+# PICTURE
+
+def test_tap_picture_has_each_layer_and_the_site_outline():
+    technology, rows = tech.load(), template.load()
+    text = render.svg(build.generator("tap_1")(technology, rows), technology, rows.site, datasheet.NOTE)
+    assert text.splitlines()[0] == f"<!-- {datasheet.NOTE} -->"
+    root = ElementTree.fromstring(text)
+    groups = {group.get("id"): group for group in root.iter(f"{SVG}g")}
+    counts = {name: len(group.findall(f"{SVG}rect")) for name, group in groups.items()
+              if name not in ("sites", "pins", "names")}
+    assert counts == {"NW": 1, "HVI": 1, "HVNTM": 1, "NP": 3, "PP": 3, "NTAP": 1, "PTAP": 1, "CO": 2, "M1": 2,
+                      "VIA1": 2, "M2": 2}
+    order = list(groups)
+    assert order.index("NW") < order.index("NP") < order.index("PTAP") < order.index("CO") < order.index("M1") \
+        < order.index("VIA1") < order.index("M2") < order.index("pins")
+    assert groups["M1"].get("fill") == technology.layer("M1").color
+    outline = [rect for rect in root.iter(f"{SVG}rect") if rect.get("id") == "boundary"]
+    assert [(rect.get("x"), rect.get("y"), rect.get("width"), rect.get("height")) for rect in outline] == [
+        ("0", "-4070", "480", "4070")]
+    assert len(groups["pins"].findall(f"{SVG}rect")) == 2
+
+
+# DETERMINISM
+
+def test_two_runs_give_the_same_bytes(tmp_path):
+    sources = Sources(VIEWS, signoff_folder(tmp_path))
+    first, second = tmp_path / "first", tmp_path / "second"
+    datasheet.write(CELLS, sources, first)
+    datasheet.write(CELLS, sources, second)
+    names = sorted(path.name for path in first.iterdir())
+    assert names == sorted(path.name for path in second.iterdir())
+    assert len(names) == 2 * len(CELLS) + 1
+    for name in names:
+        assert (first / name).read_bytes() == (second / name).read_bytes()
+        assert (first / name).read_text().startswith(f"<!-- {datasheet.NOTE} -->\n")
+
+
+# BROKEN INPUTS
+
+def test_missing_values_fail(tmp_path):
+    sources = Sources(VIEWS, tmp_path / "nowhere")
+    assert re.search(r"values\.csv is missing: run signoff run", failure(tmp_path, sources))
+
+
+def test_truncated_liberty_fails(tmp_path):
+    views = views_copy(tmp_path)
+    path = views / "lib" / "elkora__tt_025C_3v30.lib"
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    message = failure(tmp_path, Sources(views, signoff_folder(tmp_path)))
+    assert "elkora__tt_025C_3v30.lib is garbled" in message
+
+
+def test_unparsed_values_row_fails(tmp_path):
+    broken = VALUES.replace("tie_lo_rise,ss_100C_3v00,0.0044,V,layout", "tie_lo_rise,ss_100C_3v00,4.4 mV,V,layout")
+    message = failure(tmp_path, Sources(VIEWS, signoff_folder(tmp_path, broken)))
+    assert "values.csv line 8 does not parse" in message
+
+
+def test_bench_row_without_a_value_fails(tmp_path):
+    broken = VALUES.replace("fill_current,ss_100C_3v00,0.0,pA,layout\n", "")
+    message = failure(tmp_path, Sources(VIEWS, signoff_folder(tmp_path, broken)))
+    assert "no fill_current at ss_100C_3v00" in message
+
+
+def test_garbled_junction_result_fails(tmp_path):
+    sources = diode_sources(tmp_path)
+    path = sources.result("ss_100C_3v00", "elkora__diode_2")
+    path.write_text(path.read_text()[:-20])
+    assert "elkora__diode_2/result.json is garbled" in failure(tmp_path, sources, ["diode_2"])
+
+
+def test_cell_missing_from_liberty_fails_unless_a_row_cell(tmp_path):
+    views = views_copy(tmp_path)
+    for path in (views / "lib").iterdir():
+        text = path.read_text()
+        for cell in ("inv_1", "fill_1"):
+            text = text.replace(f"cell (elkora__{cell})", f"cell (elkora__{cell}_old)")
+        path.write_text(text)
+    sources = Sources(views, signoff_folder(tmp_path))
+    assert "does not hold elkora__inv_1" in failure(tmp_path, sources, ["inv_1"])
+    datasheet.write(["fill_1"], sources, tmp_path / "rows")
+    assert "no signal pins" in (tmp_path / "rows" / "elkora__fill_1.md").read_text()
+
+
+# FIGURES
+
+def test_delay_on_the_page_is_the_table_at_0p2_ns_and_10_ff(tmp_path):
+    out = tmp_path / "out"
+    datasheet.write(["inv_1"], Sources(VIEWS, signoff_folder(tmp_path)), out)
+    row = next(line for line in (out / "elkora__inv_1.md").read_text().splitlines()
+               if line.startswith("| A to Y | tt_025C_3v30 |"))
+    shown = float(row.split("|")[3])
+
+    library = liberty.read(VIEWS / "lib" / "elkora__tt_025C_3v30.lib")
+    timing = library.named("cell", "elkora__inv_1").named("pin", "Y").all("timing")[0]
+    table = timing.all("cell_rise")[0]
+    slews = [float(value) for value in table.value("index_1")[0][0].split(",")]
+    loads = [float(value) for value in table.value("index_2")[0][0].split(",")]
+    values = [[float(value) for value in line.split(",")] for line in table.value("values")[0]]
+    i = max(index for index in range(len(slews) - 1) if slews[index] <= 0.2)
+    j = max(index for index in range(len(loads) - 1) if loads[index] <= 0.01)
+    u = (0.2 - slews[i]) / (slews[i + 1] - slews[i])
+    v = (0.01 - loads[j]) / (loads[j + 1] - loads[j])
+    low_low, high_low, low_high, high_high = values[i][j], values[i + 1][j], values[i][j + 1], values[i + 1][j + 1]
+    assert len({low_low, high_low, low_high, high_high}) == 4
+    hand = (1 - u) * (1 - v) * low_low + u * (1 - v) * high_low + (1 - u) * v * low_high + u * v * high_high
+    swapped = (1 - u) * (1 - v) * low_low + v * (1 - u) * high_low + (1 - v) * u * low_high + u * v * high_high
+    assert abs(shown - hand * 1000) <= 0.051
+    assert abs(shown - swapped * 1000) > 1
+
+
+def test_junction_on_the_diode_page_is_the_result(tmp_path):
+    out = tmp_path / "out"
+    datasheet.write(["diode_2"], diode_sources(tmp_path), out)
+    row = next(line for line in (out / "elkora__diode_2.md").read_text().splitlines()
+               if line.startswith("| ss_100C_3v00 | 3 |"))
+    assert float(row.split("|")[4]) == pytest.approx(JUNCTION["ss_100C_3v00"]["1"] * 1000)

@@ -1,0 +1,56 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -66 377 450 897
+<< locali >>
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 384 17
+rect 0 797 31 831
+rect 65 797 127 831
+rect 161 797 223 831
+rect 257 797 319 831
+rect 353 797 384 831
+<< viali >>
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 31 797 65 831
+rect 127 797 161 831
+rect 223 797 257 831
+rect 319 797 353 831
+<< metal1 >>
+rect 0 -48 384 -17
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 384 17
+rect 0 17 384 48
+rect 0 766 384 797
+rect 0 797 31 831
+rect 65 797 127 831
+rect 161 797 223 831
+rect 257 797 319 831
+rect 353 797 384 831
+rect 0 831 384 862
+<< labels >>
+flabel metal1 s 0 -48 384 48 0 FreeSans 100 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel metal1 s 0 766 384 862 0 FreeSans 100 0 0 0 VPWR
+port 2 nsew power bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 384 814
+string MASKHINTS_HVI -66 -84 450 898
+string MASKHINTS_HVNTM -22 70 406 346
+string MASKHINTS_NSDM 0 42 384 377 0 772 384 856
+string MASKHINTS_PSDM 0 377 384 772 0 -42 384 42
+string LEFclass CORE SPACER
+string LEFsite elkora_hv
+string LEFsymmetry X Y
+<< end >>

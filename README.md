@@ -28,20 +28,27 @@ changing a generator, schematic, template or the technology file, and commit the
 | cell | function | sites | area (um2) |
 |---|---|---|---|
 | elkora__tap_1 | n-well tie to VPWR, substrate tie to VGND | 1 | 1.9536 |
-| elkora__fill_1 | rails and bands only | 1 | 1.9536 |
+| elkora__fill_1, fill_2, fill_4 | rails and bands only | 1, 2, 4 | 1.9536, 3.9072, 7.8144 |
 | elkora__decap_4 | VPWR to VGND capacitance, 9.36 fF at tt and 3.3 V | 4 | 7.8144 |
+| elkora__diode_2 | antenna diode on DIODE, anode on the substrate | 3 | 5.8608 |
 | elkora__tiehilo_1 | HI = 1, LO = 0 | 5 | 9.768 |
 | elkora__inv_1 | Y = !A | 3 | 5.8608 |
 | elkora__buf_2 | X = A, two-finger output | 7 | 13.6752 |
 | elkora__nand2_1 | Y = !(A & B) | 5 | 9.768 |
 | elkora__nor2_1 | Y = !(A \| B) | 5 | 9.768 |
+| elkora__spare_1 | spare inv, nand2 and nor2 with a tie of their own, every pin brought out | 16 | 31.2576 |
 
 Device sizes (w/l in um) are in each schematic: inv_1 and nand2_1 have n devices of 0.75 and p devices of 1.5,
 nor2_1 0.73 and 1.48, buf_2 0.75 and 1.2 on all three fingers, tiehilo_1 0.75 on all four, every gate 0.5 long.
-decap_4 has one n gate of 1.01 by 0.975 um on VPWR and one p gate of 1.5 by 0.975 um on VGND.
+decap_4 has one n gate of 1.01 by 0.975 um on VPWR and one p gate of 1.5 by 0.975 um on VGND. diode_2 is one
+sky130_fd_pr__diode_pw2nd_11v0 of 0.37 by 1.01 um, 0.535 um from each side edge so that abutted diodes keep their
+spacing. spare_1 has inv_1's, nand2_1's and tiehilo_1's device sizes, and nor2_1's at 0.75 and 1.5 um. A block ties
+every spare input to LO of the same instance, so the outputs sit at 1 until a metal change frees an input and
+drives it; HI lets a nand2 input be tied high so that the nand2 serves as an inverter.
 
 Cells have no taps of their own, so every row needs elkora__tap_1 within the latch-up distance of each diffusion.
-The cells still to be built are listed in signoff/pending.
+Tap, fill, decap and diode cells are dont_use in the Liberty, and spare_1 is dont_use so that synthesis never picks
+it. doc/datasheets has a page for every cell.
 
 ## Views
 
@@ -54,6 +61,7 @@ The cells still to be built are listed in signoff/pending.
 | extracted netlist, from `signoff extract` | build/extracted/NAME.spice | no |
 | Liberty at tt_025C_3v30 and ss_100C_3v00 | views/lib/elkora__CORNER.lib | yes |
 | Verilog model with specify delays at 0.2 ns and 10 fF | views/verilog/NAME.v | yes |
+| datasheet with an SVG picture, from `make datasheets` | doc/datasheets/NAME.md, NAME.svg | yes |
 
 The committed views are generated files; `signoff`'s rebuilt check compares them with a fresh build.
 
@@ -63,7 +71,11 @@ The committed views are generated files; `signoff`'s rebuilt check compares them
 25 C) and ss_100C_3v00 (ss, 3.0 V, 100 C), one single-threaded ngspice process a cell and corner, with the model
 cards that signoff's decks include. Tables are 7 by 7 over input slew (0.05 to 3.0 ns, 20 to 80 percent) and load
 (0.5 fF to max_capacitance), with the inner points placed where the delay bends. Delays are at 50 percent, and a
-delay is the slowest over the side states its `when` allows.
+delay is the slowest over the side states its `when` allows. A pin that drives no output (diode_2's DIODE) gets the
+charge over a full swing as its capacitance, and its small-signal capacitance at 0 V and vdd is kept for the
+datasheet. A constant output (tiehilo_1's and spare_1's HI and LO) must sit within 1 percent of its rail in every
+input state, or the run fails. A finished run of the same deck on the same netlist is read again rather than
+simulated again, so `make clean` forces a fresh characterisation.
 
 ## Platform and block
 
@@ -77,16 +89,21 @@ KLayout technology is the kit's.
 
 blocks/eq4 is a 4-bit equality comparator with a 2-bit constant block identifier, so that synthesis places tie
 cells. `make block` runs the flow on it and leaves build/block/6_final.odb and 6_final.gds, which signoff's routed
-check reads. The block uses every row cell built so far. filler_placement fills a gap with the first master that
-fits, so platform/elkora_hv/rowcells.tcl places one elkora__decap_4 at the left end of every free run of four sites
-or more before global routing, and the fillers take the rest.
+check reads. The block uses every cell of the library. filler_placement fills a gap with the first master that
+fits, so platform/elkora_hv/rowcells.tcl places the other row cells before global routing: one elkora__diode_2 on
+the net of every input port, in the free run nearest its pin, then one elkora__decap_4 at the left end of every free
+run of four sites or more. The fillers (fill_4, fill_2, fill_1) take the rest. The two spares of the comparator are
+instantiated in its RTL and kept by platform/elkora_hv/keep_spares.tcl, because the flow's eliminate_dead_logic
+would remove them.
 
 ## Spread and mismatch
 
 benches/spread.sp measures the inv_1 switching threshold, the tie outputs' offsets from the rails with 1 uA drawn
 or fed, and the decap_4 capacitance at 3.3 V, in one ngspice session a corner. The whole sign-off runs it at tt and
 ss, with 30 mismatch samples at tt. `make corners`, a step of `make test`, runs the same rows at ff_n40C_3v60,
-sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. doc/spread.md gives the figures.
+sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. doc/spread.md gives the figures and the hand
+calculations they were compared with. `python3 -m elkora.models check` fails when the installed models give a
+transistor of the device map no mismatch term, which would leave the mismatch rows measuring nothing.
 
 ## Sign-off
 
