@@ -763,7 +763,8 @@ def main(argv=None):
     # Cells with the most runs go first so the pool ends together.
     jobs = sorted(product(chosen_cells, chosen_corners), key=lambda pair: -len(BY_NAME[pair[0]].inputs))
     started, finished = time.monotonic(), {}
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+    usable = len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(max_workers=usable) as pool:
         futures = [pool.submit(job, pair) for pair in jobs]
         try:
             for future in as_completed(futures):
@@ -773,10 +774,8 @@ def main(argv=None):
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    usable = len(os.sched_getaffinity(0))
     for name in chosen_corners:
-        print(f"{name}: {len(chosen_cells)} cells done {finished[name]:.1f} s after the start "
-              f"({os.cpu_count()} workers, {usable} cores usable)")
+        print(f"{name}: {len(chosen_cells)} cells done {finished[name]:.1f} s after the start ({usable} workers)")
 
     views = ROOT / "build" / "views"
     for name in chosen_corners:
