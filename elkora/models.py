@@ -7,6 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from . import tech
+from .netlist import NetlistError, logical_lines
 from .characterise import MODELS, CharacteriseError, corners, model_lines, pdk_root
 
 SWITCH = "mc_mm_switch"
@@ -50,17 +51,10 @@ def read_file(path):
 
 def join(lines, path):
     """Logical lines as (line number, text): continuations joined, comments dropped."""
-    found = []
-    for number, line in enumerate(lines, 1):
-        line = COMMENT.sub("", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise ModelError(f"{path}:{number}: a continuation line with no statement before it")
-            found[-1] = (found[-1][0], f"{found[-1][1]} {line[1:].strip()}")
-        else:
-            found.append((number, line))
+    try:
+        found = logical_lines("\n".join(COMMENT.sub("", line) for line in lines))
+    except NetlistError as error:
+        raise ModelError(f"{path}: {error}") from None
     for number, text in found:
         assignments(text, f"{path}:{number}")
     return tuple(found)

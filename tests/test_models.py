@@ -120,7 +120,7 @@ def test_missing_included_file_fails(tmp_path):
     (lambda text: text.replace("/sqrt(l*w*mult)}", "/sqrt(l*w*mult)", 1), "never closed"),
     (lambda text: text.replace(".ends sky130_fd_pr__pfet_g5v0d10v5", ""), "is not closed by .ends"),
     (lambda text: text.replace("level = 54 version", "level = = 54 version", 1), "stray '='"),
-    (lambda text: text.replace(".lib tt\n", ".lib tt\n+ level = 54\n"), "no statement before it"),
+    (lambda text: text.replace(".lib tt\n", ".lib tt\n+ level = 54\n"), "nothing to continue"),
     (lambda text: text.replace(".option scale=1.0u", ".include parameters.spice"), "is not text"),
 ])
 def test_garbled_file_fails(tmp_path, garble, says):
