@@ -184,3 +184,22 @@ def test_junction_on_the_diode_page_is_the_result(tmp_path):
     row = next(line for line in (out / "elkora__diode_2.md").read_text().splitlines()
                if line.startswith("| ss_100C_3v00 | 3 |"))
     assert float(row.split("|")[4]) == pytest.approx(JUNCTION["ss_100C_3v00"]["1"] * 1000)
+
+
+# LEAST, GREATEST AND WORST, IN EITHER ORDER
+
+@pytest.mark.parametrize("values", [(1e-6, 5e-6, 3e-6), (5e-6, 1e-6, 3e-6)])
+def test_leakage_summary_in_either_order(values):
+    groups = [liberty.Group("leakage_power", [], {"value": str(value)}) for value in values]
+    cells = {"tt_025C_3v30": liberty.Group("cell", ["elkora__x"], {}, groups)}
+    lines = datasheet.leakage_lines("elkora__x", cells, ["tt_025C_3v30"])
+    assert "| tt_025C_3v30 | 3 | 0.001000 | 0.003000 | 0.005000 |" in lines
+
+
+@pytest.mark.parametrize("samples", [("0.0097", "0.0099"), ("0.0099", "0.0097")])
+def test_worst_mismatch_sample_in_either_order(tmp_path, samples):
+    text = VALUES.replace("sample 1,0.0097", f"sample 1,{samples[0]}").replace("sample 2,0.0099", f"sample 2,{samples[1]}")
+    spread = datasheet.read_spread(Sources(VIEWS, signoff_folder(tmp_path, text)))
+    lines = " ".join(datasheet.spread_lines("elkora__tiehilo_1", spread, ["tt_025C_3v30"], set()))
+    worst = 1 if samples[0] == "0.0099" else 2
+    assert f"HI drop 9.900 mV (sample {worst} of 2 at tt_025C_3v30, tie_hi_drop_mismatch)" in lines
