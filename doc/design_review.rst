@@ -115,7 +115,7 @@ Findings from our own runs
        rail wiring that any four sites of a tied row carry, so decap_4 adds about 8.3 fF over fill_4. Found while
        comparing decap_c with Cox times the drawn gate area.
      - low
-     - none: the row is the specification's, and the stretch is met as it is defined. doc/spread.md says so
+     - none: the row is the specification's, and the stretch is met as it is defined. Spread and mismatch, section Notes, says so
      - tests/test_spread.py (decap_c against the hand calculation)
 
 Cases from a second review
@@ -165,7 +165,7 @@ below, with what we did about it.
 Review of the changes to the plan
 ---------------------------------
 
-doc/plan_changes.md was given to a reviewer who had no part in it, with the plan and the locked limits only. The
+The note Changes to the plan was given to a reviewer who had no part in it, with the plan and the locked limits only. The
 reviewer ran Magic, netgen and ngspice on small layouts and decks of its own for findings C1, C2, C4, C5 and C8
 (C3 and C8 in part), and reasoned about C6 and C7 without a run.
 

@@ -101,8 +101,8 @@ would remove them.
 benches/spread.sp measures the inv_1 switching threshold, the tie outputs' offsets from the rails with 1 uA drawn
 or fed, and the decap_4 capacitance at 3.3 V, in one ngspice session a corner. The whole sign-off runs it at tt and
 ss, with 30 mismatch samples at tt. `make corners`, a step of `make test`, runs the same rows at ff_n40C_3v60,
-sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. doc/spread.md gives the figures and the hand
-calculations they were compared with. `python3 -m elkora.models check` fails when the installed models give a
+sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. The note Spread and mismatch, in doc, gives the
+figures and the hand calculations they were compared with. `python3 -m elkora.models check` fails when the installed models give a
 transistor of the device map no mismatch term, which would leave the mismatch rows measuring nothing.
 
 ## Sign-off

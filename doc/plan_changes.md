@@ -1,8 +1,8 @@
 # Changes to the plan
 
 These are the places where Elkora departs from the plan it started from, or fills in what the plan left open. The
-first two were built before they were reviewed; the findings of the review of all of them are in
-doc/design_review.rst.
+first two were built before they were reviewed; the findings of the review of all of them are in the Design
+review, section Review of the changes to the plan.
 
 ## Row-edge implant bands (built)
 
@@ -39,7 +39,7 @@ other gate's contact pad then sits beyond the diffusion, and both gates are 0.97
 (1.01 um n, 1.5 um p). The n gate's contact is strapped in li1 up to VPWR across the p device's VPWR strap, and the
 p gate's down to VGND, so no li1 crosses a net of its own. The first layout, with both sides of each gate
 contacted and 0.86 um gates, gave 6.8 fF at tt and 3.3 V. The drawn cell gives 9.36 fF, so the 9 fF stretch is met
-(doc/spread.md).
+(Spread and mismatch, section Figures).
 
 ## diode_2
 
