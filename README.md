@@ -29,7 +29,7 @@ changing a generator, schematic, template or the technology file, and commit the
 |---|---|---|---|
 | elkora__tap_1 | n-well tie to VPWR, substrate tie to VGND | 1 | 1.9536 |
 | elkora__fill_1, fill_2, fill_4 | rails and bands only | 1, 2, 4 | 1.9536, 3.9072, 7.8144 |
-| elkora__decap_4 | VPWR to VGND capacitance, 9.36 fF at tt and 3.3 V | 4 | 7.8144 |
+| elkora__decap_4 | VPWR to VGND capacitance, 9.36 fF at tt and 3.3 V (spread bench, `signoff run`) | 4 | 7.8144 |
 | elkora__diode_2 | antenna diode on DIODE, anode on the substrate | 3 | 5.8608 |
 | elkora__tiehilo_1 | HI = 1, LO = 0 | 5 | 9.768 |
 | elkora__inv_1 | Y = !A | 3 | 5.8608 |
