@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before layout started. Each finding below names the failing case, what we changed, and the
-test or run that covers it now. A finding whose part is not built yet names the part that will bring its test.
+Findings R1 to R9 are those of the Design review of the plan, which three reviewers with no part in the plan made
+before layout started, working their cases through with Magic, OpenROAD and ngspice. We read each finding and
+took it into the design. Each row below names the failing case, what we changed, and the test or run that covers
+it now. A finding whose part is not built yet names the part that will bring its test.
 "signoff run" is ``signoff run signoff/elkora.toml`` as ``make test`` calls it.
 
 Findings of the first review

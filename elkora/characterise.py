@@ -331,14 +331,8 @@ class Deck:
         end = self.ramp(arc.pin, input_edge, slew)
         edge = output_edge(arc, input_edge)
         out, vdd = node(arc.output), self.vdd
-        self.lines += [f"alter cload_{out} = {load}",
-                       f"let stop = {end:.6g} + {stop}",
-                       "let stop = $&stop",
-                       f"let largest = stop / {RUN_STEPS}",
-                       f"if largest < {STEP[1]}", f"let largest = {STEP[1]}", "end",
-                       f"tran {STEP[0]} $&stop 0 $&largest",
-                       "let shortfall = stop - time[length(time) - 1]",
-                       'echo "reached $&shortfall"']
+        self.lines.append(f"alter cload_{out} = {load}")
+        self.tran(f"{end:.6g} + {stop}")
         low, high = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
         if "delay" in measures:
             self.lines.append(f"meas tran delay trig v({node(arc.pin)}) val={vdd / 2:.6g} {input_edge}=1 "
@@ -351,6 +345,16 @@ class Deck:
             self.lines.append(f"meas tran input integ i(v_{node(arc.pin)}) from=0")
         self.lines += ["let out = v(" + out + ")", "let final = out[length(out) - 1]",
                        "let finish = time[length(time) - 1]"]
+
+    def tran(self, stop):
+        """A transient to the stop that ngspice evaluates from an expression, and the line that shows it got there."""
+        self.lines += [f"let stop = {stop}",
+                       "let stop = $&stop",
+                       f"let largest = stop / {RUN_STEPS}",
+                       f"if largest < {STEP[1]}", f"let largest = {STEP[1]}", "end",
+                       f"tran {STEP[0]} $&stop 0 $&largest",
+                       "let shortfall = stop - time[length(time) - 1]",
+                       'echo "reached $&shortfall"']
 
     def leakage(self):
         """Power from every source, the inputs' too, in each input state. ngspice's default gmin of 1e-12 S would
@@ -415,17 +419,13 @@ class Deck:
                         self.echo(number, ["load", "delay", "transition", "supply", "final", "finish"])
                         self.lines.append("destroy all")
 
-    def tran(self, stop):
-        self.lines += [f"tran {STEP[0]} {stop:.6g} 0 {STEP[1]}",
-                       "let shortfall = " + f"{stop:.6g}" + " - time[length(time) - 1]",
-                       'echo "reached $&shortfall"']
 
     def swing(self, pin):
         """Charge into a pin that drives no output, over a full swing each way."""
         for input_edge in ("rise", "fall"):
             self.levels({pin: 0 if input_edge == "rise" else 1})
             end = self.ramp(pin, input_edge, CAPACITANCE_SLEW)
-            self.tran(end + 6e-9)
+            self.tran(f"{end + 6e-9:.6g}")
             self.lines.append(f"meas tran input integ i(v_{node(pin)}) from=0")
             number = self.expect("capacitance", (pin, input_edge), ["input"])
             self.echo(number, ["input"])
@@ -438,7 +438,7 @@ class Deck:
             last = first + JUNCTION_STEP if level == 0 else first - JUNCTION_STEP
             start, end = START * 1e-9, (START + 1) * 1e-9
             self.lines.append(f"alter v_{node(pin)} pwl = [ 0 {first} {start:.6g} {first} {end:.6g} {last:.6g} ]")
-            self.tran(end + 2e-9)
+            self.tran(f"{end + 2e-9:.6g}")
             self.lines.append(f"meas tran input integ i(v_{node(pin)}) from=0")
             number = self.expect("junction", (pin, level), ["input"])
             self.echo(number, ["input"])

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .geometry import GRID, GeometryError, Rect
+from .geometry import GRID, GeometryError, Rect, um
 
 
 def snap_down(value):
@@ -120,6 +120,18 @@ def diffusion_row(cell, rules, kind, x0, y0, y1, parts):
 def poly_gate(cell, rules, bottom, top, net=""):
     """A poly column from the bottom gate to the top gate, past each by the endcap."""
     return cell.add("PO", Rect(bottom.x0, bottom.y0 - rules.poly_endcap, top.x1, top.y1 + rules.poly_endcap), net)
+
+
+def device_rows(cell, rules, template, wn, wp, n_parts, p_parts):
+    """An n row from the bottom of the n band and a p row down from the top of the p band, wn and wp um wide, with a
+    poly column through each pair of gates; the rows are diffusion_row's."""
+    n_bottom, _ = template.n_band()
+    _, p_top = template.p_band()
+    n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn), n_parts)
+    p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top, p_parts)
+    for (_, n_gate), (net, p_gate) in zip(n_row["gates"], p_row["gates"]):
+        poly_gate(cell, rules, n_gate, p_gate, net)
+    return n_row, p_row
 
 
 def poly_contact(cell, rules, x, y, net=""):

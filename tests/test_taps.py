@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -74,7 +73,6 @@ def test_platform_passes_the_derived_distance(geometry):
     assert float(found.group(1)) == taps.derive_distance(geometry=geometry)
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="OpenROAD is not installed")
 @pytest.mark.parametrize("distance, rows, length", [(14.4, 5, 100.8), (14.7, 6, 60.48), (14.4, 4, 28.8)])
 def test_model_matches_openroad_tapcell(tmp_path, geometry, distance, rows, length):
     site, height = to_um(geometry.site), to_um(geometry.height)

@@ -1,5 +1,5 @@
-from elkora.geometry import Rect, um
-from elkora.primitives import Rules, diffusion_row, gate_pad, lanes, mcon_room, poly_gate, strap_over
+from elkora.geometry import Rect
+from elkora.primitives import Rules, device_rows, gate_pad, lanes, mcon_room, strap_over
 
 
 def build(tech, template, name="elkora__buf_2", sites=7, wn=0.75, wp=1.2):
@@ -10,16 +10,11 @@ def build(tech, template, name="elkora__buf_2", sites=7, wn=0.75, wp=1.2):
     """
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
-    n_bottom, _ = template.n_band()
-    _, p_top = template.p_band()
 
     # DEVICES
-    n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn),
-                          [("sd", "n1"), ("gate", "A"), ("sd", "VGND"), ("gate", "n1"), ("sd", "X"), ("gate", "n1"), ("sd", "VGND")])
-    p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top,
-                          [("sd", "n1"), ("gate", "A"), ("sd", "VPWR"), ("gate", "n1"), ("sd", "X"), ("gate", "n1"), ("sd", "VPWR")])
-    for (_, n_gate), (net, p_gate) in zip(n_row["gates"], p_row["gates"]):
-        poly_gate(cell, rules, n_gate, p_gate, net)
+    n_row, p_row = device_rows(cell, rules, template, wn, wp,
+                               [("sd", "n1"), ("gate", "A"), ("sd", "VGND"), ("gate", "n1"), ("sd", "X"), ("gate", "n1"), ("sd", "VGND")],
+                               [("sd", "n1"), ("gate", "A"), ("sd", "VPWR"), ("gate", "n1"), ("sd", "X"), ("gate", "n1"), ("sd", "VPWR")])
     n_top = n_row["gates"][0][1].y1
     first, second = n_row["gates"][1][1], n_row["gates"][2][1]
     poly_bar = n_top + rules.poly_diff

@@ -1,21 +1,17 @@
-from elkora.geometry import Rect, um
-from elkora.primitives import Rules, diffusion_row, mcon_room, poly_contact, poly_gate, strap_over
+from elkora.geometry import Rect
+from elkora.primitives import Rules, device_rows, mcon_room, poly_contact, strap_over
 
 
 def build(tech, template, name="elkora__inv_1", sites=3, wn=0.75, wp=1.5):
     """Y = !A with one n and one p device sharing a poly column."""
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
-    n_bottom, _ = template.n_band()
-    _, p_top = template.p_band()
 
     # DEVICES
-    n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn),
-                          [("sd", "VGND"), ("gate", "A"), ("sd", "Y")])
-    p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top,
-                          [("sd", "VPWR"), ("gate", "A"), ("sd", "Y")])
+    n_row, p_row = device_rows(cell, rules, template, wn, wp,
+                               [("sd", "VGND"), ("gate", "A"), ("sd", "Y")],
+                               [("sd", "VPWR"), ("gate", "A"), ("sd", "Y")])
     gate = n_row["gates"][0][1]
-    poly_gate(cell, rules, gate, p_row["gates"][0][1], "A")
 
     # SUPPLY STRAPS
     strap_over(cell, rules, n_row["sd"][0][3], y0=0, net="VGND")

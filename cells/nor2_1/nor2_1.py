@@ -1,21 +1,16 @@
-from elkora.geometry import Rect, um
-from elkora.primitives import Rules, diffusion_row, gate_pad, lanes, mcon_room, poly_gate, strap_over
+from elkora.geometry import Rect
+from elkora.primitives import Rules, device_rows, gate_pad, lanes, mcon_room, strap_over
 
 
 def build(tech, template, name="elkora__nor2_1", sites=5, wn=0.73, wp=1.48):
     """Y = !(A | B): two n devices in parallel, two p devices in series with no contact at the inner node."""
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
-    n_bottom, _ = template.n_band()
-    _, p_top = template.p_band()
 
     # DEVICES
-    n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn),
-                          [("sd", "VGND"), ("gate", "A"), ("sd", "Y"), ("gate", "B"), ("sd", "VGND")])
-    p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top,
-                          [("sd", "VPWR"), ("gate", "A"), ("sd", None), ("gate", "B"), ("sd", "Y")])
-    for (_, n_gate), (net, p_gate) in zip(n_row["gates"], p_row["gates"]):
-        poly_gate(cell, rules, n_gate, p_gate, net)
+    n_row, p_row = device_rows(cell, rules, template, wn, wp,
+                               [("sd", "VGND"), ("gate", "A"), ("sd", "Y"), ("gate", "B"), ("sd", "VGND")],
+                               [("sd", "VPWR"), ("gate", "A"), ("sd", None), ("gate", "B"), ("sd", "Y")])
 
     # SUPPLY STRAPS
     for index in (0, -1):

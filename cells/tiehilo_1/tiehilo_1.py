@@ -1,5 +1,5 @@
-from elkora.geometry import Rect, um
-from elkora.primitives import Rules, diffusion_row, mcon_room, poly_contact, poly_gate, strap_over
+from elkora.geometry import Rect
+from elkora.primitives import Rules, device_rows, mcon_room, poly_contact, strap_over
 
 
 def build(tech, template, name="elkora__tiehilo_1", sites=5, wn=0.75, wp=0.75):
@@ -10,16 +10,11 @@ def build(tech, template, name="elkora__tiehilo_1", sites=5, wn=0.75, wp=0.75):
     """
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
-    n_bottom, _ = template.n_band()
-    _, p_top = template.p_band()
 
     # DEVICES
-    n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn),
-                          [("sd", "ng"), ("gate", "ng"), ("sd", "VGND"), ("gate", "pg"), ("sd", "LO")])
-    p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top,
-                          [("sd", "HI"), ("gate", "ng"), ("sd", "VPWR"), ("gate", "pg"), ("sd", "pg")])
-    for (_, n_gate), (net, p_gate) in zip(n_row["gates"], p_row["gates"]):
-        poly_gate(cell, rules, n_gate, p_gate, net)
+    n_row, p_row = device_rows(cell, rules, template, wn, wp,
+                               [("sd", "ng"), ("gate", "ng"), ("sd", "VGND"), ("gate", "pg"), ("sd", "LO")],
+                               [("sd", "HI"), ("gate", "ng"), ("sd", "VPWR"), ("gate", "pg"), ("sd", "pg")])
 
     # SUPPLY STRAPS
     strap_over(cell, rules, n_row["sd"][1][3], y0=0, net="VGND")

@@ -4,8 +4,7 @@ set spares [get_cells -quiet -filter "ref_name == elkora__spare_1" *]
 if { [llength $spares] == 0 } {
   error "no elkora__spare_1 in the netlist"
 }
-add_global_connection -net {VPWR} -pin_pattern {^VPWR$} -power
-add_global_connection -net {VGND} -pin_pattern {^VGND$} -ground
+source $::env(PLATFORM_DIR)/supplies.tcl
 global_connect
 set_dont_touch $spares
 puts "keep_spares: [llength $spares] elkora__spare_1 kept"

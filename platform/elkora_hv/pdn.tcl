@@ -1,6 +1,5 @@
 # GLOBAL CONNECTIONS
-add_global_connection -net {VPWR} -pin_pattern {^VPWR$} -power
-add_global_connection -net {VGND} -pin_pattern {^VGND$} -ground
+source $::env(PLATFORM_DIR)/supplies.tcl
 global_connect
 
 set_voltage_domain -name {CORE} -power {VPWR} -ground {VGND}

@@ -42,6 +42,14 @@ proc elkora_master { name } {
   return $master
 }
 
+proc elkora_place { block master name x y orient } {
+  set inst [odb::dbInst_create $block $master $name]
+  $inst setOrient $orient
+  $inst setLocation $x $y
+  $inst setPlacementStatus PLACED
+  return $inst
+}
+
 # ANTENNA DIODES
 # One diode_2 on the net of every input port, in the free run of three sites or more nearest the port's pin.
 proc elkora_place_diodes { master_name } {
@@ -70,7 +78,7 @@ proc elkora_place_diodes { master_name } {
         set first [expr {$row_x + $start * $site_width}]
         set last [expr {$row_x + ($start + $length - $sites) * $site_width}]
         set wanted [expr {$pin_x - [$master getWidth] / 2}]
-        set x [expr {min($last, max($first, $first + (($wanted - $first) / $site_width) * $site_width))}]
+        set x [expr {min($last, max($first, $wanted - ($wanted - $row_x) % $site_width))}]
         set distance [expr {abs($x + [$master getWidth] / 2 - $pin_x) + abs($middle - $pin_y)}]
         if { $best == {} || $distance < [lindex $best 0] } {
           set best [list $distance $x $row_y [$row getOrient]]
@@ -82,10 +90,7 @@ proc elkora_place_diodes { master_name } {
     }
 
     lassign $best distance x y orient
-    set inst [odb::dbInst_create $block $master "elkora_diode_$placed"]
-    $inst setOrient $orient
-    $inst setLocation $x $y
-    $inst setPlacementStatus PLACED
+    set inst [elkora_place $block $master "elkora_diode_$placed" $x $y $orient]
     [$inst findITerm DIODE] connect [$bterm getNet]
     incr placed
   }
@@ -97,21 +102,18 @@ proc elkora_place_diodes { master_name } {
 proc elkora_place_decaps { master_name } {
   set block [ord::get_db_block]
   set master [elkora_master $master_name]
-  set sites [expr {[$master getWidth] / [[[lindex [$block getRows] 0] getSite] getWidth]}]
 
   set placed 0
   foreach row [$block getRows] {
     set site_width [[$row getSite] getWidth]
+    set sites [expr {[$master getWidth] / $site_width}]
     lassign [$row getOrigin] row_x row_y
     foreach run [elkora_free_runs $block $row] {
       lassign $run start length
       if { $length < $sites } {
         continue
       }
-      set inst [odb::dbInst_create $block $master "elkora_decap_$placed"]
-      $inst setOrient [$row getOrient]
-      $inst setLocation [expr {$row_x + $start * $site_width}] $row_y
-      $inst setPlacementStatus PLACED
+      elkora_place $block $master "elkora_decap_$placed" [expr {$row_x + $start * $site_width}] $row_y [$row getOrient]
       incr placed
     }
   }

@@ -1,8 +1,10 @@
 # Changes to the plan
 
 These are the places where Elkora departs from the plan it started from, or fills in what the plan left open. The
-first two were built before they were reviewed; the findings of the review of all of them are in the Design
-review, section Review of the changes to the plan.
+first two were built before they were reviewed. All of them were then given to one reviewer with no part in
+them, together with the plan and the locked limits only. That reviewer ran Magic, netgen and ngspice on five of
+the findings and reasoned about the rest, and the findings are in the Design review, section Review of the changes
+to the plan.
 
 ## Row-edge implant bands (built)
 
