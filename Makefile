@@ -1,14 +1,33 @@
 SHELL := /bin/bash
 export TIMEFORMAT := step took %R s
-PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all install cells views xor extract characterise block corners datasheets test pytest signoff clean
 
 all: characterise block
 
-install:
+# PYTHON
+# Every Python step, signoff's fault commands too, runs in build/venv. The venv is made over the site packages of
+# the first Python 3.11 that imports klayout, from $PYTHON_EXE, python3.11 and python3 in that order, because the
+# system's python3 may be another version whose packages pip must not touch.
+VENV = $(CURDIR)/build/venv
+PYTHON = $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+BASE_PYTHON_FOUND = $(shell for candidate in "$$PYTHON_EXE" python3.11 python3; do \
+	[ -n "$$candidate" ] && "$$candidate" -c 'import sys, klayout; sys.exit(sys.version_info[:2] != (3, 11))' \
+	2>/dev/null && { command -v "$$candidate"; break; }; done)
+BASE_PYTHON ?= $(BASE_PYTHON_FOUND)
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@[ -n "$(BASE_PYTHON)" ] || { echo "make: no Python 3.11 that imports klayout (tried \$$PYTHON_EXE, python3.11 and python3)"; exit 1; }
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(BASE_PYTHON) -c 'import site; print(*site.getsitepackages(), sep="\n")' \
+		> $$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_path("purelib"))')/base_python.pth
 	$(PYTHON) -m pip install --quiet -e .
+	touch $@
 
 # LAYOUT AND VIEWS
 cells: install
