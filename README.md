@@ -20,6 +20,11 @@ make test     # pytest, the comparator, then the whole sign-off; fails when sign
 
 `make` also needs OpenROAD-flow-scripts at FLOW_HOME (default /opt/orfs/flow) with Yosys and OpenROAD on PATH.
 
+Every Python step runs in build/venv. `make` creates it over the site packages of the first Python 3.11 that imports
+klayout, trying $PYTHON_EXE, python3.11 and python3 in that order, and installs the package into it; with no such
+Python it stops and says so. The targets put build/venv/bin first on PATH, so signoff's fault commands
+(`python3 -m elkora...`) run there too. To run `signoff` or pytest outside make, put build/venv/bin first on PATH.
+
 `make views` copies the built views over the committed ones in views/, characterising on the way; run it after
 changing a generator, schematic, template or the technology file, and commit the result.
 
