@@ -51,22 +51,34 @@ characterise: extract
 	time $(PYTHON) -m elkora.characterise
 
 # BLOCK
-# OpenROAD-flow-scripts runs the comparator on our own platform, with every result in build/block.
+# OpenROAD-flow-scripts runs blocks/$(BLOCK) on our own platform, with every result in build/block/$(BLOCK).
+# BLOCK_STAGE stops the flow after one of its own targets (synth, floorplan, place, cts, route), and CORNER on the
+# command line times the block at another corner of views/lib.
 FLOW_HOME ?= /opt/orfs/flow
-BLOCK_DIR = $(CURDIR)/build/block
+BLOCK = eq4
+BLOCK_CONFIG = $(CURDIR)/blocks/$(BLOCK)/config.mk
+BLOCK_DIR = $(CURDIR)/build/block/$(BLOCK)
+BLOCK_STAGE = all
 MERGED_LEF = build/platform/elkora_hv/elkora_hv_merged.lef
+
+.PHONY: flow
 
 $(MERGED_LEF): $(wildcard views/lef/elkora__*.lef)
 	mkdir -p $(@D)
 	{ sed -n '1,3p' $<; for lef in $^; do sed '1,/^$$/d; /^END LIBRARY/d' $$lef; done; echo "END LIBRARY"; } > $@
 
-# KLayout and Yosys keep their state in HOME unless told otherwise, so the flow gets its own under build/block.
-block: cells $(MERGED_LEF)
-	rm -rf $(BLOCK_DIR)
-	time KLAYOUT_HOME=$(BLOCK_DIR)/klayout XDG_STATE_HOME=$(BLOCK_DIR)/state \
-		$(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
-		DESIGN_CONFIG=$(CURDIR)/blocks/eq4/config.mk WORK_HOME=$(BLOCK_DIR) FLOW_VARIANT=base RESULTS_DIR=$(BLOCK_DIR)
+block: cells
+	$(MAKE) --no-print-directory flow
 	test -f $(BLOCK_DIR)/6_final.odb && test -f $(BLOCK_DIR)/6_final.gds
+
+# KLayout and Yosys keep their state in HOME unless told otherwise, so the flow gets its own under BLOCK_DIR.
+flow: $(MERGED_LEF)
+	test -f $(BLOCK_CONFIG)
+	rm -rf $(BLOCK_DIR)
+	time KLAYOUT_HOME=$(abspath $(BLOCK_DIR))/klayout XDG_STATE_HOME=$(abspath $(BLOCK_DIR))/state \
+		$(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+		PLATFORM_DIR=$(CURDIR)/platform/elkora_hv DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) \
+		WORK_HOME=$(abspath $(BLOCK_DIR)) FLOW_VARIANT=base RESULTS_DIR=$(abspath $(BLOCK_DIR)) $(BLOCK_STAGE)
 
 # TESTS AND SIGN-OFF
 pytest: characterise

@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 from glob import glob
 from pathlib import Path
 
@@ -10,6 +11,8 @@ from elkora import build, template
 ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = ROOT / "platform" / "elkora_hv"
 PREFIX = "elkora__"
+EQ4 = ROOT / "blocks" / "eq4" / "config.mk"
+PARITY4 = ROOT / "tests" / "cases" / "parity4" / "config.mk"
 
 
 def settings(path):
@@ -24,9 +27,9 @@ def settings(path):
     return found
 
 
-def expand(value):
+def expand(value, config):
     places = {"PLATFORM_DIR": str(PLATFORM), "ELKORA_HOME": str(ROOT), "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
-              "ADDITIONAL_LIBS": "", "ADDITIONAL_GDS": ""}
+              "ADDITIONAL_LIBS": "", "ADDITIONAL_GDS": "", "CORNER": config["CORNER"]}
     value = re.sub(r"\$\((\w+)\)", lambda name: places.get(name.group(1), name.group(0)), value)
     return re.sub(r"\$\(wildcard ([^)]*)\)", r"\1", value)
 
@@ -53,7 +56,7 @@ def test_config_names_the_row_cells_it_must(config):
 def test_config_files_exist(config):
     makefile = (ROOT / "Makefile").read_text()
     for name, value in config.items():
-        for word in expand(value).split():
+        for word in expand(value, config).split():
             if "/" not in word or "(" in word or ")" in word:
                 continue
             relative = Path(word).relative_to(ROOT) if word.startswith(str(ROOT)) else None
@@ -86,3 +89,33 @@ def test_cells_can_sit_in_flipped_rows():
     for path in sorted((ROOT / "views" / "lef").glob(f"{PREFIX}*.lef")):
         symmetry = re.search(r"^\s*SYMMETRY\s+([^;]*);", path.read_text(), re.MULTILINE)
         assert symmetry and "X" in symmetry.group(1).split(), f"{path.name} cannot be flipped into an MX row"
+
+
+def run_flow(tmp_path, config, stage, *overrides):
+    """Output and exit code of the Makefile's flow target for one block, run into tmp_path on two cores."""
+    block = config.parent.name
+    command = ["make", "--no-print-directory", "-C", str(ROOT), "flow", f"BLOCK={block}", f"BLOCK_CONFIG={config}",
+               f"BLOCK_DIR={tmp_path / block}", f"BLOCK_STAGE={stage}", "NUM_CORES=2", *overrides]
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return done.stdout, done.returncode
+
+
+def test_block_without_spares_is_routed(tmp_path):
+    output, code = run_flow(tmp_path, PARITY4, "route")
+    assert code == 0, output[-3000:]
+    assert "keep_spares: 0 elkora__spare_1 kept" in output
+    assert (tmp_path / "parity4" / "5_route.odb").exists()
+
+
+def test_block_is_timed_at_the_slow_corner(tmp_path):
+    output, code = run_flow(tmp_path, EQ4, "floorplan", "CORNER=ss_100C_3v00")
+    assert code == 0, output[-3000:]
+    assert "read_liberty" in output
+    assert set(re.findall(r"\S*elkora__\w+\.lib", output)) == {str(ROOT / "views" / "lib" / "elkora__ss_100C_3v00.lib")}
+    assert "keep_spares: 2 elkora__spare_1 kept" in output
+
+
+def test_unknown_corner_stops_the_flow(tmp_path):
+    output, code = run_flow(tmp_path, PARITY4, "floorplan", "CORNER=nocorner")
+    assert code != 0
+    assert "no Liberty for CORNER nocorner" in output

@@ -4,8 +4,15 @@ export ELKORA_HOME ?= $(abspath $(PLATFORM_DIR)/../..)
 
 export TECH_LEF ?= $(ELKORA_HOME)/views/lef/elkora_hv.tlef
 export SC_LEF ?= $(ELKORA_HOME)/build/platform/elkora_hv/elkora_hv_merged.lef
-export LIB_FILES ?= $(ELKORA_HOME)/views/lib/elkora__tt_025C_3v30.lib \
+
+# CORNER picks the Liberty that the flow synthesises, repairs and times with.
+export CORNER ?= tt_025C_3v30
+export LIB_FILES ?= $(ELKORA_HOME)/views/lib/elkora__$(CORNER).lib \
                     $(ADDITIONAL_LIBS)
+ifeq ($(wildcard $(ELKORA_HOME)/views/lib/elkora__$(CORNER).lib),)
+  $(error no Liberty for CORNER $(CORNER) in $(ELKORA_HOME)/views/lib)
+endif
+
 export GDS_FILES ?= $(wildcard $(ELKORA_HOME)/build/gds/elkora__*.gds) \
                     $(ADDITIONAL_GDS)
 
@@ -37,6 +44,8 @@ endif
 export PLACE_SITE = elkora_hv
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
+
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/keep_spares.tcl
 
 export TAP_CELL_NAME = elkora__tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl

@@ -84,22 +84,55 @@ simulated again, so `make clean` forces a fresh characterisation.
 
 ## Platform and block
 
-platform/elkora_hv is our own OpenROAD-flow-scripts platform for the row; the flow reads it through PLATFORM_DIR
-and nothing is copied into the flow's folder. It takes the technology LEF views/lef/elkora_hv.tlef, written from
-tech/sky130A.json, and a cell LEF that `make` merges from views/lef into build/platform/elkora_hv. Tracks come from
-the template (0.48 um across, 0.37 um up on met1), pdn.tcl draws met1 rails on the rows and at least one VPWR and
-one VGND met4 strap pair, and tapcell.tcl places elkora__tap_1 at the distance that `python -m elkora.taps` derives
-from the latch-up rules LU.2 and LU.3 and from tapcell's own pattern. Parasitics are the kit's RC figures, and the
-KLayout technology is the kit's.
+platform/elkora_hv is our own OpenROAD-flow-scripts platform for the row; `make block` hands it to the flow through
+PLATFORM_DIR, and nothing is copied into the flow's folder. It takes the technology LEF views/lef/elkora_hv.tlef,
+written from tech/sky130A.json, and a cell LEF that `make` merges from views/lef into build/platform/elkora_hv.
+Tracks come from the template (0.48 um across, 0.37 um up on met1), pdn.tcl draws met1 rails on the rows and at
+least one VPWR and one VGND met4 strap pair, and tapcell.tcl places elkora__tap_1 at the distance that
+`python -m elkora.taps` derives from the latch-up rules LU.2 and LU.3 and from tapcell's own pattern. Parasitics are
+the kit's RC figures, and the KLayout technology is the kit's. The flow synthesises, repairs and times a block with
+the Liberty of CORNER, which is tt_025C_3v30 unless set (`make block CORNER=ss_100C_3v00`). A corner with no
+Liberty in views/lib stops the flow at once.
 
-blocks/eq4 is a 4-bit equality comparator with a 2-bit constant block identifier, so that synthesis places tie
-cells. `make block` runs the flow on it and leaves build/block/6_final.odb and 6_final.gds, which signoff's routed
-check reads. The block uses every cell of the library. filler_placement fills a gap with the first master that
-fits, so platform/elkora_hv/rowcells.tcl places the other row cells before global routing: one elkora__diode_2 on
-the net of every input port, in the free run nearest its pin, then one elkora__decap_4 at the left end of every free
-run of four sites or more. The fillers (fill_4, fill_2, fill_1) take the rest. The two spares of the comparator are
-instantiated in its RTL and kept by platform/elkora_hv/keep_spares.tcl, because the flow's eliminate_dead_logic
-would remove them.
+`make block BLOCK=NAME` runs the flow on blocks/NAME and leaves every result in build/block/NAME, 6_final.odb and
+6_final.gds among them. A run at another corner replaces the block's results. BLOCK is eq4 unless set, a 4-bit
+equality comparator with a 2-bit constant block identifier, so that synthesis places tie cells.
+`make flow BLOCK=NAME BLOCK_STAGE=floorplan` runs the flow without building the cell layouts first and stops after
+the stage named (synth, floorplan, place, cts or route).
+
+filler_placement fills a gap with the first master that fits, so platform/elkora_hv/rowcells.tcl places the other
+row cells before global routing: one elkora__diode_2 on the net of every input port, in the free run nearest its
+pin, then one elkora__decap_4 at the left end of every free run of four sites or more. The fillers (fill_4, fill_2,
+fill_1) take the rest. The flow's eliminate_dead_logic would remove the spares, so platform/elkora_hv/keep_spares.tcl
+keeps every elkora__spare_1 of the netlist before the floorplan, and a block without spares runs as it is. The
+comparator instantiates two spares in its RTL.
+
+### A new block
+
+A new block is a folder blocks/NAME with its RTL, its SDC and a config.mk, laid out as blocks/eq4 is. The SDC gives
+the ports their driving cell and load, and a block without registers times its paths with a virtual clock.
+config.mk sets the following:
+
+| variable | value |
+|---|---|
+| DESIGN_NAME | the top module |
+| PLATFORM | elkora_hv |
+| VERILOG_FILES, SDC_FILE | the RTL and the SDC, by absolute path |
+| DIE_AREA, CORE_AREA | in um, with the core corner on the track grid (a multiple of 0.48 um across and 0.37 um up) and the core a whole number of 0.48 um sites wide and 4.07 um rows high |
+
+During placement the flow puts an elkora__buf_2 on every input and on every output that logic drives, and
+rowcells.tcl adds an elkora__diode_2 on every input, so a block ends well above the area that synthesis reports.
+The comparator grows from 279 um2 after synthesis to 395 um2 after global placement, with its taps and port
+buffers. CORE_UTILIZATION is applied to the synthesised area, and at 60 percent both the comparator and tests/cases/parity4 stopped in global placement
+with GPL-0301 (125 and 134 percent). The core must therefore be sized from the cells of a routed run (6_final.v),
+leaving out the decaps and fillers, and set with DIE_AREA and CORE_AREA. Both blocks route at PLACE_DENSITY 0.45.
+
+signoff's routed check reads build/block/$block, where block is eq4 in the [vars] of signoff/elkora.toml, and
+`signoff run signoff/elkora.toml -D block=NAME --only routed` checks another block. The check wants every cell of
+the library in the block, the row cells and the spares too, so a block other than the comparator signs off the
+library's routed check only if it uses them all. tests/cases/parity4, a 4-bit parity block without spares or ties,
+passes the check's DRC and LVS and fails it on spare_1 and tiehilo_1. tests/test_platform.py routes it on two cores
+in about 25 s.
 
 ## Spread and mismatch
 
