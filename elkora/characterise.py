@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import math
 import os
 import re
 import subprocess
@@ -252,8 +253,44 @@ def worst(by_state):
 
 # DECK
 
-def corners(path=LIMITS):
-    found = {corner["name"]: corner for corner in tomllib.loads(path.read_text()).get("corner", [])}
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def corners(path=None):
+    """The corners of the limits file by name, each with a process, a temperature in C and a supply in V."""
+    path = Path(path or LIMITS)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no such limits file") from None
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise CharacteriseError(f"{path}: not text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CharacteriseError(f"{path}: corner is not an array of tables")
+    found = {}
+    for index, corner in enumerate(entries, 1):
+        name = corner.get("name")
+        if not isinstance(name, str) or not name:
+            raise CharacteriseError(f"{path}: corner {index} has no name")
+        if name in found:
+            raise CharacteriseError(f"{path}: corner {name} is given twice")
+        for key in ("process", "temp", "vdd"):
+            if key not in corner:
+                raise CharacteriseError(f"{path}: corner {name} has no {key}")
+        process, temp, vdd = corner["process"], corner["temp"], corner["vdd"]
+        if not isinstance(process, str) or not process:
+            raise CharacteriseError(f"{path}: corner {name} has process {process!r}, not a name")
+        if not finite(temp):
+            raise CharacteriseError(f"{path}: corner {name} has temp {temp!r}, not a number")
+        if not finite(vdd) or vdd <= 0:
+            raise CharacteriseError(f"{path}: corner {name} has vdd {vdd!r}, not a positive voltage")
+        found[name] = corner
     if not found:
         raise CharacteriseError(f"{path} names no corner")
     return found
@@ -748,15 +785,23 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every one with signal pins)")
     parser.add_argument("--corner", action="append", help="a corner of signoff/elkora.limits.toml (default: every one)")
     args = parser.parse_args(argv)
+    try:
+        return run_all(args.cells, args.corner)
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+
+def run_all(cells, corner_names):
     known = corners()
-    chosen_corners = args.corner or list(known)
-    chosen_cells = args.cells or [cell.name for cell in CELLS if cell.outputs or cell.inputs]
+    chosen_corners = corner_names or list(known)
+    chosen_cells = cells or [cell.name for cell in CELLS if cell.outputs or cell.inputs]
     for name in chosen_corners:
         if name not in known:
-            raise SystemExit(f"characterise: no corner {name} in {LIMITS}")
+            raise CharacteriseError(f"no corner {name} in {LIMITS}")
     for name in chosen_cells:
         if name not in BY_NAME or not (BY_NAME[name].outputs or BY_NAME[name].inputs):
-            raise SystemExit(f"characterise: {name} is no cell with pins to characterise")
+            raise CharacteriseError(f"{name} is no cell with pins to characterise")
     for name in chosen_cells:
         subcircuit_ports(ROOT / "build" / "extracted" / f"{name}.spice", name)
 
@@ -791,7 +836,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except CharacteriseError as error:
-        sys.exit(f"characterise: {error}")
+    sys.exit(main())

@@ -12,7 +12,7 @@ from typing import NamedTuple
 from . import build, render
 from . import tech as techfile
 from . import template as templates
-from .characterise import SPECIFY_LOAD, SPECIFY_SLEW, corners
+from .characterise import SPECIFY_LOAD, SPECIFY_SLEW, CharacteriseError, corners
 from .liberty import LibertyError
 from .liberty import read as read_liberty
 from .verilog import delay
@@ -650,7 +650,7 @@ def main(argv=None):
     try:
         made = write(args.cells or build.cell_names(), sources, args.out)
     except (DatasheetError, techfile.TechError, templates.TemplateError, render.RenderError,
-            FileNotFoundError) as error:
+            CharacteriseError, FileNotFoundError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"wrote {len(made)} pages and the index to {relative(args.out)}")

@@ -128,6 +128,9 @@ def tech_lef(tech, template):
              f"MANUFACTURINGGRID {to_um(tech.grid * 10):.3f} ;", "", site_lef(template),
              "LAYER nwell", "  TYPE MASTERSLICE ;", "END nwell", "", "LAYER pwell", "  TYPE MASTERSLICE ;", "END pwell", ""]
     directions = tech.route["directions"]
+    unrouted = [name for name in tech.chain("M1", "M5") if not name.startswith("VIA") and name not in directions]
+    if unrouted:
+        raise LefError(f"ROUTE gives no direction for {', '.join(unrouted)}")
     for name in tech.chain("M1", "M5"):
         kit, electrical = KIT_NAMES[name], KIT_ELECTRICAL[name]
         if name.startswith("VIA"):

@@ -4,8 +4,10 @@ import re
 import subprocess
 import sys
 
+from . import models
 from .characterise import (FAULT, ROOT, SPICEINIT, CharacteriseError, corners, model_lines, pdk_root,
                            subcircuit_ports)
+from .tech import TechError
 
 BENCH = ROOT / "benches" / "spread.sp"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -27,7 +29,14 @@ class SpreadError(RuntimeError):
 def deck_text(bench, corner, netlists, root, mismatch=False):
     """A runnable deck from a bench: its title, the corner's models, temperature and supply, the extracted cells,
     the bench's body and a line that marks the end of the run."""
-    lines = bench.read_text().splitlines()
+    try:
+        lines = bench.read_text().splitlines()
+    except FileNotFoundError:
+        raise SpreadError(f"{bench}: no such bench") from None
+    except OSError as error:
+        raise SpreadError(f"{bench}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise SpreadError(f"{bench}: not text") from None
     while lines and not lines[-1].strip():
         lines.pop()
     if len(lines) < 2 or lines[-1].strip().lower() != ".end":
@@ -107,16 +116,23 @@ def figures(text, names, runs=1):
     return found
 
 
-def run(corner_name=TYPICAL, seeds=(), folder=None, bench=BENCH, extracted=EXTRACTED):
+def run(corner_name=TYPICAL, seeds=(), folder=None, bench=None, extracted=None):
     """The bench's figures on the extracted cells at one corner: one run, or one for each seed with mismatch."""
-    known = corners()
+    bench, extracted = bench or BENCH, extracted or EXTRACTED
+    try:
+        known = corners()
+        root = pdk_root()
+    except CharacteriseError as error:
+        raise SpreadError(str(error)) from None
     if corner_name not in known:
         raise SpreadError(f"no corner {corner_name} in the limits")
     corner = known[corner_name]
+    if seeds:
+        mismatch_terms(corner, root)
     folder = folder or FOLDER / (f"{corner_name}_mismatch" if seeds else corner_name)
     netlists = [extracted / f"{name}.spice" for name in CELLS]
     try:
-        deck = deck_text(bench, corner, netlists, pdk_root(), mismatch=bool(seeds))
+        deck = deck_text(bench, corner, netlists, root, mismatch=bool(seeds))
     except CharacteriseError as error:
         raise SpreadError(str(error)) from None
     output = simulate(folder, deck, seeds)
@@ -126,12 +142,25 @@ def run(corner_name=TYPICAL, seeds=(), folder=None, bench=BENCH, extracted=EXTRA
         raise SpreadError(f"{error} (see {folder / 'run.log'})") from None
 
 
+def mismatch_terms(corner, root):
+    """Refuses models in which some device has no mismatch term, since every seed would then give the same run."""
+    try:
+        _, problems = models.check(root, [corner["process"]])
+    except (models.ModelError, CharacteriseError, TechError) as error:
+        raise SpreadError(str(error)) from None
+    if problems:
+        more = f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""
+        raise SpreadError(f"runs with mismatch need mismatch terms, but {problems[0]}{more}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elkora.spread")
     parser.add_argument("--corner", default=TYPICAL, help="a corner of signoff/elkora.limits.toml")
     parser.add_argument("--seeds", type=int, default=0, help="runs with mismatch, seeded 1 to N")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.seeds < 0:
+            raise SpreadError(f"--seeds {arguments.seeds} is negative, and 0 gives one run without mismatch")
         found = run(arguments.corner, tuple(range(1, arguments.seeds + 1)))
     except SpreadError as error:
         print(f"spread: {error}", file=sys.stderr)

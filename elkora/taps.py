@@ -1,13 +1,16 @@
 """The distance passed to OpenROAD's tapcell, derived from the latch-up rule and tapcell's own pattern."""
 
+import argparse
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import build
 from . import tech as techfile
 from . import template as templates
-from .geometry import to_um, um
+from .geometry import GeometryError, to_um, um
+from .netlist import NetlistError
 
 LATCH_UP = 15.0  # um, LU.2 and LU.3 of Magic's full rules
 TAP = "tap_1"
@@ -120,6 +123,12 @@ def worst_case(distance, geometry=None):
 
 def checked_distance(distance, limit=LATCH_UP, geometry=None):
     """The distance, refused when some diffusion would lie beyond the latch-up limit."""
+    if not math.isfinite(distance) or distance <= 0:
+        raise TapError(f"-distance {distance} is not a positive length")
+    try:
+        um(distance)
+    except GeometryError:
+        raise TapError(f"-distance {distance} is off the 5 nm grid") from None
     worst = worst_case(distance, geometry)
     if worst.distance > limit:
         raise TapError(f"-distance {distance} puts diffusion {worst.distance:.3f} um from a tap contact "
@@ -139,9 +148,22 @@ def derive_distance(limit=LATCH_UP, geometry=None):
     raise TapError(f"no tap distance keeps diffusion within {limit} um")
 
 
-def main():
-    distance = derive_distance()
-    worst = worst_case(distance)
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m elkora.taps")
+    parser.add_argument("--distance", type=float, help="check this tapcell -distance in um rather than derive one")
+    parser.add_argument("--tech", type=Path, help="the technology file (default: tech/sky130A.json)")
+    parser.add_argument("--template", type=Path, help="the row template (default: template/elkora_hv.toml)")
+    arguments = parser.parse_args(argv)
+    try:
+        geometry = row_geometry(techfile.load(arguments.tech), templates.load(arguments.template))
+        if arguments.distance is None:
+            distance = derive_distance(geometry=geometry)
+        else:
+            distance = checked_distance(arguments.distance, geometry=geometry)
+        worst = worst_case(distance, geometry)
+    except (TapError, techfile.TechError, NetlistError, ValueError) as error:
+        print(f"taps: {error}", file=sys.stderr)
+        return 1
     print(f"tapcell -distance {distance}: worst diffusion {worst.distance:.3f} um from a tap contact "
           f"({worst.along:.3f} um along the row, {worst.across:.3f} um across, at x = {worst.x:.3f} um)")
     return 0

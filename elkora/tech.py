@@ -1,11 +1,14 @@
 import argparse
 import json
+import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
+
+from . import template as templates
 
 UM = 10000  # angstrom per um
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -15,6 +18,7 @@ TOP_KEYS = ("version", "layers", "technology", "devices", "rules")
 LAYER_KEYS = ("alias", "material", "previous", "next", "pin", "res", "color")
 PROJECT_GROUPS = ("ROUTE", "CELL")
 BOTTOM_METAL, TOP_METAL = "M1", "M5"
+SIZES = ("width", "space", "cut", "cutspace", "gatewidth", "height", "horizontalgrid", "verticalgrid")
 
 
 def um(value):
@@ -31,6 +35,15 @@ class TechError(Exception):
 
 class MissingRule(TechError, KeyError):
     __str__ = Exception.__str__
+
+
+def json_kind(value):
+    kinds = {dict: "an object", list: "a list", str: "a string", bool: "true or false", type(None): "null"}
+    return kinds.get(type(value), "a number")
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 @dataclass(frozen=True)
@@ -61,16 +74,30 @@ class Tech:
     def __init__(self, data, path):
         self.path = Path(path)
         self.data = data
+        for key in TOP_KEYS[1:]:
+            if not isinstance(data[key], dict):
+                raise TechError(f"{self.path}: {key} is {json_kind(data[key])}, not an object")
         self.version = data["version"]
         self.technology = data["technology"]
         self.rules = data["rules"]
-        try:
-            self.gamma = self.technology["gamma"]
-            self.grid = self.technology["grid"]
-        except (KeyError, TypeError) as error:
-            raise TechError(f"{self.path}: technology has no {error}") from None
+        for group, values in self.rules.items():
+            if not isinstance(values, dict):
+                raise TechError(f"{self.path}: rules.{group} is {json_kind(values)}, not an object")
+        self.gamma = self.setting("gamma")
+        self.grid = self.setting("grid")  # nm
+        route = self.rules.get("ROUTE", {})
+        if "pinlayer" not in route or not isinstance(route.get("directions"), dict):
+            raise TechError(f"{self.path}: rules.ROUTE needs a pinlayer and an object of directions")
         self.layers = {name: self._layer(name, entry) for name, entry in data["layers"].items()}
         self.devices = {name: self._device(name, entry) for name, entry in data["devices"].items()}
+
+    def setting(self, key):
+        if key not in self.technology:
+            raise TechError(f"{self.path}: technology has no {key}")
+        value = self.technology[key]
+        if not is_number(value) or value <= 0:
+            raise TechError(f"{self.path}: technology.{key} is {value!r}, not a positive number")
+        return value
 
     def _layer(self, name, entry):
         if not isinstance(entry, dict):
@@ -97,8 +124,12 @@ class Tech:
             value = self.rules[group][key]
         except (KeyError, TypeError):
             raise MissingRule(f"{self.path}: no rule {group}.{key}") from None
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if not is_number(value):
             raise TechError(f"{self.path}: rule {group}.{key} is {value!r}, not a number")
+        if key in SIZES and value <= 0:
+            raise TechError(f"{self.path}: rule {group}.{key} is {value:g}, not a positive length")
+        if value < 0:
+            raise TechError(f"{self.path}: rule {group}.{key} is {value:g}, a negative length")
         return int(round(value * self.gamma))
 
     def rule_um(self, group, key):
@@ -168,8 +199,12 @@ def load(path=None):
 
 # KIT TECH FILE
 
+def kit_name():
+    return os.environ.get("PDK", "sky130A")
+
+
 def kit_path():
-    pdk = os.environ.get("PDK", "sky130A")
+    pdk = kit_name()
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / pdk / "libs.tech" / "magic" / f"{pdk}.tech"
 
 
@@ -257,13 +292,18 @@ class Kit:
                 styles[style].append(line)
         if "gdsii" not in styles:
             raise TechError(f"{self.path}: no cifoutput style gdsii in the kit tech file")
-        self.cif_unit = None
+        self.cif_unit, limit = None, None
         self.layers, self.templayers, current = [], {}, None
         for line in styles["gdsii"]:
             fields = line.split()
             if fields[0] == "scalefactor":
                 self.internal_unit = int(fields[1])  # nm a Magic unit
                 self.cif_unit = 1 if "nanometers" in fields else 10  # nm a CIF unit
+            elif fields[0] == "gridlimit":
+                try:
+                    limit = float(fields[1])
+                except (IndexError, ValueError):
+                    raise TechError(f"{self.path}: unreadable line in cifoutput style gdsii: {line}") from None
             elif fields[0] in ("layer", "templayer"):
                 current = {"kind": fields[0], "name": fields[1], "types": tuple(fields[2].split(",")) if len(fields) > 2 else (),
                            "labels": (), "port": False, "calma": None, "squares": None}
@@ -284,6 +324,7 @@ class Kit:
                 current = None
         if self.cif_unit is None:
             raise TechError(f"{self.path}: no scalefactor in cifoutput style gdsii")
+        self.grid = None if limit is None else limit * self.cif_unit  # nm
         self.layers = [CifLayer(entry["name"], entry["types"], entry["labels"], entry["port"], entry["calma"],
                                 entry["squares"]) for entry in self.layers if entry["calma"]]
         if not self.layers:
@@ -614,16 +655,55 @@ def check_route(tech):
     problems = []
     metals = {name for name, layer in tech.layers.items() if layer.material == "metal" and layer.pin}
     route = tech.route
-    if route.get("pinlayer") not in metals:
-        problems.append(f"ROUTE pinlayer {route.get('pinlayer')} is not a routing metal")
-    for name, direction in route.get("directions", {}).items():
+    if route["pinlayer"] not in metals:
+        problems.append(f"ROUTE pinlayer {route['pinlayer']} is not a routing metal")
+    for name, direction in route["directions"].items():
         if name not in metals or direction not in ("h", "v"):
             problems.append(f"ROUTE direction {name} {direction} is not a metal with h or v")
+    for name in sorted(metals - set(route["directions"])):
+        problems.append(f"metal {name} has no ROUTE direction")
     return problems
 
 
-def check(path=None, kit=None):
-    """Problems of the technology file against the installed kit, one string each; empty when it passes."""
+# The router's horizontal grid is its step along x, which is the pitch of the vertical tracks.
+TEMPLATE_RULES = {("ROUTE", "horizontalgrid"): ("tracks", "vertical_pitch"),
+                  ("ROUTE", "verticalgrid"): ("tracks", "horizontal_pitch"),
+                  ("CELL", "width"): ("site", "width"),
+                  ("CELL", "height"): ("site", "height")}
+
+
+def check_template(tech, template):
+    problems = []
+    for (group, key), (section, name) in TEMPLATE_RULES.items():
+        try:
+            value = tech.rule(group, key)
+        except TechError as error:
+            problems.append(str(error).removeprefix(f"{tech.path}: "))
+            continue
+        if value != template.a(section, name):
+            problems.append(f"rule {group}.{key} is {to_um(value):g} um, but the template's {section}.{name} "
+                            f"is {template.get(section, name):g} um")
+    return problems
+
+
+def check_kit_name(tech):
+    techlib = tech.technology.get("techlib")
+    if techlib != kit_name():
+        return [f"techlib is {techlib!r}, but the kit compared with is {kit_name()} ({kit_path()})"]
+    return []
+
+
+def check_grid(tech, kit):
+    if kit.grid is None:
+        return [f"technology.grid: {kit.path} has no gridlimit in cifoutput style gdsii"]
+    if tech.grid != kit.grid:
+        return [f"technology.grid is {tech.grid:g} nm, but the kit's gridlimit is {kit.grid:g} nm"]
+    return []
+
+
+def check(path=None, kit=None, template=None):
+    """Problems of the technology file against the installed kit and the row template, one string each; empty
+    when it passes."""
     try:
         tech = load(path)
     except TechError as error:
@@ -633,13 +713,21 @@ def check(path=None, kit=None):
         problems.append(f"version is {tech.version}, not 2")
     if tech.gamma != 100:
         problems.append(f"gamma is {tech.gamma}, not 100 (angstrom per rule unit)")
+    problems += check_kit_name(tech)
     problems += check_links(tech)
     problems += check_route(tech)
+    try:
+        rows = templates.load(template)
+    except templates.TemplateError as error:
+        problems.append(f"{error}, so ROUTE and CELL cannot be compared with the template")
+    else:
+        problems += check_template(tech, rows)
     try:
         reference = Kit(kit or kit_path())
     except TechError as error:
         problems.append(f"{error}, so the file cannot be compared with the kit")
     else:
+        problems += check_grid(tech, reference)
         problems += check_gds(tech, reference)
         problems += check_rules(tech, reference)
     return [problem if problem.startswith(str(tech.path)) else f"{tech.path}: {problem}" for problem in problems]
@@ -648,11 +736,17 @@ def check(path=None, kit=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elkora.tech")
     commands = parser.add_subparsers(dest="command", required=True)
-    checker = commands.add_parser("check", help="compare the technology file with the installed kit")
+    checker = commands.add_parser("check", help="compare the technology file with the installed kit and the row "
+                                                "template")
     checker.add_argument("path", nargs="?", default=None)
     arguments = parser.parse_args(argv)
 
     path = arguments.path or DEFAULT
+    try:
+        load(path)
+    except TechError as error:
+        print(f"tech: {error}", file=sys.stderr)
+        return 1
     problems = check(path)
     for problem in problems:
         print(problem)

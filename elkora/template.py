@@ -1,10 +1,11 @@
 """The 4.07 um row template, read from template/elkora_hv.toml, and the bands every cell carries."""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .geometry import Cell, Rect, um
+from .geometry import Cell, GeometryError, Rect, um
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "template" / "elkora_hv.toml"
@@ -12,6 +13,63 @@ DEFAULT = ROOT / "template" / "elkora_hv.toml"
 
 class TemplateError(ValueError):
     pass
+
+
+# What each value may hold: a name, a position in um, a length in um of zero or more, a size in um above zero, or a
+# track index of zero or more. Pitches are sizes, since the rails and the LEF writer step by them.
+NAME, POSITION, LENGTH, SIZE, INDEX = "name", "position", "length", "size", "index"
+KINDS = {
+    "site": {"name": NAME, "width": SIZE, "height": SIZE, "class": NAME, "symmetry": NAME},
+    "rails": {"width": SIZE, "strap_width": SIZE, "mcon_pitch": SIZE, "mcon_offset": LENGTH},
+    "tracks": {"horizontal_offset": LENGTH, "horizontal_pitch": SIZE, "horizontal_first": INDEX,
+               "horizontal_last": INDEX, "vertical_offset": LENGTH, "vertical_pitch": SIZE},
+    "nwell": {"bottom": POSITION, "top": POSITION, "side_overhang": LENGTH},
+    "hvi": {"bottom": POSITION, "top": POSITION, "side_overhang": LENGTH},
+    "hvntm": {"bottom": POSITION, "top": POSITION, "side_overhang": LENGTH},
+    "implant": {"nsdm_bottom": POSITION, "psdm_top": POSITION, "edge_psdm_bottom": POSITION,
+                "edge_nsdm_top": POSITION},
+    "diffusion": {"n_bottom": POSITION, "n_top": POSITION, "p_bottom": POSITION, "p_top": POSITION},
+    "keepout": {"diffusion": LENGTH, "poly": LENGTH, "li": LENGTH, "npc": LENGTH},
+    "tap": {"strip_height": SIZE},
+}
+
+
+def refusal(kind, value):
+    """Why a value is refused for its kind, or None when it is fine."""
+    if kind == NAME:
+        return None if isinstance(value, str) and value else "not a name"
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return "not a number"
+    if not math.isfinite(value):
+        return "not a finite number"
+    if kind == INDEX:
+        return None if isinstance(value, int) and value >= 0 else "not a track index of zero or more"
+    try:
+        um(value)
+    except (GeometryError, ValueError, OverflowError):
+        return "off the 5 nm grid"
+    if kind == SIZE and value <= 0:
+        return "not a positive length"
+    if kind == LENGTH and value < 0:
+        return "a negative length"
+    return None
+
+
+def checked(values, path):
+    for section, kinds in KINDS.items():
+        if not isinstance(values.get(section), dict):
+            raise TemplateError(f"{path}: no table [{section}]")
+        for key, kind in kinds.items():
+            if key not in values[section]:
+                raise TemplateError(f"{path}: no {section}.{key}")
+            value = values[section][key]
+            reason = refusal(kind, value)
+            if reason:
+                raise TemplateError(f"{path}: {section}.{key} is {value!r}, {reason}")
+    tracks = values["tracks"]
+    if tracks["horizontal_first"] > tracks["horizontal_last"]:
+        raise TemplateError(f"{path}: tracks.horizontal_first is above tracks.horizontal_last")
+    return values
 
 
 @dataclass(frozen=True)
@@ -99,6 +157,10 @@ def load(path=None):
         values = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise TemplateError(f"{path}: no such template file") from None
+    except OSError as error:
+        raise TemplateError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise TemplateError(f"{path}: not text") from None
     except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: {error}") from None
-    return Template(values, path)
+        raise TemplateError(f"{path}: not valid TOML ({error})") from None
+    return Template(checked(values, path), path)

@@ -415,3 +415,71 @@ def test_verilog_expression():
     assert verilog.expression("1") == "1'b1"
     with pytest.raises(LibertyError):
         verilog.expression("A+B")
+
+
+# LIMITS FILE
+
+def limits_with(tmp_path, old, new):
+    text = characterise.LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "elkora.limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+TT = 'name = "tt_025C_3v30"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n'
+
+
+@pytest.mark.parametrize("new, says", [
+    ('name = "tt_025C_3v30"\nprocess = "tt"\ntemp = 25\n', "corner tt_025C_3v30 has no vdd"),
+    (TT.replace("vdd = 3.3", "vdd = 0"), "corner tt_025C_3v30 has vdd 0, not a positive voltage"),
+    (TT.replace("vdd = 3.3", "vdd = -3.3"), "has vdd -3.3, not a positive voltage"),
+    (TT.replace("vdd = 3.3", 'vdd = "3.3"'), "has vdd '3.3', not a positive voltage"),
+    (TT.replace("vdd = 3.3", "vdd = nan"), "has vdd nan, not a positive voltage"),
+    (TT.replace("temp = 25", 'temp = "hot"'), "corner tt_025C_3v30 has temp 'hot', not a number"),
+    (TT.replace('process = "tt"\n', ""), "corner tt_025C_3v30 has no process"),
+    (TT.replace('"tt_025C_3v30"', '"ss_100C_3v00"'), "corner ss_100C_3v00 is given twice"),
+    (TT.replace('name = "tt_025C_3v30"\n', ""), "corner 1 has no name"),
+    (TT.replace("vdd = 3.3", "vdd = = 3.3"), "not valid TOML"),
+])
+def test_corner_past_its_limit_is_refused(tmp_path, new, says):
+    path = limits_with(tmp_path, TT, new)
+    with pytest.raises(CharacteriseError, match=re.escape(f"{path}: ")) as raised:
+        characterise.corners(path)
+    assert says in str(raised.value)
+
+
+def test_corner_at_its_limit_is_accepted(tmp_path):
+    path = limits_with(tmp_path, TT, TT.replace("vdd = 3.3", "vdd = 0.001").replace("temp = 25", "temp = -40"))
+    corner = characterise.corners(path)["tt_025C_3v30"]
+    assert (corner["vdd"], corner["temp"]) == (0.001, -40)
+
+
+def test_missing_or_empty_limits_file_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="no such limits file"):
+        characterise.corners(tmp_path / "absent.toml")
+    (tmp_path / "empty.toml").write_text('kind = "cells"\n')
+    with pytest.raises(CharacteriseError, match="names no corner"):
+        characterise.corners(tmp_path / "empty.toml")
+
+
+@pytest.mark.parametrize("new, says", [
+    ('name = "tt_025C_3v30"\nprocess = "tt"\ntemp = 25\n', "corner tt_025C_3v30 has no vdd"),
+    (TT.replace("vdd = 3.3", "vdd = = 3.3"), "not valid TOML"),
+])
+def test_main_refuses_bad_limits_in_one_line(tmp_path, monkeypatch, capsys, new, says):
+    monkeypatch.setattr(characterise, "LIMITS", limits_with(tmp_path, TT, new))
+    assert characterise.main([]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("characterise: ") and says in lines[0]
+
+
+@pytest.mark.parametrize("arguments, says", [
+    (["--corner", "nowhere"], "no corner nowhere in"),
+    (["elkora__nowhere", "--corner", "tt_025C_3v30"], "elkora__nowhere is no cell with pins to characterise"),
+    (["elkora__fill_1", "--corner", "tt_025C_3v30"], "elkora__fill_1 is no cell with pins to characterise"),
+])
+def test_main_refuses_an_unknown_corner_or_cell_in_one_line(capsys, arguments, says):
+    assert characterise.main(arguments) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("characterise: ") and says in lines[0]

@@ -5,7 +5,7 @@ import xml.etree.ElementTree as ElementTree
 
 import pytest
 
-from elkora import build, datasheet, liberty, render, tech, template
+from elkora import build, characterise, datasheet, liberty, render, tech, template
 from elkora.datasheet import DatasheetError, Sources
 
 SVG = "{http://www.w3.org/2000/svg}"
@@ -203,3 +203,12 @@ def test_worst_mismatch_sample_in_either_order(tmp_path, samples):
     lines = " ".join(datasheet.spread_lines("elkora__tiehilo_1", spread, ["tt_025C_3v30"], set()))
     worst = 1 if samples[0] == "0.0099" else 2
     assert f"HI drop 9.900 mV (sample {worst} of 2 at tt_025C_3v30, tie_hi_drop_mismatch)" in lines
+
+
+def test_garbled_limits_file_is_refused_in_one_line(tmp_path, monkeypatch, capsys):
+    garbled = tmp_path / "elkora.limits.toml"
+    garbled.write_text("[[corner]\nname = \n")
+    monkeypatch.setattr(datasheet, "corners", lambda: characterise.corners(garbled))
+    assert datasheet.main(["inv_1", "--out", str(tmp_path / "out")]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"datasheet: {garbled}")

@@ -1,3 +1,4 @@
+import re
 import tomllib
 
 import gdstk
@@ -212,4 +213,74 @@ def test_garbled_template_is_refused(tmp_path):
     path = tmp_path / "garbled.toml"
     path.write_text("[site\nwidth = = 0.48\n")
     with pytest.raises(TemplateError, match="garbled.toml"):
+        template.load(path)
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    return f'"{value}"' if isinstance(value, str) else repr(value)
+
+
+def template_with(tmp_path, section_name, key, value):
+    values = tomllib.loads(template.DEFAULT.read_text())
+    values[section_name][key] = value
+    lines = []
+    for name, entries in values.items():
+        lines.append(f"[{name}]")
+        lines += [f"{entry} = {toml_value(entry_value)}" for entry, entry_value in entries.items()]
+    path = tmp_path / "elkora_hv.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_rewritten_template_loads_as_the_real_one(tmp_path):
+    path = template_with(tmp_path, "rails", "mcon_pitch", 0.48)
+    assert template.load(path).values == template.load().values
+
+
+@pytest.mark.parametrize("section_name, key, value, says", [
+    ("rails", "mcon_pitch", 0, "rails.mcon_pitch is 0, not a positive length"),
+    ("rails", "mcon_pitch", -0.48, "not a positive length"),
+    ("tracks", "vertical_pitch", 0.0, "tracks.vertical_pitch is 0.0, not a positive length"),
+    ("tracks", "horizontal_pitch", -0.005, "not a positive length"),
+    ("site", "width", 0, "site.width is 0, not a positive length"),
+    ("tap", "strip_height", 0, "not a positive length"),
+    ("keepout", "diffusion", -0.15, "keepout.diffusion is -0.15, a negative length"),
+    ("keepout", "diffusion", -0.005, "a negative length"),
+    ("nwell", "side_overhang", -0.005, "a negative length"),
+    ("rails", "width", 0.4801, "off the 5 nm grid"),
+    ("rails", "width", "wide", "rails.width is 'wide', not a number"),
+    ("rails", "width", True, "not a number"),
+    ("hvi", "bottom", float("nan"), "not a finite number"),
+    ("tracks", "horizontal_first", 1.5, "not a track index"),
+    ("tracks", "horizontal_first", -1, "not a track index"),
+    ("tracks", "horizontal_first", 10, "horizontal_first is above tracks.horizontal_last"),
+    ("site", "name", "", "site.name is '', not a name"),
+])
+def test_template_value_past_its_limit_is_refused(tmp_path, section_name, key, value, says):
+    with pytest.raises(TemplateError, match=re.escape(says)):
+        template.load(template_with(tmp_path, section_name, key, value))
+
+
+@pytest.mark.parametrize("section_name, key, value", [
+    ("rails", "mcon_pitch", 0.005),
+    ("tracks", "vertical_pitch", 0.005),
+    ("keepout", "diffusion", 0.0),
+    ("nwell", "side_overhang", 0),
+    ("hvi", "bottom", -0.42),
+    ("tracks", "horizontal_first", 9),
+])
+def test_template_value_at_its_limit_is_accepted(tmp_path, section_name, key, value):
+    assert template.load(template_with(tmp_path, section_name, key, value)).get(section_name, key) == value
+
+
+def test_template_without_a_table_or_value_is_refused(tmp_path):
+    path = tmp_path / "short.toml"
+    text = template.DEFAULT.read_text()
+    path.write_text(text[:text.index("[keepout]")])
+    with pytest.raises(TemplateError, match=r"short\.toml: no table \[keepout\]"):
+        template.load(path)
+    path.write_text(text.replace("mcon_offset = 0.24\n", ""))
+    with pytest.raises(TemplateError, match=r"short\.toml: no rails\.mcon_offset"):
         template.load(path)

@@ -151,3 +151,22 @@ def test_expressions_with_scale_suffixes_and_functions():
 def test_expression_that_cannot_be_evaluated_fails(expression, says):
     with pytest.raises(ModelError, match=says):
         models.evaluate(expression, Scope({"w": 1.0}, {"loop": "{loop*2}"}), "test")
+
+
+# LIMITS FILE
+
+@pytest.mark.parametrize("old, new, says", [
+    ("vdd = 3.3\n", "", "corner tt_025C_3v30 has no vdd"),
+    ("vdd = 3.3\n", "vdd = = 3.3\n", "not valid TOML"),
+])
+def test_bad_limits_file_is_refused_in_one_line(tmp_path, monkeypatch, capsys, old, new, says):
+    text = characterise.LIMITS.read_text()
+    assert old in text
+    limits = tmp_path / "elkora.limits.toml"
+    limits.write_text(text.replace(old, new, 1))
+    monkeypatch.setattr(characterise, "LIMITS", limits)
+    assert models.main(["check"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == [captured.err.strip()]
+    assert captured.err.startswith(f"models: {limits}: ") and says in captured.err

@@ -1,12 +1,14 @@
 import math
 import re
 import statistics
+from pathlib import Path
 
 import pytest
 
 from elkora import characterise, models, netlist, spread, tech
 from elkora.spread import SpreadError
 
+CASES = Path(__file__).parent / "cases"
 CELLS = characterise.ROOT / "cells"
 EPSILON_0 = 8.8541878128e-12            # F/m
 LOAD = 1e-6                             # A, drawn from HI and fed into LO
@@ -236,3 +238,62 @@ def test_inverter_threshold_spread_against_pelgrom(library, corner, devices):
     measured = statistics.stdev(sample["inv_vm"] for sample in samples)
     assert len(samples) == len(SEEDS)
     assert 0.67 < measured / hand < 1.34, f"inv_vm sigma {measured * 1e3:.2f} mV, hand {hand * 1e3:.2f} mV"
+
+
+# COMMAND LINE AND INPUTS
+
+def refusal(capsys):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0].startswith("spread: ")
+    return lines[0]
+
+
+def test_missing_bench_is_refused(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SpreadError, match="absent.sp: no such bench"):
+        spread.run(folder=tmp_path / "run", bench=tmp_path / "absent.sp")
+    monkeypatch.setattr(spread, "BENCH", tmp_path / "absent.sp")
+    assert spread.main([]) == 1
+    assert refusal(capsys) == f"spread: {tmp_path / 'absent.sp'}: no such bench"
+    assert not (tmp_path / "run").exists()
+
+
+def test_seed_count_below_zero_is_refused_and_zero_accepted(monkeypatch, capsys):
+    calls = []
+
+    def recorded(corner_name, seeds):
+        calls.append(seeds)
+        return [dict.fromkeys(spread.FIGURES, 1.0) for _ in range(len(seeds) or 1)]
+
+    monkeypatch.setattr(spread, "run", recorded)
+    for seeds in ("-1", "-3"):
+        assert spread.main(["--seeds", seeds]) == 1
+        assert refusal(capsys) == f"spread: --seeds {seeds} is negative, and 0 gives one run without mismatch"
+    assert calls == []
+    assert spread.main(["--seeds", "0"]) == 0
+    assert spread.main(["--seeds", "1"]) == 0
+    assert calls == [(), (1,)]
+    assert capsys.readouterr().out.splitlines()[-1].startswith("seed 1: tie_hi_drop = 1")
+
+
+def test_seeds_on_models_without_mismatch_terms_are_refused(tmp_path, monkeypatch, capsys, corner):
+    spread.mismatch_terms(corner, characterise.pdk_root())
+    library = tmp_path / "kit" / characterise.MODELS
+    library.parent.mkdir(parents=True)
+    library.write_text((CASES / "models_without_mismatch.spice").read_text())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    says = "runs with mismatch need mismatch terms, but nch_hv sky130_fd_pr__nfet_g5v0d10v5: no mismatch term"
+    with pytest.raises(SpreadError, match=says):
+        spread.run(seeds=(1, 2), folder=tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+    assert spread.main(["--seeds", "2"]) == 1
+    line = refusal(capsys)
+    assert says in line and line.endswith("(and 1 more)")
+
+
+def test_bad_limits_file_is_refused(tmp_path, monkeypatch, capsys):
+    limits = tmp_path / "elkora.limits.toml"
+    limits.write_text(characterise.LIMITS.read_text().replace("vdd = 3.3\n", "", 1))
+    monkeypatch.setattr(characterise, "LIMITS", limits)
+    assert spread.main([]) == 1
+    assert refusal(capsys) == f"spread: {limits}: corner tt_025C_3v30 has no vdd"

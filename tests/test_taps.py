@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -94,3 +95,66 @@ def test_model_matches_openroad_tapcell(tmp_path, geometry, distance, rows, leng
     for x, y in re.findall(r"^TAP (\d+) (\d+)$", run.stdout, re.MULTILINE):
         placed[round(int(y) / 1000 / height)].append(int(x) / 1000)
     assert [sorted(row) for row in placed] == model(geometry, rows, length, distance)
+
+
+# COMMAND LINE
+
+def refusal(capsys):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0].startswith("taps: ")
+    return lines[0]
+
+
+def test_derived_distance_is_printed(capsys):
+    assert taps.main([]) == 0
+    assert capsys.readouterr().out.startswith("tapcell -distance 14.4: worst diffusion 14.608 um")
+
+
+def test_given_distance_is_checked(capsys):
+    assert taps.main(["--distance", "14.4"]) == 0
+    assert capsys.readouterr().out.startswith("tapcell -distance 14.4:")
+    for distance in ("14.88", "20"):
+        assert taps.main(["--distance", distance]) == 1
+        assert "over 15.0 um" in refusal(capsys)
+
+
+@pytest.mark.parametrize("distance, says", [
+    ("0", "-distance 0.0 is not a positive length"),
+    ("-1", "-distance -1.0 is not a positive length"),
+    ("nan", "-distance nan is not a positive length"),
+    ("14.401", "-distance 14.401 is off the 5 nm grid"),
+    ("0.475", "a distance of 0.475 um is under one site"),
+])
+def test_distance_that_is_no_length_is_refused(distance, says, capsys):
+    assert taps.main(["--distance", distance]) == 1
+    assert refusal(capsys) == f"taps: {says}"
+
+
+def test_bad_tech_and_template_are_refused(tmp_path, capsys):
+    assert taps.main(["--tech", str(tmp_path / "absent.json")]) == 1
+    assert "absent.json: no such technology file" in refusal(capsys)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[site\n")
+    assert taps.main(["--template", str(garbled)]) == 1
+    assert "garbled.toml: not valid TOML" in refusal(capsys)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("mcon_pitch = 0.48", "mcon_pitch = 0", "rails.mcon_pitch is 0, not a positive length"),
+    ("diffusion = 0.15 ", "diffusion = -0.15 ", "keepout.diffusion is -0.15, a negative length"),
+])
+def test_template_value_past_its_limit_is_refused(tmp_path, old, new, says, capsys):
+    text = (ROOT / "template" / "elkora_hv.toml").read_text()
+    assert old in text
+    path = tmp_path / "elkora_hv.toml"
+    path.write_text(text.replace(old, new, 1))
+    assert taps.main(["--template", str(path)]) == 1
+    assert refusal(capsys) == f"taps: {path}: {says}"
+
+
+def test_runs_as_module():
+    process = subprocess.run([sys.executable, "-m", "elkora.taps", "--distance", "14.88"], capture_output=True,
+                             text=True)
+    assert process.returncode == 1 and process.stdout == ""
+    assert len(process.stderr.splitlines()) == 1 and "over 15.0 um" in process.stderr

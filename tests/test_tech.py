@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from elkora import tech
+from elkora import tech, template
 from elkora.tech import TechError
 
 
@@ -159,3 +159,104 @@ def test_check_fails_on_an_unparsed_kit_file(tmp_path):
     kit = tmp_path / "sky130A.tech"
     kit.write_text("tech\n  format 35\nend\n")
     assert any("no types section" in problem for problem in tech.check(kit=kit))
+
+
+# VALUES PAST THEIR LIMITS
+
+def techlib(name):
+    return lambda data: data["technology"].update(techlib=name)
+
+
+def cell_height(value):
+    return lambda data: data["rules"]["CELL"].update(height=value)
+
+
+def route_grid(value):
+    return lambda data: data["rules"]["ROUTE"].update(horizontalgrid=value)
+
+
+def kit_grid(value):
+    return lambda data: data["technology"].update(grid=value)
+
+
+@pytest.mark.parametrize("change, message", [
+    (techlib("nokit"), "techlib is 'nokit', but the kit compared with is sky130A"),
+    (techlib(None), "techlib is None"),
+    (cell_height(-407), "rule CELL.height is -407, not a positive length"),
+    (cell_height(406), "rule CELL.height is 4.06 um, but the template's site.height is 4.07 um"),
+    (cell_height(408), "rule CELL.height is 4.08 um"),
+    (route_grid(0), "rule ROUTE.horizontalgrid is 0, not a positive length"),
+    (route_grid(47), "rule ROUTE.horizontalgrid is 0.47 um, but the template's tracks.vertical_pitch is 0.48 um"),
+    (route_grid(49), "rule ROUTE.horizontalgrid is 0.49 um"),
+    (kit_grid(4), "technology.grid is 4 nm, but the kit's gridlimit is 5 nm"),
+    (kit_grid(6), "technology.grid is 6 nm"),
+])
+def test_check_refuses_a_value_past_its_limit(tmp_path, change, message, capsys):
+    path = copy_with(tmp_path, change)
+    problems = tech.check(path)
+    assert len(problems) == 1 and message in problems[0], problems
+    assert tech.main(["check", str(path)]) == 1
+    assert message in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change, message", [
+    (kit_grid(0), "technology.grid is 0, not a positive number"),
+    (kit_grid("5"), "technology.grid is '5', not a positive number"),
+    (kit_grid(float("inf")), "technology.grid is inf, not a positive number"),
+    (lambda data: data["technology"].update(gamma=-100), "technology.gamma is -100, not a positive number"),
+    (lambda data: data["technology"].pop("grid"), "technology has no grid"),
+    (lambda data: data.update(layers=list(data["layers"].values())), "layers is a list, not an object"),
+    (lambda data: data.update(rules=[]), "rules is a list, not an object"),
+    (lambda data: data["rules"].update(M1=[30, 30]), "rules.M1 is a list, not an object"),
+    (lambda data: data["rules"]["ROUTE"].pop("directions"), "rules.ROUTE needs a pinlayer and an object of directions"),
+])
+def test_unreadable_file_is_refused_in_one_line(tmp_path, change, message, capsys):
+    path = copy_with(tmp_path, change)
+    with pytest.raises(TechError, match=re.escape(message)):
+        tech.load(path)
+    assert tech.main(["check", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err == f"tech: {path}: {message}\n"
+
+
+def test_real_values_sit_at_their_limits(real):
+    kit = tech.Kit(tech.kit_path())
+    assert real.technology["techlib"] == tech.kit_name() == "sky130A"
+    assert real.grid == kit.grid == 5
+    assert tech.check_template(real, template.load()) == []
+
+
+def test_size_of_zero_is_refused_and_an_enclosure_of_zero_accepted(tmp_path):
+    assert tech.load().rule("M1", "COenclosure") == 0
+    broken = tech.load(copy_with(tmp_path, lambda data: data["rules"]["CO"].update(width=0)))
+    with pytest.raises(TechError, match=r"rule CO\.width is 0, not a positive length"):
+        broken.rule("CO", "width")
+    assert broken.rule("CO", "space") == 1700
+    negative = tech.load(copy_with(tmp_path, lambda data: data["rules"]["M1"].update(COenclosure=-1)))
+    with pytest.raises(TechError, match=r"rule M1\.COenclosure is -1, a negative length"):
+        negative.rule("M1", "COenclosure")
+    assert tech.load(copy_with(tmp_path, lambda data: data["rules"]["CO"].update(width=0.5))).rule("CO", "width") == 50
+    unknown = tech.load(copy_with(tmp_path, lambda data: data["rules"]["CO"].update(width=float("nan"))))
+    with pytest.raises(TechError, match=r"rule CO\.width is nan, not a number"):
+        unknown.rule("CO", "width")
+
+
+def test_zero_rule_is_listed_by_the_check(tmp_path):
+    path = copy_with(tmp_path, lambda data: data["rules"]["CO"].update(width=0))
+    assert f"{path}: rule CO.width is 0, not a positive length" in tech.check(path)
+
+
+def test_kit_without_a_readable_gridlimit_fails(tmp_path):
+    text = tech.kit_path().read_text()
+    first = text.index(" gridlimit 5\n")
+    for replacement, says in (("", "has no gridlimit"), (" gridlimit five\n", "unreadable line")):
+        kit = tmp_path / "sky130A.tech"
+        kit.write_text(text[:first] + replacement + text[first + len(" gridlimit 5\n"):])
+        assert any(says in problem for problem in tech.check(kit=kit)), says
+
+
+def test_broken_template_fails_the_check(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[site\n")
+    problems = tech.check(template=path)
+    assert len(problems) == 1 and "ROUTE and CELL cannot be compared with the template" in problems[0]
