@@ -225,3 +225,109 @@ reviewer ran Magic, netgen and ngspice on small layouts and decks of its own for
      - low
      - taken: ``make corners`` is a step of ``make test``, and its time is reported with the CI steps (20 s on
        8 cores)
+
+Review of the first release
+---------------------------
+
+A review of the landed library (commit 4561b62) ran .ci/run on a clean clone, simulated the kit's own thick-oxide
+layouts beside ours, routed three combinational blocks that the library was not tuned to, fed every entry point bad
+input and drew 12 seeded mutants. Each item below names the failing case, what we changed and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - The lock had gained signoff/elkora_5v.limits.toml and signoff/eq4.limits.toml, so every sign-off run failed
+       its lock check.
+     - the lock copied again into signoff/
+     - signoff run: lock (``signoff lock`` passes)
+   * - F2
+     - signoff/pending did not name what the next release adds, so an empty list could be read as a finished
+       release.
+     - own-key rows for the three 5 V corners, the buffer drives and the clock-tree tie cell
+     - signoff/pending, which CI prints
+   * - F3
+     - The rows against the kit used its published Liberty figures only, which its own layout does not reach in
+       our bench (inv_1 rise 153.3 ps published, 172.3 ps simulated), so a cell no better than the kit's drawing
+       could not be told from one that is.
+     - 24 more rows in signoff/elkora.anchors.toml bound each logic cell's rise, fall and energy by the kit
+       layout's figures at tt and ss, the worse of its two pins; every earlier bound is kept. nor2_1 misses four
+       of them by 0.2 to 1.0 percent, listed in signoff/pending
+     - signoff run: spec; tests/test_anchors.py holds each new bound to the kit layout's figure
+   * - F4
+     - Pending reasons blamed the rules for the 1.5 um p band, gave buf_2 2.93 um, and named only the published
+       figures.
+     - reasons rewritten: the p band as a template choice (n-well edge and tap strip across the VPWR edge), buf_2
+       at 2.89 um with licon.5a, and every rise and energy row with the kit layout's own figure in the same bench
+     - signoff/pending
+   * - F5
+     - With the system's Python 3.13 first on PATH, .ci/run stopped at pip install (externally-managed-environment).
+     - ``make install`` makes build/venv over the first Python 3.11 that imports klayout ($PYTHON_EXE, python3.11,
+       python3), installs into it and puts it first on PATH for every step; with no such Python it stops in one
+       line
+     - .ci/run on a clean clone with /usr/bin first on PATH
+   * - F6
+     - ``elkora.build --views views`` rewrote committed views before failing at a later cell; a zero rails pitch
+       hung the build and the tap derivation; missing or garbled inputs ended in tracebacks; techlib nokit, a
+       negative cell height, zero grids, a negative keep-out, an ignored tap distance and mismatch seeds on models
+       without mismatch were accepted silently.
+     - the build stages every view and moves it in only when all are built; the template, technology file,
+       limits, bench and command lines are bounded on load, and each entry point reports a refusal in one line
+       with a non-zero exit
+     - tests/test_build.py, test_geometry.py, test_tech.py, test_taps.py, test_spread.py, test_characterise.py,
+       test_models.py and test_datasheet.py, each limit with a value just past it
+   * - F7
+     - Mutant 04 of the draw measured the inverter threshold where V(Y) = 1.65 V in place of V(Y) = V(A), and
+       nothing saw it (inv_vm_frac 0.4611 against 0.4588 at tt).
+     - a second simulation of inv_1's threshold, the operating point of the inverter with its input tied to its
+       output, compared with the bench at tt and ss within 2 mV; the mutant is the fault midrail_threshold, which
+       moves the bench by 7.5 mV at tt and 13.0 mV at ss. Mutants 01, 05 and 10 (track pitch, PP.PTAPenclosure,
+       M2.VIA1encOpposite) are each caught by one pytest case, which is kept
+     - tests/test_threshold.py; signoff run: faults (midrail_threshold)
+   * - F8
+     - keep_spares.tcl stopped every block without spare_1; the block target and [routed] named blocks/eq4 and
+       build/block only; the platform read the tt Liberty only; the README did not say how to start a block or
+       size its core.
+     - spares kept only where there are any; ``make block BLOCK=NAME`` into build/block/NAME and a [vars] block in
+       signoff/elkora.toml for ``-D block=NAME``; a CORNER setting in the platform; README section A new block
+     - tests/test_platform.py (a 4-bit parity block without spares routed, eq4 floorplanned at ss, an unknown
+       corner refused)
+
+Findings of the second round's review
+-------------------------------------
+
+The review of the second round's plan (Design review of the plan, section Second round) is taken as it stands.
+Each finding names the part of the work that brings its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - finding
+     - part that brings its test
+   * - T1
+     - Antenna repair alone leaves the comparator without a diode_2, so the routed check's uses item fails.
+     - antenna views: the port diodes stay beside repair_antennas; signoff run: routed (uses) and the block's
+       antenna check
+   * - T2
+     - An [[allow]] for the spares' unloaded outputs matches no finding and fails its own item.
+     - the comparator as a block: signoff/eq4.toml lists only id[0] and id[1]; signoff run signoff/eq4.toml:
+       structure
+   * - T3
+     - tap_1's n strip crosses the shared VPWR edge and holds every p diffusion to 3.715 um, so a raised p band
+       needs a tap drawn inside its row.
+     - the row template study: the candidate with a raised band carries such a tap, with its tap distance, XOR and
+       latch-up redone; signoff run: drc and abutment of every candidate
+   * - T4
+     - nand2_1's energy row and a 5 percent rise gain can exclude each other.
+     - the row template study: sizes per cell, and the note shows the trade with figures where they conflict
+   * - T5
+     - Three corners of characterisation on 2 cores take about 15 minutes, set by spare_1.
+     - Liberty at ff_n40C_3v60: spare_1's arcs take only their own gate's side states; the CI step times in the
+       closing note
