@@ -59,3 +59,38 @@ Every gate input and output and the tie's HI and LO are li1 pins on track crossi
 input to LO of the same instance, so the outputs sit at a constant 1 until a metal change reroutes the block: an
 input is freed by cutting its route to LO and driven from the new net, and HI lets a nand2 input be tied high so
 that the nand2 serves as an inverter.
+
+## Body pins
+
+Our cells have no taps, so inside a cell the n-well and the substrate are nets of their own until the row's taps
+join them to VPWR and VGND. Every cell with devices (decap_4, diode_2, tiehilo_1, inv_1, buf_2, nand2_1, nor2_1,
+spare_1) therefore gets the kit's body pins VPB (n-well) and VNB (substrate).
+
+- Schematics put every p body on VPB and every n body on VNB, and diode_2's anode on VNB. The ports follow the
+  signal pins as VGND VNB VPB VPWR.
+- Each layout carries a VPB port label on its n-well band and a VNB port label on a small pwell marker in the
+  substrate below the n diffusion, as diode_2's substrate label does today. tap_1 and the fills keep VGND and VPWR
+  only, because tap_1 contacts the well and substrate to the rails itself and the fills have no device.
+- The LEF gives VPB on nwell (USE POWER) and VNB on pwell (USE GROUND), with the cell's well and marker rectangles
+  and no SHAPE ABUTMENT.
+- The Liberty gives VPB and VNB as pg_pins of pg_type nwell and pwell with physical_connection device_layer, the
+  rails as related_bias_pin, and voltage maps at vdd and 0.
+- The Verilog models carry VPWR, VGND, VPB and VNB under USE_POWER_PINS, as the kit's do.
+- The characteriser, the benches and signoff's cell entries tie VPB to VPWR and VNB to VGND.
+- The platform's supplies.tcl joins VPB to VPWR and VNB to VGND in global_connect.
+
+## Antenna views
+
+- tech/sky130A.json gains a rules group ANTENNA holding the kit's antenna model, ratios and metal thicknesses, as
+  the kit's sky130_fd_sc_hd technology LEF gives them, for every layer of our stack (li1 to met4 and mcon to
+  via3). The technology LEF writes them on each layer. A test compares the written rules with the kit's
+  technology LEF under PDK_ROOT, and a copy with one ratio changed must fail it.
+- The cell LEF gives ANTENNAGATEAREA on every input pin, the area of poly over diffusion of the pin's net, and
+  ANTENNADIFFAREA on every output pin and on diode_2's DIODE, the area of the diffusion pieces between gates that a
+  licon of the pin's net contacts. Both come from the drawn shapes. inv_1's A is 0.5 x (0.75 + 1.5) = 1.125 um2.
+- The platform runs repair_antennas with elkora__diode_2 (CLASS CORE ANTENNACELL) after global routing. The diode
+  on every input port stays, because the wire that reaches a port from outside the block is not seen, and the
+  routed check wants at least one diode_2 and one decap_4 in the block. Neither stops the flow when no free run
+  fits: a port diode goes in the nearest run that fits, and the flow names the ports that got none.
+- A block-kind configuration of the comparator (kit sky130hd, a [platform] of our technology and cell LEF, GDS
+  and CDL, our Liberty under [[corner]]) checks lvs, antenna, placement, routing and grid on build/block/eq4.
