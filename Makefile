@@ -2,7 +2,7 @@ SHELL := /bin/bash
 export TIMEFORMAT := step took %R s
 SIGNOFF ?= signoff
 
-.PHONY: all install cells views xor extract characterise block corners datasheets test pytest signoff clean
+.PHONY: all install cells views xor extract characterise block dense corners datasheets test pytest signoff clean
 
 all: characterise block
 
@@ -80,6 +80,17 @@ flow: $(MERGED_LEF)
 		PLATFORM_DIR=$(CURDIR)/platform/elkora_hv DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) \
 		WORK_HOME=$(abspath $(BLOCK_DIR)) FLOW_VARIANT=base RESULTS_DIR=$(abspath $(BLOCK_DIR)) $(BLOCK_STAGE)
 
+# DENSE BLOCKS
+# The comparator placed at a density of 0.65, and in a core 93 percent full, each routed and held to signoff's block
+# checks of its layout.
+DENSE = eq4_density eq4_util93
+
+dense: cells $(MERGED_LEF)
+	for run in $(DENSE); do \
+		$(MAKE) --no-print-directory flow BLOCK=$$run BLOCK_CONFIG=$(CURDIR)/tests/cases/$$run/config.mk || exit 1; \
+		$(SIGNOFF) run signoff/eq4.toml -D run=$$run --only placement,routing,antenna,grid,drc,lvs || exit 1; \
+	done
+
 # TESTS AND SIGN-OFF
 pytest: characterise
 	time $(PYTHON) -m pytest -q
@@ -95,7 +106,7 @@ corners: characterise
 datasheets: install
 	$(PYTHON) -m elkora.datasheet
 
-test: pytest block corners
+test: pytest block dense corners
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . | sed 's/^/  /'
 	time $(SIGNOFF) run signoff/elkora.toml
 

@@ -11,22 +11,22 @@ vhigh high 0 {vdd}
 
 * CELLS
 vinv sinv 0 {vdd}
-xinv in yinv 0 sinv elkora__inv_1
+xinv in yinv 0 0 sinv sinv elkora__inv_1
 cinv yinv 0 {cload}
 vbuf sbuf 0 {vdd}
-xbuf in ybuf 0 sbuf elkora__buf_2
+xbuf in ybuf 0 0 sbuf sbuf elkora__buf_2
 cbuf ybuf 0 {cload}
 vnda snda 0 {vdd}
-xnda in high ynda 0 snda elkora__nand2_1
+xnda in high ynda 0 0 snda snda elkora__nand2_1
 cnda ynda 0 {cload}
 vndb sndb 0 {vdd}
-xndb high in yndb 0 sndb elkora__nand2_1
+xndb high in yndb 0 0 sndb sndb elkora__nand2_1
 cndb yndb 0 {cload}
 vnra snra 0 {vdd}
-xnra in 0 ynra 0 snra elkora__nor2_1
+xnra in 0 ynra 0 0 snra snra elkora__nor2_1
 cnra ynra 0 {cload}
 vnrb snrb 0 {vdd}
-xnrb 0 in ynrb 0 snrb elkora__nor2_1
+xnrb 0 in ynrb 0 0 snrb snrb elkora__nor2_1
 cnrb ynrb 0 {cload}
 
 .tran 2p 11n

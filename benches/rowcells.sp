@@ -10,13 +10,13 @@ xtap 0 tap_vpwr elkora__tap_1
 xfill1 0 fill1_vpwr elkora__fill_1
 xfill2 0 fill2_vpwr elkora__fill_2
 xfill4 0 fill4_vpwr elkora__fill_4
-xdecap 0 decap_vpwr elkora__decap_4
+xdecap 0 0 decap_vpwr decap_vpwr elkora__decap_4
 
 * DIODE held at vdd for the reverse current, and 10 uA drawn out of a second diode for its forward drop
 vreverse reverse 0 {vdd}
-xreverse reverse 0 vpwr_diode elkora__diode_2
+xreverse reverse 0 0 vpwr_diode vpwr_diode elkora__diode_2
 iforward forward 0 10u
-xforward forward 0 vpwr_diode elkora__diode_2
+xforward forward 0 0 vpwr_diode vpwr_diode elkora__diode_2
 vdiode vpwr_diode 0 {vdd}
 
 .control

@@ -5,16 +5,16 @@ vdd vpwr 0 {vdd}
 
 * INVERTER, input swept for the switching threshold
 vin a 0 0
-xinv a y 0 vpwr elkora__inv_1
+xinv a y 0 0 vpwr vpwr elkora__inv_1
 
 * TIE, 1 uA drawn from HI and 1 uA fed into LO
-xtie hi lo 0 vpwr elkora__tiehilo_1
+xtie hi lo 0 0 vpwr vpwr elkora__tiehilo_1
 ihi hi 0 1u
 ilo vpwr lo 1u
 
 * DECAP, 3.3 V bias whatever the corner's supply, 1 V AC
 vcap cap 0 dc 3.3 ac 1
-xcap 0 cap elkora__decap_4
+xcap 0 0 cap cap elkora__decap_4
 
 .control
 op

@@ -331,3 +331,92 @@ Each finding names the part of the work that brings its test.
      - Three corners of characterisation on 2 cores take about 15 minutes, set by spare_1.
      - Liberty at ff_n40C_3v60: spare_1's arcs take only their own gate's side states; the CI step times in the
        closing note
+
+Body pins and antenna views
+---------------------------
+
+Running the routed comparator through signoff's block kind on a platform of our views showed two defects that the
+cells-kind checks could not see. The configuration signoff/eq4.toml, run on the views of commit 313cf7a with
+``--only lvs,antenna,placement,routing,grid``, failed these two and passed the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - B1
+     - lvs inside every cell with devices: the n-well and substrate of a tapless cell were nets of their own, while
+       the schematics tied the bodies to VPWR and VGND.
+     - body pins VPB and VNB on every cell with devices, in the schematic, layout, LEF, Liberty and Verilog; the
+       platform's global_connect joins them to VPWR and VGND
+     - signoff run signoff/eq4.toml: lvs (16 of 16); signoff run: lvs, lef, liberty, logic, arcs, routed
+   * - B2
+     - antenna: the technology LEF had lost the kit's antenna rules and no pin had an antenna area, so the platform
+       skipped repair and put a diode on every input port, which stopped dense blocks ("no free run ... for the
+       diode of N60").
+     - the kit's antenna model, ratios and thicknesses in tech/sky130A.json and the technology LEF; ANTENNAGATEAREA
+       and ANTENNADIFFAREA traced from the drawn shapes; repair_antennas with diode_2; a port that finds no free
+       run gets no diode and is named
+     - signoff run signoff/eq4.toml: antenna; tests/test_lef.py (the rules against the kit's technology LEF, the
+       areas by hand); tests/test_platform.py (repair under tightened rules); ``make dense``
+
+The plan for this change (Changes to the plan, sections Body pins and Antenna views) was given to one reviewer with
+no part in it, with the requirement only. The reviewer built the plan as a prototype in a scratch folder and ran
+Magic, netgen, OpenROAD, the flow and signoff on it, and found no fault in the pins. Its findings and what we did:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - failing case
+     - severity
+     - what we did
+   * - G1
+     - An ANTENNAGATEAREA of 0 on an input makes check_antennas drop the pin in silence, and the plan asked for a
+       gate area on diode_2's DIODE, which has no gate.
+     - medium
+     - the LEF writer writes a gate or diffusion area only where it is above zero, refuses an output with no
+       diffusion and a pin with neither; DIODE gets ANTENNADIFFAREA only (tests/test_lef.py)
+   * - G2
+     - Only inv_1's A was checked by hand, while shared and split diffusion is where tracing goes wrong.
+     - medium
+     - hand values for nand2_1's Y, buf_2's X and n1 and spare_1's LO, the series node on no pin, and every
+       net's gate area against its schematic (tests/test_lef.py)
+   * - G3
+     - No block makes repair_antennas insert a diode, so the diode's selection, legalisation and connection never
+       run.
+     - medium
+     - tests/test_platform.py routes the comparator with side-area ratios a hundredth of the kit's; repair
+       inserts 14 diodes and check_antennas finds no violation after detailed routing. The reviewer's long-route
+       case at the kit's own ratios was not built.
+   * - G4
+     - A missing THICKNESS only warns (ANT-0013) and weakens the check.
+     - low
+     - the technology LEF writer refuses a missing or non-positive thickness, and the comparison with the kit
+       covers thickness (tests/test_lef.py)
+   * - G5
+     - The technology file could not hold ratios and tables, and NW had no pin layer for the VPB label.
+     - low
+     - the ANTENNA group is read in um with no gamma and compared with the kit's technology LEF, not Magic's
+       rules; NW_pin at 64/16, the kit's WELLPIN layer
+   * - G6
+     - The technology file's fault patches applied only with fuzz.
+     - low
+     - every patch in tests/faults made again, each applying with no fuzz
+   * - G7
+     - The requirement names met5, and our stack ends at met4.
+     - low
+     - rules on li1 to met4 and mcon to via3; the tests and README say why met5 and via4 carry none
+   * - G8
+     - repair_antennas skips a net that already has a diode, so a port net cannot be repaired.
+     - low
+     - stated in the README; the port diode raises the net's met1 limit to about 2750 times its gate area
+   * - G9
+     - The dense runs' utilisation was ambiguous (the flow's and signoff's differ) and a dense core holds no decap.
+     - low
+     - the README gives signoff's utilisation_pct for each committed run, and says the 93 percent core cannot be
+       the library's routed block

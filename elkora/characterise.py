@@ -52,6 +52,7 @@ class Cell:
     inputs: tuple = ()
     outputs: tuple = ()                 # (pin, Liberty function)
     flags: tuple = ()
+    bodies: bool = True                 # VPB and VNB pins, tied in the row by the taps
 
 
 @dataclass(frozen=True)
@@ -62,16 +63,17 @@ class Arc:
     states: tuple                       # side inputs that let the pin through, as ((name, level), ...)
 
 
-# Tap, fill, decap and diode cells carry no logic and are kept out of synthesis and resizing. spare_1 is
-# instantiated by hand and kept by set_dont_touch in the block, so synthesis must not pick it. The tie cell stays usable,
-# because hilomap places it and repair_tie_fanout copies it.
+# Tap, fill, decap and diode cells carry no logic and are kept out of synthesis and resizing. diode_2 is not
+# dont_use, because repair_antennas takes only an antenna cell that may be used; with no output, no mapper or
+# resizer can pick it. spare_1 is instantiated by hand and kept by set_dont_touch in the block, so synthesis must not
+# pick it. The tie cell stays usable, because hilomap places it and repair_tie_fanout copies it.
 CELLS = (
-    Cell("elkora__tap_1", flags=("dont_touch", "dont_use")),
-    Cell("elkora__fill_1", flags=("dont_touch", "dont_use")),
-    Cell("elkora__fill_2", flags=("dont_touch", "dont_use")),
-    Cell("elkora__fill_4", flags=("dont_touch", "dont_use")),
+    Cell("elkora__tap_1", flags=("dont_touch", "dont_use"), bodies=False),
+    Cell("elkora__fill_1", flags=("dont_touch", "dont_use"), bodies=False),
+    Cell("elkora__fill_2", flags=("dont_touch", "dont_use"), bodies=False),
+    Cell("elkora__fill_4", flags=("dont_touch", "dont_use"), bodies=False),
     Cell("elkora__decap_4", flags=("dont_touch", "dont_use")),
-    Cell("elkora__diode_2", ("DIODE",), flags=("dont_touch", "dont_use")),
+    Cell("elkora__diode_2", ("DIODE",), flags=("dont_touch",)),
     Cell("elkora__tiehilo_1", outputs=(("HI", "1"), ("LO", "0"))),
     Cell("elkora__inv_1", ("A",), (("Y", "!A"),)),
     Cell("elkora__buf_2", ("A",), (("X", "A"),)),
@@ -335,6 +337,10 @@ def subcircuit_ports(path, name):
     raise CharacteriseError(f"{path} holds no subcircuit {name}")
 
 
+# The taps tie the n-well to VPWR and the substrate to VGND.
+BODIES = {"VPB": "vpwr", "VNB": "vgnd"}
+
+
 def node(pin):
     return pin.lower()
 
@@ -493,7 +499,7 @@ class Deck:
 def deck_text(cell, corner, netlist, root):
     """The whole deck and its expected runs."""
     ports = subcircuit_ports(netlist, cell.name)
-    pins = set(cell.inputs) | {pin for pin, _ in cell.outputs} | {"VGND", "VPWR"}
+    pins = set(cell.inputs) | {pin for pin, _ in cell.outputs} | {"VGND", "VPWR"} | (set(BODIES) if cell.bodies else set())
     if set(ports) != pins:
         raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not the pins {' '.join(sorted(pins))}")
     vdd = corner["vdd"]
@@ -502,7 +508,7 @@ def deck_text(cell, corner, netlist, root):
              f"vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0"]
     lines += [f"v_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin, _ in cell.outputs]
-    lines.append(f"xcell {' '.join(node(port) for port in ports)} {cell.name}")
+    lines.append(f"xcell {' '.join(BODIES.get(port, node(port)) for port in ports)} {cell.name}")
 
     deck = Deck(cell, corner)
     deck.lines.append("set noaskquit")
@@ -741,7 +747,7 @@ def tables(cell, found):
 
 
 def liberty_cell(cell, found, root):
-    entry = {"name": cell.name, "area": cell_area(cell.name, root), "flags": cell.flags}
+    entry = {"name": cell.name, "area": cell_area(cell.name, root), "flags": cell.flags, "bodies": cell.bodies}
     if found is None:
         return entry
     entry["leakage"] = [(key, power) for key, power in found["leakage"].items()]

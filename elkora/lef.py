@@ -1,11 +1,13 @@
 """Cell LEF and technology LEF writers."""
 
+import re
 from pathlib import Path
 
-from .geometry import to_um
+from .geometry import UM, Rect, to_um
 
 KIT_NAMES = {"M1": "li1", "M2": "met1", "M3": "met2", "M4": "met3", "M5": "met4",
-             "VIA1": "mcon", "VIA2": "via", "VIA3": "via2", "VIA4": "via3"}
+             "VIA1": "mcon", "VIA2": "via", "VIA3": "via2", "VIA4": "via3", "NW": "nwell", "PW": "pwell"}
+RAIL_LAYER = "M2"
 SUPPLIES = {"POWER", "GROUND"}
 
 
@@ -19,6 +21,57 @@ def number(value):
 
 def rect_line(rect):
     return f"RECT {number(rect.x0)} {number(rect.y0)} {number(rect.x1)} {number(rect.y1)} ;"
+
+
+# ANTENNA AREAS
+
+def antenna_areas(cell):
+    """{net: (gate area, diffusion area)} in um2 from the drawn shapes. Gate area is poly of the net over
+    diffusion; diffusion area is the diffusion between gates, in each piece that a licon of the net contacts."""
+    diffusion = [shape.rect for shape in cell.shapes if shape.layer in ("NDIFF", "PDIFF")]
+    poly = [shape for shape in cell.shapes if shape.layer == "PO"]
+    cuts = [shape for shape in cell.shapes if shape.layer == "CO"]
+    xs = sorted({x for rect in diffusion + [shape.rect for shape in poly] for x in (rect.x0, rect.x1)})
+    ys = sorted({y for rect in diffusion + [shape.rect for shape in poly] for y in (rect.y0, rect.y1)})
+
+    # Each tile of the grid that every edge makes is wholly inside or outside each shape.
+    gates, free = {}, {}
+    for i, (x0, x1) in enumerate(zip(xs, xs[1:])):
+        for j, (y0, y1) in enumerate(zip(ys, ys[1:])):
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+            if not any(rect.x0 < x < rect.x1 and rect.y0 < y < rect.y1 for rect in diffusion):
+                continue
+            area = (x1 - x0) * (y1 - y0)
+            over = {shape.net for shape in poly if shape.rect.x0 < x < shape.rect.x1 and shape.rect.y0 < y < shape.rect.y1}
+            if over:
+                for net in over:
+                    gates[net] = gates.get(net, 0) + area
+            else:
+                free[i, j] = (area, Rect(x0, y0, x1, y1))
+
+    # Diffusion pieces between gates, joined where tiles share an edge.
+    pieces, seen = [], set()
+    for start in free:
+        if start in seen:
+            continue
+        seen.add(start)
+        stack, piece = [start], []
+        while stack:
+            i, j = stack.pop()
+            piece.append(free[i, j])
+            for neighbour in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                if neighbour in free and neighbour not in seen:
+                    seen.add(neighbour)
+                    stack.append(neighbour)
+        pieces.append(piece)
+    spread = {}
+    for piece in pieces:
+        nets = {cut.net for cut in cuts for _, tile in piece
+                if cut.net and cut.rect.x0 < tile.x1 and tile.x0 < cut.rect.x1 and cut.rect.y0 < tile.y1 and tile.y0 < cut.rect.y1}
+        for net in nets:
+            spread[net] = spread.get(net, 0) + sum(area for area, _ in piece)
+    scale = UM * UM
+    return {net: (gates.get(net, 0) / scale, spread.get(net, 0) / scale) for net in set(gates) | set(spread)}
 
 
 def covered(rect, pins):
@@ -35,13 +88,25 @@ def cell_lef(cell, tech, site):
              f"  FOREIGN {cell.name} 0.000 0.000 ;", f"  SIZE {number(cell.width)} BY {number(cell.height)} ;",
              f"  SYMMETRY {cell.properties.get('LEFsymmetry', 'X Y')} ;", f"  SITE {site} ;"]
     placed = []
+    antenna = antenna_areas(cell)
     for pin in cell.pins:
         layer = pin.layer if pin.use in SUPPLIES else pin_layer
         if not any(shape.layer == pin.layer and shape.rect.contains(pin.rect) for shape in cell.shapes):
             raise LefError(f"{cell.name}: pin {pin.name} lies on no {pin.layer} shape")
         placed.append(pin)
-        lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
-        if pin.use in SUPPLIES:
+        lines.append(f"  PIN {pin.name}")
+        if pin.use not in SUPPLIES:
+            gate, spread = antenna.get(pin.name, (0, 0))
+            if pin.direction == "OUTPUT" and not spread:
+                raise LefError(f"{cell.name}: output {pin.name} reaches no diffusion")
+            if not gate and not spread:
+                raise LefError(f"{cell.name}: pin {pin.name} reaches no gate and no diffusion")
+            if gate:
+                lines.append(f"    ANTENNAGATEAREA {gate:.6f} ;")
+            if spread:
+                lines.append(f"    ANTENNADIFFAREA {spread:.6f} ;")
+        lines += [f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        if pin.use in SUPPLIES and pin.layer == RAIL_LAYER:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {KIT_NAMES[layer]} ;", f"        {rect_line(pin.rect)}", "    END", f"  END {pin.name}"]
     blocked = {}
@@ -85,6 +150,36 @@ KIT_ELECTRICAL = {
     "M5": {"rpersq": 0.047, "cpersqdist": 8.41537e-6, "edgecap": 36.676e-6, "area": 0.24},
     "VIA1": {"resistance": 9.3}, "VIA2": {"resistance": 4.5}, "VIA3": {"resistance": 3.41}, "VIA4": {"resistance": 3.41},
 }
+
+
+def pwl(points):
+    return "PWL ( " + " ".join(f"( {x:g} {y:g} )" for x, y in points) + " )"
+
+
+def antenna_lines(tech, name):
+    """The kit's antenna model and ratios of one layer: side-area ratios and thickness on a metal, area ratios on a
+    cut."""
+    rules = tech.rules.get("ANTENNA")
+    if not isinstance(rules, dict) or not isinstance(rules.get(name), dict):
+        raise LefError(f"rules.ANTENNA gives nothing for {name}")
+    entry = rules[name]
+    key = "diffarearatio" if name.startswith("VIA") else "diffsidearearatio"
+    points = entry.get(key)
+    if (not isinstance(points, list) or len(points) < 2 or
+            not all(isinstance(point, list) and len(point) == 2 and
+                    all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in point)
+                    for point in points) or
+            [x for x, _ in points] != sorted(x for x, _ in points)):
+        raise LefError(f"rules.ANTENNA.{name}.{key} is no list of [area, ratio] points in rising order")
+    if name.startswith("VIA"):
+        return [f"  ANTENNADIFFAREARATIO {pwl(points)} ;"]
+    thickness = entry.get("thickness")
+    if isinstance(thickness, bool) or not isinstance(thickness, (int, float)) or thickness <= 0:
+        raise LefError(f"rules.ANTENNA.{name}.thickness is {thickness!r}, not a positive length")
+    if rules.get("model") != "OXIDE1":
+        raise LefError(f"rules.ANTENNA.model is {rules.get('model')!r}, not the kit's OXIDE1")
+    return [f"  THICKNESS {thickness:g} ;", f"  ANTENNAMODEL {rules['model']} ;",
+            f"  ANTENNADIFFSIDEAREARATIO {pwl(points)} ;"]
 
 
 def via_enclosures(tech, cut):
@@ -139,7 +234,7 @@ def tech_lef(tech, template):
                       f"  SPACING {number(tech.rule(name, 'cutspace'))} ;",
                       f"  ENCLOSURE BELOW {number(below_side)} {number(below_end)} ;",
                       f"  ENCLOSURE ABOVE {number(above_side)} {number(above_end)} ;",
-                      f"  RESISTANCE {electrical['resistance']:g} ;", f"END {kit}", ""]
+                      f"  RESISTANCE {electrical['resistance']:g} ;", *antenna_lines(tech, name), f"END {kit}", ""]
             continue
         vertical = directions[name] == "v"
         pitch = template.a("tracks", "vertical_pitch" if vertical else "horizontal_pitch")
@@ -152,9 +247,61 @@ def tech_lef(tech, template):
                   f"  SPACING {number(space)} ;", f"  AREA {electrical['area']:g} ;",
                   f"  RESISTANCE RPERSQ {electrical['rpersq']:g} ;",
                   f"  CAPACITANCE CPERSQDIST {electrical['cpersqdist']:g} ;",
-                  f"  EDGECAPACITANCE {electrical['edgecap']:g} ;", f"END {kit}", ""]
+                  f"  EDGECAPACITANCE {electrical['edgecap']:g} ;", *antenna_lines(tech, name), f"END {kit}", ""]
     for name in tech.chain("M1", "M5"):
         if name.startswith("VIA"):
             lines += via_lines(tech, name)
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
+
+
+# ANTENNA RULES AGAINST THE KIT
+ANTENNA_KEYS = ("THICKNESS", "ANTENNAMODEL", "ANTENNADIFFSIDEAREARATIO", "ANTENNADIFFAREARATIO")
+PWL_POINT = re.compile(r"\(\s*(\S+)\s+(\S+)\s*\)")
+
+
+def antenna_rules(text, where):
+    """{layer: {key: value}} of the antenna lines and thickness in each LAYER of a technology LEF."""
+    found, layer = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if len(words) == 2 and words[0] == "LAYER":
+            layer = words[1]
+            found[layer] = {}
+        elif words == ["END", layer]:
+            layer = None
+        elif layer and words and words[0] in ANTENNA_KEYS:
+            if words[-1] != ";" or len(words) < 3:
+                raise LefError(f"{where}:{number}: unreadable line: {line.strip()}")
+            body = " ".join(words[1:-1])
+            try:
+                if words[0] == "ANTENNAMODEL":
+                    value = body
+                elif words[0] == "THICKNESS":
+                    value = float(body)
+                else:
+                    points = PWL_POINT.findall(body)
+                    if not body.startswith("PWL (") or not body.endswith(")") or not points:
+                        raise ValueError
+                    if len(body.split()) != 3 + 4 * len(points):
+                        raise ValueError
+                    value = tuple((float(x), float(y)) for x, y in points)
+            except ValueError:
+                raise LefError(f"{where}:{number}: unreadable line: {line.strip()}") from None
+            if words[0] in found[layer]:
+                raise LefError(f"{where}:{number}: {words[0]} given twice in LAYER {layer}")
+            found[layer][words[0]] = value
+    return found
+
+
+def antenna_differences(ours, kit, layers):
+    """Where two technology LEFs' antenna rules differ on the named layers, one string each."""
+    differences = []
+    for layer in layers:
+        if layer not in ours or layer not in kit:
+            differences.append(f"LAYER {layer} is missing from {'ours' if layer not in ours else 'the kit'}")
+            continue
+        for key in sorted(set(ours[layer]) | set(kit[layer])):
+            if ours[layer].get(key) != kit[layer].get(key):
+                differences.append(f"LAYER {layer} {key}: ours {ours[layer].get(key)}, the kit's {kit[layer].get(key)}")
+    return differences

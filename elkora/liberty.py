@@ -54,14 +54,24 @@ def table(kind, template, slews, loads, values, indent):
     return lines
 
 
-def pg_pins():
-    return ["        pg_pin (VPWR) {", "            voltage_name : VPWR;", "            pg_type : primary_power;",
-            "        }", "        pg_pin (VGND) {", "            voltage_name : VGND;",
-            "            pg_type : primary_ground;", "        }"]
+def pg_pins(bodies):
+    """The rails, and the n-well and substrate of a cell that takes its bodies from the row's taps."""
+    rails = [("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB")]
+    lines = []
+    for name, kind, bias in rails:
+        lines += [f"        pg_pin ({name}) {{", f"            voltage_name : {name};", f"            pg_type : {kind};"]
+        if bodies:
+            lines.append(f"            related_bias_pin : {bias};")
+        lines.append("        }")
+    if bodies:
+        for name, kind in (("VPB", "nwell"), ("VNB", "pwell")):
+            lines += [f"        pg_pin ({name}) {{", f"            voltage_name : {name};", f"            pg_type : {kind};",
+                      "            physical_connection : device_layer;", "        }"]
+    return lines
 
 
 def cell_lines(cell):
-    """A cell from a dict: name, area, flags, leakage [(when, watts)], inputs, outputs."""
+    """A cell from a dict: name, area, flags, bodies, leakage [(when, watts)], inputs, outputs."""
     lines = [f"    cell ({cell['name']}) {{", f"        area : {number(cell['area'])};"]
     lines += [f"        {flag} : true;" for flag in cell.get("flags", ())]
     leakage = cell.get("leakage", [])
@@ -73,7 +83,7 @@ def cell_lines(cell):
         if when:
             lines.append(f'            when : "{when}";')
         lines += [f"            value : {number(power * 1e9)};", "        }"]
-    lines += pg_pins()
+    lines += pg_pins(cell.get("bodies", False))
     for pin in cell.get("inputs", []):
         lines += [f"        pin ({pin['name']}) {{", "            direction : input;",
                   "            related_power_pin : VPWR;", "            related_ground_pin : VGND;",
@@ -125,6 +135,7 @@ def write(path, corner, cells):
               "        tree_type : balanced_tree;", "    }",
               f"    default_operating_conditions : {corner['name']};",
               f"    voltage_map (VPWR, {number(vdd)});", "    voltage_map (VGND, 0);",
+              f"    voltage_map (VPB, {number(vdd)});", "    voltage_map (VNB, 0);",
               f"    default_max_transition : {number(corner['max_transition'])};",
               "    default_cell_leakage_power : 0;", "    default_inout_pin_cap : 0;",
               "    default_input_pin_cap : 0;", "    default_output_pin_cap : 0;", "    default_fanout_load : 1;",

@@ -17,6 +17,8 @@ DEFAULT = REPOSITORY / "tech" / "sky130A.json"
 TOP_KEYS = ("version", "layers", "technology", "devices", "rules")
 LAYER_KEYS = ("alias", "material", "previous", "next", "pin", "res", "color")
 PROJECT_GROUPS = ("ROUTE", "CELL")
+# Antenna rules are the kit's technology LEF's, not Magic's, and are compared with that file by the LEF tests.
+LEF_GROUPS = ("ANTENNA",)
 BOTTOM_METAL, TOP_METAL = "M1", "M5"
 SIZES = ("width", "space", "cut", "cutspace", "gatewidth", "height", "horizontalgrid", "verticalgrid")
 
@@ -626,7 +628,7 @@ def compare(label, tech_um, source, kit):
 def check_rules(tech, kit):
     problems = []
     for group, values in tech.rules.items():
-        if group in PROJECT_GROUPS:
+        if group in PROJECT_GROUPS + LEF_GROUPS:
             continue
         for key in values:
             if (group, key) not in KIT_RULES:

@@ -138,6 +138,16 @@ class Template:
         self.rails(cell, tech)
         return cell
 
+    def body_pins(self, cell, tech):
+        """VPB on the cell's part of the n-well band, and VNB on a pwell marker in the substrate under the n band,
+        for a cell whose devices take their bodies from the row's taps."""
+        well = Rect(0, self.a("nwell", "bottom"), cell.width, cell.height)
+        cell.pin("VPB", "NW", well, "INOUT", "POWER")
+        size = tech.rule("M1", "width")
+        middle = (self.a("implant", "nsdm_bottom") + self.a("diffusion", "n_bottom")) // 100 * 50
+        marker = cell.add("PW", Rect.centred(self.track_x(0), middle, size, size))
+        cell.pin("VNB", "PW", marker, "INOUT", "GROUND")
+
     def rails(self, cell, tech):
         half_rail, half_strap = self.a("rails", "width") // 2, self.a("rails", "strap_width") // 2
         via = tech.rule("VIA1", "width")

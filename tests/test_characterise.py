@@ -304,7 +304,8 @@ def output_slews(folder, cell_name, corner, load_pf):
              f".include {netlist}", f".temp {corner['temp']}", f"vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0"]
     lines += [f"v{pin} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     lines += [f"cload {pin} 0 {load_pf}p" for pin, _ in cell.outputs]
-    lines += [f"xcell {' '.join(characterise.subcircuit_ports(netlist, cell_name))} {cell_name}", ".control"]
+    ports = characterise.subcircuit_ports(netlist, cell_name)
+    lines += [f"xcell {' '.join(characterise.BODIES.get(port, port) for port in ports)} {cell_name}", ".control"]
     runs = 0
     for arc in characterise.arcs(cell):
         for state in arc.states:

@@ -1,10 +1,16 @@
 import json
+import os
+from pathlib import Path
 
 import pytest
 
 from elkora import build, lef, tech, template
 from elkora.geometry import GeometryError, Pin, Rect, um
 from elkora.lef import LefError
+from elkora.netlist import read_schematic
+
+KIT_TLEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef"
+            / "sky130_fd_sc_hd__nom.tlef")
 
 KIT_NAMES = {"M1": "li1", "M2": "met1"}
 
@@ -65,7 +71,7 @@ def parse(text):
 def test_signal_pins_on_li_and_rails_on_met1(real, cells):
     macro = parse(lef.cell_lef(cells["inv_1"], real, "elkora_hv"))
     assert real.route["pinlayer"] == "M1"
-    assert set(macro["pins"]) == {"A", "Y", "VGND", "VPWR"}
+    assert set(macro["pins"]) == {"A", "Y", "VGND", "VNB", "VPB", "VPWR"}
     for name in ("A", "Y"):
         assert list(macro["pins"][name]["layers"]) == ["li1"]
         assert macro["pins"][name]["use"] == "SIGNAL"
@@ -142,3 +148,172 @@ def test_vias_enclose_the_real_cut(real, rows):
     via3 = lines.index("LAYER via3")
     assert lines[via3 + 4] == "ENCLOSURE BELOW 0.060 0.090 ;"       # via3.4, via3.5
     assert "VIARULE LI1MET1_PR GENERATE" in lines
+
+
+# ANTENNA AREAS
+
+def pin_lines(text, name):
+    lines = [line.strip() for line in text.splitlines()]
+    return lines[lines.index(f"PIN {name}"):lines.index(f"END {name}")]
+
+
+def test_inv_1_input_gate_area_by_hand(real, cells):
+    # One 0.5 um gate over the 0.75 um n device and the 1.5 um p device.
+    assert "ANTENNAGATEAREA 1.125000 ;" in pin_lines(lef.cell_lef(cells["inv_1"], real, "elkora_hv"), "A")
+
+
+def test_inv_1_output_diffusion_area_by_hand(real, cells):
+    # Each drain runs from the gate past a licon to the diffusion's end: licon.5c + licon + licon.11 wide.
+    rules = real.rule_um
+    drain = rules("NDIFF", "COencOpposite") + rules("CO", "width") + rules("CO", "POgatespace")
+    assert drain == pytest.approx(0.285)
+    assert f"ANTENNADIFFAREA {drain * (0.75 + 1.5):.6f} ;" in pin_lines(
+        lef.cell_lef(cells["inv_1"], real, "elkora_hv"), "Y")
+
+
+def test_series_node_is_no_output_diffusion(cells):
+    # nand2_1's Y is the n drain and the shared p drain; the uncontacted n node between the gates is not Y's.
+    n_drain, p_shared = 0.285 * 0.75, 0.28 * 1.5
+    assert lef.antenna_areas(cells["nand2_1"])["Y"] == pytest.approx((0, n_drain + p_shared))
+
+
+def test_shared_and_split_diffusion_by_hand(cells):
+    # buf_2's X: the n and p drains between the two output gates, each 0.28 um wide. spare_1's LO: one n drain of
+    # the tie, 0.285 um wide. buf_2's inner node n1 and nand2_1's series node are on no pin.
+    assert lef.antenna_areas(cells["buf_2"])["X"] == pytest.approx((0, 0.28 * (0.75 + 1.2)))
+    assert lef.antenna_areas(cells["spare_1"])["LO"] == pytest.approx((0, 0.285 * 0.75))
+    assert lef.antenna_areas(cells["buf_2"])["n1"] == pytest.approx((1.95, 0.285 * (0.75 + 1.2)))
+    pins = {pin.name for pin in cells["nand2_1"].pins}
+    nand2 = lef.antenna_areas(cells["nand2_1"])
+    series = 0.28 * 0.75
+    total = sum(spread for _, spread in nand2.values())
+    drawn = sum(rect.width * rect.height for rect in cells["nand2_1"].on("NDIFF") + cells["nand2_1"].on("PDIFF")) / 1e8
+    assert total + series + sum(gate for gate, _ in nand2.values()) == pytest.approx(drawn)
+    assert set(nand2) - pins == set()
+
+
+def test_output_that_reaches_no_diffusion_is_refused(real, rows):
+    cell = build.generator("inv_1")(real, rows)
+    cell.shapes = [shape for shape in cell.shapes if shape.layer != "CO" or shape.net != "Y"]
+    with pytest.raises(LefError, match="output Y reaches no diffusion"):
+        lef.cell_lef(cell, real, "elkora_hv")
+
+
+def test_diode_area_is_the_drawn_diode(cells):
+    assert lef.antenna_areas(cells["diode_2"])["DIODE"] == pytest.approx((0, 0.37 * 1.01))
+
+
+def test_gate_area_of_every_net_equals_the_schematic(real, cells):
+    for name, cell in cells.items():
+        wanted = {}
+        for device in read_schematic(build.ROOT / "cells" / name / f"{name}.sp", real).devices:
+            if "G" in device.nets:
+                wanted[device.nets["G"]] = wanted.get(device.nets["G"], 0) + device.w * device.l
+        found = {net: gate for net, (gate, _) in lef.antenna_areas(cell).items() if gate}
+        assert found == pytest.approx(wanted), name
+
+
+def test_pin_that_reaches_no_gate_or_diffusion_is_refused(real, rows):
+    cell = build.generator("inv_1")(real, rows)
+    cell.shapes = [shape for shape in cell.shapes if shape.layer != "PO" or shape.net != "A"]
+    with pytest.raises(LefError, match="pin A reaches no gate and no diffusion"):
+        lef.cell_lef(cell, real, "elkora_hv")
+
+
+# ANTENNA RULES
+
+# Our stack ends at met4 (MAX_ROUTING_LAYER), so the kit's met5 and via4 have no layer to carry them.
+OUR_LAYERS = ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+
+
+def kit_rules():
+    path = KIT_TLEF
+    return lef.antenna_rules(path.read_text(), path)
+
+
+def tech_with(tmp_path, change):
+    data = json.loads(tech.DEFAULT.read_text())
+    change(data)
+    path = tmp_path / "sky130A.json"
+    path.write_text(json.dumps(data, indent=1))
+    return tech.load(path)
+
+
+def test_written_antenna_rules_equal_the_kit_technology_lef(real, rows):
+    ours = lef.antenna_rules(lef.tech_lef(real, rows), "ours")
+    assert lef.antenna_differences(ours, kit_rules(), OUR_LAYERS) == []
+    assert ours["met1"]["ANTENNADIFFSIDEAREARATIO"][-1] == (22.5, 11600)
+
+
+@pytest.mark.parametrize("layer, key, index, value, says", [
+    ("M2", "diffsidearearatio", 0, [0, 401], "LAYER met1 ANTENNADIFFSIDEAREARATIO"),
+    ("VIA3", "diffarearatio", 3, [22.5, 817], "LAYER via2 ANTENNADIFFAREARATIO"),
+])
+def test_one_ratio_changed_fails_the_comparison(tmp_path, rows, layer, key, index, value, says):
+    changed = tech_with(tmp_path, lambda data: data["rules"]["ANTENNA"][layer][key].__setitem__(index, value))
+    differences = lef.antenna_differences(lef.antenna_rules(lef.tech_lef(changed, rows), "ours"), kit_rules(),
+                                          OUR_LAYERS)
+    assert len(differences) == 1 and differences[0].startswith(says)
+
+
+def test_thickness_dropped_is_refused(tmp_path, rows):
+    changed = tech_with(tmp_path, lambda data: data["rules"]["ANTENNA"]["M2"].pop("thickness"))
+    with pytest.raises(LefError, match="M2.thickness is None"):
+        lef.tech_lef(changed, rows)
+
+
+def test_thickness_changed_fails_the_comparison(tmp_path, rows):
+    changed = tech_with(tmp_path, lambda data: data["rules"]["ANTENNA"]["M4"].update(thickness=0.81))
+    differences = lef.antenna_differences(lef.antenna_rules(lef.tech_lef(changed, rows), "ours"), kit_rules(),
+                                          OUR_LAYERS)
+    assert differences == ["LAYER met3 THICKNESS: ours 0.81, the kit's 0.8"]
+
+
+def test_layer_missing_from_either_side_fails_the_comparison(real, rows):
+    ours = lef.antenna_rules(lef.tech_lef(real, rows), "ours")
+    kit = kit_rules()
+    assert lef.antenna_differences(ours, kit, OUR_LAYERS + ["met9"]) == ["LAYER met9 is missing from ours"]
+    del kit["via2"]
+    assert lef.antenna_differences(ours, kit, OUR_LAYERS) == ["LAYER via2 is missing from the kit"]
+
+
+@pytest.mark.parametrize("line", [
+    "  ANTENNADIFFAREARATIO PWL ( ( 0 6 ) ( 0.0125 6 ) ( 0.0225 6.81 ) ( 22.5 ) ) ;",
+    "  ANTENNADIFFAREARATIO PWL ( ( 0 6 ) ( 0.0125 6 ) ;",
+    "  ANTENNADIFFAREARATIO PWL ( ( 0 6 ) ( 0.0125 six ) ) ;",
+    "  THICKNESS 0.35",
+])
+def test_garbled_antenna_line_is_refused(line):
+    with pytest.raises(LefError, match="unreadable line"):
+        lef.antenna_rules(f"LAYER via\n  TYPE CUT ;\n{line}\nEND via\n", "case")
+
+
+def test_rule_given_twice_is_refused():
+    text = "LAYER met1\n  THICKNESS 0.35 ;\n  THICKNESS 0.36 ;\nEND met1\n"
+    with pytest.raises(LefError, match="THICKNESS given twice"):
+        lef.antenna_rules(text, "case")
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda rules: rules.pop("M3"), "rules.ANTENNA gives nothing for M3"),
+    (lambda rules: rules["VIA2"]["diffarearatio"].reverse(), "no list of"),
+    (lambda rules: rules["M1"].update(thickness=0), "thickness is 0"),
+    (lambda rules: rules.update(model="OXIDE2"), "not the kit's OXIDE1"),
+])
+def test_antenna_group_that_cannot_be_written_is_refused(tmp_path, rows, change, says):
+    changed = tech_with(tmp_path, lambda data: change(data["rules"]["ANTENNA"]))
+    with pytest.raises(LefError, match=says):
+        lef.tech_lef(changed, rows)
+
+
+# BODY PINS
+
+def test_body_pins_on_the_wells_of_cells_with_devices(real, cells):
+    for name, cell in cells.items():
+        macro = parse(lef.cell_lef(cell, real, "elkora_hv"))
+        has_devices = any(shape.layer in ("NDIFF", "PDIFF") for shape in cell.shapes)
+        assert ({"VPB", "VNB"} <= set(macro["pins"])) == has_devices, name
+        if has_devices:
+            assert list(macro["pins"]["VPB"]["layers"]) == ["nwell"] and macro["pins"]["VPB"]["use"] == "POWER"
+            assert list(macro["pins"]["VNB"]["layers"]) == ["pwell"] and macro["pins"]["VNB"]["use"] == "GROUND"
+            assert macro["pins"]["VPB"]["shape"] is None and macro["pins"]["VNB"]["shape"] is None

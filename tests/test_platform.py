@@ -119,3 +119,22 @@ def test_unknown_corner_stops_the_flow(tmp_path):
     output, code = run_flow(tmp_path, PARITY4, "floorplan", "CORNER=nocorner")
     assert code != 0
     assert "no Liberty for CORNER nocorner" in output
+
+
+def test_antenna_repair_places_diodes_where_the_rules_are_tight(tmp_path):
+    # Ratios a hundredth of the kit's make several of the comparator's nets break the rule, so repair_antennas
+    # must insert elkora__diode_2 and leave none broken after detailed routing.
+    tight = tmp_path / "elkora_hv.tlef"
+    text = (ROOT / "views" / "lef" / "elkora_hv.tlef").read_text()
+    scaled = re.sub(r"(ANTENNADIFFSIDEAREARATIO PWL )\((.*)\) ;", lambda match: match.group(1) + "( " + " ".join(
+        f"( {x} {float(y) / 100:g} )" for x, y in re.findall(r"\( (\S+) (\S+) \)", match.group(2))) + " ) ;", text)
+    assert scaled.count("ANTENNADIFFSIDEAREARATIO") == 5 and scaled != text
+    tight.write_text(scaled)
+    output, code = run_flow(tmp_path, EQ4, "all", f"TECH_LEF={tight}")
+    assert code == 0, output[-3000:]
+    inserted = sum(int(count) for count in re.findall(r"GRT-0015\] Inserted (\d+) diodes", output))
+    assert inserted > 0
+    # The final cell report counts the eight port diodes and the repair's.
+    assert re.findall(r"Antenna cell\s+(\d+)", output)[-1] == str(8 + inserted)
+    # The last check_antennas, after detailed routing, finds no net broken.
+    assert re.findall(r"ANT-0002\] Found (\d+) net violations", output)[-1] == "0"

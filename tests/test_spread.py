@@ -139,9 +139,10 @@ def test_decap_against_the_oxide_capacitance_of_its_gates(nominal, library, devi
     cell = schematic("decap_4")
     oxide = 0.0
     for instance in cell.devices:
-        rails = {instance.nets[port] for port in ("D", "S", "B")}
-        gate = "VPWR" if instance.generic == "nch_hv" else "VGND"
+        rails = {instance.nets[port] for port in ("D", "S")}
+        gate, body = ("VPWR", "VNB") if instance.generic == "nch_hv" else ("VGND", "VPB")
         assert instance.nets["G"] == gate and rails == {"VPWR", "VGND"} - {gate}, instance.name
+        assert instance.nets["B"] == body, instance.name
         device = devices[instance.generic]
         toxe = library.model_parameter(device, "toxe", geometry(instance))
         epsrox = library.model_parameter(device, "epsrox", geometry(instance))
@@ -169,7 +170,7 @@ def test_tie_offsets_against_the_on_resistance_of_their_drivers(nominal, corner,
     about 0.1 V would leave the band of 5 percent, and so would a factor of 2 in the load, the offset or the node
     measured."""
     cell = schematic("tiehilo_1")
-    rails = {"VPWR": "vpwr", "VGND": "0"}
+    rails = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
     drivers = {}
     for output, generic, far in (("HI", "pch_hv", "VGND"), ("LO", "nch_hv", "VPWR")):
         found = [instance for instance in cell.devices
@@ -216,7 +217,7 @@ def test_inverter_threshold_spread_against_pelgrom(library, corner, devices):
         assert sigma[instance.name] == pytest.approx(
             library.mismatch(devices[instance.generic], geometry(instance))["delvto"], rel=1e-9)
 
-    nets = {"A": "a", "Y": "y", "VPWR": "vpwr", "VGND": "0"}
+    nets = {"A": "a", "Y": "y", "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
     lines = ["vin a 0 0", *(instance_line(instance, devices, nets) for instance in cell.devices)]
     sweep = f"dc vin 0 {corner['vdd']} 0.5m"
     control, names = [], []

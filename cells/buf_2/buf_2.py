@@ -10,6 +10,7 @@ def build(tech, template, name="elkora__buf_2", sites=7, wn=0.75, wp=1.2):
     """
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    template.body_pins(cell, tech)
 
     # DEVICES
     n_row, p_row = device_rows(cell, rules, template, wn, wp,

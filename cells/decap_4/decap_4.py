@@ -11,6 +11,7 @@ def build(tech, template, name="elkora__decap_4", sites=4):
     """
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    template.body_pins(cell, tech)
     cell.properties["LEFclass"] = "CORE SPACER"
     left = template.a("keepout", "poly")
     right = cell.width - left

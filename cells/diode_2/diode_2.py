@@ -3,12 +3,13 @@ from elkora.primitives import Rules, contacts_along_y, mcon_room, strap_over
 
 
 def build(tech, template, name="elkora__diode_2", sites=3, width=0.37, margin=0.535):
-    """An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, its anode VGND by the taps.
+    """An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, its anode the substrate (VNB).
 
     The diffusion keeps margin from each side edge, so two abutted diodes lie twice that apart (hvntm.2 + 2 hvntm.3).
     """
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    template.body_pins(cell, tech)
     cell.properties["LEFclass"] = "CORE ANTENNACELL"
     bottom, top = template.n_band()
     left = um(margin)
@@ -26,9 +27,4 @@ def build(tech, template, name="elkora__diode_2", sites=3, width=0.37, margin=0.
     if not strap.contains(room):
         raise ValueError(f"{name}: the DIODE strap holds no track crossing")
     cell.pin("DIODE", "M1", strap, "INPUT")
-
-    # ANODE, the substrate, named VGND as the row's taps tie it
-    substrate = cell.add("PW", Rect.centred(template.track_x(0), (bottom + template.a("implant", "nsdm_bottom")) // 100 * 50,
-                                            rules.li, rules.li))
-    cell.label("VGND", "PW", substrate)
     return cell

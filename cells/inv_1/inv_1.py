@@ -6,6 +6,7 @@ def build(tech, template, name="elkora__inv_1", sites=3, wn=0.75, wp=1.5):
     """Y = !A with one n and one p device sharing a poly column."""
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    template.body_pins(cell, tech)
 
     # DEVICES
     n_row, p_row = device_rows(cell, rules, template, wn, wp,

@@ -6,6 +6,7 @@ def build(tech, template, name="elkora__nand2_1", sites=5, wn=0.75, wp=1.5):
     """Y = !(A & B): two n devices in series with no contact at the inner node, two p devices in parallel."""
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    template.body_pins(cell, tech)
 
     # DEVICES
     n_row, p_row = device_rows(cell, rules, template, wn, wp,

@@ -6,6 +6,7 @@ def build(tech, template, name="elkora__nor2_1", sites=5, wn=0.73, wp=1.48):
     """Y = !(A | B): two n devices in parallel, two p devices in series with no contact at the inner node."""
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    template.body_pins(cell, tech)
 
     # DEVICES
     n_row, p_row = device_rows(cell, rules, template, wn, wp,

@@ -17,6 +17,7 @@ def build(tech, template, name="elkora__spare_1", sites=16, wn=0.75, wp=1.5):
     """
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    template.body_pins(cell, tech)
     n_bottom, _ = template.n_band()
     _, p_top = template.p_band()
     length = tech.device("nch_hv").min_length

@@ -10,6 +10,7 @@ def build(tech, template, name="elkora__tiehilo_1", sites=5, wn=0.75, wp=0.75):
     """
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)
+    template.body_pins(cell, tech)
 
     # DEVICES
     n_row, p_row = device_rows(cell, rules, template, wn, wp,

@@ -16,8 +16,10 @@ endif
 export GDS_FILES ?= $(wildcard $(ELKORA_HOME)/build/gds/elkora__*.gds) \
                     $(ADDITIONAL_GDS)
 
+# Row cells and spares are never logic. repair_antennas takes only an antenna cell that may be used, so
+# elkora__diode_2 is left out; it has no output, so synthesis and repair_design cannot pick it.
 export DONT_USE_CELLS += elkora__tap_1 elkora__fill_1 elkora__fill_2 elkora__fill_4 elkora__decap_4 \
-                         elkora__diode_2 elkora__spare_1  # row cells and spares, never logic
+                         elkora__spare_1
 
 # Wider fills go in front, because filler_placement tries the masters in this order.
 export FILL_CELLS ?= \
@@ -60,10 +62,8 @@ export MIN_ROUTING_LAYER ?= met1
 export MAX_ROUTING_LAYER ?= met4
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 
-# The technology LEF carries no antenna rules, so repair_antennas has nothing to go by; rowcells.tcl puts a
-# diode_2 on every input port instead.
-export SKIP_ANTENNA_REPAIR ?= 1
-export SKIP_ANTENNA_REPAIR_POST_DRT ?= 1
+# repair_antennas takes elkora__diode_2, the library's one CORE ANTENNACELL, by the kit's antenna rules in the
+# technology LEF, after global and after detailed routing.
 
 # FINISHING
 export KLAYOUT_TECH_FILE = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyt

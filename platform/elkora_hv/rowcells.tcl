@@ -51,11 +51,13 @@ proc elkora_place { block master name x y orient } {
 }
 
 # ANTENNA DIODES
-# One diode_2 on the net of every input port, in the free run of three sites or more nearest the port's pin.
+# One diode_2 on the net of every input port, in the free run of three sites or more nearest the port's pin, because
+# the wire that reaches the port from outside the block is not seen here. A port with no such run left gets none.
 proc elkora_place_diodes { master_name } {
   set block [ord::get_db_block]
   set master [elkora_master $master_name]
   set placed 0
+  set missed {}
   foreach bterm [$block getBTerms] {
     if { [$bterm getIoType] != "INPUT" || [$bterm getSigType] != "SIGNAL" } {
       continue
@@ -86,7 +88,8 @@ proc elkora_place_diodes { master_name } {
       }
     }
     if { $best == {} } {
-      error "no free run of the width of $master_name for the diode of [$bterm getName]"
+      lappend missed [$bterm getName]
+      continue
     }
 
     lassign $best distance x y orient
@@ -95,6 +98,9 @@ proc elkora_place_diodes { master_name } {
     incr placed
   }
   puts "rowcells: placed $placed $master_name"
+  if { [llength $missed] > 0 } {
+    puts "rowcells: no free run for a $master_name on the ports [join $missed {, }]"
+  }
 }
 
 # DECAPS

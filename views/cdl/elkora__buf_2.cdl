@@ -1,9 +1,9 @@
 * Generated from cells/buf_2/buf_2.sp by elkora.netlist, do not edit
-.SUBCKT elkora__buf_2 A X VGND VPWR
-XMN0 n1 A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
-XMP0 n1 A VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 nf=1
-XMN1 X n1 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
-XMN2 X n1 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
-XMP1 X n1 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 nf=1
-XMP2 X n1 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 nf=1
+.SUBCKT elkora__buf_2 A X VGND VNB VPB VPWR
+XMN0 n1 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
+XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 nf=1
+XMN1 X n1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
+XMP1 X n1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 nf=1
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 nf=1
 .ENDS elkora__buf_2

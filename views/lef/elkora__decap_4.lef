@@ -27,6 +27,22 @@ MACRO elkora__decap_4
         RECT 0.000 3.830 1.920 4.310 ;
     END
   END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.885 1.920 4.070 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 0.285 0.325 0.455 ;
+    END
+  END VNB
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.920 0.085 ;

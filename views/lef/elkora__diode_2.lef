@@ -27,7 +27,24 @@ MACRO elkora__diode_2
         RECT 0.000 3.830 1.440 4.310 ;
     END
   END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.885 1.440 4.070 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 0.285 0.325 0.455 ;
+    END
+  END VNB
   PIN DIODE
+    ANTENNADIFFAREA 0.373700 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT

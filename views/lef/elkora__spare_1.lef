@@ -27,7 +27,24 @@ MACRO elkora__spare_1
         RECT 0.000 3.830 7.680 4.310 ;
     END
   END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.885 7.680 4.070 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 0.285 0.325 0.455 ;
+    END
+  END VNB
   PIN INV_A
+    ANTENNAGATEAREA 1.125000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -36,6 +53,7 @@ MACRO elkora__spare_1
     END
   END INV_A
   PIN NOR_A
+    ANTENNAGATEAREA 1.125000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -44,6 +62,7 @@ MACRO elkora__spare_1
     END
   END NOR_A
   PIN NOR_B
+    ANTENNAGATEAREA 1.125000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -52,6 +71,7 @@ MACRO elkora__spare_1
     END
   END NOR_B
   PIN NAND_A
+    ANTENNAGATEAREA 1.125000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -60,6 +80,7 @@ MACRO elkora__spare_1
     END
   END NAND_A
   PIN NAND_B
+    ANTENNAGATEAREA 1.125000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -68,6 +89,7 @@ MACRO elkora__spare_1
     END
   END NAND_B
   PIN INV_Y
+    ANTENNADIFFAREA 0.641250 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -76,6 +98,7 @@ MACRO elkora__spare_1
     END
   END INV_Y
   PIN NOR_Y
+    ANTENNADIFFAREA 0.637500 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -84,6 +107,7 @@ MACRO elkora__spare_1
     END
   END NOR_Y
   PIN NAND_Y
+    ANTENNADIFFAREA 0.633750 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -92,6 +116,7 @@ MACRO elkora__spare_1
     END
   END NAND_Y
   PIN HI
+    ANTENNADIFFAREA 0.427500 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -100,6 +125,7 @@ MACRO elkora__spare_1
     END
   END HI
   PIN LO
+    ANTENNADIFFAREA 0.213750 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT

@@ -27,7 +27,24 @@ MACRO elkora__tiehilo_1
         RECT 0.000 3.830 2.400 4.310 ;
     END
   END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.885 2.400 4.070 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 0.285 0.325 0.455 ;
+    END
+  END VNB
   PIN HI
+    ANTENNADIFFAREA 0.213750 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -36,6 +53,7 @@ MACRO elkora__tiehilo_1
     END
   END HI
   PIN LO
+    ANTENNADIFFAREA 0.213750 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT

@@ -33,6 +33,9 @@ LAYER li1
   RESISTANCE RPERSQ 12.8 ;
   CAPACITANCE CPERSQDIST 3.69866e-05 ;
   EDGECAPACITANCE 4.0697e-05 ;
+  THICKNESS 0.1 ;
+  ANTENNAMODEL OXIDE1 ;
+  ANTENNADIFFSIDEAREARATIO PWL ( ( 0 75 ) ( 0.0125 75 ) ( 0.0225 85.125 ) ( 22.5 10200 ) ) ;
 END li1
 
 LAYER mcon
@@ -42,6 +45,7 @@ LAYER mcon
   ENCLOSURE BELOW 0.000 0.000 ;
   ENCLOSURE ABOVE 0.030 0.060 ;
   RESISTANCE 9.3 ;
+  ANTENNADIFFAREARATIO PWL ( ( 0 3 ) ( 0.0125 3 ) ( 0.0225 3.405 ) ( 22.5 408 ) ) ;
 END mcon
 
 LAYER met1
@@ -55,6 +59,9 @@ LAYER met1
   RESISTANCE RPERSQ 0.125 ;
   CAPACITANCE CPERSQDIST 2.57784e-05 ;
   EDGECAPACITANCE 4.0567e-05 ;
+  THICKNESS 0.35 ;
+  ANTENNAMODEL OXIDE1 ;
+  ANTENNADIFFSIDEAREARATIO PWL ( ( 0 400 ) ( 0.0125 400 ) ( 0.0225 2609 ) ( 22.5 11600 ) ) ;
 END met1
 
 LAYER via
@@ -64,6 +71,7 @@ LAYER via
   ENCLOSURE BELOW 0.055 0.085 ;
   ENCLOSURE ABOVE 0.055 0.085 ;
   RESISTANCE 4.5 ;
+  ANTENNADIFFAREARATIO PWL ( ( 0 6 ) ( 0.0125 6 ) ( 0.0225 6.81 ) ( 22.5 816 ) ) ;
 END via
 
 LAYER met2
@@ -77,6 +85,9 @@ LAYER met2
   RESISTANCE RPERSQ 0.125 ;
   CAPACITANCE CPERSQDIST 1.69423e-05 ;
   EDGECAPACITANCE 3.7759e-05 ;
+  THICKNESS 0.35 ;
+  ANTENNAMODEL OXIDE1 ;
+  ANTENNADIFFSIDEAREARATIO PWL ( ( 0 400 ) ( 0.0125 400 ) ( 0.0225 2609 ) ( 22.5 11600 ) ) ;
 END met2
 
 LAYER via2
@@ -86,6 +97,7 @@ LAYER via2
   ENCLOSURE BELOW 0.040 0.085 ;
   ENCLOSURE ABOVE 0.065 0.065 ;
   RESISTANCE 3.41 ;
+  ANTENNADIFFAREARATIO PWL ( ( 0 6 ) ( 0.0125 6 ) ( 0.0225 6.81 ) ( 22.5 816 ) ) ;
 END via2
 
 LAYER met3
@@ -99,6 +111,9 @@ LAYER met3
   RESISTANCE RPERSQ 0.047 ;
   CAPACITANCE CPERSQDIST 1.23729e-05 ;
   EDGECAPACITANCE 4.0989e-05 ;
+  THICKNESS 0.8 ;
+  ANTENNAMODEL OXIDE1 ;
+  ANTENNADIFFSIDEAREARATIO PWL ( ( 0 400 ) ( 0.0125 400 ) ( 0.0225 2609 ) ( 22.5 11600 ) ) ;
 END met3
 
 LAYER via3
@@ -108,6 +123,7 @@ LAYER via3
   ENCLOSURE BELOW 0.060 0.090 ;
   ENCLOSURE ABOVE 0.065 0.065 ;
   RESISTANCE 3.41 ;
+  ANTENNADIFFAREARATIO PWL ( ( 0 6 ) ( 0.0125 6 ) ( 0.0225 6.81 ) ( 22.5 816 ) ) ;
 END via3
 
 LAYER met4
@@ -121,6 +137,9 @@ LAYER met4
   RESISTANCE RPERSQ 0.047 ;
   CAPACITANCE CPERSQDIST 8.41537e-06 ;
   EDGECAPACITANCE 3.6676e-05 ;
+  THICKNESS 0.8 ;
+  ANTENNAMODEL OXIDE1 ;
+  ANTENNADIFFSIDEAREARATIO PWL ( ( 0 400 ) ( 0.0125 400 ) ( 0.0225 2609 ) ( 22.5 11600 ) ) ;
 END met4
 
 VIA LI1MET1_PR DEFAULT

@@ -4,6 +4,8 @@ magscale 1 2
 timestamp 0
 << nwell >>
 rect -66 377 738 897
+<< pwell >>
+rect 31 57 65 91
 << mvnmos >>
 rect 130 107 230 257
 rect 286 107 386 257
@@ -240,8 +242,12 @@ flabel locali s 397 115 449 724 0 FreeSans 100 0 0 0 X
 port 2 nsew signal output
 flabel metal1 s 0 -48 672 48 0 FreeSans 100 0 0 0 VGND
 port 3 nsew ground bidirectional
+flabel pwell s 31 57 65 91 0 FreeSans 100 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel nwell s 0 377 672 814 0 FreeSans 100 0 0 0 VPB
+port 5 nsew power bidirectional
 flabel metal1 s 0 766 672 862 0 FreeSans 100 0 0 0 VPWR
-port 4 nsew power bidirectional
+port 6 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 672 814
 string MASKHINTS_HVI -66 -84 738 898

@@ -4,6 +4,8 @@ magscale 1 2
 timestamp 0
 << nwell >>
 rect -66 377 450 897
+<< pwell >>
+rect 31 57 65 91
 << mvnmos >>
 rect 56 107 251 309
 << mvpmos >>
@@ -118,8 +120,12 @@ rect 0 831 384 862
 << labels >>
 flabel metal1 s 0 -48 384 48 0 FreeSans 100 0 0 0 VGND
 port 1 nsew ground bidirectional
+flabel pwell s 31 57 65 91 0 FreeSans 100 0 0 0 VNB
+port 2 nsew ground bidirectional
+flabel nwell s 0 377 384 814 0 FreeSans 100 0 0 0 VPB
+port 3 nsew power bidirectional
 flabel metal1 s 0 766 384 862 0 FreeSans 100 0 0 0 VPWR
-port 2 nsew power bidirectional
+port 4 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 384 814
 string MASKHINTS_HVI -66 -84 450 898

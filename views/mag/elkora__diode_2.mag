@@ -59,10 +59,12 @@ flabel locali s 127 107 161 309 0 FreeSans 100 0 0 0 DIODE
 port 1 nsew signal input
 flabel metal1 s 0 -48 288 48 0 FreeSans 100 0 0 0 VGND
 port 2 nsew ground bidirectional
+flabel pwell s 31 57 65 91 0 FreeSans 100 0 0 0 VNB
+port 3 nsew ground bidirectional
+flabel nwell s 0 377 288 814 0 FreeSans 100 0 0 0 VPB
+port 4 nsew power bidirectional
 flabel metal1 s 0 766 288 862 0 FreeSans 100 0 0 0 VPWR
-port 3 nsew power bidirectional
-flabel pwell s 31 57 65 91 0 FreeSans 100 0 0 0 VGND
-port 2 nsew ground bidirectional
+port 5 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 288 814
 string MASKHINTS_HVI -66 -84 354 898

@@ -4,6 +4,8 @@ magscale 1 2
 timestamp 0
 << nwell >>
 rect -66 377 354 897
+<< pwell >>
+rect 31 57 65 91
 << mvnmos >>
 rect 94 107 194 257
 << mvpmos >>
@@ -133,8 +135,12 @@ flabel locali s 205 115 257 728 0 FreeSans 100 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 s 0 -48 288 48 0 FreeSans 100 0 0 0 VGND
 port 3 nsew ground bidirectional
+flabel pwell s 31 57 65 91 0 FreeSans 100 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel nwell s 0 377 288 814 0 FreeSans 100 0 0 0 VPB
+port 5 nsew power bidirectional
 flabel metal1 s 0 766 288 862 0 FreeSans 100 0 0 0 VPWR
-port 4 nsew power bidirectional
+port 6 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 288 814
 string MASKHINTS_HVI -66 -84 354 898

@@ -4,6 +4,8 @@ magscale 1 2
 timestamp 0
 << nwell >>
 rect -66 377 546 897
+<< pwell >>
+rect 31 57 65 91
 << mvnmos >>
 rect 112 107 212 257
 rect 268 107 368 257
@@ -183,8 +185,12 @@ flabel locali s 379 115 449 418 0 FreeSans 100 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 s 0 -48 480 48 0 FreeSans 100 0 0 0 VGND
 port 4 nsew ground bidirectional
+flabel pwell s 31 57 65 91 0 FreeSans 100 0 0 0 VNB
+port 5 nsew ground bidirectional
+flabel nwell s 0 377 480 814 0 FreeSans 100 0 0 0 VPB
+port 6 nsew power bidirectional
 flabel metal1 s 0 766 480 862 0 FreeSans 100 0 0 0 VPWR
-port 5 nsew power bidirectional
+port 7 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 480 814
 string MASKHINTS_HVI -66 -84 546 898

@@ -4,6 +4,8 @@ magscale 1 2
 timestamp 0
 << nwell >>
 rect -66 377 1602 897
+<< pwell >>
+rect 31 57 65 91
 << mvnmos >>
 rect 132 107 232 257
 rect 288 107 388 257
@@ -570,8 +572,12 @@ flabel locali s 1375 168 1449 202 0 FreeSans 100 0 0 0 LO
 port 10 nsew signal output
 flabel metal1 s 0 -48 1536 48 0 FreeSans 100 0 0 0 VGND
 port 11 nsew ground bidirectional
+flabel pwell s 31 57 65 91 0 FreeSans 100 0 0 0 VNB
+port 12 nsew ground bidirectional
+flabel nwell s 0 377 1536 814 0 FreeSans 100 0 0 0 VPB
+port 13 nsew power bidirectional
 flabel metal1 s 0 766 1536 862 0 FreeSans 100 0 0 0 VPWR
-port 12 nsew power bidirectional
+port 14 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 1536 814
 string MASKHINTS_HVI -66 -84 1602 898

@@ -2,9 +2,19 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module elkora__buf_2 (A, X);
+module elkora__buf_2 (A, X
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
     input A;
     output X;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
 
     assign X = A;
 

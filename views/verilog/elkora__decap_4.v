@@ -2,6 +2,16 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module elkora__decap_4;
+module elkora__decap_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
 endmodule
 `endcelldefine

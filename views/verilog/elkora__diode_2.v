@@ -2,7 +2,17 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module elkora__diode_2 (DIODE);
+module elkora__diode_2 (DIODE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
     input DIODE;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
 endmodule
 `endcelldefine

@@ -2,6 +2,14 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module elkora__fill_4;
+module elkora__fill_4 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+`endif
 endmodule
 `endcelldefine

@@ -2,9 +2,19 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module elkora__inv_1 (A, Y);
+module elkora__inv_1 (A, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
     input A;
     output Y;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
 
     assign Y = ~A;
 

@@ -2,10 +2,20 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module elkora__nor2_1 (A, B, Y);
+module elkora__nor2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
     input A;
     input B;
     output Y;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
 
     assign Y = ~(A | B);
 

@@ -2,7 +2,11 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module elkora__spare_1 (INV_A, NOR_A, NOR_B, NAND_A, NAND_B, INV_Y, NOR_Y, NAND_Y, HI, LO);
+module elkora__spare_1 (INV_A, NOR_A, NOR_B, NAND_A, NAND_B, INV_Y, NOR_Y, NAND_Y, HI, LO
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
     input INV_A;
     input NOR_A;
     input NOR_B;
@@ -13,6 +17,12 @@ module elkora__spare_1 (INV_A, NOR_A, NOR_B, NAND_A, NAND_B, INV_Y, NOR_Y, NAND_
     output NAND_Y;
     output HI;
     output LO;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
 
     assign INV_Y = ~INV_A;
     assign NOR_Y = ~(NOR_A | NOR_B);

@@ -15,7 +15,7 @@ under PDK_ROOT):
 
 ```
 make          # installs the package, builds the layouts, extracts, characterises and routes the comparator
-make test     # pytest, the comparator, then the whole sign-off; fails when sign-off fails
+make test     # pytest, the comparator and its dense runs, then the whole sign-off; fails when sign-off fails
 ```
 
 `make` also needs OpenROAD-flow-scripts at FLOW_HOME (default /opt/orfs/flow) with Yosys and OpenROAD on PATH.
@@ -52,8 +52,19 @@ every spare input to LO of the same instance, so the outputs sit at 1 until a me
 drives it; HI lets a nand2 input be tied high so that the nand2 serves as an inverter.
 
 Cells have no taps of their own, so every row needs elkora__tap_1 within the latch-up distance of each diffusion.
-Tap, fill, decap and diode cells are dont_use in the Liberty, and spare_1 is dont_use so that synthesis never picks
-it. doc/datasheets has a page for every cell.
+Every cell with devices therefore has the body pins VPB (its n-well) and VNB (its substrate), as the kit's tapless
+cells do, in its schematic, layout, LEF (on nwell and pwell), Liberty (pg_pins) and Verilog (under
+USE_POWER_PINS); the taps tie them to VPWR and VGND in the row, and a block joins them so in global_connect. tap_1
+and the fills have VPWR and VGND only. Tap, fill and decap cells are dont_use in the Liberty, and spare_1 is
+dont_use so that synthesis never picks it. diode_2 is dont_touch only, because repair_antennas takes only an
+antenna cell that may be used, and having no output it is never picked for logic. doc/datasheets has a page for
+every cell.
+
+Each signal pin's LEF carries ANTENNAGATEAREA (poly of its net over diffusion) or ANTENNADIFFAREA (the diffusion
+pieces that its licons contact), both traced from the drawn shapes; inv_1's A has 0.5 x (0.75 + 1.5) = 1.125 um2
+of gate. The technology LEF carries the kit's antenna model, side-area and cut ratios and metal thicknesses, as the
+kit's sky130_fd_sc_hd technology LEF gives them, on li1 to met4 and mcon to via3. met5 and via4 are not in our
+stack, so they carry none.
 
 ## Views
 
@@ -65,7 +76,7 @@ it. doc/datasheets has a page for every cell.
 | LEF and technology LEF | views/lef/NAME.lef, views/lef/elkora_hv.tlef | yes |
 | extracted netlist, from `signoff extract` | build/extracted/NAME.spice | no |
 | Liberty at tt_025C_3v30 and ss_100C_3v00 | views/lib/elkora__CORNER.lib | yes |
-| Verilog model with specify delays at 0.2 ns and 10 fF | views/verilog/NAME.v | yes |
+| Verilog model with specify delays at 0.2 ns and 10 fF, supplies under USE_POWER_PINS | views/verilog/NAME.v | yes |
 | datasheet with an SVG picture, from `make datasheets` | doc/datasheets/NAME.md, NAME.svg | yes |
 
 The committed views are generated files; `signoff`'s rebuilt check compares them with a fresh build.
@@ -102,10 +113,20 @@ the stage named (synth, floorplan, place, cts or route).
 
 filler_placement fills a gap with the first master that fits, so platform/elkora_hv/rowcells.tcl places the other
 row cells before global routing: one elkora__diode_2 on the net of every input port, in the free run nearest its
-pin, then one elkora__decap_4 at the left end of every free run of four sites or more. The fillers (fill_4, fill_2,
-fill_1) take the rest. The flow's eliminate_dead_logic would remove the spares, so platform/elkora_hv/keep_spares.tcl
-keeps every elkora__spare_1 of the netlist before the floorplan, and a block without spares runs as it is. The
-comparator instantiates two spares in its RTL.
+pin, then one elkora__decap_4 at the left end of every free run of four sites or more. The port diodes are there
+because the wire that reaches a port from outside the block is not seen here. A port that finds no free run gets no
+diode, and the flow names it ("rowcells: no free run for a elkora__diode_2 on the ports ..."); a dense core may
+likewise get no decap_4. The fillers (fill_4, fill_2, fill_1) take the rest. The flow's eliminate_dead_logic would
+remove the spares, so platform/elkora_hv/keep_spares.tcl keeps every elkora__spare_1 of the netlist before the
+floorplan, and a block without spares runs as it is. The comparator instantiates two spares in its RTL.
+
+After global and after detailed routing the flow runs repair_antennas, which inserts elkora__diode_2 (the one CORE
+ANTENNACELL) on internal nets that break the kit's antenna rules. The comparator breaks none at the kit's ratios,
+so no diode is inserted there. tests/test_platform.py routes it with ratios a hundredth of the kit's, where five of
+its nets break the rule after global routing, repair inserts 14 diodes in the run of the body-pin change and
+check_antennas then finds nothing after detailed routing. repair_antennas skips
+a net that already has a diode, so a port net relies on its port diode, which raises its met1 limit from 400 to
+about 2750 times the gate area.
 
 ### A new block
 
@@ -126,6 +147,14 @@ The comparator grows from 279 um2 after synthesis to 395 um2 after global placem
 buffers. CORE_UTILIZATION is applied to the synthesised area, and at 60 percent both the comparator and tests/cases/parity4 stopped in global placement
 with GPL-0301 (125 and 134 percent). The core must therefore be sized from the cells of a routed run (6_final.v),
 leaving out the decaps and fillers, and set with DIE_AREA and CORE_AREA. Both blocks route at PLACE_DENSITY 0.45.
+
+`make dense` routes the comparator at PLACE_DENSITY 0.65 on its own floorplan (tests/cases/eq4_density) and in a
+core of five rows of 47 sites (tests/cases/eq4_util93), and runs signoff's block checks placement, routing, antenna,
+grid, drc and lvs on each (`signoff run signoff/eq4.toml -D run=NAME`). signoff's utilisation_pct, cells and taps
+over the core, is 35.3 percent in the first and 93.2 percent in the second, the highest measured with every port
+diode in place (runs of the body-pin change, 2026-12-20). Cores of 51, 50, 49 and 48 sites (85.9 to 91.3 percent)
+passed the same checks; 46 and 45 sites (93.9 and 94.7 percent) also passed but left one and two ports without a
+diode. The 93 percent core holds no decap_4, so it cannot serve as the library's routed block.
 
 signoff's routed check reads build/block/$block, where block is eq4 in the [vars] of signoff/elkora.toml, and
 `signoff run signoff/elkora.toml -D block=NAME --only routed` checks another block. The check wants every cell of

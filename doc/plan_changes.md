@@ -60,7 +60,7 @@ input to LO of the same instance, so the outputs sit at a constant 1 until a met
 input is freed by cutting its route to LO and driven from the new net, and HI lets a nand2 input be tied high so
 that the nand2 serves as an inverter.
 
-## Body pins
+## Body pins (built)
 
 Our cells have no taps, so inside a cell the n-well and the substrate are nets of their own until the row's taps
 join them to VPWR and VGND. Every cell with devices (decap_4, diode_2, tiehilo_1, inv_1, buf_2, nand2_1, nor2_1,
@@ -79,7 +79,7 @@ spare_1) therefore gets the kit's body pins VPB (n-well) and VNB (substrate).
 - The characteriser, the benches and signoff's cell entries tie VPB to VPWR and VNB to VGND.
 - The platform's supplies.tcl joins VPB to VPWR and VNB to VGND in global_connect.
 
-## Antenna views
+## Antenna views (built)
 
 - tech/sky130A.json gains a rules group ANTENNA holding the kit's antenna model, ratios and metal thicknesses, as
   the kit's sky130_fd_sc_hd technology LEF gives them, for every layer of our stack (li1 to met4 and mcon to
@@ -88,9 +88,11 @@ spare_1) therefore gets the kit's body pins VPB (n-well) and VNB (substrate).
 - The cell LEF gives ANTENNAGATEAREA on every input pin, the area of poly over diffusion of the pin's net, and
   ANTENNADIFFAREA on every output pin and on diode_2's DIODE, the area of the diffusion pieces between gates that a
   licon of the pin's net contacts. Both come from the drawn shapes. inv_1's A is 0.5 x (0.75 + 1.5) = 1.125 um2.
-- The platform runs repair_antennas with elkora__diode_2 (CLASS CORE ANTENNACELL) after global routing. The diode
+- The platform runs repair_antennas with elkora__diode_2 (CLASS CORE ANTENNACELL) after global and detailed
+  routing. repair_antennas takes only a cell that may be used, so diode_2 is no longer dont_use. The diode
   on every input port stays, because the wire that reaches a port from outside the block is not seen, and the
   routed check wants at least one diode_2 and one decap_4 in the block. Neither stops the flow when no free run
   fits: a port diode goes in the nearest run that fits, and the flow names the ports that got none.
 - A block-kind configuration of the comparator (kit sky130hd, a [platform] of our technology and cell LEF, GDS
-  and CDL, our Liberty under [[corner]]) checks lvs, antenna, placement, routing and grid on build/block/eq4.
+  and CDL, our Liberty under [[corner]]) checks lvs, antenna, placement, routing and grid on build/block/eq4, and
+  on two dense runs of the comparator in `make dense`.

@@ -7,7 +7,7 @@ Each page gives a cell's layout, pins, timing and energy at 0.2 ns and 10 fF, le
 |---|---|---|---|---|
 | [elkora__buf_2](elkora__buf_2.md) | X = A | 7 | 13.6752 | X = A: an inverter driving a two-finger output inverter, all three devices of a row in one diffusion. |
 | [elkora__decap_4](elkora__decap_4.md) | none | 4 | 7.8144 | VPWR to VGND capacitance: an n device with its gate on VPWR and a p device with its gate on VGND. |
-| [elkora__diode_2](elkora__diode_2.md) | none | 3 | 5.8608 | An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, its anode VGND by the taps. |
+| [elkora__diode_2](elkora__diode_2.md) | none | 3 | 5.8608 | An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, its anode the substrate (VNB). |
 | [elkora__fill_1](elkora__fill_1.md) | none | 1 | 1.9536 | Rails, wells, thick oxide and implant bands, nothing else. |
 | [elkora__fill_2](elkora__fill_2.md) | none | 2 | 3.9072 | Rails, wells, thick oxide and implant bands, nothing else. |
 | [elkora__fill_4](elkora__fill_4.md) | none | 4 | 7.8144 | Rails, wells, thick oxide and implant bands, nothing else. |

@@ -17,6 +17,8 @@ X = A: an inverter driving a two-finger output inverter, all three devices of a 
 | X | output | li1 | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a |
 
 ## Timing and energy
 

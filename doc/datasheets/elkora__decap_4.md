@@ -15,6 +15,8 @@ VPWR to VGND capacitance: an n device with its gate on VPWR and a p device with 
 |---|---|---|---|---|
 | VGND | inout, ground | met1 | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a |
 
 The cell has no signal pins, so the Liberty gives it no arcs, energy or leakage.
 

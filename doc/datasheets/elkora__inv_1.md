@@ -17,6 +17,8 @@ Y = !A with one n and one p device sharing a poly column.
 | Y | output | li1 | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a |
 
 ## Timing and energy
 

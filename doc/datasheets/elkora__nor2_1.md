@@ -18,6 +18,8 @@ Y = !(A | B): two n devices in parallel, two p devices in series with no contact
 | Y | output | li1 | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a |
 
 ## Timing and energy
 

@@ -27,6 +27,8 @@ The block ties every input to the instance's own LO, so INV_Y, NOR_Y and NAND_Y 
 | LO | output | li1 | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a |
 
 ## Timing and energy
 

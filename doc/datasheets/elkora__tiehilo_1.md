@@ -17,6 +17,8 @@ HI from a pfet whose gate a diode-connected nfet holds low, LO from an nfet whos
 | LO | output | li1 | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a |
 
 ## Timing and energy
 
