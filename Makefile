@@ -2,7 +2,7 @@ SHELL := /bin/bash
 export TIMEFORMAT := step took %R s
 SIGNOFF ?= signoff
 
-.PHONY: all install cells views xor extract characterise block dense corners datasheets test pytest signoff clean
+.PHONY: all install cells views xor extract characterise block dense blocksignoff corners datasheets test pytest signoff clean
 
 all: characterise block
 
@@ -98,7 +98,11 @@ pytest: characterise
 signoff: characterise
 	$(SIGNOFF) run signoff/elkora.toml
 
-# The spread rows at all five corners; tt and ss run again in the whole sign-off.
+# The comparator signed off as a block on our platform, whole: function, logic, timing at three corners, layout.
+blocksignoff: block
+	time $(SIGNOFF) run signoff/eq4.toml
+
+# The spread rows at all five corners; tt, ss and ff run again in the whole sign-off.
 corners: characterise
 	time $(SIGNOFF) run signoff/elkora_corners.toml --only spec
 
@@ -109,6 +113,7 @@ datasheets: install
 test: pytest block dense corners
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . | sed 's/^/  /'
 	time $(SIGNOFF) run signoff/elkora.toml
+	time $(SIGNOFF) run signoff/eq4.toml
 
 clean:
 	rm -rf build

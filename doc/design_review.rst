@@ -420,3 +420,48 @@ Magic, netgen, OpenROAD, the flow and signoff on it, and found no fault in the p
      - low
      - the README gives signoff's utilisation_pct for each committed run, and says the 93 percent core cannot be
        the library's routed block
+
+The comparator as a block
+-------------------------
+
+A trial run of the landed comparator through signoff's block kind, before this work, passed size, equiv, rtl,
+parasitics, slack, electrical, constrained, placement, routing, grid and drc. Each check that failed there, or in our
+own first whole run of signoff/eq4.toml, is below with what fixed it. All are covered by ``signoff run
+signoff/eq4.toml``, which ``make test`` runs whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - failing case
+     - fix
+   * - E1
+     - lvs and antenna, inside each cell and on the routed wires.
+     - body pins and antenna views, rows B1 and B2 above
+   * - E2
+     - corners: "0 fast ones with min RC", because the library had no fast Liberty.
+     - Liberty at ff_n40C_3v60, characterised like tt and ss and simulated again by the cells-kind arcs check;
+       signoff/eq4.toml gives our Liberty at all three corners, and the platform's flow repairs and times the block
+       at all three (CORNERS)
+   * - E3
+     - sdc: no derate, no uncertainty, and input and output delays of 6 ns for both -min and -max against the
+       budgets [0.1, 6.0] and [0.0, 6.0].
+     - the SDC sets derates of 5 percent early and late, uncertainties of 0.05 ns (hold) and 0.2 ns (setup), and
+       -min and -max delays at the budgets' ends
+   * - E4
+     - structure: id[0] and id[1] are constant outputs and were not listed.
+     - both are listed under [[allow]] with their reason, and nothing else is (finding T2)
+   * - E5
+     - design: the platform was named elkora_hv, where signoff wants the kit (sky130hd) of the variant.
+     - design.json names sky130hd; the variant lies in [platform] and [[corner]]
+   * - E6
+     - coverage: the RTL has no procedure, so toggles count, and the spares' LO ties never toggle.
+     - spare_lo is excluded with its reason; the constant bits of id are not counted by the check
+   * - E7
+     - crossings: the check stops with "no clock of the SDC reaches a register", as the comparator holds none.
+     - none possible in the design; a 'tool:' row of signoff/pending, with tests/test_block.py holding every cell
+       of the Liberty free of state in its place
+   * - E8
+     - record: runs/signoff.csv had no row for the comparator.
+     - the figures recorded once with ``--record`` and committed

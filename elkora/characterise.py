@@ -17,6 +17,8 @@ from . import liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "elkora.limits.toml"
+MORE_LIMITS = ROOT / "signoff" / "elkora_corners.limits.toml"
+LIBERTY_CORNERS = ("tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60")
 MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
@@ -296,6 +298,20 @@ def corners(path=None):
     if not found:
         raise CharacteriseError(f"{path} names no corner")
     return found
+
+
+def library_corners(root=ROOT):
+    """The corners that the Liberty is written at, from the locked limits files."""
+    known = {}
+    for path in (root / LIMITS.relative_to(ROOT), root / MORE_LIMITS.relative_to(ROOT)):
+        for name, corner in corners(path).items():
+            if name in known:
+                raise CharacteriseError(f"{path}: corner {name} is given in another limits file too")
+            known[name] = corner
+    missing = [name for name in LIBERTY_CORNERS if name not in known]
+    if missing:
+        raise CharacteriseError(f"no corner {', '.join(missing)} in the limits files")
+    return {name: known[name] for name in LIBERTY_CORNERS}
 
 
 def pdk_root():
@@ -660,7 +676,7 @@ def settled(cell, arc, state, input_edge, final, vdd):
 def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None):
     """Characterises one cell at one corner with one ngspice process in its own folder."""
     started = time.monotonic()
-    cell, corner = BY_NAME[cell_name], corners(root / "signoff" / "elkora.limits.toml")[corner_name]
+    cell, corner = BY_NAME[cell_name], library_corners(root)[corner_name]
     folder = folder or root / "build" / "char" / corner_name / cell_name
     netlist = netlist or root / "build" / "extracted" / f"{cell_name}.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -789,7 +805,7 @@ def job(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elkora.characterise")
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every one with signal pins)")
-    parser.add_argument("--corner", action="append", help="a corner of signoff/elkora.limits.toml (default: every one)")
+    parser.add_argument("--corner", action="append", help=f"one of {', '.join(LIBERTY_CORNERS)} (default: every one)")
     args = parser.parse_args(argv)
     try:
         return run_all(args.cells, args.corner)
@@ -799,12 +815,12 @@ def main(argv=None):
 
 
 def run_all(cells, corner_names):
-    known = corners()
+    known = library_corners()
     chosen_corners = corner_names or list(known)
     chosen_cells = cells or [cell.name for cell in CELLS if cell.outputs or cell.inputs]
     for name in chosen_corners:
         if name not in known:
-            raise CharacteriseError(f"no corner {name} in {LIMITS}")
+            raise CharacteriseError(f"no Liberty corner {name}; the corners are {', '.join(LIBERTY_CORNERS)}")
     for name in chosen_cells:
         if name not in BY_NAME or not (BY_NAME[name].outputs or BY_NAME[name].inputs):
             raise CharacteriseError(f"{name} is no cell with pins to characterise")

@@ -12,7 +12,7 @@ from typing import NamedTuple
 from . import build, render
 from . import tech as techfile
 from . import template as templates
-from .characterise import SPECIFY_LOAD, SPECIFY_SLEW, CharacteriseError, corners
+from .characterise import SPECIFY_LOAD, SPECIFY_SLEW, CharacteriseError, library_corners
 from .liberty import LibertyError
 from .liberty import read as read_liberty
 from .verilog import delay
@@ -621,7 +621,7 @@ def write(folders, sources, out):
     """Every page is made before any is written, so a failure leaves the old pages as they were."""
     tech = techfile.load(sources.tech)
     template = templates.load()
-    found = corners()
+    found = library_corners()
     libraries = read_libraries(sources, list(found))
     voltages = {corner: float(entry["vdd"]) for corner, entry in found.items()}
     spread = read_spread(sources)

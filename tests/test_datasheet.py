@@ -13,24 +13,31 @@ VIEWS = datasheet.ROOT / "views"
 VALUES = """row,where,value,unit,netlist
 inv_vm_frac,tt_025C_3v30,0.461,V/V,layout
 inv_vm_frac,ss_100C_3v00,0.474,V/V,layout
+inv_vm_frac,ff_n40C_3v60,0.455,V/V,layout
 inv_vm_sigma,"tt_025C_3v30, sigma of 3 samples",0.0112,V,layout
 tie_hi_drop,tt_025C_3v30,0.0097,V,layout
 tie_hi_drop,ss_100C_3v00,0.0141,V,layout
+tie_hi_drop,ff_n40C_3v60,0.0069,V,layout
 tie_lo_rise,tt_025C_3v30,0.0030,V,layout
 tie_lo_rise,ss_100C_3v00,0.0044,V,layout
+tie_lo_rise,ff_n40C_3v60,0.0021,V,layout
 tie_hi_drop_mismatch,tt_025C_3v30 sample 1,0.0097,V,layout
 tie_hi_drop_mismatch,tt_025C_3v30 sample 2,0.0099,V,layout
 tie_lo_rise_mismatch,tt_025C_3v30 sample 1,0.0031,V,layout
 tie_lo_rise_mismatch,tt_025C_3v30 sample 2,0.0029,V,layout
 fill_current,tt_025C_3v30,0.0,pA,layout
 fill_current,ss_100C_3v00,0.0,pA,layout
+fill_current,ff_n40C_3v60,0.0,pA,layout
 diode_reverse,tt_025C_3v30,0.0035,pA,layout
 diode_reverse,ss_100C_3v00,0.22,pA,layout
+diode_reverse,ff_n40C_3v60,0.0001,pA,layout
 diode_forward,tt_025C_3v30,0.687,V,layout
 diode_forward,ss_100C_3v00,0.612,V,layout
+diode_forward,ff_n40C_3v60,0.781,V,layout
 """
 CELLS = ["inv_1", "tiehilo_1", "fill_1"]
-JUNCTION = {"tt_025C_3v30": {"0": 0.000658, "1": 0.000511}, "ss_100C_3v00": {"0": 0.000763, "1": 0.000582}}
+JUNCTION = {"tt_025C_3v30": {"0": 0.000658, "1": 0.000511}, "ss_100C_3v00": {"0": 0.000763, "1": 0.000582},
+            "ff_n40C_3v60": {"0": 0.000601, "1": 0.000462}}
 
 
 def signoff_folder(tmp_path, text=VALUES):
@@ -122,7 +129,7 @@ def test_truncated_liberty_fails(tmp_path):
 def test_unparsed_values_row_fails(tmp_path):
     broken = VALUES.replace("tie_lo_rise,ss_100C_3v00,0.0044,V,layout", "tie_lo_rise,ss_100C_3v00,4.4 mV,V,layout")
     message = failure(tmp_path, Sources(VIEWS, signoff_folder(tmp_path, broken)))
-    assert "values.csv line 8 does not parse" in message
+    assert "values.csv line 10 does not parse" in message
 
 
 def test_bench_row_without_a_value_fails(tmp_path):
@@ -208,7 +215,7 @@ def test_worst_mismatch_sample_in_either_order(tmp_path, samples):
 def test_garbled_limits_file_is_refused_in_one_line(tmp_path, monkeypatch, capsys):
     garbled = tmp_path / "elkora.limits.toml"
     garbled.write_text("[[corner]\nname = \n")
-    monkeypatch.setattr(datasheet, "corners", lambda: characterise.corners(garbled))
+    monkeypatch.setattr(datasheet, "library_corners", lambda: characterise.corners(garbled))
     assert datasheet.main(["inv_1", "--out", str(tmp_path / "out")]) == 1
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"datasheet: {garbled}")

@@ -107,18 +107,22 @@ def test_block_without_spares_is_routed(tmp_path):
     assert (tmp_path / "parity4" / "5_route.odb").exists()
 
 
-def test_block_is_timed_at_the_slow_corner(tmp_path):
+def test_block_is_synthesised_at_its_corner_and_timed_at_three(tmp_path):
     output, code = run_flow(tmp_path, EQ4, "floorplan", "CORNER=ss_100C_3v00")
     assert code == 0, output[-3000:]
-    assert "read_liberty" in output
-    assert set(re.findall(r"\S*elkora__\w+\.lib", output)) == {str(ROOT / "views" / "lib" / "elkora__ss_100C_3v00.lib")}
+    library = ROOT / "views" / "lib"
+    assert re.findall(r"abc .*-liberty (\S+)", output) == [str(library / "elkora__ss_100C_3v00.lib")]
+    timed = set(re.findall(r"read_liberty -corner (\S+) (\S+)", output))
+    assert timed == {(corner, str(library / f"elkora__{corner}.lib"))
+                     for corner in ("tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60")}
     assert "keep_spares: 2 elkora__spare_1 kept" in output
 
 
-def test_unknown_corner_stops_the_flow(tmp_path):
-    output, code = run_flow(tmp_path, PARITY4, "floorplan", "CORNER=nocorner")
+@pytest.mark.parametrize("setting", ["CORNER=nocorner", "CORNERS=tt_025C_3v30 nocorner"])
+def test_unknown_corner_stops_the_flow(tmp_path, setting):
+    output, code = run_flow(tmp_path, PARITY4, "floorplan", setting)
     assert code != 0
-    assert "no Liberty for CORNER nocorner" in output
+    assert "no Liberty for corner nocorner" in output
 
 
 def test_antenna_repair_places_diodes_where_the_rules_are_tight(tmp_path):

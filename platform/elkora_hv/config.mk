@@ -5,13 +5,17 @@ export ELKORA_HOME ?= $(abspath $(PLATFORM_DIR)/../..)
 export TECH_LEF ?= $(ELKORA_HOME)/views/lef/elkora_hv.tlef
 export SC_LEF ?= $(ELKORA_HOME)/build/platform/elkora_hv/elkora_hv_merged.lef
 
-# CORNER picks the Liberty that the flow synthesises, repairs and times with.
+# CORNER picks the Liberty that the flow synthesises with. Placement, repair and timing read every corner of
+# CORNERS, so that a block is repaired at the slow and the fast corner as well.
 export CORNER ?= tt_025C_3v30
+export CORNERS ?= tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
 export LIB_FILES ?= $(ELKORA_HOME)/views/lib/elkora__$(CORNER).lib \
                     $(ADDITIONAL_LIBS)
-ifeq ($(wildcard $(ELKORA_HOME)/views/lib/elkora__$(CORNER).lib),)
-  $(error no Liberty for CORNER $(CORNER) in $(ELKORA_HOME)/views/lib)
-endif
+$(foreach corner,$(sort $(CORNER) $(CORNERS)),\
+  $(if $(wildcard $(ELKORA_HOME)/views/lib/elkora__$(corner).lib),,\
+    $(error no Liberty for corner $(corner) in $(ELKORA_HOME)/views/lib)))
+$(foreach corner,$(CORNERS),$(eval export $(shell echo $(corner) | tr a-z A-Z)_LIB_FILES ?= \
+  $(ELKORA_HOME)/views/lib/elkora__$(corner).lib $(ADDITIONAL_LIBS)))
 
 export GDS_FILES ?= $(wildcard $(ELKORA_HOME)/build/gds/elkora__*.gds) \
                     $(ADDITIONAL_GDS)

@@ -75,7 +75,7 @@ stack, so they carry none.
 | CDL, rendered from cells/NAME/NAME.sp | views/cdl/NAME.cdl | yes |
 | LEF and technology LEF | views/lef/NAME.lef, views/lef/elkora_hv.tlef | yes |
 | extracted netlist, from `signoff extract` | build/extracted/NAME.spice | no |
-| Liberty at tt_025C_3v30 and ss_100C_3v00 | views/lib/elkora__CORNER.lib | yes |
+| Liberty at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 | views/lib/elkora__CORNER.lib | yes |
 | Verilog model with specify delays at 0.2 ns and 10 fF, supplies under USE_POWER_PINS | views/verilog/NAME.v | yes |
 | datasheet with an SVG picture, from `make datasheets` | doc/datasheets/NAME.md, NAME.svg | yes |
 
@@ -84,13 +84,16 @@ The committed views are generated files; `signoff`'s rebuilt check compares them
 ## Characterisation
 
 `python -m elkora.characterise` simulates each cell's extracted netlist in ngspice at tt_025C_3v30 (tt, 3.3 V,
-25 C) and ss_100C_3v00 (ss, 3.0 V, 100 C), one single-threaded ngspice process a cell and corner, with the model
-cards that signoff's decks include. Tables are 7 by 7 over input slew (0.05 to 3.0 ns, 20 to 80 percent) and load
+25 C), ss_100C_3v00 (ss, 3.0 V, 100 C) and ff_n40C_3v60 (ff, 3.6 V, -40 C), one single-threaded ngspice process a
+cell and corner, with the model cards that signoff's decks include. The corners come from the locked limits files,
+ff from signoff/elkora_corners.limits.toml, and signoff's arcs check simulates all three again. Tables are 7 by 7 over input slew (0.05 to 3.0 ns, 20 to 80 percent) and load
 (0.5 fF to max_capacitance), with the inner points placed where the delay bends. Delays are at 50 percent, and a
 delay is the slowest over the side states its `when` allows. A pin that drives no output (diode_2's DIODE) gets the
 charge over a full swing as its capacitance, and its small-signal capacitance at 0 V and vdd is kept for the
 datasheet. A constant output (tiehilo_1's and spare_1's HI and LO) must sit within 1 percent of its rail in every
-input state, or the run fails. A finished run of the same deck on the same netlist is read again rather than
+input state, or the run fails. Each arc of spare_1 takes only its own gate's side states, the other gates' inputs
+held low as a block ties them, while its tie outputs are held in all 32 input states. spare_1 still sets the time,
+about 275 s a corner against under 50 s for any other cell, because every transient solves all 14 of its devices. A finished run of the same deck on the same netlist is read again rather than
 simulated again, so `make clean` forces a fresh characterisation.
 
 ## Platform and block
@@ -183,7 +186,23 @@ signoff run signoff/elkora.toml
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in
 signoff/pending with its reason; that list also names every cell, block, study and figure of the release not built
 or not met yet, and no release is cut while it holds a row. The limits of the specification are locked in
-signoff/elkora.limits.toml and signoff/elkora_corners.limits.toml.
+signoff/elkora.limits.toml, signoff/elkora_corners.limits.toml, signoff/elkora_5v.limits.toml and
+signoff/eq4.limits.toml.
+
+The comparator is signed off as a block of its own on a variant platform of our views:
+
+```
+signoff run signoff/eq4.toml
+```
+
+Its [platform] is our technology LEF, merged cell LEF, GDS and CDL, and each [[corner]] takes our Liberty at
+tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60. blocks/eq4/design.json names the RTL, the flow's config and SDC, and
+the bench blocks/eq4/eq4_tb.v, which drives all 256 pairs of words with a watchdog and ends with BENCH PASS. The SDC
+keeps the locked port budgets (inputs 0.1 and 6.0 ns, outputs 0 and 6.0 ns against a 20 ns virtual clock), an
+uncertainty of 0.05 ns for hold and 0.2 ns for setup, and derates of 5 percent early and late, and the platform's
+flow repairs and times the block at all three corners. The constant outputs id[0] and id[1] are listed under
+[[allow]], and runs/signoff.csv holds the figures that the check record compares (`signoff run signoff/eq4.toml
+--record` after a change that moves them).
 
 Our own checks run under pytest: the technology file against the kit (`python -m elkora.tech check`), the XOR of the
 GDS that Magic writes from each committed .mag against the core's own GDS (`make xor`), and the tests of the

@@ -11,14 +11,14 @@ X = A: an inverter driving a two-finger output inverter, all three devices of a 
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) |
-|---|---|---|---|---|
-| A | input | li1 | 4.213 | 4.137 |
-| X | output | li1 | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
+|---|---|---|---|---|---|
+| A | input | li1 | 4.213 | 4.137 | 4.300 |
+| X | output | li1 | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -28,8 +28,9 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 |---|---|---|---|---|---|---|---|
 | A to X | tt_025C_3v30 | 218.8 | 250.7 | 94.12 | 75.83 | 56.44 | 102.6 |
 | A to X | ss_100C_3v00 | 290.0 | 321.8 | 128.7 | 105.4 | 45.38 | 82.39 |
+| A to X | ff_n40C_3v60 | 168.5 | 201.9 | 71.09 | 58.02 | 73.35 | 130.6 |
 
-X drives at most 446.3 fF at tt_025C_3v30 and 326.1 fF at ss_100C_3v00 (max_capacitance).
+X drives at most 446.3 fF at tt_025C_3v30 and 326.1 fF at ss_100C_3v00 and 604.7 fF at ff_n40C_3v60 (max_capacitance).
 
 ## Leakage
 
@@ -39,7 +40,8 @@ From VPWR, over the input states that the Liberty lists.
 |---|---|---|---|---|
 | tt_025C_3v30 | 2 | 11.90 | 17.81 | 23.71 |
 | ss_100C_3v00 | 2 | 162.3 | 239.3 | 316.2 |
+| ff_n40C_3v60 | 2 | 0.3875 | 0.5614 | 0.7352 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__buf_2.lef, and the picture from the generator in cells/buf_2.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__buf_2.lef, and the picture from the generator in cells/buf_2.

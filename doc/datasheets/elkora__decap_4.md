@@ -11,12 +11,12 @@ VPWR to VGND capacitance: an n device with its gate on VPWR and a p device with 
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) |
-|---|---|---|---|---|
-| VGND | inout, ground | met1 | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
+|---|---|---|---|---|---|
+| VGND | inout, ground | met1 | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a |
 
 The cell has no signal pins, so the Liberty gives it no arcs, energy or leakage.
 
@@ -24,9 +24,9 @@ The cell has no signal pins, so the Liberty gives it no arcs, energy or leakage.
 
 Measured by signoff on the extracted netlist, in the unit of the limit.
 
-| row | what | limit | tt_025C_3v30 | ss_100C_3v00 |
-|---|---|---|---|---|
-| decap_current | DC current that elkora__decap_4 draws from VPWR at vdd | at most 1 pA | 0.00008327 | 0.00002776 |
+| row | what | limit | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
+|---|---|---|---|---|---|
+| decap_current | DC current that elkora__decap_4 draws from VPWR at vdd | at most 1 pA | 0.00008327 | 0.00002776 | 0.00002776 |
 
 ## Spread and mismatch
 

@@ -11,13 +11,13 @@ An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, i
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) |
-|---|---|---|---|---|
-| DIODE | input | li1 | 0.5592 | 0.6404 |
-| VGND | inout, ground | met1 | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
+|---|---|---|---|---|---|
+| DIODE | input | li1 | 0.5592 | 0.6404 | 0.4753 |
+| VGND | inout, ground | met1 | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a |
 
 ## Junction capacitance
 
@@ -27,6 +27,7 @@ The junction figures are the small-signal capacitance of DIODE held at 0 V and a
 |---|---|---|---|---|
 | tt_025C_3v30 | 3.3 | 0.6582 | 0.5110 | 0.5592 |
 | ss_100C_3v00 | 3 | 0.7633 | 0.5822 | 0.6404 |
+| ff_n40C_3v60 | 3.6 | 0.5535 | 0.4365 | 0.4753 |
 
 The cell has no outputs, so the Liberty gives it no arcs or energy.
 
@@ -38,16 +39,17 @@ The Liberty books the leakage to VPWR, but the current flows from whatever drive
 |---|---|---|
 | tt_025C_3v30 | 0 | 0.01145 |
 | ss_100C_3v00 | 0 | 0.6522 |
+| ff_n40C_3v60 | 0 | 0.01296 |
 
 ## Bench figures
 
 Measured by signoff on the extracted netlist, in the unit of the limit.
 
-| row | what | limit | tt_025C_3v30 | ss_100C_3v00 |
-|---|---|---|---|---|
-| diode_reverse | DC current into DIODE of elkora__diode_2 held at vdd | at most 1 pA | 0.003468 | 0.2174 |
-| diode_forward | VGND less V(DIODE) of elkora__diode_2 with 10 uA drawn from DIODE | 0.4 to 0.9 V | 0.6867 | 0.6117 |
+| row | what | limit | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
+|---|---|---|---|---|---|
+| diode_reverse | DC current into DIODE of elkora__diode_2 held at vdd | at most 1 pA | 0.003468 | 0.2174 | 0.003600 |
+| diode_forward | VGND less V(DIODE) of elkora__diode_2 with 10 uA drawn from DIODE | 0.4 to 0.9 V | 0.6867 | 0.6117 | 0.7481 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__diode_2.lef, and the picture from the generator in cells/diode_2. The bench figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml`, and their limits from signoff/elkora.toml. The junction capacitance comes from build/char/tt_025C_3v30/elkora__diode_2/result.json and build/char/ss_100C_3v00/elkora__diode_2/result.json, written by `python -m elkora.characterise`.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__diode_2.lef, and the picture from the generator in cells/diode_2. The bench figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml`, and their limits from signoff/elkora.toml. The junction capacitance comes from build/char/tt_025C_3v30/elkora__diode_2/result.json and build/char/ss_100C_3v00/elkora__diode_2/result.json and build/char/ff_n40C_3v60/elkora__diode_2/result.json, written by `python -m elkora.characterise`.

@@ -11,14 +11,14 @@ Y = !A with one n and one p device sharing a poly column.
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) |
-|---|---|---|---|---|
-| A | input | li1 | 4.397 | 4.311 |
-| Y | output | li1 | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
+|---|---|---|---|---|---|
+| A | input | li1 | 4.397 | 4.311 | 4.496 |
+| Y | output | li1 | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -28,8 +28,9 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 |---|---|---|---|---|---|---|---|
 | A to Y | tt_025C_3v30 | 169.8 | 141.5 | 144.7 | 123.8 | 41.67 | -8.053 |
 | A to Y | ss_100C_3v00 | 207.7 | 185.9 | 181.5 | 153.4 | 33.18 | -6.873 |
+| A to Y | ff_n40C_3v60 | 140.7 | 112.2 | 116.7 | 105.2 | 54.49 | -7.067 |
 
-Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 (max_capacitance).
+Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
 
 ## Leakage
 
@@ -39,6 +40,7 @@ From VPWR, over the input states that the Liberty lists.
 |---|---|---|---|---|
 | tt_025C_3v30 | 2 | 0.03137 | 5.935 | 11.84 |
 | ss_100C_3v00 | 2 | 2.171 | 80.14 | 158.1 |
+| ff_n40C_3v60 | 2 | 0.01328 | 0.1870 | 0.3607 |
 
 ## Spread and mismatch
 
@@ -50,4 +52,4 @@ The sigma of the switching threshold is 11.23 mV over 30 mismatch samples at tt_
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__inv_1.lef, and the picture from the generator in cells/inv_1. The spread figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml` and build/signoff/elkora_corners/spec/values.csv of `make corners`, measured on the layout netlist.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__inv_1.lef, and the picture from the generator in cells/inv_1. The spread figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml` and build/signoff/elkora_corners/spec/values.csv of `make corners`, measured on the layout netlist.

@@ -11,15 +11,15 @@ Y = !(A | B): two n devices in parallel, two p devices in series with no contact
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) |
-|---|---|---|---|---|
-| A | input | li1 | 4.126 | 4.049 |
-| B | input | li1 | 4.475 | 4.389 |
-| Y | output | li1 | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
+|---|---|---|---|---|---|
+| A | input | li1 | 4.126 | 4.049 | 4.218 |
+| B | input | li1 | 4.475 | 4.389 | 4.572 |
+| Y | output | li1 | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -29,10 +29,12 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 |---|---|---|---|---|---|---|---|
 | A to Y | tt_025C_3v30 | 266.9 | 166.0 | 270.3 | 139.4 | 58.05 | -2.317 |
 | A to Y | ss_100C_3v00 | 357.8 | 214.2 | 371.4 | 182.3 | 47.83 | -1.227 |
+| A to Y | ff_n40C_3v60 | 202.6 | 132.5 | 200.2 | 118.9 | 72.18 | -1.859 |
 | B to Y | tt_025C_3v30 | 262.0 | 151.2 | 270.2 | 124.7 | 43.35 | -5.482 |
 | B to Y | ss_100C_3v00 | 340.3 | 195.7 | 371.3 | 159.9 | 35.25 | -4.269 |
+| B to Y | ff_n40C_3v60 | 208.2 | 119.3 | 201.3 | 106.7 | 55.20 | -5.034 |
 
-Y drives at most 135.5 fF at tt_025C_3v30 and 97.01 fF at ss_100C_3v00 (max_capacitance).
+Y drives at most 135.5 fF at tt_025C_3v30 and 97.01 fF at ss_100C_3v00 and 188.4 fF at ff_n40C_3v60 (max_capacitance).
 
 ## Leakage
 
@@ -42,7 +44,8 @@ From VPWR, over the input states that the Liberty lists.
 |---|---|---|---|---|
 | tt_025C_3v30 | 4 | 0.01378 | 5.896 | 23.50 |
 | ss_100C_3v00 | 4 | 0.6181 | 77.33 | 304.8 |
+| ff_n40C_3v60 | 4 | 0.01309 | 0.1956 | 0.7235 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__nor2_1.lef, and the picture from the generator in cells/nor2_1.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__nor2_1.lef, and the picture from the generator in cells/nor2_1.

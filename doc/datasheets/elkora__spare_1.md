@@ -13,22 +13,22 @@ The block ties every input to the instance's own LO, so INV_Y, NOR_Y and NAND_Y 
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) |
-|---|---|---|---|---|
-| INV_A | input | li1 | 4.420 | 4.333 |
-| NOR_A | input | li1 | 4.214 | 4.135 |
-| NOR_B | input | li1 | 4.514 | 4.428 |
-| NAND_A | input | li1 | 4.246 | 4.160 |
-| NAND_B | input | li1 | 4.491 | 4.404 |
-| INV_Y | output | li1 | n/a | n/a |
-| NOR_Y | output | li1 | n/a | n/a |
-| NAND_Y | output | li1 | n/a | n/a |
-| HI | output | li1 | n/a | n/a |
-| LO | output | li1 | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
+|---|---|---|---|---|---|
+| INV_A | input | li1 | 4.420 | 4.333 | 4.519 |
+| NOR_A | input | li1 | 4.214 | 4.135 | 4.307 |
+| NOR_B | input | li1 | 4.514 | 4.428 | 4.614 |
+| NAND_A | input | li1 | 4.246 | 4.160 | 4.343 |
+| NAND_B | input | li1 | 4.491 | 4.404 | 4.590 |
+| INV_Y | output | li1 | n/a | n/a | n/a |
+| NOR_Y | output | li1 | n/a | n/a | n/a |
+| NAND_Y | output | li1 | n/a | n/a | n/a |
+| HI | output | li1 | n/a | n/a | n/a |
+| LO | output | li1 | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -38,20 +38,25 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 |---|---|---|---|---|---|---|---|
 | INV_A to INV_Y | tt_025C_3v30 | 169.6 | 141.2 | 144.5 | 123.7 | 41.48 | -7.987 |
 | INV_A to INV_Y | ss_100C_3v00 | 207.3 | 185.5 | 181.4 | 153.3 | 33.01 | -6.827 |
+| INV_A to INV_Y | ff_n40C_3v60 | 137.9 | 108.5 | 118.6 | 106.0 | 55.68 | -5.497 |
 | NAND_A to NAND_Y | tt_025C_3v30 | 184.3 | 187.9 | 158.4 | 185.0 | 56.43 | -7.748 |
 | NAND_A to NAND_Y | ss_100C_3v00 | 226.5 | 270.2 | 202.2 | 266.6 | 45.62 | -5.952 |
+| NAND_A to NAND_Y | ff_n40C_3v60 | 150.3 | 138.5 | 130.4 | 142.0 | 72.52 | -6.156 |
 | NAND_B to NAND_Y | tt_025C_3v30 | 174.7 | 197.5 | 148.1 | 187.7 | 46.34 | -7.408 |
 | NAND_B to NAND_Y | ss_100C_3v00 | 215.2 | 272.5 | 187.3 | 266.7 | 37.50 | -5.931 |
+| NAND_B to NAND_Y | ff_n40C_3v60 | 141.7 | 150.7 | 122.4 | 147.5 | 60.26 | -5.820 |
 | NOR_A to NOR_Y | tt_025C_3v30 | 264.8 | 163.7 | 267.2 | 137.1 | 57.96 | -1.681 |
 | NOR_A to NOR_Y | ss_100C_3v00 | 354.8 | 211.3 | 366.3 | 176.8 | 47.66 | -0.8000 |
+| NOR_A to NOR_Y | ff_n40C_3v60 | 202.2 | 128.1 | 200.4 | 121.2 | 73.49 | -0.1483 |
 | NOR_B to NOR_Y | tt_025C_3v30 | 259.8 | 148.8 | 267.1 | 122.7 | 43.02 | -4.822 |
 | NOR_B to NOR_Y | ss_100C_3v00 | 336.5 | 193.2 | 366.1 | 154.8 | 34.80 | -3.839 |
+| NOR_B to NOR_Y | ff_n40C_3v60 | 208.5 | 113.9 | 202.6 | 108.6 | 56.04 | -3.335 |
 
-INV_Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 (max_capacitance).
+INV_Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
 
-NOR_Y drives at most 137.4 fF at tt_025C_3v30 and 98.38 fF at ss_100C_3v00 (max_capacitance).
+NOR_Y drives at most 137.4 fF at tt_025C_3v30 and 98.38 fF at ss_100C_3v00 and 191.0 fF at ff_n40C_3v60 (max_capacitance).
 
-NAND_Y drives at most 200.9 fF at tt_025C_3v30 and 134.4 fF at ss_100C_3v00 (max_capacitance).
+NAND_Y drives at most 200.9 fF at tt_025C_3v30 and 134.4 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 (max_capacitance).
 
 HI and LO are constants with no timing arcs and no max_capacitance.
 
@@ -63,7 +68,8 @@ From VPWR, over the input states that the Liberty lists.
 |---|---|---|---|---|
 | tt_025C_3v30 | 32 | 0.1072 | 17.64 | 47.35 |
 | ss_100C_3v00 | 32 | 6.950 | 241.1 | 630.3 |
+| ff_n40C_3v60 | 32 | 0.05117 | 0.5668 | 1.441 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__spare_1.lef, and the picture from the generator in cells/spare_1.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__spare_1.lef, and the picture from the generator in cells/spare_1.

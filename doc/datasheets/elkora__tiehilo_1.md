@@ -11,14 +11,14 @@ HI from a pfet whose gate a diode-connected nfet holds low, LO from an nfet whos
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) |
-|---|---|---|---|---|
-| HI | output | li1 | n/a | n/a |
-| LO | output | li1 | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
+|---|---|---|---|---|---|
+| HI | output | li1 | n/a | n/a | n/a |
+| LO | output | li1 | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -32,6 +32,7 @@ From VPWR, over the input states that the Liberty lists.
 |---|---|---|---|---|
 | tt_025C_3v30 | 1 | 0.0002805 | 0.0002805 | 0.0002805 |
 | ss_100C_3v00 | 1 | -0.00004684 | -0.00004684 | -0.00004684 |
+| ff_n40C_3v60 | 1 | 0.000006245 | 0.000006245 | 0.000006245 |
 
 ## Spread and mismatch
 
@@ -44,4 +45,4 @@ The worst mismatch samples give HI drop 9.921 mV (sample 10 of 30 at tt_025C_3v3
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__tiehilo_1.lef, and the picture from the generator in cells/tiehilo_1. The spread figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml` and build/signoff/elkora_corners/spec/values.csv of `make corners`, measured on the layout netlist.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__tiehilo_1.lef, and the picture from the generator in cells/tiehilo_1. The spread figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml` and build/signoff/elkora_corners/spec/values.csv of `make corners`, measured on the layout netlist.
