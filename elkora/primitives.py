@@ -154,12 +154,19 @@ def lanes(rules, n_top, p_bottom):
     return n_top + rules.licon_diff + half, p_bottom - rules.licon_pdiff - half
 
 
-def gate_pad(cell, rules, gate, y, net, room=None):
-    """A poly contact on the middle of a gate column at height y, its li stretched over an mcon's room if given."""
+def nearest_tracks(template, y, count=2):
+    """The count usable met1 tracks nearest y, bottom first."""
+    return sorted(sorted(template.usable_tracks_y(), key=lambda track: abs(track - y))[:count])
+
+
+def gate_pad(cell, rules, gate, y, net, *rooms):
+    """A poly contact on the middle of a gate column at height y, its li stretched over the mcon rooms given."""
     pad = poly_contact(cell, rules, (gate.x0 + gate.x1) // 2, y, net)
-    if room is not None:
-        pad = cell.add("M1", pad.union_box(room), net)
-    return pad
+    if not rooms:
+        return pad
+    for room in rooms:
+        pad = pad.union_box(room)
+    return cell.add("M1", pad, net)
 
 
 def mcon(cell, rules, x, y, net=""):
@@ -193,28 +200,34 @@ def gap(first, second):
 
 
 def pin_access(cell, rules, template, base, net, direction="INPUT"):
-    """Make a pin of base: the nearest track crossing inside it, or else a tab of li from it to the nearest crossing
-    whose mcon room keeps one li space from every li shape of another net. Returns the pin's rectangle."""
+    """Make a pin of base that holds two track crossings: base itself when it does, or else a tab of li, the least box
+    over a slice of base and the mcon rooms of two neighbouring crossings that keeps one li space from every li shape
+    of another net and the li keepout from the side edges. Returns the pin's rectangle."""
     others = [shape.rect for shape in cell.shapes if shape.layer == "M1" and shape.net and shape.net != net]
-    columns = range(round(cell.width / template.a("tracks", "vertical_pitch")))
-    crossings = [(template.track_x(column), y) for column in columns for y in template.usable_tracks_y()]
-    centre_x, centre_y = (base.x0 + base.x1) / 2, (base.y0 + base.y1) / 2
-    crossings.sort(key=lambda point: abs(point[0] - centre_x) + abs(point[1] - centre_y))
+    columns = [template.track_x(column) for column in range(round(cell.width / template.a("tracks", "vertical_pitch")))]
+    tracks = template.usable_tracks_y()
+    rooms = {(x, y): mcon_room(rules, x, y) for x in columns for y in tracks}
+    if sum(base.contains(room) for room in rooms.values()) >= 2:
+        cell.pin(net, "M1", base, direction)
+        return base
+
+    # NEIGHBOURING PAIRS
+    pairs = [(rooms[x, y], rooms[x, above]) for x in columns for y, above in zip(tracks, tracks[1:])]
+    pairs += [(rooms[x, y], rooms[right, y]) for y in tracks for x, right in zip(columns, columns[1:])]
     edge = template.a("keepout", "li")
-    for x, y in crossings:
-        room = mcon_room(rules, x, y)
-        if base.contains(room):
-            cell.pin(net, "M1", base, direction)
-            return base
-    for x, y in crossings:
-        room = mcon_room(rules, x, y)
-        overlap_y0 = max(base.y0, min(room.y0, base.y1 - rules.li))
-        overlap_y1 = min(base.y1, max(room.y1, base.y0 + rules.li))
-        tab = room.union_box(Rect(base.x0, overlap_y0, base.x1, overlap_y1))
+    tabs = []
+    for first, second in pairs:
+        both = first.union_box(second)
+        overlap_y0 = max(base.y0, min(both.y0, base.y1 - rules.li))
+        overlap_y1 = min(base.y1, max(both.y1, base.y0 + rules.li))
+        tab = both.union_box(Rect(base.x0, overlap_y0, base.x1, overlap_y1))
         if tab.x0 < edge or tab.x1 > cell.width - edge:
             continue
         if all(gap(tab, other) >= rules.li_space for other in others):
-            cell.add("M1", tab, net)
-            cell.pin(net, "M1", tab, direction)
-            return tab
-    raise ValueError(f"{cell.name}: no track crossing for pin {net} near {base}")
+            tabs.append(tab)
+    if not tabs:
+        raise ValueError(f"{cell.name}: no two track crossings for pin {net} near {base}")
+    tab = min(tabs, key=lambda box: (box.area, box.y0, box.x0))
+    cell.add("M1", tab, net)
+    cell.pin(net, "M1", tab, direction)
+    return tab

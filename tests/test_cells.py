@@ -6,6 +6,7 @@ import pytest
 from elkora import build, tech, template
 from elkora.geometry import Rect, Shape
 from elkora.netlist import read_schematic
+from elkora.primitives import Rules, pin_access
 from elkora.tech import MissingRule
 
 SITES = {"tap_1": 1, "fill_1": 1, "fill_2": 2, "fill_4": 4, "decap_4": 4, "diode_2": 3, "inv_1": 3, "buf_2": 7,
@@ -132,3 +133,41 @@ def test_schematic_gates_are_at_least_half_a_micron(real):
             assert round(device.l * 10000) >= 5000, f"{name} {device.name} l={device.l}"
             count += 1
     assert count == 36  # every FET of the schematics
+
+
+# PIN ACCESS
+
+ROOM = Rect(11150, 15800, 12850, 17500)  # the mcon room at the crossing (1.20, 1.665) um
+
+
+def hemmed(real, *blockers):
+    rows = template.load()
+    cell = rows.new_cell("elkora__case", 5, real)
+    for rect in blockers:
+        cell.add("M1", rect, "B")
+    cell.add("M1", ROOM, "A")
+    return rows, cell
+
+
+def test_pin_access_stretches_to_the_free_side(real):
+    rows, cell = hemmed(real, Rect(9000, 9000, 15000, 11000))
+    assert pin_access(cell, Rules(real), rows, ROOM, "A") == Rect(11150, 15800, 12850, 21200)
+    rows, cell = hemmed(real, Rect(9000, 22200, 15000, 24000))
+    assert pin_access(cell, Rules(real), rows, ROOM, "A") == Rect(11150, 12100, 12850, 17500)
+
+
+def test_pin_access_keeps_a_base_with_two_crossings(real):
+    base = Rect(11150, 12100, 12850, 17500)
+    rows, cell = hemmed(real)
+    cell.add("M1", base, "A")
+    shapes = len(cell.shapes)
+    assert pin_access(cell, Rules(real), rows, base, "A") == base
+    assert len(cell.shapes) == shapes
+
+
+def test_pin_access_without_room_for_a_pair_is_refused(real):
+    # Blockers 0.1 um from the base on every side, less than one li space.
+    rows, cell = hemmed(real, Rect(1000, 5000, 10150, 30000), Rect(13850, 5000, 23000, 30000),
+                        Rect(10150, 5000, 13850, 14800), Rect(10150, 18500, 13850, 30000))
+    with pytest.raises(ValueError, match="no two track crossings for pin A"):
+        pin_access(cell, Rules(real), rows, ROOM, "A")

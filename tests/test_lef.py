@@ -43,13 +43,16 @@ def angstrom(text):
 
 
 def parse(text):
-    """{"pins": {name: {"use", "shape", "layers": {layer: [Rect]}}}, "obs": {layer: [Rect]}} of one macro."""
-    pins, obstructions, current, layer = {}, {}, None, None
+    """{"size": (width, height), "pins": {name: {"use", "shape", "layers": {layer: [Rect]}}}, "obs": {layer: [Rect]}}
+    of one macro; a RECT line that does not read is refused."""
+    pins, obstructions, current, layer, size = {}, {}, None, None, None
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if fields[0] == "PIN":
+        if fields[0] == "SIZE":
+            size = (angstrom(fields[1]), angstrom(fields[3]))
+        elif fields[0] == "PIN":
             current = pins.setdefault(fields[1], {"use": None, "shape": None, "layers": {}})
         elif fields[0] == "OBS":
             current = {"layers": obstructions}
@@ -62,8 +65,14 @@ def parse(text):
         elif fields[0] == "LAYER":
             layer = fields[1]
         elif fields[0] == "RECT":
-            current["layers"].setdefault(layer, []).append(Rect(*(angstrom(value) for value in fields[1:5])))
-    return {"pins": pins, "obs": obstructions}
+            try:
+                if len(fields) != 6 or fields[5] != ";":
+                    raise ValueError
+                rect = Rect(*(angstrom(value) for value in fields[1:5]))
+            except ValueError:
+                raise ValueError(f"unreadable line: {line.strip()}") from None
+            current["layers"].setdefault(layer, []).append(rect)
+    return {"size": size, "pins": pins, "obs": obstructions}
 
 
 # CELL LEF
@@ -122,6 +131,115 @@ def test_every_li_and_met1_shape_is_pin_or_obstruction(real, cells):
             covers += macro["obs"].get(kit, [])
             for rect in cell.on(layer):
                 assert any(cover.contains(rect) for cover in covers), f"{name}: {kit} {rect} is neither pin nor OBS"
+
+
+# ACCESS POINTS
+
+def covers(rects, room):
+    """Whether the union of rects holds room, judged tile by tile between every edge that falls inside it."""
+    pieces = [piece for piece in (rect.intersection(room) for rect in rects) if piece]
+    xs = sorted({room.x0, room.x1} | {piece.x0 for piece in pieces} | {piece.x1 for piece in pieces})
+    ys = sorted({room.y0, room.y1} | {piece.y0 for piece in pieces} | {piece.y1 for piece in pieces})
+    return all(any(piece.contains(Rect(x0, y0, x1, y1)) for piece in pieces)
+               for x0, x1 in zip(xs, xs[1:]) for y0, y1 in zip(ys, ys[1:]))
+
+
+def access_points(macro, name, rows, mcon):
+    """The track crossings of the macro at which an mcon's room lies on the li1 rectangles of pin name."""
+    rects = macro["pins"].get(name, {"layers": {}})["layers"].get("li1")
+    if not rects:
+        raise ValueError(f"pin {name} has no li1 rectangle")
+    if macro["size"] is None:
+        raise ValueError("the macro has no SIZE")
+    columns = range(rows.a("tracks", "vertical_offset"), macro["size"][0], rows.a("tracks", "vertical_pitch"))
+    tracks = [rows.a("tracks", "horizontal_offset") + index * rows.a("tracks", "horizontal_pitch")
+              for index in range(rows.get("tracks", "horizontal_first"), rows.get("tracks", "horizontal_last") + 1)]
+    half = mcon // 2
+    return [(x, y) for x in columns for y in tracks if covers(rects, Rect(x - half, y - half, x + half, y + half))]
+
+
+def macro_text(*pins):
+    """A 2.4 um macro of signal pins, each (name, layer, [(x0, y0, x1, y1) in um])."""
+    lines = ["MACRO elkora__case", "  SIZE 2.400 BY 4.070 ;"]
+    for name, layer, rects in pins:
+        lines += [f"  PIN {name}", "    USE SIGNAL ;", "    PORT", f"      LAYER {layer} ;"]
+        lines += [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects]
+        lines += ["    END", f"  END {name}"]
+    return "\n".join(lines + ["END elkora__case"]) + "\n"
+
+
+def count(rows, mcon, *rects):
+    return len(access_points(parse(macro_text(("A", "li1", list(rects)))), "A", rows, mcon))
+
+
+def test_every_signal_pin_of_a_wide_cell_has_two_access_points(real, rows, cells):
+    mcon = real.rule("VIA1", "width")
+    short, checked = [], 0
+    for name, cell in cells.items():
+        if cell.width < 3 * rows.site:
+            continue
+        macro = parse(lef.cell_lef(cell, real, "elkora_hv"))
+        for pin in cell.pins:
+            if pin.use == "SIGNAL":
+                points = access_points(macro, pin.name, rows, mcon)
+                checked += 1
+                if len(points) < 2:
+                    short.append(f"{name} {pin.name}: {len(points)}")
+    assert short == []
+    assert checked == 23  # every signal pin of diode_2, inv_1, buf_2, nand2_1, nor2_1, tiehilo_1 and spare_1
+
+
+def test_two_crossings_side_by_side_and_one_five_nm_narrower(real, rows):
+    mcon = real.rule("VIA1", "width")
+    assert count(rows, mcon, (0.635, 1.58, 1.285, 1.75)) == 2
+    assert count(rows, mcon, (0.635, 1.58, 1.28, 1.75)) == 1
+    assert count(rows, mcon, (0.635, 1.58, 0.805, 2.12)) == 2
+    assert count(rows, mcon, (0.635, 1.585, 0.805, 2.12)) == 1
+
+
+def test_only_the_usable_met1_tracks_count(real, rows):
+    # Tracks 0 and 10 run under the rails' met1, so the template leaves them out of the usable range.
+    mcon = real.rule("VIA1", "width")
+    assert count(rows, mcon, (0.155, 0.1, 0.325, 0.64)) == 1
+    assert count(rows, mcon, (0.155, 3.43, 0.325, 3.97)) == 1
+
+
+def test_two_rectangles_count_the_crossings_of_their_union(real, rows):
+    mcon = real.rule("VIA1", "width")
+    left, right = (0.635, 1.58, 0.805, 1.75), (1.115, 1.58, 1.285, 1.75)
+    assert count(rows, mcon, left, right) == 2
+    assert count(rows, mcon, right, left) == 2
+    halves = (0.635, 1.58, 0.72, 1.75), (0.72, 1.58, 0.805, 1.75)
+    assert count(rows, mcon, *halves) == 1
+    assert count(rows, mcon, *halves[::-1]) == 1
+    assert count(rows, mcon, halves[0]) == 0
+    assert count(rows, mcon, (0.635, 1.58, 0.715, 1.75), halves[1]) == 0  # 5 nm apart inside the room
+
+
+def test_pin_without_li_rectangle_is_refused(real, rows):
+    mcon = real.rule("VIA1", "width")
+    on_met1 = parse(macro_text(("A", "met1", [(0.635, 1.58, 1.285, 1.75)])))
+    with pytest.raises(ValueError, match="pin A has no li1 rectangle"):
+        access_points(on_met1, "A", rows, mcon)
+    empty = parse(macro_text(("A", "li1", [])))
+    with pytest.raises(ValueError, match="pin A has no li1 rectangle"):
+        access_points(empty, "A", rows, mcon)
+    with pytest.raises(ValueError, match="pin B has no li1 rectangle"):
+        access_points(empty, "B", rows, mcon)
+
+
+def test_macro_without_size_is_refused(real, rows):
+    macro = parse(macro_text(("A", "li1", [(0.635, 1.58, 1.285, 1.75)])).replace("  SIZE 2.400 BY 4.070 ;\n", ""))
+    with pytest.raises(ValueError, match="no SIZE"):
+        access_points(macro, "A", rows, real.rule("VIA1", "width"))
+
+
+@pytest.mark.parametrize("rect", ["RECT 0.635 1.580 1.285 ;", "RECT 0.635 1.580 1.285 one ;",
+                                  "RECT 0.635 1.580 1.285 1.750", "RECT 1.285 1.580 0.635 1.750 ;"])
+def test_garbled_pin_rectangle_is_refused(rect):
+    text = macro_text(("A", "li1", [(0.635, 1.58, 1.285, 1.75)])).replace("RECT 0.635 1.580 1.285 1.750 ;", rect)
+    with pytest.raises(ValueError, match="unreadable line"):
+        parse(text)
 
 
 # TECHNOLOGY LEF

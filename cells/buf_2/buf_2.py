@@ -28,7 +28,9 @@ def build(tech, template, name="elkora__buf_2", sites=7, wn=0.75, wp=1.2):
 
     # INPUT, on the lane above the n diffusion
     low, high = lanes(rules, n_top, p_row["gates"][0][1].y0)
-    a_pad = gate_pad(cell, rules, n_row["gates"][0][1], low, "A", mcon_room(rules, template.track_x(2), template.track_y(4)))
+    a_pad = gate_pad(cell, rules, n_row["gates"][0][1], low, "A",
+                     mcon_room(rules, template.track_x(2), template.track_y(4)),
+                     mcon_room(rules, template.track_x(3), template.track_y(4)))
 
     # FIRST STAGE OUTPUT
     stage = strap_over(cell, rules, n_row["sd"][0][3] + p_row["sd"][0][3], net="n1")

@@ -1,5 +1,5 @@
 from elkora.geometry import Rect, um
-from elkora.primitives import Rules, contacts_along_y, mcon_room, strap_over
+from elkora.primitives import Rules, contacts_along_y, mcon_room, nearest_tracks, strap_over
 
 
 def build(tech, template, name="elkora__diode_2", sites=3, width=0.37, margin=0.535):
@@ -22,9 +22,10 @@ def build(tech, template, name="elkora__diode_2", sites=3, width=0.37, margin=0.
     # CATHODE
     x = template.track_x(sites // 2)
     cuts = contacts_along_y(cell, rules, x - rules.licon // 2, bottom + rules.diff_licon_end, top - rules.diff_licon_end, "DIODE")
-    strap = strap_over(cell, rules, cuts, net="DIODE")
-    room = mcon_room(rules, x, next(y for y in template.usable_tracks_y() if strap.y0 <= y - rules.mcon // 2))
-    if not strap.contains(room):
-        raise ValueError(f"{name}: the DIODE strap holds no track crossing")
+    middle = (cuts[0].y0 + cuts[-1].y1) // 2
+    low, high = (mcon_room(rules, x, y) for y in nearest_tracks(template, middle))
+    strap = strap_over(cell, rules, cuts, y0=low.y0, y1=high.y1, net="DIODE")
+    if not strap.contains(low.union_box(high)):
+        raise ValueError(f"{name}: the DIODE strap holds no two track crossings")
     cell.pin("DIODE", "M1", strap, "INPUT")
     return cell

@@ -19,12 +19,16 @@ def build(tech, template, name="elkora__nand2_1", sites=5, wn=0.75, wp=1.5):
         strap_over(cell, rules, p_row["sd"][index][3], y1=cell.height, net="VPWR")
 
     # INPUTS, on the lane above the n diffusion
+    # A reaches up beside the output bar and B down, so each has a met1 track of its own.
     low, _ = lanes(rules, n_row["gates"][0][1].y1, p_row["gates"][0][1].y0)
-    a_pad = gate_pad(cell, rules, n_row["gates"][0][1], low, "A", mcon_room(rules, template.track_x(1), template.track_y(4)))
-    b_pad = gate_pad(cell, rules, n_row["gates"][1][1], low, "B", mcon_room(rules, template.track_x(2), template.track_y(3)))
+    a_x, b_x = template.track_x(1), template.track_x(2)
+    a_pad = gate_pad(cell, rules, n_row["gates"][0][1], low, "A",
+                     mcon_room(rules, a_x, template.track_y(4)), mcon_room(rules, a_x, template.track_y(5)))
+    b_pad = gate_pad(cell, rules, n_row["gates"][1][1], low, "B",
+                     mcon_room(rules, b_x, template.track_y(3)), mcon_room(rules, b_x, template.track_y(4)))
 
-    # OUTPUT, a bar one li space above the input pads joins the p drains to the n drain
-    bar_y = max(a_pad.y1, b_pad.y1) + rules.li_space
+    # OUTPUT, a bar one li space above the B pad joins the p drains to the n drain
+    bar_y = b_pad.y1 + rules.li_space
     n_out = n_row["sd"][-1][3]
     bar = cell.add("M1", Rect(p_row["sd"][1][3][0].x0, bar_y, n_out[0].x1, bar_y + rules.li), "Y")
     strap_over(cell, rules, p_row["sd"][1][3], y0=bar.y0, net="Y")

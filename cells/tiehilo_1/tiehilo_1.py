@@ -1,5 +1,5 @@
 from elkora.geometry import Rect
-from elkora.primitives import Rules, device_rows, mcon_room, poly_contact, strap_over
+from elkora.primitives import Rules, device_rows, mcon_room, nearest_tracks, poly_contact, strap_over
 
 
 def build(tech, template, name="elkora__tiehilo_1", sites=5, wn=0.75, wp=0.75):
@@ -38,9 +38,8 @@ def build(tech, template, name="elkora__tiehilo_1", sites=5, wn=0.75, wp=0.75):
     for net, cuts, track in (("HI", p_row["sd"][0][3], 0), ("LO", n_row["sd"][-1][3], sites - 1)):
         x = template.track_x(track)
         strap = strap_over(cell, rules, cuts, net=net)
-        y = next(y for y in template.usable_tracks_y() if strap.y0 <= y - rules.mcon // 2 and y + rules.mcon // 2 <= strap.y1)
-        room = mcon_room(rules, x, y)
-        outputs.append((net, strap_over(cell, rules, cuts, x0=room.x0, x1=room.x1, net=net)))
+        low, high = (mcon_room(rules, x, y) for y in nearest_tracks(template, (strap.y0 + strap.y1) // 2))
+        outputs.append((net, strap_over(cell, rules, cuts, x0=low.x0, x1=low.x1, y0=low.y0, y1=high.y1, net=net)))
     for net, strap in outputs:
         cell.pin(net, "M1", strap, "OUTPUT")
     return cell

@@ -49,7 +49,7 @@ MACRO elkora__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.815 1.395 1.285 1.750 ;
+        RECT 0.815 1.395 1.765 1.750 ;
     END
   END A
   PIN X

@@ -49,7 +49,7 @@ MACRO elkora__nand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.395 0.895 1.750 ;
+        RECT 0.635 1.395 0.895 2.120 ;
     END
   END A
   PIN B
@@ -58,7 +58,7 @@ MACRO elkora__nand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.210 1.675 1.725 ;
+        RECT 1.115 1.210 1.675 1.750 ;
     END
   END B
   PIN Y

@@ -49,7 +49,7 @@ MACRO elkora__nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.750 0.895 2.120 ;
+        RECT 0.635 1.580 0.895 2.120 ;
     END
   END A
   PIN B
@@ -58,7 +58,7 @@ MACRO elkora__nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.750 1.675 2.120 ;
+        RECT 1.115 1.750 1.675 2.490 ;
     END
   END B
   PIN Y

@@ -49,7 +49,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.825 1.555 1.285 1.750 ;
+        RECT 0.825 1.555 1.285 2.120 ;
     END
   END INV_A
   PIN NOR_A
@@ -58,7 +58,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.595 1.890 1.775 2.120 ;
+        RECT 1.595 1.580 1.775 2.120 ;
     END
   END NOR_A
   PIN NOR_B
@@ -67,7 +67,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.075 1.890 2.555 2.120 ;
+        RECT 2.075 1.890 2.555 2.490 ;
     END
   END NOR_B
   PIN NAND_A
@@ -76,7 +76,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.515 1.555 3.925 1.750 ;
+        RECT 3.515 1.210 3.925 1.750 ;
     END
   END NAND_A
   PIN NAND_B
@@ -85,7 +85,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.475 1.210 4.705 1.565 ;
+        RECT 4.475 0.840 4.705 1.565 ;
     END
   END NAND_B
   PIN INV_Y
@@ -94,7 +94,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.435 1.950 0.805 2.120 ;
+        RECT 0.155 0.840 0.805 1.010 ;
     END
   END INV_Y
   PIN NOR_Y
@@ -103,7 +103,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.555 2.320 2.945 2.490 ;
+        RECT 2.075 2.690 2.945 2.860 ;
     END
   END NOR_Y
   PIN NAND_Y
@@ -112,7 +112,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.925 1.210 5.125 1.380 ;
+        RECT 4.925 0.470 5.125 1.010 ;
     END
   END NAND_Y
   PIN HI
@@ -121,7 +121,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.435 3.060 5.685 3.230 ;
+        RECT 5.435 1.950 5.685 2.490 ;
     END
   END HI
   PIN LO
@@ -130,7 +130,7 @@ MACRO elkora__spare_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.875 0.840 7.245 1.010 ;
+        RECT 6.875 0.840 7.525 1.010 ;
     END
   END LO
   OBS
@@ -141,14 +141,12 @@ MACRO elkora__spare_1
       RECT 0.825 1.395 0.995 1.725 ;
       RECT 1.135 0.000 1.465 1.165 ;
       RECT 1.135 2.370 1.465 4.070 ;
-      RECT 1.605 1.730 1.775 2.060 ;
       RECT 1.995 0.575 2.165 1.560 ;
       RECT 1.995 1.390 2.945 1.560 ;
       RECT 2.385 1.730 2.555 2.060 ;
       RECT 2.695 0.000 3.025 1.165 ;
       RECT 2.775 1.390 2.945 3.640 ;
       RECT 3.285 2.370 3.615 4.070 ;
-      RECT 3.755 1.395 3.925 1.725 ;
       RECT 4.145 1.895 4.315 3.640 ;
       RECT 4.145 1.895 5.095 2.065 ;
       RECT 4.535 1.395 4.705 1.725 ;

@@ -58,7 +58,7 @@ MACRO elkora__tiehilo_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.895 0.575 2.245 1.245 ;
+        RECT 1.895 0.470 2.245 1.245 ;
     END
   END LO
   OBS

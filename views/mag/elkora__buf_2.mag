@@ -157,9 +157,9 @@ rect 537 199 553 233
 rect 587 199 603 233
 rect 85 233 119 384
 rect 397 233 449 538
-rect 163 279 257 295
-rect 197 295 257 329
-rect 163 329 257 350
+rect 163 279 353 295
+rect 197 295 353 329
+rect 163 329 353 350
 rect 85 384 353 422
 rect 85 422 319 440
 rect 85 440 119 538
@@ -236,7 +236,7 @@ rect 545 797 607 831
 rect 641 797 672 831
 rect 0 831 672 862
 << labels >>
-flabel locali s 163 279 257 350 0 FreeSans 100 0 0 0 A
+flabel locali s 163 279 353 350 0 FreeSans 100 0 0 0 A
 port 1 nsew signal input
 flabel locali s 397 115 449 724 0 FreeSans 100 0 0 0 X
 port 2 nsew signal output

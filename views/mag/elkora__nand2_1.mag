@@ -124,8 +124,8 @@ rect 223 242 335 295
 rect 127 279 179 295
 rect 127 295 145 329
 rect 223 295 301 329
-rect 127 329 179 350
-rect 223 329 335 345
+rect 127 329 179 424
+rect 223 329 335 350
 rect 223 384 449 418
 rect 223 418 257 474
 rect 67 458 101 474
@@ -177,9 +177,9 @@ rect 353 797 415 831
 rect 449 797 480 831
 rect 0 831 480 862
 << labels >>
-flabel locali s 127 279 179 350 0 FreeSans 100 0 0 0 A
+flabel locali s 127 279 179 424 0 FreeSans 100 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 242 335 345 0 FreeSans 100 0 0 0 B
+flabel locali s 223 242 335 350 0 FreeSans 100 0 0 0 B
 port 2 nsew signal input
 flabel locali s 379 115 449 418 0 FreeSans 100 0 0 0 Y
 port 3 nsew signal output

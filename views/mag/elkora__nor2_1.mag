@@ -117,13 +117,13 @@ rect 363 197 379 231
 rect 413 197 429 231
 rect 223 231 257 282
 rect 223 282 449 316
+rect 127 316 179 366
 rect 379 316 449 476
-rect 127 350 179 366
 rect 223 350 335 366
 rect 127 366 145 400
 rect 223 366 301 400
 rect 127 400 179 424
-rect 223 400 335 424
+rect 223 400 335 498
 rect 51 476 67 510
 rect 101 476 117 510
 rect 413 476 449 510
@@ -179,9 +179,9 @@ rect 353 797 415 831
 rect 449 797 480 831
 rect 0 831 480 862
 << labels >>
-flabel locali s 127 350 179 424 0 FreeSans 100 0 0 0 A
+flabel locali s 127 316 179 424 0 FreeSans 100 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 350 335 424 0 FreeSans 100 0 0 0 B
+flabel locali s 223 350 335 498 0 FreeSans 100 0 0 0 B
 port 2 nsew signal input
 flabel locali s 379 282 449 730 0 FreeSans 100 0 0 0 Y
 port 3 nsew signal output

@@ -325,90 +325,93 @@ rect 1505 -17 1536 17
 rect 227 17 293 131
 rect 539 17 605 131
 rect 1243 17 1309 131
+rect 985 94 1025 131
 rect 87 115 121 131
 rect 399 115 433 131
-rect 985 115 1019 131
 rect 1103 115 1137 131
 rect 1415 115 1449 131
 rect 227 131 243 165
 rect 277 131 293 165
 rect 539 131 555 165
 rect 589 131 605 165
+rect 1019 131 1025 165
 rect 1243 131 1259 165
 rect 1293 131 1309 165
-rect 87 165 121 199
+rect 87 165 121 168
 rect 227 165 293 199
 rect 399 165 433 199
 rect 539 165 605 199
-rect 985 165 1019 199
+rect 985 165 1025 199
 rect 1103 165 1137 199
 rect 1243 165 1309 199
 rect 1415 165 1449 168
-rect 1375 168 1449 199
+rect 31 168 161 199
+rect 895 168 941 295
+rect 1375 168 1505 199
+rect 31 199 87 202
+rect 121 199 161 202
 rect 227 199 243 233
 rect 277 199 293 233
 rect 539 199 555 233
 rect 589 199 605 233
+rect 1019 199 1025 202
 rect 1243 199 1259 233
 rect 1293 199 1309 233
 rect 1375 199 1415 202
-rect 87 233 121 390
+rect 1449 199 1505 202
+rect 87 233 121 474
 rect 399 233 433 278
-rect 985 233 1019 242
+rect 985 233 1019 379
 rect 1103 233 1137 279
 rect 1415 233 1449 249
-rect 895 242 941 295
-rect 985 242 1025 276
-rect 985 276 1019 379
+rect 703 242 785 295
 rect 399 278 589 312
 rect 165 279 199 295
-rect 751 279 785 295
 rect 1103 279 1215 295
+rect 703 295 751 329
 rect 895 295 907 313
 rect 1103 295 1181 329
 rect 199 311 257 329
-rect 703 311 751 329
-rect 555 312 589 464
-rect 165 329 257 350
+rect 555 312 589 474
+rect 319 316 355 362
+rect 165 329 257 424
 rect 703 329 785 350
 rect 907 329 941 345
 rect 1103 329 1215 345
-rect 321 346 355 362
 rect 477 346 511 362
 rect 1337 346 1449 362
+rect 319 362 321 396
 rect 1371 362 1449 396
-rect 319 378 321 396
 rect 415 378 477 396
 rect 829 379 1019 413
-rect 87 390 161 424
+rect 1087 390 1137 474
 rect 319 396 355 424
-rect 415 396 511 424
+rect 415 396 511 498
 rect 1337 396 1449 412
 rect 1415 412 1449 474
 rect 829 413 863 474
-rect 87 424 121 474
-rect 1103 458 1137 474
-rect 511 464 589 474
 rect 227 474 243 508
 rect 277 474 293 508
-rect 511 474 555 498
 rect 657 474 673 508
 rect 707 474 723 508
 rect 969 474 985 508
 rect 1019 474 1035 508
+rect 1087 474 1103 498
 rect 1243 474 1259 508
 rect 1293 474 1309 508
 rect 87 508 121 542
 rect 227 508 293 542
-rect 555 508 589 542
+rect 555 508 589 538
 rect 657 508 723 542
 rect 829 508 863 542
 rect 969 508 1035 542
 rect 1103 508 1137 542
 rect 1243 508 1309 542
 rect 1415 508 1449 542
+rect 415 538 589 542
 rect 227 542 243 576
 rect 277 542 293 576
+rect 415 542 555 572
 rect 657 542 673 576
 rect 707 542 723 576
 rect 969 542 985 576
@@ -432,17 +435,15 @@ rect 969 610 985 644
 rect 1019 610 1035 644
 rect 1243 610 1259 644
 rect 1293 610 1309 644
-rect 1087 612 1103 644
 rect 87 644 121 678
 rect 227 644 293 678
 rect 555 644 589 678
 rect 657 644 723 678
 rect 829 644 863 678
 rect 969 644 1035 678
-rect 1087 644 1137 646
+rect 1103 644 1137 678
 rect 1243 644 1309 678
 rect 1415 644 1449 678
-rect 1103 646 1137 678
 rect 227 678 243 712
 rect 277 678 293 712
 rect 657 678 673 712
@@ -550,25 +551,25 @@ rect 1409 797 1471 831
 rect 1505 797 1536 831
 rect 0 831 1536 862
 << labels >>
-flabel locali s 165 311 257 350 0 FreeSans 100 0 0 0 INV_A
+flabel locali s 165 311 257 424 0 FreeSans 100 0 0 0 INV_A
 port 1 nsew signal input
-flabel locali s 319 378 355 424 0 FreeSans 100 0 0 0 NOR_A
+flabel locali s 319 316 355 424 0 FreeSans 100 0 0 0 NOR_A
 port 2 nsew signal input
-flabel locali s 415 378 511 424 0 FreeSans 100 0 0 0 NOR_B
+flabel locali s 415 378 511 498 0 FreeSans 100 0 0 0 NOR_B
 port 3 nsew signal input
-flabel locali s 703 311 785 350 0 FreeSans 100 0 0 0 NAND_A
+flabel locali s 703 242 785 350 0 FreeSans 100 0 0 0 NAND_A
 port 4 nsew signal input
-flabel locali s 895 242 941 313 0 FreeSans 100 0 0 0 NAND_B
+flabel locali s 895 168 941 313 0 FreeSans 100 0 0 0 NAND_B
 port 5 nsew signal input
-flabel locali s 87 390 161 424 0 FreeSans 100 0 0 0 INV_Y
+flabel locali s 31 168 161 202 0 FreeSans 100 0 0 0 INV_Y
 port 6 nsew signal output
-flabel locali s 511 464 589 498 0 FreeSans 100 0 0 0 NOR_Y
+flabel locali s 415 538 589 572 0 FreeSans 100 0 0 0 NOR_Y
 port 7 nsew signal output
-flabel locali s 985 242 1025 276 0 FreeSans 100 0 0 0 NAND_Y
+flabel locali s 985 94 1025 202 0 FreeSans 100 0 0 0 NAND_Y
 port 8 nsew signal output
-flabel locali s 1087 612 1137 646 0 FreeSans 100 0 0 0 HI
+flabel locali s 1087 390 1137 498 0 FreeSans 100 0 0 0 HI
 port 9 nsew signal output
-flabel locali s 1375 168 1449 202 0 FreeSans 100 0 0 0 LO
+flabel locali s 1375 168 1505 202 0 FreeSans 100 0 0 0 LO
 port 10 nsew signal output
 flabel metal1 s 0 -48 1536 48 0 FreeSans 100 0 0 0 VGND
 port 11 nsew ground bidirectional

@@ -94,8 +94,8 @@ rect 257 -17 319 17
 rect 353 -17 415 17
 rect 449 -17 480 17
 rect 223 17 257 131
+rect 379 94 449 131
 rect 67 115 101 131
-rect 379 115 449 131
 rect 413 131 449 165
 rect 67 165 101 199
 rect 223 165 257 199
@@ -158,7 +158,7 @@ rect 0 831 480 862
 << labels >>
 flabel locali s 31 601 101 735 0 FreeSans 100 0 0 0 HI
 port 1 nsew signal output
-flabel locali s 379 115 449 249 0 FreeSans 100 0 0 0 LO
+flabel locali s 379 94 449 249 0 FreeSans 100 0 0 0 LO
 port 2 nsew signal output
 flabel metal1 s 0 -48 480 48 0 FreeSans 100 0 0 0 VGND
 port 3 nsew ground bidirectional
