@@ -78,10 +78,10 @@ def contacts_along_y(cell, rules, x0, y0, y1, net=""):
 def region_widths(rules, kind, parts):
     """The width of each part of a diffusion row, gates included."""
     length = rules.tech.device("nch_hv" if kind == "NDIFF" else "pch_hv").min_length
-    end = rules.diff_licon_end + rules.licon + rules.licon_gate
+    # An end takes licon.5a's enclosure along the row, as the cuts keep licon.5c's across it.
+    end = rules.diff_licon + rules.licon + rules.licon_gate
     shared = 2 * rules.licon_gate + rules.licon
-    # An uncontacted series node takes the contacted width, so n and p gates line up in one poly column.
-    series = max(rules.poly_space, rules.diff_overhang, shared)
+    series = max(rules.poly_space, rules.diff_overhang)
     widths = []
     for index, (what, net) in enumerate(parts):
         if what == "gate":
@@ -109,7 +109,7 @@ def diffusion_row(cell, rules, kind, x0, y0, y1, parts):
         elif net is None:
             regions.append((net, x, x + width, []))
         else:
-            cut_x = x + (rules.diff_licon_end if index == 0 else rules.licon_gate)
+            cut_x = x + (rules.diff_licon if index == 0 else rules.licon_gate)
             cuts = contacts_along_y(cell, rules, cut_x, y0 + rules.diff_licon_end, y1 - rules.diff_licon_end, net)
             regions.append((net, x, x + width, cuts))
         x += width
@@ -118,8 +118,14 @@ def diffusion_row(cell, rules, kind, x0, y0, y1, parts):
 
 
 def poly_gate(cell, rules, bottom, top, net=""):
-    """A poly column from the bottom gate to the top gate, past each by the endcap."""
-    return cell.add("PO", Rect(bottom.x0, bottom.y0 - rules.poly_endcap, top.x1, top.y1 + rules.poly_endcap), net)
+    """A poly column from the bottom gate to the top gate, past each by the endcap. Where the two gates do not line
+    up, each keeps its own column over its diffusion and the poly between the rows spans both."""
+    endcap = rules.poly_endcap
+    if (bottom.x0, bottom.x1) == (top.x0, top.x1):
+        return cell.add("PO", Rect(bottom.x0, bottom.y0 - endcap, top.x1, top.y1 + endcap), net)
+    cell.add("PO", Rect(bottom.x0, bottom.y0 - endcap, bottom.x1, bottom.y1 + endcap), net)
+    cell.add("PO", Rect(top.x0, top.y0 - endcap, top.x1, top.y1 + endcap), net)
+    return cell.add("PO", Rect(min(bottom.x0, top.x0), bottom.y1 + endcap, max(bottom.x1, top.x1), top.y0 - endcap), net)
 
 
 def device_rows(cell, rules, template, wn, wp, n_parts, p_parts):

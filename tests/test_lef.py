@@ -281,29 +281,30 @@ def test_inv_1_input_gate_area_by_hand(real, cells):
 
 
 def test_inv_1_output_diffusion_area_by_hand(real, cells):
-    # Each drain runs from the gate past a licon to the diffusion's end: licon.5c + licon + licon.11 wide.
+    # Each drain runs from the gate past a licon to the diffusion's end: licon.5a + licon + licon.11 wide.
     rules = real.rule_um
-    drain = rules("NDIFF", "COencOpposite") + rules("CO", "width") + rules("CO", "POgatespace")
-    assert drain == pytest.approx(0.285)
+    drain = rules("NDIFF", "COenclosure") + rules("CO", "width") + rules("CO", "POgatespace")
+    assert drain == pytest.approx(0.265)
     assert f"ANTENNADIFFAREA {drain * (0.75 + 1.5):.6f} ;" in pin_lines(
         lef.cell_lef(cells["inv_1"], real, "elkora_hv"), "Y")
 
 
 def test_series_node_is_no_output_diffusion(cells):
     # nand2_1's Y is the n drain and the shared p drain; the uncontacted n node between the gates is not Y's.
-    n_drain, p_shared = 0.285 * 0.75, 0.28 * 1.5
+    n_drain, p_shared = 0.265 * 0.75, 0.28 * 1.5
     assert lef.antenna_areas(cells["nand2_1"])["Y"] == pytest.approx((0, n_drain + p_shared))
 
 
 def test_shared_and_split_diffusion_by_hand(cells):
     # buf_2's X: the n and p drains between the two output gates, each 0.28 um wide. spare_1's LO: one n drain of
-    # the tie, 0.285 um wide. buf_2's inner node n1 and nand2_1's series node are on no pin.
+    # the tie, 0.285 um wide, as spare_1 draws its own rows. buf_2's n1 drains end its rows, 0.265 um wide. nand2_1's
+    # series node, 0.25 um wide (the diffusion's least extension past a gate), is on no pin.
     assert lef.antenna_areas(cells["buf_2"])["X"] == pytest.approx((0, 0.28 * (0.75 + 1.2)))
     assert lef.antenna_areas(cells["spare_1"])["LO"] == pytest.approx((0, 0.285 * 0.75))
-    assert lef.antenna_areas(cells["buf_2"])["n1"] == pytest.approx((1.95, 0.285 * (0.75 + 1.2)))
+    assert lef.antenna_areas(cells["buf_2"])["n1"] == pytest.approx((1.95, 0.265 * (0.75 + 1.2)))
     pins = {pin.name for pin in cells["nand2_1"].pins}
     nand2 = lef.antenna_areas(cells["nand2_1"])
-    series = 0.28 * 0.75
+    series = 0.25 * 0.75
     total = sum(spread for _, spread in nand2.values())
     drawn = sum(rect.width * rect.height for rect in cells["nand2_1"].on("NDIFF") + cells["nand2_1"].on("PDIFF")) / 1e8
     assert total + series + sum(gate for gate, _ in nand2.values()) == pytest.approx(drawn)

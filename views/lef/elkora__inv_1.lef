@@ -53,7 +53,7 @@ MACRO elkora__inv_1
     END
   END A
   PIN Y
-    ANTENNADIFFAREA 0.641250 ;
+    ANTENNADIFFAREA 0.596250 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT

@@ -49,7 +49,7 @@ MACRO elkora__nand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.395 0.895 2.120 ;
+        RECT 0.635 1.395 0.910 2.120 ;
     END
   END A
   PIN B
@@ -58,26 +58,26 @@ MACRO elkora__nand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.210 1.675 1.750 ;
+        RECT 1.115 1.210 1.660 1.750 ;
     END
   END B
   PIN Y
-    ANTENNADIFFAREA 0.633750 ;
+    ANTENNADIFFAREA 0.618750 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.895 0.575 2.245 2.090 ;
+        RECT 1.880 0.575 2.245 2.090 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.985 2.400 4.155 ;
-      RECT 0.255 0.000 0.585 1.165 ;
+      RECT 0.270 0.000 0.600 1.165 ;
       RECT 0.335 2.290 0.505 4.070 ;
       RECT 1.115 1.920 1.285 3.640 ;
-      RECT 1.115 1.920 2.065 2.090 ;
+      RECT 1.115 1.920 2.050 2.090 ;
       RECT 1.895 2.290 2.065 4.070 ;
   END
 END elkora__nand2_1

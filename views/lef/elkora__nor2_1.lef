@@ -62,12 +62,12 @@ MACRO elkora__nor2_1
     END
   END B
   PIN Y
-    ANTENNADIFFAREA 0.626200 ;
+    ANTENNADIFFAREA 0.596600 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.895 1.410 2.245 3.650 ;
+        RECT 1.880 1.410 2.245 3.650 ;
     END
   END Y
   OBS
@@ -75,9 +75,9 @@ MACRO elkora__nor2_1
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.985 2.400 4.155 ;
       RECT 0.255 0.000 0.585 1.155 ;
-      RECT 0.255 2.380 0.585 4.070 ;
+      RECT 0.270 2.380 0.600 4.070 ;
       RECT 1.115 0.565 1.285 1.580 ;
-      RECT 1.115 1.410 2.065 1.580 ;
+      RECT 1.115 1.410 2.050 1.580 ;
       RECT 1.815 0.000 2.145 1.155 ;
   END
 END elkora__nor2_1

@@ -44,7 +44,7 @@ MACRO elkora__tiehilo_1
     END
   END VNB
   PIN HI
-    ANTENNADIFFAREA 0.213750 ;
+    ANTENNADIFFAREA 0.198750 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -53,7 +53,7 @@ MACRO elkora__tiehilo_1
     END
   END HI
   PIN LO
-    ANTENNADIFFAREA 0.213750 ;
+    ANTENNADIFFAREA 0.198750 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT

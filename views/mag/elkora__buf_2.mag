@@ -15,75 +15,75 @@ rect 130 503 230 743
 rect 286 503 386 743
 rect 442 503 542 743
 << mvndiff >>
-rect 73 107 130 131
+rect 77 107 130 131
 rect 230 107 286 131
 rect 386 107 442 131
-rect 542 107 599 131
-rect 73 131 85 165
+rect 542 107 595 131
+rect 77 131 85 165
 rect 119 131 130 165
 rect 230 131 241 165
 rect 275 131 286 165
 rect 386 131 397 165
 rect 431 131 442 165
 rect 542 131 553 165
-rect 587 131 599 165
-rect 73 165 130 199
+rect 587 131 595 165
+rect 77 165 130 199
 rect 230 165 286 199
 rect 386 165 442 199
-rect 542 165 599 199
-rect 73 199 85 233
+rect 542 165 595 199
+rect 77 199 85 233
 rect 119 199 130 233
 rect 230 199 241 233
 rect 275 199 286 233
 rect 386 199 397 233
 rect 431 199 442 233
 rect 542 199 553 233
-rect 587 199 599 233
-rect 73 233 130 257
+rect 587 199 595 233
+rect 77 233 130 257
 rect 230 233 286 257
 rect 386 233 442 257
-rect 542 233 599 257
+rect 542 233 595 257
 << mvpdiff >>
-rect 73 503 130 538
+rect 77 503 130 538
 rect 230 503 286 538
 rect 386 503 442 538
-rect 542 503 599 538
-rect 73 538 85 572
+rect 542 503 595 538
+rect 77 538 85 572
 rect 119 538 130 572
 rect 230 538 241 572
 rect 275 538 286 572
 rect 386 538 397 572
 rect 431 538 442 572
 rect 542 538 553 572
-rect 587 538 599 572
-rect 73 572 130 606
+rect 587 538 595 572
+rect 77 572 130 606
 rect 230 572 286 606
 rect 386 572 442 606
-rect 542 572 599 606
-rect 73 606 85 640
+rect 542 572 595 606
+rect 77 606 85 640
 rect 119 606 130 640
 rect 230 606 241 640
 rect 275 606 286 640
 rect 386 606 397 640
 rect 431 606 442 640
 rect 542 606 553 640
-rect 587 606 599 640
-rect 73 640 130 674
+rect 587 606 595 640
+rect 77 640 130 674
 rect 230 640 286 674
 rect 386 640 442 674
-rect 542 640 599 674
-rect 73 674 85 708
+rect 542 640 595 674
+rect 77 674 85 708
 rect 119 674 130 708
 rect 230 674 241 708
 rect 275 674 286 708
 rect 386 674 397 708
 rect 431 674 442 708
 rect 542 674 553 708
-rect 587 674 599 708
-rect 73 708 130 743
+rect 587 674 595 708
+rect 77 708 130 743
 rect 230 708 286 743
 rect 386 708 442 743
-rect 542 708 599 743
+rect 542 708 595 743
 << poly >>
 rect 130 81 230 107
 rect 286 81 386 107

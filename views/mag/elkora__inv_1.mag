@@ -11,47 +11,47 @@ rect 94 107 194 257
 << mvpmos >>
 rect 94 443 194 743
 << mvndiff >>
-rect 37 107 94 131
-rect 194 107 251 131
-rect 37 131 49 165
+rect 41 107 94 131
+rect 194 107 247 131
+rect 41 131 49 165
 rect 83 131 94 165
 rect 194 131 205 165
-rect 239 131 251 165
-rect 37 165 94 199
-rect 194 165 251 199
-rect 37 199 49 233
+rect 239 131 247 165
+rect 41 165 94 199
+rect 194 165 247 199
+rect 41 199 49 233
 rect 83 199 94 233
 rect 194 199 205 233
-rect 239 199 251 233
-rect 37 233 94 257
-rect 194 233 251 257
+rect 239 199 247 233
+rect 41 233 94 257
+rect 194 233 247 257
 << mvpdiff >>
-rect 37 443 94 474
-rect 194 443 251 474
-rect 37 474 49 508
+rect 41 443 94 474
+rect 194 443 247 474
+rect 41 474 49 508
 rect 83 474 94 508
 rect 194 474 205 508
-rect 239 474 251 508
-rect 37 508 94 542
-rect 194 508 251 542
-rect 37 542 49 576
+rect 239 474 247 508
+rect 41 508 94 542
+rect 194 508 247 542
+rect 41 542 49 576
 rect 83 542 94 576
 rect 194 542 205 576
-rect 239 542 251 576
-rect 37 576 94 610
-rect 194 576 251 610
-rect 37 610 49 644
+rect 239 542 247 576
+rect 41 576 94 610
+rect 194 576 247 610
+rect 41 610 49 644
 rect 83 610 94 644
 rect 194 610 205 644
-rect 239 610 251 644
-rect 37 644 94 678
-rect 194 644 251 678
-rect 37 678 49 712
+rect 239 610 247 644
+rect 41 644 94 678
+rect 194 644 247 678
+rect 41 678 49 712
 rect 83 678 94 712
 rect 194 678 205 712
-rect 239 678 251 712
-rect 37 712 94 743
-rect 194 712 251 743
+rect 239 678 247 712
+rect 41 712 94 743
+rect 194 712 247 743
 << poly >>
 rect 94 81 194 107
 rect 94 257 194 316

@@ -7,85 +7,89 @@ rect -66 377 546 897
 << pwell >>
 rect 31 57 65 91
 << mvnmos >>
-rect 112 107 212 257
-rect 268 107 368 257
+rect 115 107 215 257
+rect 265 107 365 257
 << mvpmos >>
 rect 112 443 212 743
 rect 268 443 368 743
 << mvndiff >>
-rect 55 107 112 131
-rect 212 107 268 257
-rect 368 107 425 131
-rect 55 131 67 165
-rect 101 131 112 165
-rect 368 131 379 165
-rect 413 131 425 165
-rect 55 165 112 199
-rect 368 165 425 199
-rect 55 199 67 233
-rect 101 199 112 233
-rect 368 199 379 233
-rect 413 199 425 233
-rect 55 233 112 257
-rect 368 233 425 257
+rect 62 107 115 131
+rect 215 107 265 257
+rect 365 107 418 131
+rect 62 131 70 165
+rect 104 131 115 165
+rect 365 131 376 165
+rect 410 131 418 165
+rect 62 165 115 199
+rect 365 165 418 199
+rect 62 199 70 233
+rect 104 199 115 233
+rect 365 199 376 233
+rect 410 199 418 233
+rect 62 233 115 257
+rect 365 233 418 257
 << mvpdiff >>
-rect 55 443 112 474
+rect 59 443 112 474
 rect 212 443 268 474
-rect 368 443 425 474
-rect 55 474 67 508
+rect 368 443 421 474
+rect 59 474 67 508
 rect 101 474 112 508
 rect 212 474 223 508
 rect 257 474 268 508
 rect 368 474 379 508
-rect 413 474 425 508
-rect 55 508 112 542
+rect 413 474 421 508
+rect 59 508 112 542
 rect 212 508 268 542
-rect 368 508 425 542
-rect 55 542 67 576
+rect 368 508 421 542
+rect 59 542 67 576
 rect 101 542 112 576
 rect 212 542 223 576
 rect 257 542 268 576
 rect 368 542 379 576
-rect 413 542 425 576
-rect 55 576 112 610
+rect 413 542 421 576
+rect 59 576 112 610
 rect 212 576 268 610
-rect 368 576 425 610
-rect 55 610 67 644
+rect 368 576 421 610
+rect 59 610 67 644
 rect 101 610 112 644
 rect 212 610 223 644
 rect 257 610 268 644
 rect 368 610 379 644
-rect 413 610 425 644
-rect 55 644 112 678
+rect 413 610 421 644
+rect 59 644 112 678
 rect 212 644 268 678
-rect 368 644 425 678
-rect 55 678 67 712
+rect 368 644 421 678
+rect 59 678 67 712
 rect 101 678 112 712
 rect 212 678 223 712
 rect 257 678 268 712
 rect 368 678 379 712
-rect 413 678 425 712
-rect 55 712 112 743
+rect 413 678 421 712
+rect 59 712 112 743
 rect 212 712 268 743
-rect 368 712 425 743
+rect 368 712 421 743
 << poly >>
-rect 112 81 212 107
-rect 268 81 368 107
-rect 112 257 212 295
-rect 268 257 368 295
-rect 112 295 145 329
-rect 179 295 212 329
-rect 268 295 301 329
-rect 335 295 368 329
-rect 112 329 212 443
-rect 268 329 368 443
+rect 115 81 215 107
+rect 265 81 365 107
+rect 115 257 215 283
+rect 265 257 365 283
+rect 112 283 215 295
+rect 265 283 368 295
+rect 112 295 148 329
+rect 182 295 215 329
+rect 265 295 298 329
+rect 332 295 368 329
+rect 112 329 215 417
+rect 265 329 368 417
+rect 112 417 212 443
+rect 268 417 368 443
 rect 112 743 212 769
 rect 268 743 368 769
 << mvndiffc >>
-rect 67 131 101 165
-rect 379 131 413 165
-rect 67 199 101 233
-rect 379 199 413 233
+rect 70 131 104 165
+rect 376 131 410 165
+rect 70 199 104 233
+rect 376 199 410 233
 << mvpdiffc >>
 rect 67 474 101 508
 rect 223 474 257 508
@@ -100,8 +104,8 @@ rect 67 678 101 712
 rect 223 678 257 712
 rect 379 678 413 712
 << polycont >>
-rect 145 295 179 329
-rect 301 295 335 329
+rect 148 295 182 329
+rect 298 295 332 329
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -109,23 +113,23 @@ rect 161 -17 223 17
 rect 257 -17 319 17
 rect 353 -17 415 17
 rect 449 -17 480 17
-rect 51 17 117 131
-rect 379 115 449 131
-rect 51 131 67 165
-rect 101 131 117 165
-rect 413 131 449 165
-rect 51 165 117 199
-rect 379 165 449 199
-rect 51 199 67 233
-rect 101 199 117 233
-rect 413 199 449 233
-rect 379 233 449 384
-rect 223 242 335 295
-rect 127 279 179 295
-rect 127 295 145 329
-rect 223 295 301 329
-rect 127 329 179 424
-rect 223 329 335 350
+rect 54 17 120 131
+rect 376 115 449 131
+rect 54 131 70 165
+rect 104 131 120 165
+rect 410 131 449 165
+rect 54 165 120 199
+rect 376 165 449 199
+rect 54 199 70 233
+rect 104 199 120 233
+rect 410 199 449 233
+rect 376 233 449 384
+rect 223 242 332 295
+rect 127 279 182 295
+rect 127 295 148 329
+rect 223 295 298 329
+rect 127 329 182 424
+rect 223 329 332 350
 rect 223 384 449 418
 rect 223 418 257 474
 rect 67 458 101 474
@@ -177,11 +181,11 @@ rect 353 797 415 831
 rect 449 797 480 831
 rect 0 831 480 862
 << labels >>
-flabel locali s 127 279 179 424 0 FreeSans 100 0 0 0 A
+flabel locali s 127 279 182 424 0 FreeSans 100 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 242 335 350 0 FreeSans 100 0 0 0 B
+flabel locali s 223 242 332 350 0 FreeSans 100 0 0 0 B
 port 2 nsew signal input
-flabel locali s 379 115 449 418 0 FreeSans 100 0 0 0 Y
+flabel locali s 376 115 449 418 0 FreeSans 100 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 s 0 -48 480 48 0 FreeSans 100 0 0 0 VGND
 port 4 nsew ground bidirectional
@@ -195,7 +199,7 @@ port 7 nsew power bidirectional
 string FIXED_BBOX 0 0 480 814
 string MASKHINTS_HVI -66 -84 546 898
 string MASKHINTS_HVNTM -22 70 502 346
-string MASKHINTS_NPC 125 275 199 349 281 275 355 349
+string MASKHINTS_NPC 128 275 202 349 278 275 352 349
 string MASKHINTS_NSDM 0 42 480 377 0 772 480 856
 string MASKHINTS_PSDM 0 377 480 772 0 -42 480 42
 string LEFclass CORE

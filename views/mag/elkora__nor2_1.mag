@@ -10,71 +10,75 @@ rect 31 57 65 91
 rect 112 107 212 253
 rect 268 107 368 253
 << mvpmos >>
-rect 112 447 212 743
-rect 268 447 368 743
+rect 115 447 215 743
+rect 265 447 365 743
 << mvndiff >>
-rect 55 107 112 129
+rect 59 107 112 129
 rect 212 107 268 129
-rect 368 107 425 129
-rect 55 129 67 163
+rect 368 107 421 129
+rect 59 129 67 163
 rect 101 129 112 163
 rect 212 129 223 163
 rect 257 129 268 163
 rect 368 129 379 163
-rect 413 129 425 163
-rect 55 163 112 197
+rect 413 129 421 163
+rect 59 163 112 197
 rect 212 163 268 197
-rect 368 163 425 197
-rect 55 197 67 231
+rect 368 163 421 197
+rect 59 197 67 231
 rect 101 197 112 231
 rect 212 197 223 231
 rect 257 197 268 231
 rect 368 197 379 231
-rect 413 197 425 231
-rect 55 231 112 253
+rect 413 197 421 231
+rect 59 231 112 253
 rect 212 231 268 253
-rect 368 231 425 253
+rect 368 231 421 253
 << mvpdiff >>
-rect 55 447 112 476
-rect 212 447 268 743
-rect 368 447 425 476
-rect 55 476 67 510
-rect 101 476 112 510
-rect 368 476 379 510
-rect 413 476 425 510
-rect 55 510 112 544
-rect 368 510 425 544
-rect 55 544 67 578
-rect 101 544 112 578
-rect 368 544 379 578
-rect 413 544 425 578
-rect 55 578 112 612
-rect 368 578 425 612
-rect 55 612 67 646
-rect 101 612 112 646
-rect 368 612 379 646
-rect 413 612 425 646
-rect 55 646 112 680
-rect 368 646 425 680
-rect 55 680 67 714
-rect 101 680 112 714
-rect 368 680 379 714
-rect 413 680 425 714
-rect 55 714 112 743
-rect 368 714 425 743
+rect 62 447 115 476
+rect 215 447 265 743
+rect 365 447 418 476
+rect 62 476 70 510
+rect 104 476 115 510
+rect 365 476 376 510
+rect 410 476 418 510
+rect 62 510 115 544
+rect 365 510 418 544
+rect 62 544 70 578
+rect 104 544 115 578
+rect 365 544 376 578
+rect 410 544 418 578
+rect 62 578 115 612
+rect 365 578 418 612
+rect 62 612 70 646
+rect 104 612 115 646
+rect 365 612 376 646
+rect 410 612 418 646
+rect 62 646 115 680
+rect 365 646 418 680
+rect 62 680 70 714
+rect 104 680 115 714
+rect 365 680 376 714
+rect 410 680 418 714
+rect 62 714 115 743
+rect 365 714 418 743
 << poly >>
 rect 112 81 212 107
 rect 268 81 368 107
-rect 112 253 212 366
-rect 268 253 368 366
+rect 112 253 212 279
+rect 268 253 368 279
+rect 112 279 215 366
+rect 265 279 368 366
 rect 112 366 145 400
-rect 179 366 212 400
-rect 268 366 301 400
+rect 179 366 215 400
+rect 265 366 301 400
 rect 335 366 368 400
-rect 112 400 212 447
-rect 268 400 368 447
-rect 112 743 212 769
-rect 268 743 368 769
+rect 112 400 215 421
+rect 265 400 368 421
+rect 115 421 215 447
+rect 265 421 365 447
+rect 115 743 215 769
+rect 265 743 365 769
 << mvndiffc >>
 rect 67 129 101 163
 rect 223 129 257 163
@@ -83,14 +87,14 @@ rect 67 197 101 231
 rect 223 197 257 231
 rect 379 197 413 231
 << mvpdiffc >>
-rect 67 476 101 510
-rect 379 476 413 510
-rect 67 544 101 578
-rect 379 544 413 578
-rect 67 612 101 646
-rect 379 612 413 646
-rect 67 680 101 714
-rect 379 680 413 714
+rect 70 476 104 510
+rect 376 476 410 510
+rect 70 544 104 578
+rect 376 544 410 578
+rect 70 612 104 646
+rect 376 612 410 646
+rect 70 680 104 714
+rect 376 680 410 714
 << polycont >>
 rect 145 366 179 400
 rect 301 366 335 400
@@ -118,32 +122,32 @@ rect 413 197 429 231
 rect 223 231 257 282
 rect 223 282 449 316
 rect 127 316 179 366
-rect 379 316 449 476
+rect 376 316 449 476
 rect 223 350 335 366
 rect 127 366 145 400
 rect 223 366 301 400
 rect 127 400 179 424
 rect 223 400 335 498
-rect 51 476 67 510
-rect 101 476 117 510
-rect 413 476 449 510
-rect 51 510 117 544
-rect 379 510 449 544
-rect 51 544 67 578
-rect 101 544 117 578
-rect 413 544 449 578
-rect 51 578 117 612
-rect 379 578 449 612
-rect 51 612 67 646
-rect 101 612 117 646
-rect 413 612 449 646
-rect 51 646 117 680
-rect 379 646 449 680
-rect 51 680 67 714
-rect 101 680 117 714
-rect 413 680 449 714
-rect 51 714 117 797
-rect 379 714 449 730
+rect 54 476 70 510
+rect 104 476 120 510
+rect 410 476 449 510
+rect 54 510 120 544
+rect 376 510 449 544
+rect 54 544 70 578
+rect 104 544 120 578
+rect 410 544 449 578
+rect 54 578 120 612
+rect 376 578 449 612
+rect 54 612 70 646
+rect 104 612 120 646
+rect 410 612 449 646
+rect 54 646 120 680
+rect 376 646 449 680
+rect 54 680 70 714
+rect 104 680 120 714
+rect 410 680 449 714
+rect 54 714 120 797
+rect 376 714 449 730
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -183,7 +187,7 @@ flabel locali s 127 316 179 424 0 FreeSans 100 0 0 0 A
 port 1 nsew signal input
 flabel locali s 223 350 335 498 0 FreeSans 100 0 0 0 B
 port 2 nsew signal input
-flabel locali s 379 282 449 730 0 FreeSans 100 0 0 0 Y
+flabel locali s 376 282 449 730 0 FreeSans 100 0 0 0 Y
 port 3 nsew signal output
 flabel metal1 s 0 -48 480 48 0 FreeSans 100 0 0 0 VGND
 port 4 nsew ground bidirectional

@@ -13,49 +13,49 @@ rect 268 107 368 257
 rect 112 593 212 743
 rect 268 593 368 743
 << mvndiff >>
-rect 55 107 112 131
+rect 59 107 112 131
 rect 212 107 268 131
-rect 368 107 425 131
-rect 55 131 67 165
+rect 368 107 421 131
+rect 59 131 67 165
 rect 101 131 112 165
 rect 212 131 223 165
 rect 257 131 268 165
 rect 368 131 379 165
-rect 413 131 425 165
-rect 55 165 112 199
+rect 413 131 421 165
+rect 59 165 112 199
 rect 212 165 268 199
-rect 368 165 425 199
-rect 55 199 67 233
+rect 368 165 421 199
+rect 59 199 67 233
 rect 101 199 112 233
 rect 212 199 223 233
 rect 257 199 268 233
 rect 368 199 379 233
-rect 413 199 425 233
-rect 55 233 112 257
+rect 413 199 421 233
+rect 59 233 112 257
 rect 212 233 268 257
-rect 368 233 425 257
+rect 368 233 421 257
 << mvpdiff >>
-rect 55 593 112 617
+rect 59 593 112 617
 rect 212 593 268 617
-rect 368 593 425 617
-rect 55 617 67 651
+rect 368 593 421 617
+rect 59 617 67 651
 rect 101 617 112 651
 rect 212 617 223 651
 rect 257 617 268 651
 rect 368 617 379 651
-rect 413 617 425 651
-rect 55 651 112 685
+rect 413 617 421 651
+rect 59 651 112 685
 rect 212 651 268 685
-rect 368 651 425 685
-rect 55 685 67 719
+rect 368 651 421 685
+rect 59 685 67 719
 rect 101 685 112 719
 rect 212 685 223 719
 rect 257 685 268 719
 rect 368 685 379 719
-rect 413 685 425 719
-rect 55 719 112 743
+rect 413 685 421 719
+rect 59 719 112 743
 rect 212 719 268 743
-rect 368 719 425 743
+rect 368 719 421 743
 << poly >>
 rect 112 81 212 107
 rect 268 81 368 107
