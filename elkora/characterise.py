@@ -300,10 +300,10 @@ def corners(path=None):
     return found
 
 
-def library_corners(root=ROOT):
+def library_corners(paths=None):
     """The corners that the Liberty is written at, from the locked limits files."""
     known = {}
-    for path in (root / LIMITS.relative_to(ROOT), root / MORE_LIMITS.relative_to(ROOT)):
+    for path in paths or (LIMITS, MORE_LIMITS):
         for name, corner in corners(path).items():
             if name in known:
                 raise CharacteriseError(f"{path}: corner {name} is given in another limits file too")
@@ -676,7 +676,8 @@ def settled(cell, arc, state, input_edge, final, vdd):
 def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None):
     """Characterises one cell at one corner with one ngspice process in its own folder."""
     started = time.monotonic()
-    cell, corner = BY_NAME[cell_name], library_corners(root)[corner_name]
+    limits = None if root == ROOT else [root / "signoff" / path.name for path in (LIMITS, MORE_LIMITS)]
+    cell, corner = BY_NAME[cell_name], library_corners(limits)[corner_name]
     folder = folder or root / "build" / "char" / corner_name / cell_name
     netlist = netlist or root / "build" / "extracted" / f"{cell_name}.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -820,7 +821,7 @@ def run_all(cells, corner_names):
     chosen_cells = cells or [cell.name for cell in CELLS if cell.outputs or cell.inputs]
     for name in chosen_corners:
         if name not in known:
-            raise CharacteriseError(f"no Liberty corner {name}; the corners are {', '.join(LIBERTY_CORNERS)}")
+            raise CharacteriseError(f"no corner {name} in the Liberty corners {', '.join(LIBERTY_CORNERS)}")
     for name in chosen_cells:
         if name not in BY_NAME or not (BY_NAME[name].outputs or BY_NAME[name].inputs):
             raise CharacteriseError(f"{name} is no cell with pins to characterise")

@@ -488,16 +488,17 @@ def test_main_refuses_an_unknown_corner_or_cell_in_one_line(capsys, arguments, s
 
 # LIBERTY CORNERS
 
-def limits_root(tmp_path, change=None):
-    (tmp_path / "signoff").mkdir()
+def limits_copies(tmp_path, change=None):
+    copies = []
     for path in (characterise.LIMITS, characterise.MORE_LIMITS):
         text = path.read_text()
-        (tmp_path / "signoff" / path.name).write_text(change(path.name, text) if change else text)
-    return tmp_path
+        copies.append(tmp_path / path.name)
+        copies[-1].write_text(change(path.name, text) if change else text)
+    return copies
 
 
 def test_liberty_corners_come_from_both_limits_files(tmp_path):
-    found = characterise.library_corners(limits_root(tmp_path))
+    found = characterise.library_corners(limits_copies(tmp_path))
     assert list(found) == ["tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60"]
     assert (found["ff_n40C_3v60"]["process"], found["ff_n40C_3v60"]["vdd"], found["ff_n40C_3v60"]["temp"]) == \
         ("ff", 3.6, -40)
@@ -505,12 +506,12 @@ def test_liberty_corners_come_from_both_limits_files(tmp_path):
 
 def test_corner_in_both_limits_files_is_refused(tmp_path):
     ff = '[[corner]]\nname = "ff_n40C_3v60"\nprocess = "ff"\nvdd = 3.6\ntemp = -40\n'
-    root = limits_root(tmp_path, lambda name, text: text + "\n" + ff if name == "elkora.limits.toml" else text)
+    copies = limits_copies(tmp_path, lambda name, text: text + "\n" + ff if name == "elkora.limits.toml" else text)
     with pytest.raises(CharacteriseError, match="corner ff_n40C_3v60 is given in another limits file too"):
-        characterise.library_corners(root)
+        characterise.library_corners(copies)
 
 
 def test_missing_liberty_corner_is_refused(tmp_path):
-    root = limits_root(tmp_path, lambda name, text: text.replace('"ff_n40C_3v60"', '"ff_n40C_3v50"'))
+    copies = limits_copies(tmp_path, lambda name, text: text.replace('"ff_n40C_3v60"', '"ff_n40C_3v50"'))
     with pytest.raises(CharacteriseError, match="no corner ff_n40C_3v60 in the limits files"):
-        characterise.library_corners(root)
+        characterise.library_corners(copies)

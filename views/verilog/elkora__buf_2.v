@@ -19,7 +19,7 @@ module elkora__buf_2 (A, X
     assign X = A;
 
     specify
-        (A +=> X) = (0.219, 0.251);
+        (A +=> X) = (0.220, 0.251);
     endspecify
 endmodule
 `endcelldefine

@@ -19,7 +19,7 @@ module elkora__inv_1 (A, Y
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.170, 0.142);
+        (A -=> Y) = (0.168, 0.139);
     endspecify
 endmodule
 `endcelldefine

@@ -31,11 +31,11 @@ module elkora__spare_1 (INV_A, NOR_A, NOR_B, NAND_A, NAND_B, INV_Y, NOR_Y, NAND_
     assign LO = 1'b0;
 
     specify
-        (INV_A -=> INV_Y) = (0.170, 0.141);
-        (NOR_A -=> NOR_Y) = (0.265, 0.164);
-        (NOR_B -=> NOR_Y) = (0.260, 0.149);
-        (NAND_A -=> NAND_Y) = (0.184, 0.188);
-        (NAND_B -=> NAND_Y) = (0.175, 0.198);
+        (INV_A -=> INV_Y) = (0.170, 0.142);
+        (NOR_A -=> NOR_Y) = (0.266, 0.164);
+        (NOR_B -=> NOR_Y) = (0.262, 0.150);
+        (NAND_A -=> NAND_Y) = (0.185, 0.189);
+        (NAND_B -=> NAND_Y) = (0.177, 0.199);
     endspecify
 endmodule
 `endcelldefine

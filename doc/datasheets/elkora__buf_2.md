@@ -13,7 +13,7 @@ X = A: an inverter driving a two-finger output inverter, all three devices of a 
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
 |---|---|---|---|---|---|
-| A | input | li1 | 4.213 | 4.137 | 4.300 |
+| A | input | li1 | 4.363 | 4.287 | 4.450 |
 | X | output | li1 | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a |
@@ -26,9 +26,9 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to X | tt_025C_3v30 | 218.8 | 250.7 | 94.12 | 75.83 | 56.44 | 102.6 |
-| A to X | ss_100C_3v00 | 290.0 | 321.8 | 128.7 | 105.4 | 45.38 | 82.39 |
-| A to X | ff_n40C_3v60 | 168.5 | 201.9 | 71.09 | 58.02 | 73.35 | 130.6 |
+| A to X | tt_025C_3v30 | 219.5 | 251.5 | 94.19 | 75.87 | 56.07 | 103.4 |
+| A to X | ss_100C_3v00 | 290.9 | 322.6 | 129.1 | 105.7 | 45.03 | 83.02 |
+| A to X | ff_n40C_3v60 | 169.1 | 202.5 | 71.15 | 58.07 | 72.89 | 131.5 |
 
 X drives at most 446.3 fF at tt_025C_3v30 and 326.1 fF at ss_100C_3v00 and 604.7 fF at ff_n40C_3v60 (max_capacitance).
 
@@ -39,7 +39,7 @@ From VPWR, over the input states that the Liberty lists.
 | corner | states | least (pW) | mean (pW) | greatest (pW) |
 |---|---|---|---|---|
 | tt_025C_3v30 | 2 | 11.90 | 17.81 | 23.71 |
-| ss_100C_3v00 | 2 | 162.3 | 239.3 | 316.2 |
+| ss_100C_3v00 | 2 | 162.2 | 239.2 | 316.2 |
 | ff_n40C_3v60 | 2 | 0.3875 | 0.5614 | 0.7352 |
 
 ## Sources

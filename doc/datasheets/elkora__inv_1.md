@@ -26,9 +26,9 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 169.8 | 141.5 | 144.7 | 123.8 | 41.67 | -8.053 |
-| A to Y | ss_100C_3v00 | 207.7 | 185.9 | 181.5 | 153.4 | 33.18 | -6.873 |
-| A to Y | ff_n40C_3v60 | 140.7 | 112.2 | 116.7 | 105.2 | 54.49 | -7.067 |
+| A to Y | tt_025C_3v30 | 167.6 | 138.9 | 146.9 | 124.5 | 42.04 | -7.734 |
+| A to Y | ss_100C_3v00 | 207.9 | 185.4 | 183.1 | 155.2 | 33.21 | -6.895 |
+| A to Y | ff_n40C_3v60 | 140.5 | 112.1 | 116.5 | 105.1 | 54.37 | -7.260 |
 
 Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
 
@@ -38,8 +38,8 @@ From VPWR, over the input states that the Liberty lists.
 
 | corner | states | least (pW) | mean (pW) | greatest (pW) |
 |---|---|---|---|---|
-| tt_025C_3v30 | 2 | 0.03137 | 5.935 | 11.84 |
-| ss_100C_3v00 | 2 | 2.171 | 80.14 | 158.1 |
+| tt_025C_3v30 | 2 | 0.03152 | 5.935 | 11.84 |
+| ss_100C_3v00 | 2 | 2.165 | 80.09 | 158.0 |
 | ff_n40C_3v60 | 2 | 0.01328 | 0.1870 | 0.3607 |
 
 ## Spread and mismatch

@@ -13,8 +13,8 @@ Y = !(A & B): two n devices in series with no contact at the inner node, two p d
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
 |---|---|---|---|---|---|
-| A | input | li1 | 4.252 | 4.167 | 4.349 |
-| B | input | li1 | 4.578 | 4.491 | 4.677 |
+| A | input | li1 | 4.311 | 4.225 | 4.408 |
+| B | input | li1 | 4.598 | 4.512 | 4.698 |
 | Y | output | li1 | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a |
@@ -27,12 +27,12 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 185.0 | 189.1 | 158.5 | 184.9 | 57.22 | -7.728 |
-| A to Y | ss_100C_3v00 | 226.8 | 270.8 | 202.6 | 267.3 | 46.16 | -6.171 |
-| A to Y | ff_n40C_3v60 | 152.3 | 139.2 | 126.9 | 138.9 | 71.97 | -8.135 |
-| B to Y | tt_025C_3v30 | 176.0 | 199.1 | 147.7 | 187.6 | 47.38 | -7.597 |
-| B to Y | ss_100C_3v00 | 215.8 | 273.6 | 187.6 | 267.2 | 38.20 | -6.260 |
-| B to Y | ff_n40C_3v60 | 144.5 | 152.5 | 118.9 | 143.8 | 59.79 | -7.758 |
+| A to Y | tt_025C_3v30 | 185.0 | 189.1 | 158.3 | 184.9 | 57.25 | -7.843 |
+| A to Y | ss_100C_3v00 | 226.8 | 270.8 | 202.4 | 267.2 | 46.15 | -6.268 |
+| A to Y | ff_n40C_3v60 | 152.3 | 139.3 | 126.8 | 138.9 | 72.05 | -8.274 |
+| B to Y | tt_025C_3v30 | 176.0 | 199.2 | 147.7 | 187.5 | 47.43 | -7.650 |
+| B to Y | ss_100C_3v00 | 215.8 | 273.7 | 187.6 | 267.1 | 38.23 | -6.303 |
+| B to Y | ff_n40C_3v60 | 144.5 | 152.6 | 118.9 | 143.8 | 59.89 | -7.824 |
 
 Y drives at most 200.9 fF at tt_025C_3v30 and 134.3 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 (max_capacitance).
 
@@ -42,9 +42,9 @@ From VPWR, over the input states that the Liberty lists.
 
 | corner | states | least (pW) | mean (pW) | greatest (pW) |
 |---|---|---|---|---|
-| tt_025C_3v30 | 4 | 0.06260 | 5.769 | 11.84 |
-| ss_100C_3v00 | 4 | 4.158 | 81.29 | 158.1 |
-| ff_n40C_3v60 | 4 | 0.02668 | 0.1863 | 0.3608 |
+| tt_025C_3v30 | 4 | 0.06265 | 5.769 | 11.84 |
+| ss_100C_3v00 | 4 | 4.158 | 81.17 | 158.0 |
+| ff_n40C_3v60 | 4 | 0.02668 | 0.1864 | 0.3611 |
 
 ## Sources
 

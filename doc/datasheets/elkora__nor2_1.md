@@ -13,8 +13,8 @@ Y = !(A | B): two n devices in parallel, two p devices in series with no contact
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
 |---|---|---|---|---|---|
-| A | input | li1 | 4.126 | 4.049 | 4.218 |
-| B | input | li1 | 4.475 | 4.389 | 4.572 |
+| A | input | li1 | 4.157 | 4.080 | 4.248 |
+| B | input | li1 | 4.559 | 4.474 | 4.656 |
 | Y | output | li1 | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a |
@@ -27,12 +27,12 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 266.9 | 166.0 | 270.3 | 139.4 | 58.05 | -2.317 |
-| A to Y | ss_100C_3v00 | 357.8 | 214.2 | 371.4 | 182.3 | 47.83 | -1.227 |
-| A to Y | ff_n40C_3v60 | 202.6 | 132.5 | 200.2 | 118.9 | 72.18 | -1.859 |
-| B to Y | tt_025C_3v30 | 262.0 | 151.2 | 270.2 | 124.7 | 43.35 | -5.482 |
-| B to Y | ss_100C_3v00 | 340.3 | 195.7 | 371.3 | 159.9 | 35.25 | -4.269 |
-| B to Y | ff_n40C_3v60 | 208.2 | 119.3 | 201.3 | 106.7 | 55.20 | -5.034 |
+| A to Y | tt_025C_3v30 | 266.6 | 165.9 | 270.2 | 139.3 | 58.29 | -2.784 |
+| A to Y | ss_100C_3v00 | 357.3 | 214.0 | 371.2 | 182.0 | 48.02 | -1.652 |
+| A to Y | ff_n40C_3v60 | 202.4 | 132.3 | 200.1 | 118.8 | 72.48 | -2.359 |
+| B to Y | tt_025C_3v30 | 262.5 | 151.4 | 270.0 | 124.7 | 43.83 | -5.920 |
+| B to Y | ss_100C_3v00 | 341.0 | 196.0 | 371.0 | 159.8 | 35.67 | -4.639 |
+| B to Y | ff_n40C_3v60 | 208.5 | 119.5 | 201.2 | 106.7 | 55.75 | -5.534 |
 
 Y drives at most 135.5 fF at tt_025C_3v30 and 97.01 fF at ss_100C_3v00 and 188.4 fF at ff_n40C_3v60 (max_capacitance).
 
@@ -42,9 +42,9 @@ From VPWR, over the input states that the Liberty lists.
 
 | corner | states | least (pW) | mean (pW) | greatest (pW) |
 |---|---|---|---|---|
-| tt_025C_3v30 | 4 | 0.01378 | 5.896 | 23.50 |
-| ss_100C_3v00 | 4 | 0.6181 | 77.33 | 304.8 |
-| ff_n40C_3v60 | 4 | 0.01309 | 0.1956 | 0.7235 |
+| tt_025C_3v30 | 4 | 0.01366 | 5.896 | 23.50 |
+| ss_100C_3v00 | 4 | 0.6067 | 77.32 | 304.8 |
+| ff_n40C_3v60 | 4 | 0.01298 | 0.1955 | 0.7234 |
 
 ## Sources
 

@@ -15,11 +15,11 @@ The block ties every input to the instance's own LO, so INV_Y, NOR_Y and NAND_Y 
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
 |---|---|---|---|---|---|
-| INV_A | input | li1 | 4.420 | 4.333 | 4.519 |
-| NOR_A | input | li1 | 4.214 | 4.135 | 4.307 |
-| NOR_B | input | li1 | 4.514 | 4.428 | 4.614 |
-| NAND_A | input | li1 | 4.246 | 4.160 | 4.343 |
-| NAND_B | input | li1 | 4.491 | 4.404 | 4.590 |
+| INV_A | input | li1 | 4.488 | 4.401 | 4.587 |
+| NOR_A | input | li1 | 4.246 | 4.168 | 4.340 |
+| NOR_B | input | li1 | 4.679 | 4.592 | 4.778 |
+| NAND_A | input | li1 | 4.264 | 4.178 | 4.361 |
+| NAND_B | input | li1 | 4.562 | 4.475 | 4.661 |
 | INV_Y | output | li1 | n/a | n/a | n/a |
 | NOR_Y | output | li1 | n/a | n/a | n/a |
 | NAND_Y | output | li1 | n/a | n/a | n/a |
@@ -36,27 +36,27 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| INV_A to INV_Y | tt_025C_3v30 | 169.6 | 141.2 | 144.5 | 123.7 | 41.48 | -7.987 |
-| INV_A to INV_Y | ss_100C_3v00 | 207.3 | 185.5 | 181.4 | 153.3 | 33.01 | -6.827 |
-| INV_A to INV_Y | ff_n40C_3v60 | 137.9 | 108.5 | 118.6 | 106.0 | 55.68 | -5.497 |
-| NAND_A to NAND_Y | tt_025C_3v30 | 184.3 | 187.9 | 158.4 | 185.0 | 56.43 | -7.748 |
-| NAND_A to NAND_Y | ss_100C_3v00 | 226.5 | 270.2 | 202.2 | 266.6 | 45.62 | -5.952 |
-| NAND_A to NAND_Y | ff_n40C_3v60 | 150.3 | 138.5 | 130.4 | 142.0 | 72.52 | -6.156 |
-| NAND_B to NAND_Y | tt_025C_3v30 | 174.7 | 197.5 | 148.1 | 187.7 | 46.34 | -7.408 |
-| NAND_B to NAND_Y | ss_100C_3v00 | 215.2 | 272.5 | 187.3 | 266.7 | 37.50 | -5.931 |
-| NAND_B to NAND_Y | ff_n40C_3v60 | 141.7 | 150.7 | 122.4 | 147.5 | 60.26 | -5.820 |
-| NOR_A to NOR_Y | tt_025C_3v30 | 264.8 | 163.7 | 267.2 | 137.1 | 57.96 | -1.681 |
-| NOR_A to NOR_Y | ss_100C_3v00 | 354.8 | 211.3 | 366.3 | 176.8 | 47.66 | -0.8000 |
-| NOR_A to NOR_Y | ff_n40C_3v60 | 202.2 | 128.1 | 200.4 | 121.2 | 73.49 | -0.1483 |
-| NOR_B to NOR_Y | tt_025C_3v30 | 259.8 | 148.8 | 267.1 | 122.7 | 43.02 | -4.822 |
-| NOR_B to NOR_Y | ss_100C_3v00 | 336.5 | 193.2 | 366.1 | 154.8 | 34.80 | -3.839 |
-| NOR_B to NOR_Y | ff_n40C_3v60 | 208.5 | 113.9 | 202.6 | 108.6 | 56.04 | -3.335 |
+| INV_A to INV_Y | tt_025C_3v30 | 170.0 | 141.7 | 144.8 | 123.9 | 42.03 | -8.086 |
+| INV_A to INV_Y | ss_100C_3v00 | 208.9 | 186.2 | 186.3 | 158.1 | 33.80 | -6.607 |
+| INV_A to INV_Y | ff_n40C_3v60 | 138.2 | 108.8 | 118.9 | 106.2 | 56.33 | -5.622 |
+| NAND_A to NAND_Y | tt_025C_3v30 | 185.0 | 189.1 | 156.8 | 183.9 | 56.66 | -7.664 |
+| NAND_A to NAND_Y | ss_100C_3v00 | 227.4 | 271.5 | 206.7 | 269.8 | 46.09 | -5.652 |
+| NAND_A to NAND_Y | ff_n40C_3v60 | 150.5 | 138.8 | 130.6 | 142.2 | 72.88 | -6.118 |
+| NAND_B to NAND_Y | tt_025C_3v30 | 176.5 | 198.6 | 146.1 | 185.8 | 46.75 | -7.451 |
+| NAND_B to NAND_Y | ss_100C_3v00 | 216.5 | 274.6 | 192.1 | 270.6 | 38.13 | -5.664 |
+| NAND_B to NAND_Y | ff_n40C_3v60 | 142.1 | 151.2 | 122.6 | 147.8 | 60.77 | -5.865 |
+| NOR_A to NOR_Y | tt_025C_3v30 | 266.1 | 164.3 | 268.9 | 137.7 | 58.71 | -1.518 |
+| NOR_A to NOR_Y | ss_100C_3v00 | 356.3 | 212.6 | 369.7 | 182.0 | 48.46 | -0.4771 |
+| NOR_A to NOR_Y | ff_n40C_3v60 | 203.2 | 128.7 | 201.6 | 121.7 | 74.37 | 0.03317 |
+| NOR_B to NOR_Y | tt_025C_3v30 | 262.3 | 150.3 | 268.7 | 123.2 | 44.31 | -4.881 |
+| NOR_B to NOR_Y | ss_100C_3v00 | 341.6 | 195.1 | 369.5 | 160.2 | 36.24 | -3.673 |
+| NOR_B to NOR_Y | ff_n40C_3v60 | 210.3 | 115.0 | 203.8 | 109.1 | 57.56 | -3.419 |
 
-INV_Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
+INV_Y drives at most 268.5 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
 
-NOR_Y drives at most 137.4 fF at tt_025C_3v30 and 98.38 fF at ss_100C_3v00 and 191.0 fF at ff_n40C_3v60 (max_capacitance).
+NOR_Y drives at most 137.3 fF at tt_025C_3v30 and 98.29 fF at ss_100C_3v00 and 190.9 fF at ff_n40C_3v60 (max_capacitance).
 
-NAND_Y drives at most 200.9 fF at tt_025C_3v30 and 134.4 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 (max_capacitance).
+NAND_Y drives at most 200.9 fF at tt_025C_3v30 and 134.3 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 (max_capacitance).
 
 HI and LO are constants with no timing arcs and no max_capacitance.
 
