@@ -81,13 +81,14 @@ flow: $(MERGED_LEF)
 		WORK_HOME=$(abspath $(BLOCK_DIR)) FLOW_VARIANT=base RESULTS_DIR=$(abspath $(BLOCK_DIR)) $(BLOCK_STAGE)
 
 # DENSE BLOCKS
-# The comparator placed at a density of 0.65, and in a core 93 percent full, each routed and held to signoff's block
-# checks of its layout.
-DENSE = eq4_density eq4_util93
+# The comparator placed at a density of 0.65, and in a core 91 percent full, each routed with a diode on every input
+# port and held to signoff's block checks of its layout.
+DENSE = eq4_density eq4_util91
 
 dense: cells $(MERGED_LEF)
 	for run in $(DENSE); do \
 		$(MAKE) --no-print-directory flow BLOCK=$$run BLOCK_CONFIG=$(CURDIR)/tests/cases/$$run/config.mk || exit 1; \
+		! grep -rh "rowcells: no free run" build/block/$$run/logs || { echo "dense: $$run left a port without its diode"; exit 1; }; \
 		$(SIGNOFF) run signoff/eq4.toml -D run=$$run --only placement,routing,antenna,grid,drc,lvs || exit 1; \
 	done
 

@@ -418,7 +418,7 @@ Magic, netgen, OpenROAD, the flow and signoff on it, and found no fault in the p
    * - G9
      - The dense runs' utilisation was ambiguous (the flow's and signoff's differ) and a dense core holds no decap.
      - low
-     - the README gives signoff's utilisation_pct for each committed run, and says the 93 percent core cannot be
+     - the README gives signoff's utilisation_pct for each committed run, and says a core that full cannot be
        the library's routed block
 
 The comparator as a block
@@ -465,3 +465,52 @@ signoff/eq4.toml``, which ``make test`` runs whole.
    * - E8
      - record: runs/signoff.csv had no row for the comparator.
      - the figures recorded once with ``--record`` and committed
+
+The row template
+----------------
+
+The study of the row's n/p split (the note Row template) kept today's bands, with nor2_1 resized and the diffusion
+ends and series nodes cut to their least. Before the adopted library was built into the views, one reviewer with no
+part in it, given its statement and the kit's rules only, worked a built copy through Magic (drc full), KLayout and
+netgen: every ordered pair of cells side by side in both mirrors, 288 three-row stacks with every cell above and
+below every other across both rails, random arrays with fixed seeds, the same arrays as Magic writes them from the
+.mag views, the pins' access points, tapcell's pattern at 14.4 um and the routed comparator at three densities.
+None of these found a DRC or LVS fault in the cells. Its findings and what we did:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - failing case
+     - severity
+     - what we did
+   * - V1
+     - The dense comparator in a core of 47 sites routed with no diode on input b[3], silently; the same core with
+       the first release's nor2_1 placed all eight.
+     - medium
+     - the copy reviewed had nor2_1's new layout with its old Liberty; with the views made again all eight are
+       placed. The committed dense case keeps a site of room (48 sites, 91.2 percent) and ``make dense`` now fails
+       when a port gets no diode
+   * - V2
+     - The reviewed copy's Liberty, Verilog, README and pending rows still gave nor2_1 at 0.73 and 1.48 um, and
+       four pending rows no longer failed.
+     - medium
+     - the views made again with ``make views`` at all three corners, the README and signoff/pending rewritten,
+       and the whole sign-off run on the adopted library
+   * - V3
+     - Where Magic writes GDS from the .mag views, hvi at the outer edge of an array beside a tap differs from the
+       core's GDS by pieces 0.045 to 0.13 um past the array; single cells match, and neither DRC deck flags it.
+     - low
+     - left as it is: the flow streams the core's GDS, the XOR test holds each cell, and the difference lies
+       outside the block's rows
+   * - V4
+     - Magic warns that a mask-hint property is not divisible by four, though every hint holds a multiple of four
+       values and the GDS it writes is right.
+     - low
+     - left as it is; the XOR test compares the GDS Magic writes with the core's on every layer
+   * - V5
+     - spare_1 keeps 0.285 um diffusion ends, so the 0.265 um rule holds only for the cells built with the shared
+       row primitive.
+     - note
+     - stated in the README; spare_1's gates are not compared with the kit

@@ -2,7 +2,7 @@ from elkora.geometry import Rect
 from elkora.primitives import Rules, device_rows, gate_pad, lanes, mcon_room, strap_over
 
 
-def build(tech, template, name="elkora__nor2_1", sites=5, wn=0.73, wp=1.48):
+def build(tech, template, name="elkora__nor2_1", sites=5, wn=0.75, wp=1.49):
     """Y = !(A | B): two n devices in parallel, two p devices in series with no contact at the inner node."""
     rules = Rules(tech)
     cell = template.new_cell(name, sites, tech)

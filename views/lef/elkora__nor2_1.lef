@@ -44,7 +44,7 @@ MACRO elkora__nor2_1
     END
   END VNB
   PIN A
-    ANTENNAGATEAREA 1.105000 ;
+    ANTENNAGATEAREA 1.120000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -53,32 +53,32 @@ MACRO elkora__nor2_1
     END
   END A
   PIN B
-    ANTENNAGATEAREA 1.105000 ;
+    ANTENNAGATEAREA 1.120000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.750 1.675 2.490 ;
+        RECT 1.115 1.740 1.675 2.490 ;
     END
   END B
   PIN Y
-    ANTENNADIFFAREA 0.596600 ;
+    ANTENNADIFFAREA 0.604850 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.880 1.410 2.245 3.650 ;
+        RECT 1.880 1.400 2.245 3.645 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.985 2.400 4.155 ;
-      RECT 0.255 0.000 0.585 1.155 ;
-      RECT 0.270 2.380 0.600 4.070 ;
-      RECT 1.115 0.565 1.285 1.580 ;
-      RECT 1.115 1.410 2.050 1.580 ;
-      RECT 1.815 0.000 2.145 1.155 ;
+      RECT 0.255 0.000 0.585 1.165 ;
+      RECT 0.270 2.375 0.600 4.070 ;
+      RECT 1.115 0.575 1.285 1.570 ;
+      RECT 1.115 1.400 2.050 1.570 ;
+      RECT 1.815 0.000 2.145 1.165 ;
   END
 END elkora__nor2_1
 

@@ -20,8 +20,8 @@ module elkora__nor2_1 (A, B, Y
     assign Y = ~(A | B);
 
     specify
-        (A -=> Y) = (0.267, 0.166);
-        (B -=> Y) = (0.262, 0.151);
+        (A -=> Y) = (0.266, 0.163);
+        (B -=> Y) = (0.262, 0.149);
     endspecify
 endmodule
 `endcelldefine

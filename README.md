@@ -44,10 +44,15 @@ changing a generator, schematic, template or the technology file, and commit the
 | elkora__spare_1 | spare inv, nand2 and nor2 with a tie of their own, every pin brought out | 16 | 31.2576 |
 
 Device sizes (w/l in um) are in each schematic: inv_1 and nand2_1 have n devices of 0.75 and p devices of 1.5,
-nor2_1 0.73 and 1.48, buf_2 0.75 and 1.2 on all three fingers, tiehilo_1 0.75 on all four, every gate 0.5 long.
+nor2_1 0.75 and 1.49, buf_2 0.75 and 1.2 on all three fingers, tiehilo_1 0.75 on all four, every gate 0.5 long.
+A diffusion row ends 0.265 um past its last gate (licon.5a's 0.04 um along the row, licon.5c's 0.06 um across it),
+and an uncontacted series node is 0.25 um, the least diffusion past a gate; where the n and p gates of a column
+then no longer line up, each keeps its own column over its diffusion and the poly between the rows spans both. The
+note Row template, in doc, gives the study behind the row's n/p split and these sizes.
 decap_4 has one n gate of 1.01 by 0.975 um on VPWR and one p gate of 1.5 by 0.975 um on VGND. diode_2 is one
 sky130_fd_pr__diode_pw2nd_11v0 of 0.37 by 1.01 um, 0.535 um from each side edge so that abutted diodes keep their
-spacing. spare_1 has inv_1's, nand2_1's and tiehilo_1's device sizes, and nor2_1's at 0.75 and 1.5 um. A block ties
+spacing. spare_1 has inv_1's, nand2_1's and tiehilo_1's device sizes and nor2_1's at 0.75 and 1.5 um, on rows
+of its own that keep 0.285 um ends. A block ties
 every spare input to LO of the same instance, so the outputs sit at 1 until a metal change frees an input and
 drives it; HI lets a nand2 input be tied high so that the nand2 serves as an inverter.
 
@@ -152,12 +157,14 @@ with GPL-0301 (125 and 134 percent). The core must therefore be sized from the c
 leaving out the decaps and fillers, and set with DIE_AREA and CORE_AREA. Both blocks route at PLACE_DENSITY 0.45.
 
 `make dense` routes the comparator at PLACE_DENSITY 0.65 on its own floorplan (tests/cases/eq4_density) and in a
-core of five rows of 47 sites (tests/cases/eq4_util93), and runs signoff's block checks placement, routing, antenna,
-grid, drc and lvs on each (`signoff run signoff/eq4.toml -D run=NAME`). signoff's utilisation_pct, cells and taps
-over the core, is 35.3 percent in the first and 93.2 percent in the second, the highest measured with every port
-diode in place (runs of the body-pin change, 2026-12-20). Cores of 51, 50, 49 and 48 sites (85.9 to 91.3 percent)
-passed the same checks; 46 and 45 sites (93.9 and 94.7 percent) also passed but left one and two ports without a
-diode. The 93 percent core holds no decap_4, so it cannot serve as the library's routed block.
+core of five rows of 48 sites (tests/cases/eq4_util91), fails if a port gets no diode, and runs signoff's block
+checks placement, routing, antenna, grid, drc and lvs on each (`signoff run signoff/eq4.toml -D run=NAME`).
+signoff's utilisation_pct, cells and taps over the core, is 35.3 percent in the first and 91.2 percent in the
+second. The highest measured with every port diode in place is 93.2 percent, five rows of 47 sites, in the run of
+the adopted row template (2026-12-20); in an earlier run of the same core with nor2_1's old Liberty one port was
+left without a diode, which is why the committed case keeps a site of room. Cores of 46 and 45 sites (93.9 and 94.7
+percent) routed clean but left one and two ports without a diode. A core this full holds few or no decap_4, so it
+cannot serve as the library's routed block.
 
 signoff's routed check reads build/block/$block, where block is eq4 in the [vars] of signoff/elkora.toml, and
 `signoff run signoff/elkora.toml -D block=NAME --only routed` checks another block. The check wants every cell of

@@ -96,3 +96,11 @@ spare_1) therefore gets the kit's body pins VPB (n-well) and VNB (substrate).
 - A block-kind configuration of the comparator (kit sky130hd, a [platform] of our technology and cell LEF, GDS
   and CDL, our Liberty under [[corner]]) checks lvs, antenna, placement, routing and grid on build/block/eq4, and
   on two dense runs of the comparator in `make dense`.
+
+## Row template (built)
+
+The study of the row's n/p split (the note Row template) kept the plan's bands: a lowered n-well edge, a tap drawn
+inside its row and both together met no more of the rows against the kit, because the kit's energy rows stop every
+p device near 1.5 to 1.6 um. What changed with it is below the template: a diffusion row ends 0.265 um past its last
+gate (licon.5a along the row), an uncontacted series node is 0.25 um with the poly bridging gates that no longer line
+up, nor2_1 is 0.75 and 1.49 um, and every signal pin of a cell of three or more sites holds two access points.

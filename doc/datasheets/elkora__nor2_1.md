@@ -13,8 +13,8 @@ Y = !(A | B): two n devices in parallel, two p devices in series with no contact
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
 |---|---|---|---|---|---|
-| A | input | li1 | 4.157 | 4.080 | 4.248 |
-| B | input | li1 | 4.559 | 4.474 | 4.656 |
+| A | input | li1 | 4.203 | 4.125 | 4.296 |
+| B | input | li1 | 4.608 | 4.521 | 4.706 |
 | Y | output | li1 | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a |
@@ -27,14 +27,14 @@ At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the V
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 266.6 | 165.9 | 270.2 | 139.3 | 58.29 | -2.784 |
-| A to Y | ss_100C_3v00 | 357.3 | 214.0 | 371.2 | 182.0 | 48.02 | -1.652 |
-| A to Y | ff_n40C_3v60 | 202.4 | 132.3 | 200.1 | 118.8 | 72.48 | -2.359 |
-| B to Y | tt_025C_3v30 | 262.5 | 151.4 | 270.0 | 124.7 | 43.83 | -5.920 |
-| B to Y | ss_100C_3v00 | 341.0 | 196.0 | 371.0 | 159.8 | 35.67 | -4.639 |
-| B to Y | ff_n40C_3v60 | 208.5 | 119.5 | 201.2 | 106.7 | 55.75 | -5.534 |
+| A to Y | tt_025C_3v30 | 265.9 | 163.4 | 268.9 | 137.1 | 58.78 | -2.785 |
+| A to Y | ss_100C_3v00 | 356.3 | 210.9 | 368.7 | 176.5 | 48.34 | -1.757 |
+| A to Y | ff_n40C_3v60 | 203.1 | 127.9 | 201.6 | 121.2 | 74.47 | -1.413 |
+| B to Y | tt_025C_3v30 | 261.8 | 149.1 | 268.8 | 122.8 | 44.24 | -5.936 |
+| B to Y | ss_100C_3v00 | 339.3 | 193.5 | 368.6 | 154.8 | 35.85 | -4.771 |
+| B to Y | ff_n40C_3v60 | 209.9 | 114.0 | 203.8 | 108.7 | 57.47 | -4.642 |
 
-Y drives at most 135.5 fF at tt_025C_3v30 and 97.01 fF at ss_100C_3v00 and 188.4 fF at ff_n40C_3v60 (max_capacitance).
+Y drives at most 136.5 fF at tt_025C_3v30 and 97.70 fF at ss_100C_3v00 and 189.7 fF at ff_n40C_3v60 (max_capacitance).
 
 ## Leakage
 
@@ -42,9 +42,9 @@ From VPWR, over the input states that the Liberty lists.
 
 | corner | states | least (pW) | mean (pW) | greatest (pW) |
 |---|---|---|---|---|
-| tt_025C_3v30 | 4 | 0.01366 | 5.896 | 23.50 |
-| ss_100C_3v00 | 4 | 0.6067 | 77.32 | 304.8 |
-| ff_n40C_3v60 | 4 | 0.01298 | 0.1955 | 0.7234 |
+| tt_025C_3v30 | 4 | 0.01401 | 5.941 | 23.68 |
+| ss_100C_3v00 | 4 | 0.6084 | 79.65 | 314.1 |
+| ff_n40C_3v60 | 4 | 0.01334 | 0.1953 | 0.7215 |
 
 ## Sources
 
