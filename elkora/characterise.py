@@ -7,13 +7,12 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import liberty, verilog
+from . import files, liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "elkora.limits.toml"
@@ -264,16 +263,7 @@ def finite(value):
 def corners(path=None):
     """The corners of the limits file by name, each with a process, a temperature in C and a supply in V."""
     path = Path(path or LIMITS)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharacteriseError(f"{path}: no such limits file") from None
-    except OSError as error:
-        raise CharacteriseError(f"{path}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise CharacteriseError(f"{path}: not text") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
+    data = files.toml(path, CharacteriseError, "limits file")
     entries = data.get("corner", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise CharacteriseError(f"{path}: corner is not an array of tables")

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
+from . import files
 from . import tech as technology
 
 DEFAULTS = {"nf": 1}
@@ -133,12 +134,7 @@ def read_device(tokens, where, tech):
 def read_schematic(path, tech=None):
     """The one subcircuit of a generic schematic; tech defaults to the project's technology file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NetlistError(f"{path}: no such schematic") from None
-    except OSError as error:
-        raise NetlistError(f"{path}: cannot be read ({error.strerror})") from None
+    text = files.text(path, NetlistError, "schematic")
     if tech is None:
         tech = technology.load()
 

@@ -4,7 +4,7 @@ import re
 import subprocess
 import sys
 
-from . import models
+from . import files, models
 from .characterise import (FAULT, ROOT, SPICEINIT, CharacteriseError, corners, model_lines, pdk_root,
                            subcircuit_ports)
 from .tech import TechError
@@ -29,14 +29,7 @@ class SpreadError(RuntimeError):
 def deck_text(bench, corner, netlists, root, mismatch=False):
     """A runnable deck from a bench: its title, the corner's models, temperature and supply, the extracted cells,
     the bench's body and a line that marks the end of the run."""
-    try:
-        lines = bench.read_text().splitlines()
-    except FileNotFoundError:
-        raise SpreadError(f"{bench}: no such bench") from None
-    except OSError as error:
-        raise SpreadError(f"{bench}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise SpreadError(f"{bench}: not text") from None
+    lines = files.text(bench, SpreadError, "bench").splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
     if len(lines) < 2 or lines[-1].strip().lower() != ".end":

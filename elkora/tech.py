@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
+from . import files
 from . import template as templates
 
 UM = 10000  # angstrom per um
@@ -181,12 +182,7 @@ class Tech:
 
 def load(path=None):
     path = Path(path) if path else DEFAULT
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TechError(f"{path}: no such technology file") from None
-    except OSError as error:
-        raise TechError(f"{path}: cannot be read ({error.strerror})") from None
+    text = files.text(path, TechError, "technology file")
     try:
         data = json.loads(text)
     except json.JSONDecodeError as error:

@@ -1,10 +1,10 @@
 """The 4.07 um row template, read from template/elkora_hv.toml, and the bands every cell carries."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import files
 from .geometry import Cell, GeometryError, Rect, um
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -163,14 +163,4 @@ class Template:
 
 def load(path=None):
     path = Path(path or DEFAULT)
-    try:
-        values = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: no such template file") from None
-    except OSError as error:
-        raise TemplateError(f"{path}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise TemplateError(f"{path}: not text") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not valid TOML ({error})") from None
-    return Template(checked(values, path), path)
+    return Template(checked(files.toml(path, TemplateError, "template file"), path), path)
