@@ -53,7 +53,7 @@ characterise: extract
 # BLOCK
 # OpenROAD-flow-scripts runs blocks/$(BLOCK) on our own platform, with every result in build/block/$(BLOCK).
 # BLOCK_STAGE stops the flow after one of its own targets (synth, floorplan, place, cts, route), and CORNER on the
-# command line times the block at another corner of views/lib.
+# command line synthesises the block at another corner of views/lib; it is repaired and timed at all three.
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK = eq4
 BLOCK_CONFIG = $(CURDIR)/blocks/$(BLOCK)/config.mk

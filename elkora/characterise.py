@@ -66,7 +66,7 @@ class Arc:
 
 # Tap, fill, decap and diode cells carry no logic and are kept out of synthesis and resizing. diode_2 is not
 # dont_use, because repair_antennas takes only an antenna cell that may be used; with no output, no mapper or
-# resizer can pick it. spare_1 is instantiated by hand and kept by set_dont_touch in the block, so synthesis must not
+# resizer can pick it. spare_1 is instantiated in a block's RTL and kept by set_dont_touch, so synthesis must not
 # pick it. The tie cell stays usable, because hilomap places it and repair_tie_fanout copies it.
 CELLS = (
     Cell("elkora__tap_1", flags=("dont_touch", "dont_use"), bodies=False),

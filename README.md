@@ -109,9 +109,10 @@ written from tech/sky130A.json, and a cell LEF that `make` merges from views/lef
 Tracks come from the template (0.48 um across, 0.37 um up on met1), pdn.tcl draws met1 rails on the rows and at
 least one VPWR and one VGND met4 strap pair, and tapcell.tcl places elkora__tap_1 at the distance that
 `python -m elkora.taps` derives from the latch-up rules LU.2 and LU.3 and from tapcell's own pattern. Parasitics are
-the kit's RC figures, and the KLayout technology is the kit's. The flow synthesises, repairs and times a block with
-the Liberty of CORNER, which is tt_025C_3v30 unless set (`make block CORNER=ss_100C_3v00`). A corner with no
-Liberty in views/lib stops the flow at once.
+the kit's RC figures, and the KLayout technology is the kit's. The flow synthesises a block with the Liberty of
+CORNER, which is tt_025C_3v30 unless set (`make block CORNER=ss_100C_3v00`), and places, repairs and times it at
+every corner of CORNERS, tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 unless set. A corner with no Liberty in
+views/lib stops the flow at once.
 
 `make block BLOCK=NAME` runs the flow on blocks/NAME and leaves every result in build/block/NAME, 6_final.odb and
 6_final.gds among them. A run at another corner replaces the block's results. BLOCK is eq4 unless set, a 4-bit
