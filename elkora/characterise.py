@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import json
-import math
 import os
 import re
 import subprocess
@@ -13,6 +12,7 @@ from itertools import product
 from pathlib import Path
 
 from . import files, liberty, verilog
+from .tech import is_number
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "elkora.limits.toml"
@@ -256,10 +256,6 @@ def worst(by_state):
 
 # DECK
 
-def finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def corners(path=None):
     """The corners of the limits file by name, each with a process, a temperature in C and a supply in V."""
     path = Path(path or LIMITS)
@@ -280,9 +276,9 @@ def corners(path=None):
         process, temp, vdd = corner["process"], corner["temp"], corner["vdd"]
         if not isinstance(process, str) or not process:
             raise CharacteriseError(f"{path}: corner {name} has process {process!r}, not a name")
-        if not finite(temp):
+        if not is_number(temp):
             raise CharacteriseError(f"{path}: corner {name} has temp {temp!r}, not a number")
-        if not finite(vdd) or vdd <= 0:
+        if not is_number(vdd) or vdd <= 0:
             raise CharacteriseError(f"{path}: corner {name} has vdd {vdd!r}, not a positive voltage")
         found[name] = corner
     if not found:

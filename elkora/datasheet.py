@@ -334,7 +334,7 @@ def read_junction(sources, name, corner, pin):
     biases = result.get("junction", {}).get(pin) if isinstance(result.get("junction"), dict) else None
     values = [biases.get(bias) if isinstance(biases, dict) else None for bias in BIASES]
     for bias, value in zip(BIASES, values):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not techfile.is_number(value) or value <= 0:
             raise DatasheetError(f"{relative(path)} is garbled: junction {pin} {bias} is {value!r}, not a "
                                  "capacitance in pF")
     return tuple(values)

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from .geometry import UM, Rect, to_um
+from .tech import is_number
 
 KIT_NAMES = {"M1": "li1", "M2": "met1", "M3": "met2", "M4": "met3", "M5": "met4",
              "VIA1": "mcon", "VIA2": "via", "VIA3": "via2", "VIA4": "via3", "NW": "nwell", "PW": "pwell"}
@@ -167,14 +168,14 @@ def antenna_lines(tech, name):
     points = entry.get(key)
     if (not isinstance(points, list) or len(points) < 2 or
             not all(isinstance(point, list) and len(point) == 2 and
-                    all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in point)
+                    all(is_number(value) for value in point)
                     for point in points) or
             [x for x, _ in points] != sorted(x for x, _ in points)):
         raise LefError(f"rules.ANTENNA.{name}.{key} is no list of [area, ratio] points in rising order")
     if name.startswith("VIA"):
         return [f"  ANTENNADIFFAREARATIO {pwl(points)} ;"]
     thickness = entry.get("thickness")
-    if isinstance(thickness, bool) or not isinstance(thickness, (int, float)) or thickness <= 0:
+    if not is_number(thickness) or thickness <= 0:
         raise LefError(f"rules.ANTENNA.{name}.thickness is {thickness!r}, not a positive length")
     if rules.get("model") != "OXIDE1":
         raise LefError(f"rules.ANTENNA.model is {rules.get('model')!r}, not the kit's OXIDE1")

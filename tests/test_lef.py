@@ -30,12 +30,16 @@ def cells(real, rows):
     return {name: build.generator(name)(real, rows) for name in build.cell_names()}
 
 
-def tech_with_pinlayer(tmp_path, layer):
+def tech_with(tmp_path, change):
     data = json.loads(tech.DEFAULT.read_text())
-    data["rules"]["ROUTE"]["pinlayer"] = layer
+    change(data)
     path = tmp_path / "sky130A.json"
     path.write_text(json.dumps(data, indent=1))
     return tech.load(path)
+
+
+def tech_with_pinlayer(tmp_path, layer):
+    return tech_with(tmp_path, lambda data: data["rules"]["ROUTE"].update(pinlayer=layer))
 
 
 def angstrom(text):
@@ -348,14 +352,6 @@ OUR_LAYERS = ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met
 def kit_rules():
     path = KIT_TLEF
     return lef.antenna_rules(path.read_text(), path)
-
-
-def tech_with(tmp_path, change):
-    data = json.loads(tech.DEFAULT.read_text())
-    change(data)
-    path = tmp_path / "sky130A.json"
-    path.write_text(json.dumps(data, indent=1))
-    return tech.load(path)
 
 
 def test_written_antenna_rules_equal_the_kit_technology_lef(real, rows):
