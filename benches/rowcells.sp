@@ -1,11 +1,11 @@
-Row cells: DC supply current of the tap, fill and decap cells at vdd, and the antenna diode both ways
+Row cells: DC supply current of tap, fill and decap cells, decap_4's supply capacitance and the antenna diode both ways
 * Each cell has a supply of its own, so the current of each source is that cell's alone.
 
 vtap tap_vpwr 0 {vdd}
 vfill1 fill1_vpwr 0 {vdd}
 vfill2 fill2_vpwr 0 {vdd}
 vfill4 fill4_vpwr 0 {vdd}
-vdecap decap_vpwr 0 {vdd}
+vdecap decap_vpwr 0 dc {vdd} ac 1
 xtap 0 tap_vpwr elkora__tap_1
 xfill1 0 fill1_vpwr elkora__fill_1
 xfill2 0 fill2_vpwr elkora__fill_2
@@ -32,5 +32,10 @@ let diode_reverse_pa = abs(i(vreverse)) * 1e12
 let diode_forward_v = -v(forward)
 print tap_current_pa fill_current_pa fill_2_current_pa fill_4_current_pa decap_current_pa
 print diode_reverse_pa diode_forward_v
+
+* DECAP capacitance seen by its own source at vdd
+ac lin 1 1meg 1meg
+let decap_supply_c_ff = abs(imag(i(vdecap))) / (2 * pi * 1meg) * 1e15
+print decap_supply_c_ff
 .endc
 .end
