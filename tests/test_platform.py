@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from elkora import build, template
+from elkora import build, platform, tech, template
+from elkora.platform import PlatformError
 
 ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = ROOT / "platform" / "elkora_hv"
@@ -89,6 +90,96 @@ def test_cells_can_sit_in_flipped_rows():
     for path in sorted((ROOT / "views" / "lef").glob(f"{PREFIX}*.lef")):
         symmetry = re.search(r"^\s*SYMMETRY\s+([^;]*);", path.read_text(), re.MULTILINE)
         assert symmetry and "X" in symmetry.group(1).split(), f"{path.name} cannot be flipped into an MX row"
+
+
+# GLOBAL ROUTE
+
+def fastroute_problems(tmp_path, config, *changes):
+    text = platform.FASTROUTE.read_text()
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "fastroute.tcl"
+    path.write_text(text)
+    route = platform.read_fastroute(path, config)
+    return platform.check_fastroute(route, config["MIN_ROUTING_LAYER"], config["MAX_ROUTING_LAYER"],
+                                    platform.routing_stack(tech.load()))
+
+
+def test_fastroute_routes_and_adjusts_the_layers_of_config(config):
+    assert (config["MIN_ROUTING_LAYER"], config["MAX_ROUTING_LAYER"]) == ("met1", "met4")
+    assert platform.routing_stack(tech.load()) == ["li1", "met1", "met2", "met3", "met4"]
+    route = platform.read_fastroute(platform.FASTROUTE, config)
+    assert route == (("met1", "met4"), ((("met1", "met4"), 0.2),))
+    assert platform.check_fastroute(route, "met1", "met4", platform.routing_stack(tech.load())) == []
+
+
+@pytest.mark.parametrize("command", ["set_routing_layers", "set_global_routing_layer_adjustment"])
+@pytest.mark.parametrize("end, layer, expected", [
+    ("MIN_ROUTING_LAYER", "li1", "li1-met4"),
+    ("MAX_ROUTING_LAYER", "met5", "met1-met5"),
+])
+def test_fastroute_one_layer_past_either_end_fails(tmp_path, config, command, end, layer, expected):
+    line = next(line for line in platform.FASTROUTE.read_text().splitlines() if line.startswith(command))
+    problems = fastroute_problems(tmp_path, config, (line, line.replace(f"$::env({end})", layer)))
+    what = "signal layers" if command == "set_routing_layers" else "adjustment on"
+    assert problems == [f"{what} {expected}, but config.mk sets met1-met4"]
+
+
+def test_fastroute_upside_down_range_fails(tmp_path, config):
+    problems = fastroute_problems(tmp_path, config, (
+        "-signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)",
+        "-signal $::env(MAX_ROUTING_LAYER)-$::env(MIN_ROUTING_LAYER)"))
+    assert problems == ["signal layers met4-met1, but config.mk sets met1-met4"]
+
+
+@pytest.mark.parametrize("value, passes", [("0", True), ("0.99", True), ("-0.01", False), ("1", False)])
+def test_fastroute_adjustment_is_at_least_0_and_under_1(tmp_path, config, value, passes):
+    problems = fastroute_problems(tmp_path, config, ("MAX_ROUTING_LAYER) 0.2", f"MAX_ROUTING_LAYER) {value}"))
+    assert problems == ([] if passes else [f"adjustment {float(value):g} on met1-met4 is not at least 0 and under 1"])
+
+
+def test_fastroute_without_adjustment_fails(tmp_path, config):
+    line = next(line for line in platform.FASTROUTE.read_text().splitlines()
+                if line.startswith("set_global_routing_layer_adjustment"))
+    assert fastroute_problems(tmp_path, config, (line + "\n", "")) == ["no layer adjustment"]
+
+
+@pytest.mark.parametrize("bottom, top, problem", [
+    ("li1", "met5", "config.mk's routing layer met5 is not one of li1 met1 met2 met3 met4"),
+    ("met4", "met1", "config.mk's routing layers met4 and met1 are upside down"),
+])
+def test_config_routing_layers_outside_the_stack_fail(config, bottom, top, problem):
+    route = platform.read_fastroute(platform.FASTROUTE, {**config, "MIN_ROUTING_LAYER": bottom,
+                                                         "MAX_ROUTING_LAYER": top})
+    assert problem in platform.check_fastroute(route, bottom, top, platform.routing_stack(tech.load()))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("$::env(MAX_ROUTING_LAYER) 0.2", "$::env(MAX_ROUTING_LAYER) high"), "high is not a number"),
+    (("$::env(MAX_ROUTING_LAYER) 0.2", "$::env(TOP_LAYER) 0.2"), "nothing sets TOP_LAYER"),
+    (("set_routing_layers -signal", "set_routing_layers -clock"), "not read: set_routing_layers -clock"),
+    (("set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)", "set_routing_layers"),
+     "not read: set_routing_layers"),
+    (("set_routing_layers -signal", "set_routing_layers -signal met1-met4\nset_routing_layers -signal"),
+     "a second set_routing_layers -signal"),
+    (("-signal $::env(MIN_ROUTING_LAYER)-", "-signal $::env(MIN_ROUTING_LAYER)--"), "not a layer or a range of two"),
+])
+def test_garbled_fastroute_fails(tmp_path, config, change, message):
+    with pytest.raises(PlatformError, match=re.escape(message)):
+        fastroute_problems(tmp_path, config, change)
+
+
+def test_fastroute_without_signal_layers_fails(tmp_path, config):
+    path = tmp_path / "fastroute.tcl"
+    path.write_text("set_global_routing_layer_adjustment met1-met4 0.2\n")
+    with pytest.raises(PlatformError, match="no set_routing_layers -signal"):
+        platform.read_fastroute(path, config)
+
+
+def test_missing_fastroute_fails(tmp_path, config):
+    with pytest.raises(PlatformError, match="no such global-route script"):
+        platform.read_fastroute(tmp_path / "fastroute.tcl", config)
 
 
 def run_flow(tmp_path, config, stage, *overrides):
