@@ -112,7 +112,9 @@ least one VPWR and one VGND met4 strap pair, and tapcell.tcl places elkora__tap_
 the kit's RC figures, and the KLayout technology is the kit's. The flow synthesises a block with the Liberty of
 CORNER, which is tt_025C_3v30 unless set (`make block CORNER=ss_100C_3v00`), and places, repairs and times it at
 every corner of CORNERS, tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 unless set. A corner with no Liberty in
-views/lib stops the flow at once.
+views/lib stops the flow at once. tests/test_layer_map.py holds every line of the GDS layer map elkora_hv.map to the
+technology file's numbers and datatypes for drawing, pins and cuts, and its NAME lines to the kit's text datatype,
+which the technology file does not carry.
 
 `make block BLOCK=NAME` runs the flow on blocks/NAME and leaves every result in build/block/NAME, 6_final.odb and
 6_final.gds among them. A run at another corner replaces the block's results. BLOCK is eq4 unless set, a 4-bit
@@ -180,7 +182,8 @@ benches/spread.sp measures the inv_1 switching threshold, the tie outputs' offse
 or fed, and the decap_4 capacitance at 3.3 V, in one ngspice session a corner. The whole sign-off runs it at tt and
 ss, with 30 mismatch samples at tt. `make corners`, a step of `make test`, runs the same rows at ff_n40C_3v60,
 sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. The note Spread and mismatch, in doc, gives the
-figures and the hand calculations they were compared with. `python3 -m elkora.models check` fails when the installed models give a
+figures and the hand calculations they were compared with. Our own rows in signoff/elkora.toml hold both tie
+offsets at zero or above, because the locked rows bound them from above only. `python3 -m elkora.models check` fails when the installed models give a
 transistor of the device map no mismatch term, which would leave the mismatch rows measuring nothing.
 
 ## Sign-off
