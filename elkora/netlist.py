@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -196,32 +197,50 @@ def render(subckt, tech):
     return "\n".join(lines) + "\n"
 
 
-def render_file(cell_name, tech, root="."):
+def rendered(cell_name, tech, root="."):
+    """The CDL view's path, named after the subcircuit as the build names it, and its text."""
     root = Path(root)
     source = Path("cells") / cell_name / f"{cell_name}.sp"
     subckt = read_schematic(root / source, tech)
     subckt.source = source.as_posix()
-    target = root / "views" / "cdl" / f"{cell_name}.cdl"
-    text = render(subckt, tech)
+    return root / "views" / "cdl" / f"{subckt.name}.cdl", render(subckt, tech)
+
+
+def write(target, text):
+    """Writes beside the target and renames, so a failed write leaves no partial view."""
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
+    partial = target.with_name(f".{target.name}.partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, target)
+    finally:
+        partial.unlink(missing_ok=True)
     return target
+
+
+def render_file(cell_name, tech, root="."):
+    return write(*rendered(cell_name, tech, root))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elkora.netlist",
-                                     description="render cells/NAME/NAME.sp into views/cdl/NAME.cdl")
+                                     description="render cells/NAME/NAME.sp into views/cdl as its subcircuit's CDL")
     parser.add_argument("cells", nargs="+", metavar="NAME")
     parser.add_argument("--root", default=".", help="repository root (default: the current folder)")
     parser.add_argument("--tech", default=None, help="technology file (default: tech/sky130A.json)")
     arguments = parser.parse_args(argv)
 
+    # Every cell is rendered before any is written, so a failing cell leaves views/cdl as it was.
     try:
         tech = technology.load(arguments.tech)
-        for name in arguments.cells:
-            print(render_file(name, tech, arguments.root))
+        views = [rendered(name, tech, arguments.root) for name in arguments.cells]
+        for target, text in views:
+            print(write(target, text))
     except (NetlistError, technology.TechError) as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"netlist: {error.filename}: cannot be written ({error.strerror})", file=sys.stderr)
         return 1
     return 0
 

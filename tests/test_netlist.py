@@ -71,3 +71,51 @@ def test_render_file_writes_the_cdl_view(tmp_path, real):
     assert "cells/inv_hv/inv_hv.sp" in first and "elkora.netlist" in first
     assert netlist.main(["--root", str(tmp_path), "inv_hv"]) == 0
     assert netlist.main(["--root", str(tmp_path), "absent"]) == 1
+
+
+# NOTHING WRITTEN FOR A FAILING RUN
+
+def cells_folder(tmp_path, **schematics):
+    for name, text in schematics.items():
+        (tmp_path / "cells" / name).mkdir(parents=True)
+        (tmp_path / "cells" / name / f"{name}.sp").write_text(text)
+    return tmp_path
+
+
+def one_line(capsys):
+    captured = capsys.readouterr()
+    lines = captured.err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("netlist: "), lines
+    return lines[0]
+
+
+def test_run_failing_on_a_later_cell_writes_nothing(tmp_path, capsys):
+    short = CASE.read_text().replace("w=0.75 l=0.5", "w=0.75 l=0.495").replace("inv_hv", "inv_short")
+    root = cells_folder(tmp_path, inv_hv=CASE.read_text(), inv_short=short)
+    assert netlist.main(["--root", str(root), "inv_hv", "inv_short"]) == 1
+    assert "XM1 has l=0.495 um, under the least length" in one_line(capsys)
+    assert not (root / "views").exists()
+    assert netlist.main(["--root", str(root), "inv_hv", "absent"]) == 1
+    assert "absent.sp: no such schematic" in one_line(capsys)
+    assert not (root / "views").exists()
+
+
+def test_run_at_the_least_length_writes_every_cell(tmp_path, capsys):
+    least = CASE.read_text().replace("inv_hv", "inv_least")
+    root = cells_folder(tmp_path, inv_hv=CASE.read_text(), inv_least=least)
+    assert netlist.main(["--root", str(root), "inv_hv", "inv_least"]) == 0
+    assert sorted(path.name for path in (root / "views" / "cdl").iterdir()) == ["inv_hv.cdl", "inv_least.cdl"]
+
+
+def test_view_is_named_after_the_subcircuit(tmp_path, real):
+    root = cells_folder(tmp_path, inv_1=CASE.read_text().replace("inv_hv", "elkora__inv_1"))
+    assert netlist.render_file("inv_1", real, root) == root / "views" / "cdl" / "elkora__inv_1.cdl"
+    assert sorted(path.name for path in (root / "views" / "cdl").iterdir()) == ["elkora__inv_1.cdl"]
+
+
+def test_unwritable_view_is_refused_in_one_line(tmp_path, capsys):
+    root = cells_folder(tmp_path, inv_hv=CASE.read_text())
+    (root / "views").mkdir()
+    (root / "views" / "cdl").write_text("a file where the folder goes\n")
+    assert netlist.main(["--root", str(root), "inv_hv"]) == 1
+    assert "views/cdl: cannot be written" in one_line(capsys)
