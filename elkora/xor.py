@@ -34,10 +34,15 @@ def magic_gds(mag, out):
     script = f"addpath {mag.parent}\nload {mag.stem}\ngds write {out}\nquit -noprompt\n"
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "write.tcl").write_text(script)
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "write.tcl"], cwd=folder,
-                              capture_output=True, text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+        try:
+            done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "write.tcl"],
+                                  cwd=folder, capture_output=True, text=True, timeout=TIMEOUT,
+                                  stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise XorError(f"Magic wrote no GDS for {mag} within {TIMEOUT} s") from None
     if not out.is_file():
-        raise XorError(f"Magic wrote no GDS for {mag} (exit {done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        raise XorError(f"Magic wrote no GDS for {mag} (exit {done.returncode})" + (f": {said[-1]}" if said else ""))
     return out
 
 
@@ -100,7 +105,7 @@ def main(argv=None):
     try:
         lines = check(names)
     except XorError as error:
-        print(f"xor: {error}")
+        print(f"xor: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines) or f"xor: {len(names)} cells, every layer equal")
     return 1 if lines else 0

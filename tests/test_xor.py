@@ -101,3 +101,42 @@ def test_missing_magic_is_refused(built, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(XorError, match="magic is not on PATH"):
         xor.magic_gds(built / "views" / "mag" / "elkora__inv_1.mag", tmp_path / "inv.gds")
+
+
+# ERRORS ON STDERR
+
+def test_error_goes_to_stderr_in_one_line(capsys):
+    assert xor.main(["nothing_1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"xor: no layout {build.ROOT / 'views' / 'mag' / 'nothing_1.mag'}\n"
+
+
+def test_clean_cell_reports_on_stdout(built, capsys):
+    assert xor.main(["elkora__inv_1"]) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "xor: 1 cells, every layer equal\n" and captured.err == ""
+
+
+def fake_magic(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    magic = folder / "magic"
+    magic.write_text(f"#!/bin/sh\n{body}\n")
+    magic.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+
+def test_magic_writing_nothing_is_refused_in_one_line(built, tmp_path, monkeypatch, capsys):
+    fake_magic(tmp_path, monkeypatch, "echo 'Loading cell'\necho 'Error: no such tech' >&2\nexit 3")
+    assert xor.main(["elkora__inv_1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.endswith("(exit 3): Error: no such tech\n") and len(captured.err.splitlines()) == 1
+
+
+def test_magic_past_its_time_is_refused(built, tmp_path, monkeypatch, capsys):
+    fake_magic(tmp_path, monkeypatch, "exec sleep 5")
+    monkeypatch.setattr(xor, "TIMEOUT", 0.5)
+    assert xor.main(["elkora__inv_1"]) == 1
+    assert capsys.readouterr().err.endswith("elkora__inv_1.mag within 0.5 s\n")
