@@ -67,13 +67,19 @@ $(MERGED_LEF): $(wildcard views/lef/elkora__*.lef)
 	mkdir -p $(@D)
 	{ sed -n '1,3p' $<; for lef in $^; do sed '1,/^$$/d; /^END LIBRARY/d' $$lef; done; echo "END LIBRARY"; } > $@
 
-block: cells
+block: blockinputs cells
 	$(MAKE) --no-print-directory flow
 	test -f $(BLOCK_DIR)/6_final.odb && test -f $(BLOCK_DIR)/6_final.gds
 
+# The block's config and the kit are checked before the cells are built, so a missing one stops make in one line.
+.PHONY: blockinputs
+blockinputs:
+	$(if $(wildcard $(BLOCK_CONFIG)),,$(error no block $(BLOCK): $(BLOCK_CONFIG) is missing))
+	$(if $(PDK_ROOT),,$(error PDK_ROOT is not set))
+	$(if $(wildcard $(PDK_ROOT)/sky130A/libs.tech),,$(error no sky130A kit under PDK_ROOT ($(PDK_ROOT))))
+
 # KLayout and Yosys keep their state in HOME unless told otherwise, so the flow gets its own under BLOCK_DIR.
-flow: $(MERGED_LEF)
-	test -f $(BLOCK_CONFIG)
+flow: blockinputs $(MERGED_LEF)
 	rm -rf $(BLOCK_DIR)
 	time KLAYOUT_HOME=$(abspath $(BLOCK_DIR))/klayout XDG_STATE_HOME=$(abspath $(BLOCK_DIR))/state \
 		$(MAKE) --no-print-directory --file=$(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \

@@ -142,3 +142,34 @@ def test_antenna_repair_places_diodes_where_the_rules_are_tight(tmp_path):
     assert re.findall(r"Antenna cell\s+(\d+)", output)[-1] == str(8 + inserted)
     # The last check_antennas, after detailed routing, finds no net broken.
     assert re.findall(r"ANT-0002\] Found (\d+) net violations", output)[-1] == "0"
+
+
+# BLOCK INPUTS
+
+def make_block(*settings, environment=None):
+    return subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "block", *settings],
+                          env=environment or os.environ, capture_output=True, text=True)
+
+
+def without_pdk_root():
+    return {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+
+
+@pytest.mark.parametrize("settings, environment, message", [
+    (["BLOCK=nosuch"], None, f"no block nosuch: {ROOT}/blocks/nosuch/config.mk is missing"),
+    ([], without_pdk_root(), "PDK_ROOT is not set"),
+    (["PDK_ROOT="], None, "PDK_ROOT is not set"),
+    (["PDK_ROOT=/nokit"], None, "no sky130A kit under PDK_ROOT (/nokit)"),
+], ids=["block", "pdk_root_unset", "pdk_root_empty", "pdk_root_without_kit"])
+def test_block_refuses_before_anything_is_built(settings, environment, message):
+    done = make_block(*settings, environment=environment)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].endswith(f"*** {message}.  Stop."), lines
+
+
+def test_block_inputs_of_the_comparator_pass():
+    done = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "blockinputs"], capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stderr
