@@ -33,11 +33,11 @@ $(VENV)/installed: pyproject.toml
 cells: install
 	time $(PYTHON) -m elkora.build
 
-# Extraction matches build/gds against the committed CDL, so layout views are copied before characterising.
+# Extraction matches build/gds against the CDL just built, and views/ is written only once every step has passed.
 views: cells
+	time $(SIGNOFF) extract signoff/elkora.toml -D cdl=build/views/cdl
+	time $(PYTHON) -m elkora.characterise
 	mkdir -p views
-	cp -r build/views/. views/
-	$(MAKE) characterise
 	cp -r build/views/. views/
 
 xor: cells

@@ -107,6 +107,7 @@ def main(argv=None):
     # Generators report a layout they cannot draw as a ValueError, as do the geometry, template and LEF code.
     try:
         tech, template = techfile.load(args.tech), templates.load(args.template)
+        techfile.require(args.tech, args.template)
         cells = build(args.cells or cell_names(ROOT), tech, template, args.views, args.gds)
     except (BuildError, techfile.TechError, NetlistError, ValueError, OSError) as error:
         print(f"build: {error}", file=sys.stderr)

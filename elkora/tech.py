@@ -198,12 +198,15 @@ def load(path=None):
 # KIT TECH FILE
 
 def kit_name():
-    return os.environ.get("PDK", "sky130A")
+    return os.environ.get("PDK") or "sky130A"
 
 
 def kit_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TechError("PDK_ROOT is not set")
     pdk = kit_name()
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / pdk / "libs.tech" / "magic" / f"{pdk}.tech"
+    return Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.tech"
 
 
 class CifLayer(NamedTuple):
@@ -684,10 +687,10 @@ def check_template(tech, template):
     return problems
 
 
-def check_kit_name(tech):
+def check_kit_name(tech, kit):
     techlib = tech.technology.get("techlib")
     if techlib != kit_name():
-        return [f"techlib is {techlib!r}, but the kit compared with is {kit_name()} ({kit_path()})"]
+        return [f"techlib is {techlib!r}, but the kit compared with is {kit_name()} ({kit})"]
     return []
 
 
@@ -701,7 +704,8 @@ def check_grid(tech, kit):
 
 def check(path=None, kit=None, template=None):
     """Problems of the technology file against the installed kit and the row template, one string each; empty
-    when it passes."""
+    when it passes. Raises TechError when no kit is given and PDK_ROOT is not set."""
+    kit = Path(kit) if kit else kit_path()
     try:
         tech = load(path)
     except TechError as error:
@@ -711,7 +715,7 @@ def check(path=None, kit=None, template=None):
         problems.append(f"version is {tech.version}, not 2")
     if tech.gamma != 100:
         problems.append(f"gamma is {tech.gamma}, not 100 (angstrom per rule unit)")
-    problems += check_kit_name(tech)
+    problems += check_kit_name(tech, kit)
     problems += check_links(tech)
     problems += check_route(tech)
     try:
@@ -721,7 +725,7 @@ def check(path=None, kit=None, template=None):
     else:
         problems += check_template(tech, rows)
     try:
-        reference = Kit(kit or kit_path())
+        reference = Kit(kit)
     except TechError as error:
         problems.append(f"{error}, so the file cannot be compared with the kit")
     else:
@@ -729,6 +733,18 @@ def check(path=None, kit=None, template=None):
         problems += check_gds(tech, reference)
         problems += check_rules(tech, reference)
     return [problem if problem.startswith(str(tech.path)) else f"{tech.path}: {problem}" for problem in problems]
+
+
+def require(path=None, template=None, shown=3):
+    """Raises TechError when check refuses the file, giving the first few of its problems in one line."""
+    problems = check(path, template=template)
+    if problems:
+        prefix = f"{Path(path) if path else DEFAULT}: "
+        reasons = [problem.removeprefix(prefix) for problem in problems]
+        line = prefix + "; ".join(reasons[:shown])
+        if len(reasons) > shown:
+            line += f"; and {len(reasons) - shown} more, which python -m elkora.tech check lists"
+        raise TechError(line)
 
 
 def main(argv=None):
@@ -741,16 +757,17 @@ def main(argv=None):
 
     path = arguments.path or DEFAULT
     try:
+        kit = kit_path()
         load(path)
     except TechError as error:
         print(f"tech: {error}", file=sys.stderr)
         return 1
-    problems = check(path)
+    problems = check(path, kit)
     for problem in problems:
         print(problem)
     if problems:
         return 1
-    print(f"{path}: ok against {kit_path()}")
+    print(f"{path}: ok against {kit}")
     return 0
 
 

@@ -72,6 +72,21 @@ def checked(values, path):
     return values
 
 
+# Every band a cell carries, by the keys of its lower and upper edge
+BANDS = (
+    (("nwell", "bottom"), ("nwell", "top")),
+    (("hvi", "bottom"), ("hvi", "top")),
+    (("hvntm", "bottom"), ("hvntm", "top")),
+    (("implant", "nsdm_bottom"), ("nwell", "bottom")),
+    (("nwell", "bottom"), ("implant", "psdm_top")),
+    (("implant", "edge_psdm_bottom"), ("implant", "nsdm_bottom")),
+    (("implant", "psdm_top"), ("implant", "edge_nsdm_top")),
+    (("diffusion", "n_bottom"), ("diffusion", "n_top")),
+    (("diffusion", "p_bottom"), ("diffusion", "p_top")),
+    (("nwell", "bottom"), ("site", "height")),
+)
+
+
 @dataclass(frozen=True)
 class Template:
     values: dict
@@ -116,8 +131,15 @@ class Template:
     def p_band(self):
         return self.a("diffusion", "p_bottom"), self.a("diffusion", "p_top")
 
+    def check_bands(self, name):
+        for low, high in BANDS:
+            if self.a(*low) > self.a(*high):
+                raise TemplateError(f"{self.path}: {name}: {'.'.join(low)} at {self.get(*low):g} um lies above "
+                                    f"{'.'.join(high)} at {self.get(*high):g} um")
+
     def new_cell(self, name, sites, tech, implants=True):
         """An empty cell of that many sites with rails, straps, wells, thick oxide and implant bands."""
+        self.check_bands(name)
         width, height = sites * self.site, self.height
         cell = Cell(name, width, height)
         cell.properties.update({"LEFclass": "CORE", "LEFsite": self.site_name, "LEFsymmetry": "X Y"})

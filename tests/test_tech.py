@@ -1,4 +1,5 @@
 import json
+import os
 import re
 import subprocess
 import sys
@@ -260,3 +261,32 @@ def test_broken_template_fails_the_check(tmp_path):
     path.write_text("[site\n")
     problems = tech.check(template=path)
     assert len(problems) == 1 and "ROUTE and CELL cannot be compared with the template" in problems[0]
+
+
+# KIT NOT NAMED
+
+@pytest.mark.parametrize("root", [None, ""], ids=["unset", "empty"])
+def test_check_without_pdk_root_is_refused_in_one_line(monkeypatch, capsys, root):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT")
+    else:
+        monkeypatch.setenv("PDK_ROOT", root)
+    with pytest.raises(TechError, match="PDK_ROOT is not set"):
+        tech.check()
+    assert tech.main(["check"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err == "tech: PDK_ROOT is not set\n"
+
+
+def test_check_without_pdk_root_runs_as_module_without_a_traceback():
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, "-m", "elkora.tech", "check"], env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 1
+    assert done.stdout == "" and done.stderr == "tech: PDK_ROOT is not set\n"
+
+
+def test_check_with_a_kit_given_needs_no_pdk_root(monkeypatch):
+    kit = tech.kit_path()
+    monkeypatch.delenv("PDK_ROOT")
+    assert tech.check(kit=kit) == []
