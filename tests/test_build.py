@@ -261,7 +261,8 @@ def test_fault_script_draws_a_file_the_build_refuses(tmp_path):
 
 # MAKE VIEWS
 # Extraction and characterisation are stood in for by scripts that pass or fail on demand; the layout step is the
-# real build of a copy of the project.
+# real build of a copy of the project. The stand-in Python refuses pip, because an install target run in the copy
+# would point the test's own venv at the copy.
 
 FAKE_SIGNOFF = """#!/bin/sh
 echo "$@" > extract.args
@@ -270,6 +271,10 @@ exit $EXTRACT_EXIT
 """
 
 FAKE_PYTHON = """#!/bin/sh
+if [ "$1 $2" = "-m pip" ]; then
+    echo "no pip in this test" >&2
+    exit 1
+fi
 if [ "$1 $2" = "-m elkora.characterise" ]; then
     mkdir -p build/views/lib && echo "library (elkora__tt_025C_3v30) {}" > build/views/lib/elkora__tt_025C_3v30.lib
     exit $CHARACTERISE_EXIT
@@ -298,7 +303,7 @@ def project(tmp_path):
 def make_views(project, extract, characterise):
     tools = project.parent
     signoff = script(tools / "signoff", FAKE_SIGNOFF)
-    python = script(tools / "python3", FAKE_PYTHON.replace("PYTHON", sys.executable, 1))
+    python = script(tools / "python3", FAKE_PYTHON.replace("exec PYTHON", f"exec {sys.executable}"))
     environment = {**os.environ, "EXTRACT_EXIT": str(extract), "CHARACTERISE_EXIT": str(characterise)}
     return subprocess.run(["make", "--no-print-directory", "-C", str(project), "-o", "install", "views",
                            f"SIGNOFF={signoff}", f"PYTHON={python}"], env=environment, capture_output=True, text=True)
