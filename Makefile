@@ -92,6 +92,28 @@ dense: cells $(MERGED_LEF)
 		$(SIGNOFF) run signoff/eq4.toml -D run=$$run --only placement,routing,antenna,grid,drc,lvs || exit 1; \
 	done
 
+# LIBRARY
+# The platform with every view beside its config.mk, in lef/, lib/, gds/ and so on as the flow's own platforms are
+# laid out, for a flow outside the repository to take through PLATFORM_DIR. It is assembled in a folder of its own
+# and moved into place, so a failed copy leaves no half library.
+LIBRARY_DIR = build/library/elkora_hv
+
+.PHONY: library
+
+library: cells $(MERGED_LEF)
+	rm -rf $(LIBRARY_DIR).new
+	mkdir -p $(addprefix $(LIBRARY_DIR).new/,lef lib gds mag cdl verilog)
+	cp -r platform/elkora_hv/. $(LIBRARY_DIR).new/
+	cp views/lef/*.lef views/lef/elkora_hv.tlef $(MERGED_LEF) $(LIBRARY_DIR).new/lef/
+	cp views/lib/elkora__*.lib $(LIBRARY_DIR).new/lib/
+	for lef in views/lef/elkora__*.lef; do cp build/gds/$$(basename $$lef .lef).gds $(LIBRARY_DIR).new/gds/ || exit 1; done
+	cp views/mag/elkora__*.mag $(LIBRARY_DIR).new/mag/
+	cp views/cdl/elkora__*.cdl $(LIBRARY_DIR).new/cdl/
+	cp views/verilog/elkora__*.v $(LIBRARY_DIR).new/verilog/
+	rm -rf $(LIBRARY_DIR)
+	mv $(LIBRARY_DIR).new $(LIBRARY_DIR)
+	@echo "library: $(LIBRARY_DIR), $$(ls $(LIBRARY_DIR)/gds | wc -l) cells"
+
 # TESTS AND SIGN-OFF
 pytest: characterise
 	time $(PYTHON) -m pytest -q

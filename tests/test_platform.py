@@ -16,11 +16,12 @@ PARITY4 = ROOT / "tests" / "cases" / "parity4" / "config.mk"
 
 
 def settings(path):
-    """{NAME: value} of the export lines of a config.mk, continuation lines joined."""
+    """{NAME: value} of the assignments of a config.mk, continuation lines joined. Where both branches of a
+    conditional set a name, the later one, the repository's views, is kept."""
     text = re.sub(r"\\\n", " ", path.read_text())
     found = {}
     for line in text.splitlines():
-        matched = re.match(r"\s*export\s+(\w+)\s*(\?=|\+=|:=|=)\s*(.*)$", line)
+        matched = re.match(r"\s*(?:export\s+)?(\w+)\s*(\?=|\+=|:=|=)\s*(.*)$", line)
         if matched:
             name, how, value = matched.groups()
             found[name] = f"{found.get(name, '')} {value}".strip() if how == "+=" else value.strip()
@@ -30,7 +31,12 @@ def settings(path):
 def expand(value, config):
     places = {"PLATFORM_DIR": str(PLATFORM), "ELKORA_HOME": str(ROOT), "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
               "ADDITIONAL_LIBS": "", "ADDITIONAL_GDS": "", "CORNER": config["CORNER"]}
-    value = re.sub(r"\$\((\w+)\)", lambda name: places.get(name.group(1), name.group(0)), value)
+
+    def lookup(name):
+        return places.get(name.group(1), config.get(name.group(1), name.group(0)))
+
+    for _ in range(4):
+        value = re.sub(r"\$\((\w+)\)", lookup, value)
     return re.sub(r"\$\(wildcard ([^)]*)\)", r"\1", value)
 
 

@@ -1,23 +1,37 @@
 # PROCESS AND LIBRARIES
 export PROCESS = 130
-export ELKORA_HOME ?= $(abspath $(PLATFORM_DIR)/../..)
 
-export TECH_LEF ?= $(ELKORA_HOME)/views/lef/elkora_hv.tlef
-export SC_LEF ?= $(ELKORA_HOME)/build/platform/elkora_hv/elkora_hv_merged.lef
+# A library folder from make library holds its views in lef/, lib/ and gds/ beside this file, as the flow's own
+# platforms do, and needs nothing else. In the repository the views are in views/ and the build.
+ifneq ($(wildcard $(PLATFORM_DIR)/lef/elkora_hv.tlef),)
+  ELKORA_LEF_DIR = $(PLATFORM_DIR)/lef
+  ELKORA_MERGED_LEF = $(PLATFORM_DIR)/lef/elkora_hv_merged.lef
+  ELKORA_LIB_DIR = $(PLATFORM_DIR)/lib
+  ELKORA_GDS_DIR = $(PLATFORM_DIR)/gds
+else
+  export ELKORA_HOME ?= $(abspath $(PLATFORM_DIR)/../..)
+  ELKORA_LEF_DIR = $(ELKORA_HOME)/views/lef
+  ELKORA_MERGED_LEF = $(ELKORA_HOME)/build/platform/elkora_hv/elkora_hv_merged.lef
+  ELKORA_LIB_DIR = $(ELKORA_HOME)/views/lib
+  ELKORA_GDS_DIR = $(ELKORA_HOME)/build/gds
+endif
+
+export TECH_LEF ?= $(ELKORA_LEF_DIR)/elkora_hv.tlef
+export SC_LEF ?= $(ELKORA_MERGED_LEF)
 
 # CORNER picks the Liberty that the flow synthesises with. Placement, repair and timing read every corner of
 # CORNERS, so that a block is repaired at the slow and the fast corner as well.
 export CORNER ?= tt_025C_3v30
 export CORNERS ?= tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60
-export LIB_FILES ?= $(ELKORA_HOME)/views/lib/elkora__$(CORNER).lib \
+export LIB_FILES ?= $(ELKORA_LIB_DIR)/elkora__$(CORNER).lib \
                     $(ADDITIONAL_LIBS)
 $(foreach corner,$(sort $(CORNER) $(CORNERS)),\
-  $(if $(wildcard $(ELKORA_HOME)/views/lib/elkora__$(corner).lib),,\
-    $(error no Liberty for corner $(corner) in $(ELKORA_HOME)/views/lib)))
+  $(if $(wildcard $(ELKORA_LIB_DIR)/elkora__$(corner).lib),,\
+    $(error no Liberty for corner $(corner) in $(ELKORA_LIB_DIR))))
 $(foreach corner,$(CORNERS),$(eval export $(shell echo $(corner) | tr a-z A-Z)_LIB_FILES ?= \
-  $(ELKORA_HOME)/views/lib/elkora__$(corner).lib $(ADDITIONAL_LIBS)))
+  $(ELKORA_LIB_DIR)/elkora__$(corner).lib $(ADDITIONAL_LIBS)))
 
-export GDS_FILES ?= $(wildcard $(ELKORA_HOME)/build/gds/elkora__*.gds) \
+export GDS_FILES ?= $(wildcard $(ELKORA_GDS_DIR)/elkora__*.gds) \
                     $(ADDITIONAL_GDS)
 
 # Row cells and spares are never logic. repair_antennas takes only an antenna cell that may be used, so
