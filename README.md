@@ -81,10 +81,13 @@ stack, so they carry none.
 | LEF and technology LEF | views/lef/NAME.lef, views/lef/elkora_hv.tlef | yes |
 | extracted netlist, from `signoff extract` | build/extracted/NAME.spice | no |
 | Liberty at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 | views/lib/elkora__CORNER.lib | yes |
-| Verilog model with specify delays at 0.2 ns and 10 fF, supplies under USE_POWER_PINS | views/verilog/NAME.v | yes |
+| Verilog model with specify delays at 0.2 ns and 10 fF where the cell has arcs, supplies under USE_POWER_PINS | views/verilog/NAME.v | yes |
 | datasheet with an SVG picture, from `make datasheets` | doc/datasheets/NAME.md, NAME.svg | yes |
 
 The committed views are generated files; `signoff`'s rebuilt check compares them with a fresh build.
+
+Each Verilog model is guarded by a macro named after its file (`ELKORA__INV_1_V` for elkora__inv_1.v), as the kit's
+models are, so a simulator can read it more than once. It sets `default_nettype none` and restores `wire` at its end.
 
 ## Characterisation
 
@@ -173,6 +176,38 @@ the library in the block, the row cells and the spares too, so a block other tha
 library's routed check only if it uses them all. tests/cases/parity4, a 4-bit parity block without spares or ties,
 passes the check's DRC and LVS and fails it on spare_1 and tiehilo_1. tests/test_platform.py routes it on two cores
 in about 25 s.
+
+## Using the library in another flow
+
+`make library` writes build/library/elkora_hv, a folder that OpenROAD-flow-scripts takes as a platform with no
+repository and no build behind it. It is laid out as the flow's own platforms are:
+
+| path | contents |
+|---|---|
+| config.mk, *.tcl, elkora_hv.map | the platform, as in platform/elkora_hv |
+| lef/ | the LEF of every cell, the merged LEF elkora_hv_merged.lef and the technology LEF elkora_hv.tlef |
+| lib/ | the Liberty of every corner in views/lib |
+| gds/ | the GDS of every cell, from the build |
+| mag/, cdl/, verilog/ | the Magic layouts, CDL netlists and Verilog models |
+
+The platform reads its views from lef/, lib/ and gds/ when lef/elkora_hv.tlef lies beside its config.mk. Otherwise,
+as for `make block` in the repository, it reads views/ and build/. A design uses the folder in place, or a copy of
+it anywhere, with Yosys, OpenROAD and KLayout on PATH:
+
+```
+make library
+export FLOW_HOME=/opt/orfs/flow PDK_ROOT=/opt/pdk
+make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/design/config.mk
+```
+
+The design's config.mk sets PLATFORM to elkora_hv and PLATFORM_DIR to the folder by absolute path, with the
+variables of a new block above. A copy placed at $FLOW_HOME/platforms/elkora_hv needs no PLATFORM_DIR. CORNER and
+CORNERS pick the corners as in the repository, and every corner named must have its Liberty in lib/.
+The KLayout technology is read from the kit under PDK_ROOT.
+
+tests/test_library.py runs `make library`, copies the folder and the comparator's RTL and SDC into a temporary
+folder and routes the comparator there to 6_final.gds on two cores, with nothing set but PATH, HOME, FLOW_HOME and
+PDK_ROOT.
 
 ## Spread and mismatch
 
