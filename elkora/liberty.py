@@ -1,3 +1,4 @@
+import math
 import re
 from bisect import bisect_right
 from dataclasses import dataclass, field
@@ -35,7 +36,11 @@ class Group:
 # WRITER
 
 def number(value):
-    return f"{value:.6g}"
+    """Six significant digits. A value that prints as zero is written 0, without the sign that -0.0 keeps."""
+    if not math.isfinite(value):
+        raise LibertyError(f"{value} cannot be written to a Liberty file")
+    text = f"{value:.6g}"
+    return "0" if float(text) == 0 else text
 
 
 def row(values):
