@@ -1,63 +1,64 @@
 * Elkora logic cells at the kit's anchor point: 0.2 ns input slew (20 to 80 percent), 10 fF load
 * Each arc has its own cell and supply. Delays at 50 percent. Internal energy is the supply energy of one rise and
 * one fall of the output, less the load's C*V^2 and the leakage over the same 10 ns.
+* signoff supplies vdd, the models and the extracted cells, so the deck runs only through it:
+* signoff sim signoff/elkora.toml anchors
 
 .param cload=10f ramp={0.2n/0.6} trise=1n tfall=6n window=10n
 
 * STIMULUS, one up and one down edge
-vin in 0 pwl(0 0 {trise} 0 {trise+ramp} {vdd} {tfall} {vdd} {tfall+ramp} 0)
-vinb inb 0 pwl(0 {vdd} {trise} {vdd} {trise+ramp} 0 {tfall} 0 {tfall+ramp} {vdd})
+vinput in 0 pwl(0 0 {trise} 0 {trise+ramp} {vdd} {tfall} {vdd} {tfall+ramp} 0)
 vhigh high 0 {vdd}
 
 * CELLS
-vinv sinv 0 {vdd}
-xinv in yinv 0 0 sinv sinv elkora__inv_1
-cinv yinv 0 {cload}
-vbuf sbuf 0 {vdd}
-xbuf in ybuf 0 0 sbuf sbuf elkora__buf_2
-cbuf ybuf 0 {cload}
-vnda snda 0 {vdd}
-xnda in high ynda 0 0 snda snda elkora__nand2_1
-cnda ynda 0 {cload}
-vndb sndb 0 {vdd}
-xndb high in yndb 0 0 sndb sndb elkora__nand2_1
-cndb yndb 0 {cload}
-vnra snra 0 {vdd}
-xnra in 0 ynra 0 0 snra snra elkora__nor2_1
-cnra ynra 0 {cload}
-vnrb snrb 0 {vdd}
-xnrb 0 in ynrb 0 0 snrb snrb elkora__nor2_1
-cnrb ynrb 0 {cload}
+vinverter supply_inverter 0 {vdd}
+xinverter in out_inverter 0 0 supply_inverter supply_inverter elkora__inv_1
+cinverter out_inverter 0 {cload}
+vbuffer supply_buffer 0 {vdd}
+xbuffer in out_buffer 0 0 supply_buffer supply_buffer elkora__buf_2
+cbuffer out_buffer 0 {cload}
+vnand_a supply_nand_a 0 {vdd}
+xnand_a in high out_nand_a 0 0 supply_nand_a supply_nand_a elkora__nand2_1
+cnand_a out_nand_a 0 {cload}
+vnand_b supply_nand_b 0 {vdd}
+xnand_b high in out_nand_b 0 0 supply_nand_b supply_nand_b elkora__nand2_1
+cnand_b out_nand_b 0 {cload}
+vnor_a supply_nor_a 0 {vdd}
+xnor_a in 0 out_nor_a 0 0 supply_nor_a supply_nor_a elkora__nor2_1
+cnor_a out_nor_a 0 {cload}
+vnor_b supply_nor_b 0 {vdd}
+xnor_b 0 in out_nor_b 0 0 supply_nor_b supply_nor_b elkora__nor2_1
+cnor_b out_nor_b 0 {cload}
 
 .tran 2p 11n
 
 * DELAYS, output rise after the input fall and output fall after the input rise (buf_2 the other way round)
-.meas tran inv_rise trig v(in) val={vdd/2} fall=1 targ v(yinv) val={vdd/2} rise=1
-.meas tran inv_fall trig v(in) val={vdd/2} rise=1 targ v(yinv) val={vdd/2} fall=1
-.meas tran buf_rise trig v(in) val={vdd/2} rise=1 targ v(ybuf) val={vdd/2} rise=1
-.meas tran buf_fall trig v(in) val={vdd/2} fall=1 targ v(ybuf) val={vdd/2} fall=1
-.meas tran nda_rise trig v(in) val={vdd/2} fall=1 targ v(ynda) val={vdd/2} rise=1
-.meas tran nda_fall trig v(in) val={vdd/2} rise=1 targ v(ynda) val={vdd/2} fall=1
-.meas tran ndb_rise trig v(in) val={vdd/2} fall=1 targ v(yndb) val={vdd/2} rise=1
-.meas tran ndb_fall trig v(in) val={vdd/2} rise=1 targ v(yndb) val={vdd/2} fall=1
-.meas tran nra_rise trig v(in) val={vdd/2} fall=1 targ v(ynra) val={vdd/2} rise=1
-.meas tran nra_fall trig v(in) val={vdd/2} rise=1 targ v(ynra) val={vdd/2} fall=1
-.meas tran nrb_rise trig v(in) val={vdd/2} fall=1 targ v(ynrb) val={vdd/2} rise=1
-.meas tran nrb_fall trig v(in) val={vdd/2} rise=1 targ v(ynrb) val={vdd/2} fall=1
+.meas tran inv_rise trig v(in) val={vdd/2} fall=1 targ v(out_inverter) val={vdd/2} rise=1
+.meas tran inv_fall trig v(in) val={vdd/2} rise=1 targ v(out_inverter) val={vdd/2} fall=1
+.meas tran buf_rise trig v(in) val={vdd/2} rise=1 targ v(out_buffer) val={vdd/2} rise=1
+.meas tran buf_fall trig v(in) val={vdd/2} fall=1 targ v(out_buffer) val={vdd/2} fall=1
+.meas tran nda_rise trig v(in) val={vdd/2} fall=1 targ v(out_nand_a) val={vdd/2} rise=1
+.meas tran nda_fall trig v(in) val={vdd/2} rise=1 targ v(out_nand_a) val={vdd/2} fall=1
+.meas tran ndb_rise trig v(in) val={vdd/2} fall=1 targ v(out_nand_b) val={vdd/2} rise=1
+.meas tran ndb_fall trig v(in) val={vdd/2} rise=1 targ v(out_nand_b) val={vdd/2} fall=1
+.meas tran nra_rise trig v(in) val={vdd/2} fall=1 targ v(out_nor_a) val={vdd/2} rise=1
+.meas tran nra_fall trig v(in) val={vdd/2} rise=1 targ v(out_nor_a) val={vdd/2} fall=1
+.meas tran nrb_rise trig v(in) val={vdd/2} fall=1 targ v(out_nor_b) val={vdd/2} rise=1
+.meas tran nrb_fall trig v(in) val={vdd/2} rise=1 targ v(out_nor_b) val={vdd/2} fall=1
 
 * SUPPLY CHARGE over both edges, and the leakage current before the first
-.meas tran inv_q integ i(vinv) from={trise-0.1n} to={trise-0.1n+window}
-.meas tran buf_q integ i(vbuf) from={trise-0.1n} to={trise-0.1n+window}
-.meas tran nda_q integ i(vnda) from={trise-0.1n} to={trise-0.1n+window}
-.meas tran ndb_q integ i(vndb) from={trise-0.1n} to={trise-0.1n+window}
-.meas tran nra_q integ i(vnra) from={trise-0.1n} to={trise-0.1n+window}
-.meas tran nrb_q integ i(vnrb) from={trise-0.1n} to={trise-0.1n+window}
-.meas tran inv_il avg i(vinv) from=0.5n to=0.9n
-.meas tran buf_il avg i(vbuf) from=0.5n to=0.9n
-.meas tran nda_il avg i(vnda) from=0.5n to=0.9n
-.meas tran ndb_il avg i(vndb) from=0.5n to=0.9n
-.meas tran nra_il avg i(vnra) from=0.5n to=0.9n
-.meas tran nrb_il avg i(vnrb) from=0.5n to=0.9n
+.meas tran inv_q integ i(vinverter) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran buf_q integ i(vbuffer) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran nda_q integ i(vnand_a) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran ndb_q integ i(vnand_b) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran nra_q integ i(vnor_a) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran nrb_q integ i(vnor_b) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran inv_il avg i(vinverter) from=0.5n to=0.9n
+.meas tran buf_il avg i(vbuffer) from=0.5n to=0.9n
+.meas tran nda_il avg i(vnand_a) from=0.5n to=0.9n
+.meas tran ndb_il avg i(vnand_b) from=0.5n to=0.9n
+.meas tran nra_il avg i(vnor_a) from=0.5n to=0.9n
+.meas tran nrb_il avg i(vnor_b) from=0.5n to=0.9n
 
 * FIGURES, the slower pin of a two-input cell
 .meas tran inv_1_rise_ps param='inv_rise*1e12'
