@@ -1,6 +1,7 @@
 """Transistors, contacts, via stacks and straps, sized from the technology rules at the point of use."""
 
 from dataclasses import dataclass
+from typing import NamedTuple
 
 from .geometry import GRID, GeometryError, Rect, um
 
@@ -75,6 +76,19 @@ def contacts_along_y(cell, rules, x0, y0, y1, net=""):
     return cuts
 
 
+# DIFFUSION ROWS
+class Region(NamedTuple):
+    net: str | None                     # None for an uncontacted series node
+    left: int
+    right: int
+    cuts: list
+
+
+class Gate(NamedTuple):
+    net: str
+    rect: Rect                          # the gate over its diffusion
+
+
 def region_widths(rules, kind, parts):
     """The width of each part of a diffusion row, gates included."""
     length = rules.tech.device("nch_hv" if kind == "NDIFF" else "pch_hv").min_length
@@ -97,7 +111,7 @@ def diffusion_row(cell, rules, kind, x0, y0, y1, parts):
     """A strip of diffusion crossed by gates, left to right, centred in the cell when x0 is None.
 
     parts alternates source/drain regions and gates: ("sd", net, or None for an uncontacted series node) and
-    ("gate", net). Returns {"gates": [(net, Rect over diffusion)], "sd": [(net, x_left, x_right, cuts)], "right": x}.
+    ("gate", net). Returns {"gates": [Gate], "sd": [Region], "right": x}.
     """
     widths = region_widths(rules, kind, parts)
     if x0 is None:
@@ -105,13 +119,13 @@ def diffusion_row(cell, rules, kind, x0, y0, y1, parts):
     x, gates, regions = x0, [], []
     for index, ((what, net), width) in enumerate(zip(parts, widths)):
         if what == "gate":
-            gates.append((net, Rect(x, y0, x + width, y1)))
+            gates.append(Gate(net, Rect(x, y0, x + width, y1)))
         elif net is None:
-            regions.append((net, x, x + width, []))
+            regions.append(Region(net, x, x + width, []))
         else:
             cut_x = x + (rules.diff_licon if index == 0 else rules.licon_gate)
             cuts = contacts_along_y(cell, rules, cut_x, y0 + rules.diff_licon_end, y1 - rules.diff_licon_end, net)
-            regions.append((net, x, x + width, cuts))
+            regions.append(Region(net, x, x + width, cuts))
         x += width
     cell.add(kind, Rect(x0, y0, x, y1))
     return {"gates": gates, "sd": regions, "right": x}
@@ -135,8 +149,8 @@ def device_rows(cell, rules, template, wn, wp, n_parts, p_parts):
     _, p_top = template.p_band()
     n_row = diffusion_row(cell, rules, "NDIFF", None, n_bottom, n_bottom + um(wn), n_parts)
     p_row = diffusion_row(cell, rules, "PDIFF", None, p_top - um(wp), p_top, p_parts)
-    for (_, n_gate), (net, p_gate) in zip(n_row["gates"], p_row["gates"]):
-        poly_gate(cell, rules, n_gate, p_gate, net)
+    for n_gate, p_gate in zip(n_row["gates"], p_row["gates"]):
+        poly_gate(cell, rules, n_gate.rect, p_gate.rect, p_gate.net)
     return n_row, p_row
 
 

@@ -12,19 +12,19 @@ def build(tech, template, name="elkora__inv_1", sites=3, wn=0.75, wp=1.5):
     n_row, p_row = device_rows(cell, rules, template, wn, wp,
                                [("sd", "VGND"), ("gate", "A"), ("sd", "Y")],
                                [("sd", "VPWR"), ("gate", "A"), ("sd", "Y")])
-    gate = n_row["gates"][0][1]
+    gate = n_row["gates"][0].rect
 
     # SUPPLY STRAPS
-    strap_over(cell, rules, n_row["sd"][0][3], y0=0, net="VGND")
-    strap_over(cell, rules, p_row["sd"][0][3], y1=cell.height, net="VPWR")
+    strap_over(cell, rules, n_row["sd"][0].cuts, y0=0, net="VGND")
+    strap_over(cell, rules, p_row["sd"][0].cuts, y1=cell.height, net="VPWR")
 
     # OUTPUT
     pin_x = template.track_x(sites - 1)
-    output = strap_over(cell, rules, n_row["sd"][-1][3] + p_row["sd"][-1][3], x1=pin_x + rules.mcon // 2, net="Y")
+    output = strap_over(cell, rules, n_row["sd"][-1].cuts + p_row["sd"][-1].cuts, x1=pin_x + rules.mcon // 2, net="Y")
 
     # INPUT
     low = gate.y1 + rules.licon_diff + rules.licon // 2
-    high = p_row["gates"][0][1].y0 - rules.licon_pdiff - rules.licon // 2
+    high = p_row["gates"][0].rect.y0 - rules.licon_pdiff - rules.licon // 2
     x = template.track_x(sites // 2)
     y = next(track for track in template.usable_tracks_y() if low <= track <= high)
     pad = poly_contact(cell, rules, x, y, "A")

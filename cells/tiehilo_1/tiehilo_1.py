@@ -18,16 +18,16 @@ def build(tech, template, name="elkora__tiehilo_1", sites=5, wn=0.75, wp=0.75):
                                [("sd", "HI"), ("gate", "ng"), ("sd", "VPWR"), ("gate", "pg"), ("sd", "pg")])
 
     # SUPPLY STRAPS
-    strap_over(cell, rules, n_row["sd"][1][3], y0=0, net="VGND")
-    strap_over(cell, rules, p_row["sd"][1][3], y1=cell.height, net="VPWR")
+    strap_over(cell, rules, n_row["sd"][1].cuts, y0=0, net="VGND")
+    strap_over(cell, rules, p_row["sd"][1].cuts, y1=cell.height, net="VPWR")
 
     # DIODE CONNECTIONS
-    n_top, p_bottom = n_row["gates"][0][1].y1, p_row["gates"][0][1].y0
+    n_top, p_bottom = n_row["gates"][0].rect.y1, p_row["gates"][0].rect.y0
     half = rules.licon // 2
     low = n_top + rules.licon_diff + half
     high = p_bottom - rules.licon_pdiff - half
-    for net, column, cuts, y in (("ng", 0, n_row["sd"][0][3], low), ("pg", 1, p_row["sd"][-1][3], high)):
-        gate = n_row["gates"][column][1]
+    for net, column, cuts, y in (("ng", 0, n_row["sd"][0].cuts, low), ("pg", 1, p_row["sd"][-1].cuts, high)):
+        gate = n_row["gates"][column].rect
         pad = poly_contact(cell, rules, (gate.x0 + gate.x1) // 2, y, net)
         strap = strap_over(cell, rules, cuts, net=net)
         cell.add("M1", Rect(strap.x0, min(strap.y0, pad.y0), strap.x1, max(strap.y1, pad.y1)), net)
@@ -35,7 +35,7 @@ def build(tech, template, name="elkora__tiehilo_1", sites=5, wn=0.75, wp=0.75):
 
     # OUTPUTS
     outputs = []
-    for net, cuts, track in (("HI", p_row["sd"][0][3], 0), ("LO", n_row["sd"][-1][3], sites - 1)):
+    for net, cuts, track in (("HI", p_row["sd"][0].cuts, 0), ("LO", n_row["sd"][-1].cuts, sites - 1)):
         x = template.track_x(track)
         strap = strap_over(cell, rules, cuts, net=net)
         low, high = (mcon_room(rules, x, y) for y in nearest_tracks(template, (strap.y0 + strap.y1) // 2))
