@@ -391,16 +391,22 @@ def timing_lines(name, cells, names):
     lines = ["## Timing and energy", ""]
     if found[names[0]]:
         lines += [f"At {SPECIFY_SLEW:g} ns input slew and {SPECIFY_LOAD * MILLI:g} fF load, interpolated in the "
-                  "Liberty tables as the Verilog specify delays are. Rise and fall name the output edge.", ""]
+                  "Liberty tables as the Verilog specify delays are. Rise and fall name the output edge.", "",
+                  "The Liberty splits the internal energy of a cycle between the two output edges. Each edge has the "
+                  "supply energy less the leakage over the same time, and the rising edge also has the load's C*V^2 "
+                  "taken off, so one edge can read negative. The energy per cycle, the sum of the two, is the figure "
+                  "to compare with another cell's.", ""]
         rows = []
         for related, output in sorted(found[names[0]], key=lambda pair: (pair[1], pair[0])):
             for corner in names:
                 figures = found[corner][related, output]
                 what = f"{name} {related} to {output} at {corner}"
+                cycle = (figures["rise_power"] + figures["fall_power"]) * MILLI
                 rows.append([f"{related} to {output}", corner] +
-                            [significant(figures[kind] * MILLI, f"{what} {kind}") for kind in KINDS])
+                            [significant(figures[kind] * MILLI, f"{what} {kind}") for kind in KINDS] +
+                            [significant(cycle, f"{what} energy per cycle")])
         lines += table(["arc", "corner", "delay rise (ps)", "delay fall (ps)", "slew rise (ps)", "slew fall (ps)",
-                        "energy rise (fJ)", "energy fall (fJ)"], rows)
+                        "energy rise (fJ)", "energy fall (fJ)", "energy per cycle (fJ)"], rows)
     fixed = []
     for pin in outputs(cells[names[0]]):
         output = pin.arguments[0]

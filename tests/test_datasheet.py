@@ -185,6 +185,42 @@ def test_delay_on_the_page_is_the_table_at_0p2_ns_and_10_ff(tmp_path):
     assert abs(shown - swapped * 1000) > 1
 
 
+def energy_views(tmp_path, energies):
+    """A copy of the views whose every rise_power and fall_power table holds one value (pJ) throughout."""
+    views = views_copy(tmp_path)
+    for path in (views / "lib").iterdir():
+        text = path.read_text()
+        for kind, value in energies.items():
+            table = re.compile(rf"({kind} \(energy_template\) \{{.*?values \( \\\n)(.*?)(\n\s*\);)", re.S)
+            number = re.compile(r"-?\d[\d.e+-]*")
+            text = table.sub(lambda match: match.group(1) + number.sub(value, match.group(2)) + match.group(3), text)
+        path.write_text(text)
+    return views
+
+
+@pytest.mark.parametrize("rise, fall", [("0.05", "-0.01"), ("-0.01", "0.05")])
+def test_energy_per_cycle_is_the_sum_of_both_edges(tmp_path, rise, fall):
+    views = energy_views(tmp_path, {"rise_power": rise, "fall_power": fall})
+    out = tmp_path / "out"
+    datasheet.write(["nand2_1"], Sources(views, signoff_folder(tmp_path)), out)
+    text = (out / "elkora__nand2_1.md").read_text()
+    assert "one edge can read negative" in text
+    header = next(line for line in text.splitlines() if line.startswith("| arc |"))
+    assert header.split("|")[7:10] == [" energy rise (fJ) ", " energy fall (fJ) ", " energy per cycle (fJ) "]
+    row = next(line for line in text.splitlines() if line.startswith("| B to Y | ss_100C_3v00 |"))
+    assert [float(value) for value in row.split("|")[7:10]] == [float(rise) * 1000, float(fall) * 1000, 40]
+
+
+def test_missing_energy_table_fails(tmp_path):
+    views = views_copy(tmp_path)
+    path = views / "lib" / "elkora__ss_100C_3v00.lib"
+    text = path.read_text()
+    start = text.index("fall_power (energy_template)", text.index("cell (elkora__nand2_1)"))
+    path.write_text(text[:start] + text[text.index("}", start) + 1:])
+    message = failure(tmp_path, Sources(views, signoff_folder(tmp_path)), ["nand2_1"])
+    assert "elkora__nand2_1 at ss_100C_3v00" in message and "0 fall_power tables" in message
+
+
 def test_junction_on_the_diode_page_is_the_result(tmp_path):
     out = tmp_path / "out"
     datasheet.write(["diode_2"], diode_sources(tmp_path), out)

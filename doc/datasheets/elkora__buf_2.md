@@ -24,11 +24,13 @@ X = A: an inverter driving a two-finger output inverter, all three devices of a 
 
 At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the Verilog specify delays are. Rise and fall name the output edge.
 
-| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
-|---|---|---|---|---|---|---|---|
-| A to X | tt_025C_3v30 | 219.5 | 251.5 | 94.19 | 75.87 | 56.07 | 103.4 |
-| A to X | ss_100C_3v00 | 290.9 | 322.6 | 129.1 | 105.7 | 45.03 | 83.02 |
-| A to X | ff_n40C_3v60 | 169.1 | 202.5 | 71.15 | 58.07 | 72.89 | 131.5 |
+The Liberty splits the internal energy of a cycle between the two output edges. Each edge has the supply energy less the leakage over the same time, and the rising edge also has the load's C*V^2 taken off, so one edge can read negative. The energy per cycle, the sum of the two, is the figure to compare with another cell's.
+
+| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| A to X | tt_025C_3v30 | 219.5 | 251.5 | 94.19 | 75.87 | 56.07 | 103.4 | 159.4 |
+| A to X | ss_100C_3v00 | 290.9 | 322.6 | 129.1 | 105.7 | 45.03 | 83.02 | 128.0 |
+| A to X | ff_n40C_3v60 | 169.1 | 202.5 | 71.15 | 58.07 | 72.89 | 131.5 | 204.4 |
 
 X drives at most 446.3 fF at tt_025C_3v30 and 326.1 fF at ss_100C_3v00 and 604.7 fF at ff_n40C_3v60 (max_capacitance).
 

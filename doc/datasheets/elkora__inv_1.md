@@ -24,11 +24,13 @@ Y = !A with one n and one p device sharing a poly column.
 
 At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the Verilog specify delays are. Rise and fall name the output edge.
 
-| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
-|---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 167.6 | 138.9 | 146.9 | 124.5 | 42.04 | -7.734 |
-| A to Y | ss_100C_3v00 | 207.9 | 185.4 | 183.1 | 155.2 | 33.21 | -6.895 |
-| A to Y | ff_n40C_3v60 | 140.5 | 112.1 | 116.5 | 105.1 | 54.37 | -7.260 |
+The Liberty splits the internal energy of a cycle between the two output edges. Each edge has the supply energy less the leakage over the same time, and the rising edge also has the load's C*V^2 taken off, so one edge can read negative. The energy per cycle, the sum of the two, is the figure to compare with another cell's.
+
+| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| A to Y | tt_025C_3v30 | 167.6 | 138.9 | 146.9 | 124.5 | 42.04 | -7.734 | 34.30 |
+| A to Y | ss_100C_3v00 | 207.9 | 185.4 | 183.1 | 155.2 | 33.21 | -6.895 | 26.32 |
+| A to Y | ff_n40C_3v60 | 140.5 | 112.1 | 116.5 | 105.1 | 54.37 | -7.260 | 47.11 |
 
 Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
 

@@ -25,14 +25,16 @@ Y = !(A & B): two n devices in series with no contact at the inner node, two p d
 
 At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the Verilog specify delays are. Rise and fall name the output edge.
 
-| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
-|---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 185.0 | 189.1 | 158.3 | 184.9 | 57.25 | -7.843 |
-| A to Y | ss_100C_3v00 | 226.8 | 270.8 | 202.4 | 267.2 | 46.15 | -6.268 |
-| A to Y | ff_n40C_3v60 | 152.3 | 139.3 | 126.8 | 138.9 | 72.05 | -8.274 |
-| B to Y | tt_025C_3v30 | 176.0 | 199.2 | 147.7 | 187.5 | 47.43 | -7.650 |
-| B to Y | ss_100C_3v00 | 215.8 | 273.7 | 187.6 | 267.1 | 38.23 | -6.303 |
-| B to Y | ff_n40C_3v60 | 144.5 | 152.6 | 118.9 | 143.8 | 59.89 | -7.824 |
+The Liberty splits the internal energy of a cycle between the two output edges. Each edge has the supply energy less the leakage over the same time, and the rising edge also has the load's C*V^2 taken off, so one edge can read negative. The energy per cycle, the sum of the two, is the figure to compare with another cell's.
+
+| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| A to Y | tt_025C_3v30 | 185.0 | 189.1 | 158.3 | 184.9 | 57.25 | -7.843 | 49.41 |
+| A to Y | ss_100C_3v00 | 226.8 | 270.8 | 202.4 | 267.2 | 46.15 | -6.268 | 39.89 |
+| A to Y | ff_n40C_3v60 | 152.3 | 139.3 | 126.8 | 138.9 | 72.05 | -8.274 | 63.78 |
+| B to Y | tt_025C_3v30 | 176.0 | 199.2 | 147.7 | 187.5 | 47.43 | -7.650 | 39.78 |
+| B to Y | ss_100C_3v00 | 215.8 | 273.7 | 187.6 | 267.1 | 38.23 | -6.303 | 31.92 |
+| B to Y | ff_n40C_3v60 | 144.5 | 152.6 | 118.9 | 143.8 | 59.89 | -7.824 | 52.06 |
 
 Y drives at most 200.9 fF at tt_025C_3v30 and 134.3 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 (max_capacitance).
 

@@ -25,14 +25,16 @@ Y = !(A | B): two n devices in parallel, two p devices in series with no contact
 
 At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the Verilog specify delays are. Rise and fall name the output edge.
 
-| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
-|---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 265.9 | 163.4 | 268.9 | 137.1 | 58.78 | -2.785 |
-| A to Y | ss_100C_3v00 | 356.3 | 210.9 | 368.7 | 176.5 | 48.34 | -1.757 |
-| A to Y | ff_n40C_3v60 | 203.1 | 127.9 | 201.6 | 121.2 | 74.47 | -1.413 |
-| B to Y | tt_025C_3v30 | 261.8 | 149.1 | 268.8 | 122.8 | 44.24 | -5.936 |
-| B to Y | ss_100C_3v00 | 339.3 | 193.5 | 368.6 | 154.8 | 35.85 | -4.771 |
-| B to Y | ff_n40C_3v60 | 209.9 | 114.0 | 203.8 | 108.7 | 57.47 | -4.642 |
+The Liberty splits the internal energy of a cycle between the two output edges. Each edge has the supply energy less the leakage over the same time, and the rising edge also has the load's C*V^2 taken off, so one edge can read negative. The energy per cycle, the sum of the two, is the figure to compare with another cell's.
+
+| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| A to Y | tt_025C_3v30 | 265.9 | 163.4 | 268.9 | 137.1 | 58.78 | -2.785 | 56.00 |
+| A to Y | ss_100C_3v00 | 356.3 | 210.9 | 368.7 | 176.5 | 48.34 | -1.757 | 46.59 |
+| A to Y | ff_n40C_3v60 | 203.1 | 127.9 | 201.6 | 121.2 | 74.47 | -1.413 | 73.06 |
+| B to Y | tt_025C_3v30 | 261.8 | 149.1 | 268.8 | 122.8 | 44.24 | -5.936 | 38.31 |
+| B to Y | ss_100C_3v00 | 339.3 | 193.5 | 368.6 | 154.8 | 35.85 | -4.771 | 31.08 |
+| B to Y | ff_n40C_3v60 | 209.9 | 114.0 | 203.8 | 108.7 | 57.47 | -4.642 | 52.83 |
 
 Y drives at most 136.5 fF at tt_025C_3v30 and 97.70 fF at ss_100C_3v00 and 189.7 fF at ff_n40C_3v60 (max_capacitance).
 

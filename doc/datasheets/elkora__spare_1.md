@@ -34,23 +34,25 @@ The block ties every input to the instance's own LO, so INV_Y, NOR_Y and NAND_Y 
 
 At 0.2 ns input slew and 10 fF load, interpolated in the Liberty tables as the Verilog specify delays are. Rise and fall name the output edge.
 
-| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) |
-|---|---|---|---|---|---|---|---|
-| INV_A to INV_Y | tt_025C_3v30 | 170.0 | 141.7 | 144.8 | 123.9 | 42.03 | -8.086 |
-| INV_A to INV_Y | ss_100C_3v00 | 208.9 | 186.2 | 186.3 | 158.1 | 33.80 | -6.607 |
-| INV_A to INV_Y | ff_n40C_3v60 | 138.2 | 108.8 | 118.9 | 106.2 | 56.33 | -5.622 |
-| NAND_A to NAND_Y | tt_025C_3v30 | 185.0 | 189.1 | 156.8 | 183.9 | 56.66 | -7.664 |
-| NAND_A to NAND_Y | ss_100C_3v00 | 227.4 | 271.5 | 206.7 | 269.8 | 46.09 | -5.652 |
-| NAND_A to NAND_Y | ff_n40C_3v60 | 150.5 | 138.8 | 130.6 | 142.2 | 72.88 | -6.118 |
-| NAND_B to NAND_Y | tt_025C_3v30 | 176.5 | 198.6 | 146.1 | 185.8 | 46.75 | -7.451 |
-| NAND_B to NAND_Y | ss_100C_3v00 | 216.5 | 274.6 | 192.1 | 270.6 | 38.13 | -5.664 |
-| NAND_B to NAND_Y | ff_n40C_3v60 | 142.1 | 151.2 | 122.6 | 147.8 | 60.77 | -5.865 |
-| NOR_A to NOR_Y | tt_025C_3v30 | 266.1 | 164.3 | 268.9 | 137.7 | 58.71 | -1.518 |
-| NOR_A to NOR_Y | ss_100C_3v00 | 356.3 | 212.6 | 369.7 | 182.0 | 48.46 | -0.4771 |
-| NOR_A to NOR_Y | ff_n40C_3v60 | 203.2 | 128.7 | 201.6 | 121.7 | 74.37 | 0.03317 |
-| NOR_B to NOR_Y | tt_025C_3v30 | 262.3 | 150.3 | 268.7 | 123.2 | 44.31 | -4.881 |
-| NOR_B to NOR_Y | ss_100C_3v00 | 341.6 | 195.1 | 369.5 | 160.2 | 36.24 | -3.673 |
-| NOR_B to NOR_Y | ff_n40C_3v60 | 210.3 | 115.0 | 203.8 | 109.1 | 57.56 | -3.419 |
+The Liberty splits the internal energy of a cycle between the two output edges. Each edge has the supply energy less the leakage over the same time, and the rising edge also has the load's C*V^2 taken off, so one edge can read negative. The energy per cycle, the sum of the two, is the figure to compare with another cell's.
+
+| arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| INV_A to INV_Y | tt_025C_3v30 | 170.0 | 141.7 | 144.8 | 123.9 | 42.03 | -8.086 | 33.95 |
+| INV_A to INV_Y | ss_100C_3v00 | 208.9 | 186.2 | 186.3 | 158.1 | 33.80 | -6.607 | 27.19 |
+| INV_A to INV_Y | ff_n40C_3v60 | 138.2 | 108.8 | 118.9 | 106.2 | 56.33 | -5.622 | 50.71 |
+| NAND_A to NAND_Y | tt_025C_3v30 | 185.0 | 189.1 | 156.8 | 183.9 | 56.66 | -7.664 | 49.00 |
+| NAND_A to NAND_Y | ss_100C_3v00 | 227.4 | 271.5 | 206.7 | 269.8 | 46.09 | -5.652 | 40.43 |
+| NAND_A to NAND_Y | ff_n40C_3v60 | 150.5 | 138.8 | 130.6 | 142.2 | 72.88 | -6.118 | 66.76 |
+| NAND_B to NAND_Y | tt_025C_3v30 | 176.5 | 198.6 | 146.1 | 185.8 | 46.75 | -7.451 | 39.30 |
+| NAND_B to NAND_Y | ss_100C_3v00 | 216.5 | 274.6 | 192.1 | 270.6 | 38.13 | -5.664 | 32.47 |
+| NAND_B to NAND_Y | ff_n40C_3v60 | 142.1 | 151.2 | 122.6 | 147.8 | 60.77 | -5.865 | 54.91 |
+| NOR_A to NOR_Y | tt_025C_3v30 | 266.1 | 164.3 | 268.9 | 137.7 | 58.71 | -1.518 | 57.19 |
+| NOR_A to NOR_Y | ss_100C_3v00 | 356.3 | 212.6 | 369.7 | 182.0 | 48.46 | -0.4771 | 47.99 |
+| NOR_A to NOR_Y | ff_n40C_3v60 | 203.2 | 128.7 | 201.6 | 121.7 | 74.37 | 0.03317 | 74.41 |
+| NOR_B to NOR_Y | tt_025C_3v30 | 262.3 | 150.3 | 268.7 | 123.2 | 44.31 | -4.881 | 39.42 |
+| NOR_B to NOR_Y | ss_100C_3v00 | 341.6 | 195.1 | 369.5 | 160.2 | 36.24 | -3.673 | 32.57 |
+| NOR_B to NOR_Y | ff_n40C_3v60 | 210.3 | 115.0 | 203.8 | 109.1 | 57.56 | -3.419 | 54.14 |
 
 INV_Y drives at most 268.5 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
 
