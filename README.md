@@ -16,13 +16,13 @@ under PDK_ROOT):
 
 ```
 make          # installs the package, builds the layouts, extracts, characterises and routes the comparator
-make test     # pytest, the comparator and its dense runs, then the whole sign-off; fails when sign-off fails
+make test     # pytest, the comparator and its dense runs, then the whole sign-off (fails if sign-off fails)
 ```
 
 `make` also needs OpenROAD-flow-scripts at FLOW_HOME (default /opt/orfs/flow) with Yosys and OpenROAD on PATH.
 
 Every Python step runs in build/venv. `make` creates it over the site packages of the first Python 3.11 that imports
-klayout, trying $PYTHON_EXE, python3.11 and python3 in that order, and installs the package into it; with no such
+klayout, trying $PYTHON_EXE, python3.11 and python3 in that order, and installs the package into it. With no such
 Python it stops and says so. The targets put build/venv/bin first on PATH, so signoff's fault commands
 (`python3 -m elkora...`) run there too. To run `signoff` or pytest outside make, put build/venv/bin first on PATH.
 
@@ -48,30 +48,30 @@ was. Run it after changing a generator, schematic, template or the technology fi
 Device sizes (w/l in um) are in each schematic: inv_1 and nand2_1 have n devices of 0.75 and p devices of 1.5,
 nor2_1 0.75 and 1.49, buf_2 0.75 and 1.2 on all three fingers, tiehilo_1 0.75 on all four, every gate 0.5 long.
 A diffusion row ends 0.265 um past its last gate (licon.5a's 0.04 um along the row, licon.5c's 0.06 um across it),
-and an uncontacted series node is 0.25 um, the least diffusion past a gate; where the n and p gates of a column
-then no longer line up, each keeps its own column over its diffusion and the poly between the rows spans both. The
+and an uncontacted series node is 0.25 um, the least diffusion past a gate. Where the n and p gates of a column do
+not line up as a result, each keeps its own column over its diffusion and the poly between the rows spans both. The
 note Row template, in doc, gives the study behind the row's n/p split and these sizes.
+
 decap_4 has one n gate of 1.01 by 0.975 um on VPWR and one p gate of 1.5 by 0.975 um on VGND. diode_2 is one
 sky130_fd_pr__diode_pw2nd_11v0 of 0.37 by 1.01 um, 0.535 um from each side edge so that abutted diodes keep their
-spacing. spare_1 has inv_1's, nand2_1's and tiehilo_1's device sizes and nor2_1's at 0.75 and 1.5 um, on rows
-of its own that keep 0.285 um ends. A block ties
-every spare input to LO of the same instance, so the outputs sit at 1 until a metal change frees an input and
-drives it; HI lets a nand2 input be tied high so that the nand2 serves as an inverter.
+spacing. spare_1 has the device sizes of inv_1, nand2_1 and tiehilo_1, and nor2_1's at 0.75 and 1.5 um, on rows of
+its own that keep 0.285 um ends. A block ties every spare input to LO of the same instance, so the outputs sit at 1
+until a metal change frees an input and drives it. HI lets a nand2 input be tied high, which makes the nand2 an
+inverter.
 
-Cells have no taps of their own, so every row needs elkora__tap_1 within the latch-up distance of each diffusion.
-Every cell with devices therefore has the body pins VPB (its n-well) and VNB (its substrate), as the kit's tapless
-cells do, in its schematic, layout, LEF (on nwell and pwell), Liberty (pg_pins) and Verilog (under
-USE_POWER_PINS); the taps tie them to VPWR and VGND in the row, and a block joins them so in global_connect. tap_1
-and the fills have VPWR and VGND only. Tap, fill and decap cells are dont_use in the Liberty, and spare_1 is
-dont_use so that synthesis never picks it. diode_2 is dont_touch only, because repair_antennas takes only an
-antenna cell that may be used, and having no output it is never picked for logic. doc/datasheets has a page for
-every cell.
+Cells have no taps of their own, so every row needs elkora__tap_1 within the latch-up distance of each diffusion. Every
+cell with devices therefore has the body pins VPB (its n-well) and VNB (its substrate), as the kit's tapless cells do,
+in its schematic, layout, LEF (on nwell and pwell), Liberty (pg_pins) and Verilog (under USE_POWER_PINS). The taps tie
+them to VPWR and VGND in the row, and a block joins them the same way in global_connect. tap_1 and the fills have VPWR
+and VGND only. Tap, fill and decap cells are dont_use in the Liberty, and spare_1 is dont_use so that synthesis never
+picks it. diode_2 is dont_touch only, because repair_antennas takes only an antenna cell that may be used, and having no
+output it is never picked for logic. doc/datasheets has a page for every cell.
 
-Each signal pin's LEF carries ANTENNAGATEAREA (poly of its net over diffusion) or ANTENNADIFFAREA (the diffusion
-pieces that its licons contact), both traced from the drawn shapes; inv_1's A has 0.5 x (0.75 + 1.5) = 1.125 um2
+Each signal pin's LEF carries ANTENNAGATEAREA (poly of its net over diffusion) or ANTENNADIFFAREA (the diffusion pieces
+that its licons contact), both traced from the drawn shapes. inv_1's A, for example, has 0.5 x (0.75 + 1.5) = 1.125 um2
 of gate. The technology LEF carries the kit's antenna model, side-area and cut ratios and metal thicknesses, as the
-kit's sky130_fd_sc_hd technology LEF gives them, on li1 to met4 and mcon to via3. met5 and via4 are not in our
-stack, so they carry none.
+kit's sky130_fd_sc_hd technology LEF gives them, on li1 to met4 and mcon to via3. met5 and via4 are not in our stack, so
+they carry none.
 
 ## Views
 
@@ -86,7 +86,7 @@ stack, so they carry none.
 | Verilog model with specify delays at 0.2 ns and 10 fF where the cell has arcs, supplies under USE_POWER_PINS | views/verilog/NAME.v | yes |
 | datasheet with an SVG picture, from `make datasheets` | doc/datasheets/NAME.md, NAME.svg | yes |
 
-The committed views are generated files; `signoff`'s rebuilt check compares them with a fresh build.
+The committed views are generated files, and `signoff`'s rebuilt check compares them with a fresh build.
 
 Each Verilog model is guarded by a macro named after its file (`ELKORA__INV_1_V` for elkora__inv_1.v), as the kit's
 models are, so a simulator can read it more than once. It sets `default_nettype none` and restores `wire` at its end.
@@ -108,18 +108,20 @@ simulated again, so `make clean` forces a fresh characterisation.
 
 ## Platform and block
 
-platform/elkora_hv is our own OpenROAD-flow-scripts platform for the row; `make block` hands it to the flow through
+platform/elkora_hv is our own OpenROAD-flow-scripts platform for the row. `make block` hands it to the flow through
 PLATFORM_DIR, and nothing is copied into the flow's folder. It takes the technology LEF views/lef/elkora_hv.tlef,
 written from tech/sky130A.json, and a cell LEF that `make` merges from views/lef into build/platform/elkora_hv.
-Tracks come from the template (0.48 um across, 0.37 um up on met1), pdn.tcl draws met1 rails on the rows and at
-least one VPWR and one VGND met4 strap pair, and tapcell.tcl places elkora__tap_1 at the distance that
+Tracks come from the template (0.48 um across, 0.37 um up on met1). pdn.tcl draws met1 rails on the rows and at
+least one VPWR and one VGND met4 strap pair. tapcell.tcl places elkora__tap_1 at the distance that
 `python -m elkora.taps` derives from the latch-up rules LU.2 and LU.3 and from tapcell's own pattern. Parasitics are
-the kit's RC figures, and the KLayout technology is the kit's. The flow synthesises a block with the Liberty of
-CORNER, which is tt_025C_3v30 unless set (`make block CORNER=ss_100C_3v00`), and places, repairs and times it at
-every corner of CORNERS, tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 unless set. A corner with no Liberty in
-views/lib stops the flow at once. tests/test_layer_map.py holds every line of the GDS layer map elkora_hv.map to the
-technology file's numbers and datatypes for drawing, pins and cuts, and its NAME lines to the kit's text datatype,
-which the technology file does not carry.
+the kit's RC figures, and the KLayout technology is the kit's. tests/test_layer_map.py holds every line of the GDS
+layer map elkora_hv.map to the technology file's numbers and datatypes for drawing, pins and cuts, and its NAME lines
+to the kit's text datatype, which the technology file does not carry.
+
+The flow synthesises a block with the Liberty of CORNER, which is tt_025C_3v30 unless set
+(`make block CORNER=ss_100C_3v00`). It places, repairs and times the block at every corner of CORNERS, which are
+tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 unless set. A corner with no Liberty in views/lib stops the flow at
+once.
 
 `make block BLOCK=NAME` runs the flow on blocks/NAME and leaves every result in build/block/NAME, 6_final.odb and
 6_final.gds among them. A run at another corner replaces the block's results. BLOCK is eq4 unless set, a 4-bit
@@ -131,18 +133,18 @@ filler_placement fills a gap with the first master that fits, so platform/elkora
 row cells before global routing: one elkora__diode_2 on the net of every input port, in the free run nearest its
 pin, then one elkora__decap_4 at the left end of every free run of four sites or more. The port diodes are there
 because the wire that reaches a port from outside the block is not seen here. A port that finds no free run gets no
-diode, and the flow names it ("rowcells: no free run for a elkora__diode_2 on the ports ..."); a dense core may
+diode, and the flow names it ("rowcells: no free run for a elkora__diode_2 on the ports ..."). A dense core may
 likewise get no decap_4. The fillers (fill_4, fill_2, fill_1) take the rest. The flow's eliminate_dead_logic would
 remove the spares, so platform/elkora_hv/keep_spares.tcl keeps every elkora__spare_1 of the netlist before the
 floorplan, and a block without spares runs as it is. The comparator instantiates two spares in its RTL.
 
 After global and after detailed routing the flow runs repair_antennas, which inserts elkora__diode_2 (the one CORE
 ANTENNACELL) on internal nets that break the kit's antenna rules. The comparator breaks none at the kit's ratios,
-so no diode is inserted there. tests/test_platform.py routes it with ratios a hundredth of the kit's, where five of
-its nets break the rule after global routing, repair inserts 14 diodes in the run of the body-pin change and
-check_antennas then finds nothing after detailed routing. repair_antennas skips
-a net that already has a diode, so a port net relies on its port diode, which raises its met1 limit from 400 to
-about 2750 times the gate area.
+so no diode is inserted there. tests/test_platform.py routes it with ratios a hundredth of the kit's, where some of
+its nets break the rule. The test requires repair_antennas to insert diodes and check_antennas to find no net broken
+after detailed routing. The note History, in doc, gives the counts of one such run. repair_antennas skips a net that
+already has a diode, so a port net relies on its port diode, which raises its met1 limit from 400 to about 2750 times
+the gate area.
 
 ### A new block
 
@@ -219,9 +221,11 @@ benches/spread.sp measures the inv_1 switching threshold, the tie outputs' offse
 or fed, and the decap_4 capacitance at 3.3 V, in one ngspice session a corner. The whole sign-off runs it at tt and
 ss, with 30 mismatch samples at tt. `make corners`, a step of `make test`, runs the same rows at ff_n40C_3v60,
 sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. The note Spread and mismatch, in doc, gives the
-figures and the hand calculations they were compared with. Our own rows in signoff/elkora.toml hold both tie
-offsets at zero or above, because the locked rows bound them from above only. `python3 -m elkora.models check` fails when the installed models give a
-transistor of the device map no mismatch term, which would leave the mismatch rows measuring nothing.
+figures and the analytic estimates they were compared with. Our own rows in signoff/elkora.toml hold both tie
+offsets at zero or above, because the locked rows bound them from above only.
+
+`python3 -m elkora.models check` fails when the installed models give a transistor of the device map no mismatch
+term, which would leave the mismatch rows measuring nothing.
 
 ## Sign-off
 
@@ -232,7 +236,7 @@ signoff run signoff/elkora.toml
 ```
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in
-signoff/pending with its reason; that list also names every cell, block, study and figure of the release not built
+signoff/pending with its reason. That list also names every cell, block, study and figure of the release not built
 or not met yet, and no release is cut while it holds a row. The limits of the specification are locked in
 signoff/elkora.limits.toml, signoff/elkora_corners.limits.toml, signoff/elkora_5v.limits.toml and
 signoff/eq4.limits.toml.
@@ -246,11 +250,11 @@ signoff run signoff/eq4.toml
 Its [platform] is our technology LEF, merged cell LEF, GDS and CDL, and each [[corner]] takes our Liberty at
 tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60. blocks/eq4/design.json names the RTL, the flow's config and SDC, and
 the bench blocks/eq4/eq4_tb.v, which drives all 256 pairs of words with a watchdog and ends with BENCH PASS. The SDC
-keeps the locked port budgets (inputs 0.1 and 6.0 ns, outputs 0 and 6.0 ns against a 20 ns virtual clock), an
-uncertainty of 0.05 ns for hold and 0.2 ns for setup, and derates of 5 percent early and late, and the platform's
+keeps the locked port budgets (inputs 0.1 and 6.0 ns, outputs 0 and 6.0 ns against a 20 ns virtual clock). It sets
+an uncertainty of 0.05 ns for hold and 0.2 ns for setup, and derates of 5 percent early and late. The platform's
 flow repairs and times the block at all three corners. The constant outputs id[0] and id[1] are listed under
-[[allow]], and runs/signoff.csv holds the figures that the check record compares (`signoff run signoff/eq4.toml
---record` after a change that moves them).
+[[allow]]. runs/signoff.csv holds the figures that the check record compares, and
+`signoff run signoff/eq4.toml --record` writes them again after a change that moves them.
 
 Our own checks run under pytest: the technology file against the kit (`python -m elkora.tech check`), the XOR of the
 GDS that Magic writes from each committed .mag against the core's own GDS (`make xor`), and the tests of the
