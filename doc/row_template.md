@@ -129,5 +129,5 @@ without losing a row that today's library meets:
 Each of our cells spends 1.0 to 2.4 fJ for every 0.1 um of p, and today's cells are within 0.25 to 1.6 fJ of the
 kit's energy rows, so the energy rows, not the bands, bound the rise.
 
-This bound holds for a p device of one finger. A fingered p device of 2 x 0.88 um gives inv_1 a rise of 153 ps at no
-more fall or energy, but the cell then takes five sites in place of three.
+This bound holds for a p device of one finger. In the review of commit 5950020, a fingered p device of 2 x 0.88 um
+gave inv_1 a rise of 153 ps at no more fall or energy, but the cell then takes five sites in place of three.
