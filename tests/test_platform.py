@@ -7,12 +7,14 @@ from pathlib import Path
 import pytest
 
 from elkora import build, template
+from elkora.geometry import to_um
 
 ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = ROOT / "platform" / "elkora_hv"
 PREFIX = "elkora__"
 EQ4 = ROOT / "blocks" / "eq4" / "config.mk"
 PARITY4 = ROOT / "tests" / "cases" / "parity4" / "config.mk"
+PARITY4_UTILIZATION = ROOT / "tests" / "cases" / "parity4_utilization" / "config.mk"
 
 
 def settings(path):
@@ -105,6 +107,22 @@ def test_block_without_spares_is_routed(tmp_path):
     assert code == 0, output[-3000:]
     assert "keep_spares: 0 elkora__spare_1 kept" in output
     assert (tmp_path / "parity4" / "5_route.odb").exists()
+
+
+def test_block_floorplanned_from_utilization_is_routed(tmp_path):
+    output, code = run_flow(tmp_path, PARITY4_UTILIZATION, "route")
+    assert code == 0, output[-3000:]
+    rows = template.load()
+    site, height = to_um(rows.site), to_um(rows.height)
+    sized = re.search(r"core_area: .* (\d+) rows of (\d+) sites, CORE_AREA (\S+) (\S+) (\S+) (\S+),", output)
+    assert sized, "core_area.tcl did not size the core"
+    row_count, site_count = int(sized.group(1)), int(sized.group(2))
+    left, bottom, right, top = (float(value) for value in sized.groups()[2:])
+    assert left / site == pytest.approx(round(left / site)) and bottom / height == pytest.approx(round(bottom / height))
+    assert (right - left) == pytest.approx(site_count * site) and (top - bottom) == pytest.approx(row_count * height)
+    assert f"Added {row_count} rows of {site_count} site" in output
+    assert "rowcells: no free run" not in output
+    assert (tmp_path / "parity4_utilization" / "5_route.odb").exists()
 
 
 def test_block_is_synthesised_at_its_corner_and_timed_at_three(tmp_path):

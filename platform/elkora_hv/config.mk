@@ -51,7 +51,7 @@ export PLACE_SITE = elkora_hv
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
 
-export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/keep_spares.tcl
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/pre_floorplan.tcl
 
 export TAP_CELL_NAME = elkora__tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
