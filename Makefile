@@ -111,10 +111,14 @@ corners: characterise
 datasheets: install
 	$(PYTHON) -m elkora.datasheet
 
+# The flow's worst path at ss_100C_3v00 against signoff's, on the comparator's last make block.
+EQ4_FLOW_REPORT = build/block/eq4/reports/elkora_hv/eq4/base/6_finish.rpt
+
 test: pytest block dense corners
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . | sed 's/^/  /'
 	time $(SIGNOFF) run signoff/elkora.toml
 	time $(SIGNOFF) run signoff/eq4.toml
+	$(PYTHON) -m elkora.correlation $(EQ4_FLOW_REPORT) build/signoff/eq4/report.json
 
 clean:
 	rm -rf build
