@@ -109,7 +109,9 @@ written from tech/sky130A.json, and a cell LEF that `make` merges from views/lef
 Tracks come from the template (0.48 um across, 0.37 um up on met1), pdn.tcl draws met1 rails on the rows and at
 least one VPWR and one VGND met4 strap pair, and tapcell.tcl places elkora__tap_1 at the distance that
 `python -m elkora.taps` derives from the latch-up rules LU.2 and LU.3 and from tapcell's own pattern. Parasitics are
-the kit's RC figures, and the KLayout technology is the kit's. The flow synthesises a block with the Liberty of
+fitted to signoff's extraction of the comparator (setRC.tcl gives the source of each figure), and `make test` fails
+when the flow's worst path at ss_100C_3v00 is more than 5 percent off signoff's (`python3 -m elkora.correlation`).
+The KLayout technology is the kit's. The flow synthesises a block with the Liberty of
 CORNER, which is tt_025C_3v30 unless set (`make block CORNER=ss_100C_3v00`), and places, repairs and times it at
 every corner of CORNERS, tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 unless set. A corner with no Liberty in
 views/lib stops the flow at once.
@@ -140,22 +142,30 @@ about 2750 times the gate area.
 ### A new block
 
 A new block is a folder blocks/NAME with its RTL, its SDC and a config.mk, laid out as blocks/eq4 is. The SDC gives
-the ports their driving cell and load, and a block without registers times its paths with a virtual clock.
-config.mk sets the following:
+the ports their driving cell and load, and a block without registers times its paths with a virtual clock. The
+library has no flip-flop yet (dfxtp_1 and dfrtp_1 come with the next release), so a block with registers cannot be
+built today. config.mk sets the following:
 
 | variable | value |
 |---|---|
 | DESIGN_NAME | the top module |
 | PLATFORM | elkora_hv |
 | VERILOG_FILES, SDC_FILE | the RTL and the SDC, by absolute path |
-| DIE_AREA, CORE_AREA | in um, with the core corner on the track grid (a multiple of 0.48 um across and 0.37 um up) and the core a whole number of 0.48 um sites wide and 4.07 um rows high |
+| CORE_UTILIZATION | in percent, for a first floorplan |
+| DIE_AREA, CORE_AREA | in place of CORE_UTILIZATION, in um, with the core corner on the track grid (a multiple of 0.48 um across and 0.37 um up) and the core a whole number of 0.48 um sites wide and 4.07 um rows high |
+| NUM_CORES | threads of each flow step, nproc unless set (`make block NUM_CORES=2`), as blocks/eq4 sets it |
 
-During placement the flow puts an elkora__buf_2 on every input and on every output that logic drives, and
-rowcells.tcl adds an elkora__diode_2 on every input, so a block ends well above the area that synthesis reports.
-The comparator grows from 279 um2 after synthesis to 395 um2 after global placement, with its taps and port
-buffers. CORE_UTILIZATION is applied to the synthesised area, and at 60 percent both the comparator and tests/cases/parity4 stopped in global placement
-with GPL-0301 (125 and 134 percent). The core must therefore be sized from the cells of a routed run (6_final.v),
-leaving out the decaps and fillers, and set with DIE_AREA and CORE_AREA. Both blocks route at PLACE_DENSITY 0.45.
+During placement the flow puts an elkora__buf_2 on every port that logic uses, rowcells.tcl an elkora__diode_2 on
+every input, and tapcell the taps, which on a small block is a large share of the area (the comparator grows from
+279 um2 after synthesis to 395 um2 after global placement). ORFS would apply CORE_UTILIZATION to the synthesised
+cells alone, so platform/elkora_hv/core_area.tcl turns it into DIE_AREA and CORE_AREA before the floorplan, counting
+those cells too and keeping the core on the track grid in whole sites and rows. The flow prints the result
+("core_area: ..."), which can be copied into config.mk once the block settles. The comparator and
+tests/cases/parity4_utilization route at 60 percent, where both stopped in global placement with GPL-0301 before.
+
+A block is signed off by a configuration of its own, signoff/NAME.toml as signoff/eq4.toml is. It includes the
+block's own locked limits file (corners, clock and port budgets) and names a design.json beside the RTL (top,
+files, bench, and the flow's config and SDC).
 
 `make dense` routes the comparator at PLACE_DENSITY 0.65 on its own floorplan (tests/cases/eq4_density) and in a
 core of five rows of 48 sites (tests/cases/eq4_util91), fails if a port gets no diode, and runs signoff's block
