@@ -47,8 +47,11 @@ xor: cells
 extract: cells
 	time $(SIGNOFF) extract signoff/elkora.toml
 
+# WORKERS caps the ngspice processes run at once; unset, the pool is as wide as the cores this process may use.
+WORKERS =
+
 characterise: extract
-	time $(PYTHON) -m elkora.characterise
+	time $(PYTHON) -m elkora.characterise $(if $(WORKERS),--workers $(WORKERS))
 
 # BLOCK
 # OpenROAD-flow-scripts runs blocks/$(BLOCK) on our own platform, with every result in build/block/$(BLOCK).

@@ -1,8 +1,10 @@
 import argparse
+import csv
 import hashlib
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -12,12 +14,11 @@ from itertools import product
 from pathlib import Path
 
 from . import files, liberty, verilog
+from .cut import Cut, CutError, cut_to, read_netlist
 from .tech import is_number
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "elkora.limits.toml"
-MORE_LIMITS = ROOT / "signoff" / "elkora_corners.limits.toml"
-LIBERTY_CORNERS = ("tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60")
+CONFIGURATION = ROOT / "signoff" / "elkora.toml"
 MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
@@ -25,7 +26,9 @@ SLEW_FIRST, SLEW_LAST = 0.05, 3.0       # ns, 20 to 80 percent
 LOAD_FIRST = 0.0005                     # pF
 MAX_TRANSITION = 3.0                    # ns, the top of the slew index
 TABLE_POINTS = liberty.TABLE_POINTS
-CANDIDATES = 13                         # simulated along each axis; the table keeps seven of them
+CONSTRAINT_POINTS = 3                   # along each axis of a setup, hold or removal table
+COPIES = 1                              # of the cell in one grid run
+CANDIDATES = 13                         # probed along each axis; the kept grid takes seven of them
 ALLOWANCE = (0.05, 0.002)               # signoff's arcs bar: 5 percent or 2 ps
 SIZING_STEPS = 8
 SIZING_TOLERANCE = 0.002                # of max_transition
@@ -41,6 +44,11 @@ RUN_STEPS = 2000
 REACHED = 1e-18                         # s, how near its stop a tran must end
 GMIN, LEAKAGE_GMIN = 1e-12, 1e-15       # S, ngspice's default and the one for leakage
 VERILOG_CORNER = "tt_025C_3v30"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+VDD_MOST = 5.5                          # V, the rating of the g5v0d10v5 devices
+TEMP_RANGE = (-40, 150)                 # C
+FLAGS = ("dont_touch", "dont_use")
+PREFIX = "elkora__"
 
 
 class CharacteriseError(RuntimeError):
@@ -54,6 +62,12 @@ class Cell:
     outputs: tuple = ()                 # (pin, Liberty function)
     flags: tuple = ()
     bodies: bool = True                 # VPB and VNB pins, tied in the row by the taps
+    slews: tuple = ()                   # ns, the kept grid; none takes the library's default
+    loads: tuple = ()                   # exponents t of load = LOAD_FIRST * (largest / LOAD_FIRST) ** t
+    constraint: tuple = ()              # (data slews, clock slews) in ns, for a sequential cell's checks
+
+    def grid(self):
+        return (list(self.slews), list(self.loads)) if self.slews else default_grid()
 
 
 @dataclass(frozen=True)
@@ -64,27 +78,175 @@ class Arc:
     states: tuple                       # side inputs that let the pin through, as ((name, level), ...)
 
 
-# Tap, fill, decap and diode cells carry no logic and are kept out of synthesis and resizing. diode_2 is not
-# dont_use, because repair_antennas takes only an antenna cell that may be used; with no output, no mapper or
-# resizer can pick it. spare_1 is instantiated in a block's RTL and kept by set_dont_touch, so synthesis must not
-# pick it. The tie cell stays usable, because hilomap places it and repair_tie_fanout copies it.
-CELLS = (
-    Cell("elkora__tap_1", flags=("dont_touch", "dont_use"), bodies=False),
-    Cell("elkora__fill_1", flags=("dont_touch", "dont_use"), bodies=False),
-    Cell("elkora__fill_2", flags=("dont_touch", "dont_use"), bodies=False),
-    Cell("elkora__fill_4", flags=("dont_touch", "dont_use"), bodies=False),
-    Cell("elkora__decap_4", flags=("dont_touch", "dont_use")),
-    Cell("elkora__diode_2", ("DIODE",), flags=("dont_touch",)),
-    Cell("elkora__tiehilo_1", outputs=(("HI", "1"), ("LO", "0"))),
-    Cell("elkora__inv_1", ("A",), (("Y", "!A"),)),
-    Cell("elkora__buf_2", ("A",), (("X", "A"),)),
-    Cell("elkora__nand2_1", ("A", "B"), (("Y", "!(A&B)"),)),
-    Cell("elkora__nor2_1", ("A", "B"), (("Y", "!(A|B)"),)),
-    Cell("elkora__spare_1", ("INV_A", "NOR_A", "NOR_B", "NAND_A", "NAND_B"),
-         (("INV_Y", "!INV_A"), ("NOR_Y", "!(NOR_A|NOR_B)"), ("NAND_Y", "!(NAND_A&NAND_B)"), ("HI", "1"), ("LO", "0")),
-         flags=("dont_use",)),
-)
-BY_NAME = {cell.name: cell for cell in CELLS}
+# CELL DESCRIPTIONS
+
+DESCRIPTION_KEYS = ("name", "inputs", "output", "flags", "bodies", "grid", "constraint")
+IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
+
+
+def description_path(name, root=ROOT):
+    short = name.removeprefix(PREFIX)
+    return root / "cells" / short / f"{short}.toml"
+
+
+def axis(path, table, key, count, first=None, last=None, low=None, high=None):
+    values = table.get(key)
+    if not isinstance(values, list) or len(values) != count or not all(is_number(value) for value in values):
+        raise CharacteriseError(f"{path}: {key} is not a list of {count} numbers")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise CharacteriseError(f"{path}: {key} does not rise")
+    if first is not None and (values[0] != first or values[-1] != last):
+        raise CharacteriseError(f"{path}: {key} does not run from {first} to {last}")
+    if low is not None and not (low <= values[0] and values[-1] <= high):
+        raise CharacteriseError(f"{path}: {key} lies outside {low} to {high}")
+    return tuple(values)
+
+
+def read_cell(path):
+    """A cell from its description: pins, Liberty functions, flags, body pins and the kept grid."""
+    data = files.toml(path, CharacteriseError, "cell description")
+    unknown = [key for key in data if key not in DESCRIPTION_KEYS]
+    if unknown:
+        raise CharacteriseError(f"{path}: unknown key {unknown[0]}")
+    name = data.get("name")
+    if not isinstance(name, str) or name.removeprefix(PREFIX) != path.stem:
+        raise CharacteriseError(f"{path}: name {name!r} is not {PREFIX}{path.stem}")
+    inputs = data.get("inputs", [])
+    if not isinstance(inputs, list) or not all(isinstance(pin, str) and IDENTIFIER.fullmatch(pin) for pin in inputs):
+        raise CharacteriseError(f"{path}: inputs is not a list of pin names")
+    outputs = data.get("output", [])
+    if not isinstance(outputs, list) or not all(isinstance(entry, dict) for entry in outputs):
+        raise CharacteriseError(f"{path}: output is not an array of tables")
+    pairs = []
+    for index, entry in enumerate(outputs, 1):
+        pin, function = entry.get("pin"), entry.get("function")
+        if set(entry) != {"pin", "function"} or not isinstance(pin, str) or not IDENTIFIER.fullmatch(pin) \
+                or not isinstance(function, str):
+            raise CharacteriseError(f"{path}: output {index} is not a pin and a function")
+        try:
+            evaluate(function, dict.fromkeys(inputs, 0))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{path}: output {pin}: {error}") from None
+        pairs.append((pin, function))
+    pins = inputs + [pin for pin, _ in pairs]
+    if len(set(pins)) != len(pins):
+        raise CharacteriseError(f"{path}: a pin is named twice")
+    flags = data.get("flags", [])
+    if not isinstance(flags, list) or not all(flag in FLAGS for flag in flags):
+        raise CharacteriseError(f"{path}: flags are not among {', '.join(FLAGS)}")
+    bodies = data.get("bodies", True)
+    if not isinstance(bodies, bool):
+        raise CharacteriseError(f"{path}: bodies is not true or false")
+    slews, loads, constraint = (), (), ()
+    if "grid" in data:
+        grid = data["grid"]
+        if not isinstance(grid, dict) or set(grid) != {"slews", "loads"}:
+            raise CharacteriseError(f"{path}: grid is not a table of slews and loads")
+        slews = axis(path, grid, "slews", TABLE_POINTS, SLEW_FIRST, SLEW_LAST)
+        loads = axis(path, grid, "loads", TABLE_POINTS, 0, 1)
+    if "constraint" in data:
+        table = data["constraint"]
+        if not isinstance(table, dict) or set(table) != {"data_slews", "clock_slews"}:
+            raise CharacteriseError(f"{path}: constraint is not a table of data_slews and clock_slews")
+        constraint = tuple(axis(path, table, key, CONSTRAINT_POINTS, low=SLEW_FIRST, high=SLEW_LAST)
+                           for key in ("data_slews", "clock_slews"))
+    return Cell(name, tuple(inputs), tuple(pairs), tuple(flags), bodies, slews, loads, constraint)
+
+
+def library_cells(path=None):
+    """The library's cells in the configuration's order, each from its own description."""
+    path = Path(path or CONFIGURATION)
+    root = path.resolve().parent.parent
+    names = []
+    for source, data in configuration(path):
+        entries = data.get("cell", [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise CharacteriseError(f"{source}: cell is not an array of tables")
+        for index, entry in enumerate(entries, 1):
+            if not isinstance(entry.get("name"), str):
+                raise CharacteriseError(f"{source}: cell {index} has no name")
+            names.append(entry["name"])
+    if not names:
+        raise CharacteriseError(f"{path} and its includes name no cell")
+    return [read_cell(description_path(name, root)) for name in dict.fromkeys(names)]
+
+
+def cell_named(name, root=ROOT):
+    return read_cell(description_path(name, root))
+
+
+# CORNERS
+
+def configuration(path):
+    """The configuration and each file that it includes, followed through their includes, as (path, data).
+    Paths in an include are relative to the project's root, the folder above the configuration's."""
+    root = path.resolve().parent.parent
+    found, waiting = [], [path]
+    while waiting:
+        current = waiting.pop(0)
+        if any(current.resolve() == seen.resolve() for seen, _ in found):
+            continue
+        data = files.toml(current, CharacteriseError, "configuration")
+        found.append((current, data))
+        names = data.get("include", [])
+        names = [names] if isinstance(names, str) else names
+        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+            raise CharacteriseError(f"{current}: include is not a path or a list of paths")
+        waiting += [root / name for name in names]
+    return found
+
+
+def corners(path=None):
+    """Every corner of the configuration and its includes by name, with a process, a temperature in C, a supply
+    in V and, for a Liberty corner, its lib. An entry of the same name in another file adds keys to the corner."""
+    path = Path(path or CONFIGURATION)
+    merged, given = {}, {}
+    for source, data in configuration(path):
+        entries = data.get("corner", [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise CharacteriseError(f"{source}: corner is not an array of tables")
+        named = set()
+        for index, entry in enumerate(entries, 1):
+            name = entry.get("name")
+            if not isinstance(name, str) or not name:
+                raise CharacteriseError(f"{source}: corner {index} has no name")
+            if name in named:
+                raise CharacteriseError(f"{source}: corner {name} is given twice")
+            named.add(name)
+            corner = merged.setdefault(name, {"name": name})
+            for key in ("process", "vdd", "temp", "lib"):
+                if key not in entry:
+                    continue
+                if key in corner and corner[key] != entry[key]:
+                    raise CharacteriseError(f"{source}: corner {name} has {key} {entry[key]!r}, "
+                                            f"but {given[name, key]} gives {corner[key]!r}")
+                corner[key] = entry[key]
+                given[name, key] = source
+    if not merged:
+        raise CharacteriseError(f"{path} and its includes name no corner")
+    for name, corner in merged.items():
+        for key in ("process", "vdd", "temp"):
+            if key not in corner:
+                raise CharacteriseError(f"{path}: corner {name} has no {key} in it or its includes")
+        process, vdd, temp = corner["process"], corner["vdd"], corner["temp"]
+        if process not in PROCESSES:
+            raise CharacteriseError(f"{given[name, 'process']}: corner {name} has process {process!r}, "
+                                    f"not one of {', '.join(PROCESSES)}")
+        if not is_number(vdd) or not 0 < vdd <= VDD_MOST:
+            raise CharacteriseError(f"{given[name, 'vdd']}: corner {name} has vdd {vdd!r}, "
+                                    f"not above 0 and at most {VDD_MOST} V")
+        if not is_number(temp) or not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+            raise CharacteriseError(f"{given[name, 'temp']}: corner {name} has temp {temp!r}, "
+                                    f"not from {TEMP_RANGE[0]} to {TEMP_RANGE[1]} C")
+    return merged
+
+
+def library_corners(path=None):
+    """The corners that the Liberty is written at: those of the configuration that have a lib."""
+    found = {name: corner for name, corner in corners(path).items() if "lib" in corner}
+    if not found:
+        raise CharacteriseError(f"{Path(path or CONFIGURATION)}: no corner has a lib")
+    return found
 
 
 # LOGIC
@@ -191,9 +353,27 @@ def when(cell, vector):
 
 # GRID
 
+def geometric(first, last, count):
+    return [round(first * (last / first) ** (index / (count - 1)), 4) for index in range(count)]
+
+
 def slew_candidates():
-    ratio = SLEW_LAST / SLEW_FIRST
-    return [round(SLEW_FIRST * ratio ** (index / (CANDIDATES - 1)), 4) for index in range(CANDIDATES)]
+    return geometric(SLEW_FIRST, SLEW_LAST, CANDIDATES)
+
+
+def share_candidates():
+    return [round(index / (CANDIDATES - 1), 6) for index in range(CANDIDATES)]
+
+
+def default_grid():
+    """Geometric slews and evenly spaced load exponents, for a cell that has not been probed."""
+    return geometric(SLEW_FIRST, SLEW_LAST, TABLE_POINTS), [round(index / (TABLE_POINTS - 1), 6)
+                                                           for index in range(TABLE_POINTS)]
+
+
+def grid_loads(shares, largest):
+    """Loads in pF on the geometric span from LOAD_FIRST to an output's largest load."""
+    return [LOAD_FIRST * (largest / LOAD_FIRST) ** share for share in shares]
 
 
 def check_point(slew, load, largest):
@@ -204,27 +384,31 @@ def check_point(slew, load, largest):
         raise CharacteriseError(f"load {load} pF lies outside {LOAD_FIRST} to {largest} pF")
 
 
-def bend_points(axis, curves, count=TABLE_POINTS):
-    """Indices of count points of axis, both ends included.
+def bend_points(curves, count=TABLE_POINTS):
+    """Indices of count points along an axis, both ends included, from curves given as (axis, values) with axes
+    of one length.
 
     Each inner point goes in turn where straight lines between the points chosen so far miss a curve by most,
     measured in signoff's allowance (5 percent or 2 ps). A tie goes to the lower index.
     """
-    if count > len(axis) or count < 2:
-        raise CharacteriseError(f"{count} points can't be chosen from {len(axis)}")
-    for curve in curves:
-        if len(curve) != len(axis):
-            raise CharacteriseError(f"a curve of {len(curve)} values along an axis of {len(axis)}")
-    chosen = [0, len(axis) - 1]
+    if not curves:
+        raise CharacteriseError("no curve to place points on")
+    size = len(curves[0][0])
+    if count > size or count < 2:
+        raise CharacteriseError(f"{count} points can't be chosen from {size}")
+    for points, values in curves:
+        if len(points) != size or len(values) != size:
+            raise CharacteriseError(f"a curve of {len(values)} values along an axis of {len(points)}, not {size}")
+    chosen = [0, size - 1]
     while len(chosen) < count:
         best, best_miss = None, -1.0
-        for index in range(len(axis)):
+        for index in range(size):
             if index in chosen:
                 continue
             left = max(point for point in chosen if point < index)
             right = min(point for point in chosen if point > index)
-            share = (axis[index] - axis[left]) / (axis[right] - axis[left])
-            miss = max((miss_of(curve, left, right, index, share) for curve in curves), default=0.0)
+            miss = max(miss_of(values, left, right, index, (points[index] - points[left]) /
+                               (points[right] - points[left])) for points, values in curves)
             if miss > best_miss:
                 best, best_miss = index, miss
         chosen = sorted(chosen + [best])
@@ -233,7 +417,12 @@ def bend_points(axis, curves, count=TABLE_POINTS):
 
 def miss_of(curve, left, right, index, share):
     line = curve[left] + share * (curve[right] - curve[left])
-    return abs(line - curve[index]) / max(ALLOWANCE[0] * abs(curve[index]), ALLOWANCE[1])
+    return allowances(line, curve[index])
+
+
+def allowances(found, expected):
+    """How far a value lies from the expected one, in signoff's allowance."""
+    return abs(found - expected) / max(ALLOWANCE[0] * abs(expected), ALLOWANCE[1])
 
 
 def worst(by_state):
@@ -255,50 +444,6 @@ def worst(by_state):
 
 
 # DECK
-
-def corners(path=None):
-    """The corners of the limits file by name, each with a process, a temperature in C and a supply in V."""
-    path = Path(path or LIMITS)
-    data = files.toml(path, CharacteriseError, "limits file")
-    entries = data.get("corner", [])
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise CharacteriseError(f"{path}: corner is not an array of tables")
-    found = {}
-    for index, corner in enumerate(entries, 1):
-        name = corner.get("name")
-        if not isinstance(name, str) or not name:
-            raise CharacteriseError(f"{path}: corner {index} has no name")
-        if name in found:
-            raise CharacteriseError(f"{path}: corner {name} is given twice")
-        for key in ("process", "temp", "vdd"):
-            if key not in corner:
-                raise CharacteriseError(f"{path}: corner {name} has no {key}")
-        process, temp, vdd = corner["process"], corner["temp"], corner["vdd"]
-        if not isinstance(process, str) or not process:
-            raise CharacteriseError(f"{path}: corner {name} has process {process!r}, not a name")
-        if not is_number(temp):
-            raise CharacteriseError(f"{path}: corner {name} has temp {temp!r}, not a number")
-        if not is_number(vdd) or vdd <= 0:
-            raise CharacteriseError(f"{path}: corner {name} has vdd {vdd!r}, not a positive voltage")
-        found[name] = corner
-    if not found:
-        raise CharacteriseError(f"{path} names no corner")
-    return found
-
-
-def library_corners(paths=None):
-    """The corners that the Liberty is written at, from the locked limits files."""
-    known = {}
-    for path in paths or (LIMITS, MORE_LIMITS):
-        for name, corner in corners(path).items():
-            if name in known:
-                raise CharacteriseError(f"{path}: corner {name} is given in another limits file too")
-            known[name] = corner
-    missing = [name for name in LIBERTY_CORNERS if name not in known]
-    if missing:
-        raise CharacteriseError(f"no corner {', '.join(missing)} in the limits files")
-    return {name: known[name] for name in LIBERTY_CORNERS}
-
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
@@ -339,20 +484,80 @@ def subcircuit_ports(path, name):
     raise CharacteriseError(f"{path} holds no subcircuit {name}")
 
 
+def checked_ports(cell, netlist):
+    ports = subcircuit_ports(netlist, cell.name)
+    pins = set(cell.inputs) | {pin for pin, _ in cell.outputs} | {"VGND", "VPWR"} | (set(BODIES) if cell.bodies else set())
+    if set(ports) != pins:
+        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not the pins {' '.join(sorted(pins))}")
+    return ports
+
+
 # The taps tie the n-well to VPWR and the substrate to VGND.
 BODIES = {"VPB": "vpwr", "VNB": "vgnd"}
+RAILS = {"VPWR": "vpwr", "VGND": "vgnd", **BODIES}
 
 
 def node(pin):
     return pin.lower()
 
 
-class Deck:
-    """The control block of one cell at one corner, and the result line that each run must print."""
+@dataclass(frozen=True)
+class Circuit:
+    """Copies of the cell, or of its cut for one output, each on its own supply and loads, sharing the inputs."""
+    cell: Cell
+    corner: dict
+    netlist: Path
+    copies: int = 1
+    cut: Cut | None = None
 
-    def __init__(self, cell, corner):
-        self.cell, self.corner, self.vdd = cell, corner, corner["vdd"]
+    def held(self):
+        return self.cut.held if self.cut else ()
+
+    def output(self, pin, copy):
+        return f"{node(pin)}_c{copy}"
+
+    def net(self, port, copy):
+        if port in RAILS:
+            return "vgnd" if RAILS[port] == "vgnd" else f"vpwr_c{copy}"
+        if port in self.held():
+            return f"hold_{node(port)}"
+        if port in self.cell.inputs:
+            return node(port)
+        if port in dict(self.cell.outputs):
+            return self.output(port, copy)
+        return f"hold_{node(port)}"
+
+    def lines(self, root):
+        cell, vdd = self.cell, self.corner["vdd"]
+        ports = list(self.cut.ports) if self.cut else subcircuit_ports(self.netlist, cell.name)
+        name = self.cut.name if self.cut else cell.name
+        lines = [f"{cell.name} at {self.corner['name']}", "", "* MODELS", *model_lines(self.corner["process"], root),
+                 f".include {self.netlist.resolve()}", f".temp {self.corner['temp']}"]
+        if self.cut:
+            lines += ["", "* THE CELL CUT TO ONE OUTPUT", *self.cut.text.splitlines()]
+        lines += ["", "* SUPPLIES, DRIVERS AND LOADS", "vgnd vgnd 0 0"]
+        lines += [f"v_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+        lines += [f"v_hold_{node(net)} hold_{node(net)} 0 pwl(0 0 1 0)" for net in self.held()]
+        for copy in range(self.copies):
+            lines.append(f"vpwr_c{copy} vpwr_c{copy} 0 {vdd}")
+            lines += [f"cload_{self.output(pin, copy)} {self.output(pin, copy)} 0 1f" for pin, _ in cell.outputs
+                      if pin not in self.held()]
+            lines.append(f"xcell_c{copy} {' '.join(self.net(port, copy) for port in ports)} {name}")
+        return lines
+
+
+class Deck:
+    """The control block of one ngspice process, and the result line that each run must print."""
+
+    def __init__(self, circuit, holds=None):
+        self.circuit, self.cell, self.vdd = circuit, circuit.cell, circuit.corner["vdd"]
+        self.holds = holds or {}        # (output, pin, state) -> {net: V}, for a cut
         self.lines, self.runs = [], []
+
+    def text(self, root):
+        lines = self.circuit.lines(root) + ["", ".control", "set noaskquit", *self.lines, 'echo "result end"',
+                                             ".endc", ".end"]
+        return "\n".join(lines) + "\n"
 
     def expect(self, kind, key, fields):
         self.runs.append((kind, key, fields))
@@ -361,9 +566,16 @@ class Deck:
     def echo(self, number, names):
         self.lines.append(f'echo "result {number} ' + " ".join(f"$&{name}" for name in names) + '"')
 
-    def levels(self, state):
+    def levels(self, state, held=None):
         for pin, level in state.items():
             self.lines.append(f"alter v_{node(pin)} pwl = [ 0 {self.vdd * level} 1 {self.vdd * level} ]")
+        for net, volts in (held or {}).items():
+            self.lines.append(f"alter v_hold_{node(net)} pwl = [ 0 {volts:.6g} 1 {volts:.6g} ]")
+
+    def held(self, arc, state):
+        if not self.circuit.cut:
+            return {}
+        return self.holds[arc.output, arc.pin, arc.states.index(state)]
 
     def ramp(self, pin, edge, slew):
         start, end = START * 1e-9, (START + slew / 0.6) * 1e-9
@@ -371,58 +583,66 @@ class Deck:
         self.lines.append(f"alter v_{node(pin)} pwl = [ 0 {first} {start:.6g} {first} {end:.6g} {last} ]")
         return end
 
-    def transient(self, arc, state, input_edge, slew, load, stop, measures):
-        self.levels(dict(state))
+    def transient(self, arc, state, input_edge, slew, loads, stop, measures, shortest=None):
+        """One run of every copy, each with its own load, from one input ramp. Its steps are no longer than a lone
+        run of the shortest stop would take."""
+        self.levels(dict(state), self.held(arc, state))
         end = self.ramp(arc.pin, input_edge, slew)
         edge = output_edge(arc, input_edge)
-        out, vdd = node(arc.output), self.vdd
-        self.lines.append(f"alter cload_{out} = {load}")
-        self.tran(f"{end:.6g} + {stop}")
+        vdd = self.vdd
+        for copy, load in enumerate(loads):
+            self.lines.append(f"alter cload_{self.circuit.output(arc.output, copy)} = {load}")
+        self.tran(f"{end:.6g} + {stop}", f"{end:.6g} + {shortest or stop}")
         low, high = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
-        if "delay" in measures:
-            self.lines.append(f"meas tran delay trig v({node(arc.pin)}) val={vdd / 2:.6g} {input_edge}=1 "
-                              f"targ v({out}) val={vdd / 2:.6g} {edge}=1")
-        self.lines.append(f"meas tran transition trig v({out}) val={low:.6g} {edge}=1 "
-                          f"targ v({out}) val={high:.6g} {edge}=1")
-        if "supply" in measures:
-            self.lines.append("meas tran supply integ i(vpwr) from=0")
+        for copy in range(len(loads)):
+            out = self.circuit.output(arc.output, copy)
+            if "delay" in measures:
+                self.lines.append(f"meas tran delay_c{copy} trig v({node(arc.pin)}) val={vdd / 2:.6g} "
+                                  f"{input_edge}=1 targ v({out}) val={vdd / 2:.6g} {edge}=1")
+            self.lines.append(f"meas tran transition_c{copy} trig v({out}) val={low:.6g} {edge}=1 "
+                              f"targ v({out}) val={high:.6g} {edge}=1")
+            if "supply" in measures:
+                self.lines.append(f"meas tran supply_c{copy} integ i(vpwr_c{copy}) from=0")
+            self.lines += [f"let out_c{copy} = v({out})", f"let final_c{copy} = out_c{copy}[length(out_c{copy}) - 1]"]
         if "input" in measures:
             self.lines.append(f"meas tran input integ i(v_{node(arc.pin)}) from=0")
-        self.lines += ["let out = v(" + out + ")", "let final = out[length(out) - 1]",
-                       "let finish = time[length(time) - 1]"]
+        self.lines.append("let finish = time[length(time) - 1]")
 
-    def tran(self, stop):
-        """A transient to the stop that ngspice evaluates from an expression, and the line that shows it got there."""
+    def tran(self, stop, span=None):
+        """A transient to the stop that ngspice evaluates from an expression, and the line that shows it got there.
+        Its largest internal step is a span, the stop unless given, over RUN_STEPS."""
         self.lines += [f"let stop = {stop}",
                        "let stop = $&stop",
-                       f"let largest = stop / {RUN_STEPS}",
+                       f"let span = {span or 'stop'}",
+                       f"let largest = span / {RUN_STEPS}",
                        f"if largest < {STEP[1]}", f"let largest = {STEP[1]}", "end",
                        f"tran {STEP[0]} $&stop 0 $&largest",
                        "let shortfall = stop - time[length(time) - 1]",
                        'echo "reached $&shortfall"']
 
-    def leakage(self):
-        """Power from every source, the inputs' too, in each input state. ngspice's default gmin of 1e-12 S would
-        add about 3 pW a node at 3.3 V, more than the devices leak at 25 C, so these runs take 1e-15 S."""
+    def leakage(self, observed):
+        """Power from every source, the inputs' too, and the levels of the observed nets in each input state.
+        ngspice's default gmin of 1e-12 S would add about 3 pW a node at 3.3 V, more than the devices leak at
+        25 C, so these runs take 1e-15 S."""
         self.lines.append(f"option gmin={LEAKAGE_GMIN}")
-        held = [f"level_{node(pin)}" for pin, _ in constants(self.cell)]
+        outputs = dict(self.cell.outputs)
+        probes = {f"level_{node(net)}": f"v({self.circuit.output(net, 0)})" if net in outputs else
+                  f"v(xcell_c0.{node(net)})" for net in observed}
         for vector in vectors(self.cell):
             self.levels(vector)
-            power = " + ".join([f"{self.vdd} * i(vpwr)"] + [f"{self.vdd * vector[pin]} * i(v_{node(pin)})"
-                                                               for pin in self.cell.inputs])
-            number = self.expect("leakage", when(self.cell, vector), ["supply", *held])
+            power = " + ".join([f"{self.vdd} * i(vpwr_c0)"] + [f"{self.vdd * vector[pin]} * i(v_{node(pin)})"
+                                                                 for pin in self.cell.inputs])
+            number = self.expect("leakage", when(self.cell, vector), ["supply", *probes])
             self.lines += ["op", f"let supply = -({power})"]
-            self.lines += [f"let {name} = v({name.removeprefix('level_')})" for name in held]
-            self.echo(number, ["supply", *held])
+            self.lines += [f"let {name} = {probe}" for name, probe in probes.items()]
+            self.echo(number, ["supply", *probes])
             self.lines.append("destroy all")
         self.lines.append(f"option gmin={GMIN}")
 
     def sizing(self, output, cell_arcs):
         """The load at which the output slew at the largest input slew reaches max_transition, least over the
         arcs, side states and edges, by a secant search of a fixed number of steps from 10 and 100 fF."""
-        out = node(output)
         target = MAX_TRANSITION * 1e-9
-        self.lines.append(f"let cmax_{out} = 1")
         for arc in cell_arcs:
             for index, state in enumerate(arc.states):
                 for input_edge in ("rise", "fall"):
@@ -440,30 +660,32 @@ class Deck:
                     number = self.expect("sizing", key, ["load", "transition"])
                     self.lines += ["let load = c1", "let transition = s1"]
                     self.echo(number, ["load", "transition"])
-                    self.lines += [f"if c1 < cmax_{out}", f"let cmax_{out} = c1", "end"]
-        for j in range(CANDIDATES):
-            self.lines.append(f"let load_{out}_{j} = {LOAD_FIRST * 1e-12} * (cmax_{out} / {LOAD_FIRST * 1e-12}) "
-                              f"^ ({j} / {CANDIDATES - 1})")
 
     def sized_run(self, arc, state, input_edge, load, result):
-        self.transient(arc, state, input_edge, SLEW_LAST, f"$&{load}", "4e-9 + 1e5 * " + load, ())
-        self.lines += ['set found = "$&transition"', "destroy all", f"let {result} = $found"]
+        self.transient(arc, state, input_edge, SLEW_LAST, [f"$&{load}"], "4e-9 + 1e5 * " + load, ())
+        self.lines += ['set found = "$&transition_c0"', "destroy all", f"let {result} = $found"]
 
-    def grid(self, arc, arc_index):
-        out = node(arc.output)
+    def grid(self, arc, arc_index, slews, loads, largest):
+        """Each slew's loads in runs of as many neighbouring loads as there are copies. A short last run repeats
+        its last load on the copies left over."""
+        fields = ["load", "delay", "transition", "supply", "final", "finish"]
+        copies = self.circuit.copies
         for index, state in enumerate(arc.states):
             for input_edge in ("rise", "fall"):
-                for i, slew in enumerate(slew_candidates()):
-                    for j in range(CANDIDATES):
-                        load = f"load_{out}_{j}"
-                        self.transient(arc, state, input_edge, slew, f"$&{load}",
-                                       f"2e-9 + 14e-9 * {load} / cmax_{out}", ("delay", "supply"))
-                        self.lines.append(f"let load = {load}")
-                        number = self.expect("grid", (arc_index, index, input_edge, i, j),
-                                         ["load", "delay", "transition", "supply", "final", "finish"])
-                        self.echo(number, ["load", "delay", "transition", "supply", "final", "finish"])
+                for i, slew in enumerate(slews):
+                    for first in range(0, len(loads), copies):
+                        chosen = loads[first:first + copies]
+                        padded = chosen + chosen[-1:] * (copies - len(chosen))
+                        stop, shortest = (f"{(2 + 14 * load / largest) * 1e-9:.6g}" for load in (max(chosen),
+                                                                                               min(chosen)))
+                        self.transient(arc, state, input_edge, slew, [f"{load * 1e-12:.6g}" for load in padded], stop,
+                                       ("delay", "supply"), shortest)
+                        for copy, load in enumerate(chosen):
+                            self.lines.append(f"let load_c{copy} = {load * 1e-12:.6g}")
+                            number = self.expect("grid", (arc_index, index, input_edge, i, first + copy), fields)
+                            self.echo(number, [f"load_c{copy}", f"delay_c{copy}", f"transition_c{copy}",
+                                               f"supply_c{copy}", f"final_c{copy}", "finish"])
                         self.lines.append("destroy all")
-
 
     def swing(self, pin):
         """Charge into a pin that drives no output, over a full swing each way."""
@@ -491,47 +713,11 @@ class Deck:
 
     def capacitance(self, arc):
         for input_edge in ("rise", "fall"):
-            self.transient(arc, arc.states[0], input_edge, CAPACITANCE_SLEW, CAPACITANCE_LOAD * 1e-12, "6e-9",
+            self.transient(arc, arc.states[0], input_edge, CAPACITANCE_SLEW, [CAPACITANCE_LOAD * 1e-12], "6e-9",
                            ("input",))
             number = self.expect("capacitance", (arc.pin, input_edge), ["input", "final"])
-            self.echo(number, ["input", "final"])
+            self.echo(number, ["input", "final_c0"])
             self.lines.append("destroy all")
-
-
-def deck_text(cell, corner, netlist, root):
-    """The whole deck and its expected runs."""
-    ports = subcircuit_ports(netlist, cell.name)
-    pins = set(cell.inputs) | {pin for pin, _ in cell.outputs} | {"VGND", "VPWR"} | (set(BODIES) if cell.bodies else set())
-    if set(ports) != pins:
-        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not the pins {' '.join(sorted(pins))}")
-    vdd = corner["vdd"]
-    lines = [f"{cell.name} at {corner['name']}", "", "* MODELS", *model_lines(corner["process"], root),
-             f".include {netlist.resolve()}", f".temp {corner['temp']}", "", "* SUPPLIES, DRIVERS AND LOADS",
-             f"vpwr vpwr 0 {vdd}", "vgnd vgnd 0 0"]
-    lines += [f"v_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
-    lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin, _ in cell.outputs]
-    lines.append(f"xcell {' '.join(BODIES.get(port, node(port)) for port in ports)} {cell.name}")
-
-    deck = Deck(cell, corner)
-    deck.lines.append("set noaskquit")
-    deck.leakage()
-    cell_arcs = arcs(cell)
-    for output, _ in cell.outputs:
-        into = [arc for arc in cell_arcs if arc.output == output]
-        if into:
-            deck.sizing(output, into)
-    for index, arc in enumerate(cell_arcs):
-        deck.grid(arc, index)
-    for pin in cell.inputs:
-        driving = [arc for arc in cell_arcs if arc.pin == pin]
-        if driving:
-            deck.capacitance(driving[0])
-        else:
-            deck.swing(pin)
-            deck.junction(pin)
-    deck.lines.append('echo "result end"')
-    lines += ["", ".control", *deck.lines, ".endc", ".end"]
-    return "\n".join(lines) + "\n", deck.runs
 
 
 # RESULTS
@@ -593,13 +779,12 @@ def parse(text, runs):
     return values
 
 
-def results(cell, corner, runs, values):
+def results(cell, corner, runs, values, slews, shares):
     """Leakage, largest loads, tables by side state and pin capacitance, in W, pF, ns and pJ."""
     vdd = corner["vdd"]
-    found = {"cell": cell.name, "corner": corner["name"], "slews": slew_candidates(),
+    found = {"cell": cell.name, "corner": corner["name"], "slews": list(slews), "shares": list(shares),
              "leakage": {}, "sizing": [], "largest": {}, "loads": {}, "grid": {}, "capacitance": {}}
-    leakage = {}
-    grid = {}
+    leakage, grid = {}, {}
     for number, (kind, key, _) in enumerate(runs):
         value = values[number]
         if kind == "leakage":
@@ -623,12 +808,12 @@ def results(cell, corner, runs, values):
         arc = cell_arcs[arc_index]
         settled(cell, arc, arc.states[state], input_edge, value["final"], vdd)
         load = value["load"] * 1e12
-        loads = found["loads"].setdefault(arc.output, [None] * CANDIDATES)
+        loads = found["loads"].setdefault(arc.output, [None] * len(shares))
         if loads[j] is None:
             loads[j] = load
         elif abs(loads[j] - load) > 1e-9 * load:
             raise CharacteriseError(f"{cell.name}: load {j} of {arc.output} differs between runs")
-        check_point(found["slews"][i], load, found["largest"][arc.output] * (1 + 1e-6))
+        check_point(slews[i], load, found["largest"][arc.output] * (1 + 1e-5))
         before = {**dict(arc.states[state]), arc.pin: 0 if input_edge == "rise" else 1}
         after = {**before, arc.pin: 1 - before[arc.pin]}
         leak = (leakage[when(cell, before)] + leakage[when(cell, after)]) / 2
@@ -636,7 +821,7 @@ def results(cell, corner, runs, values):
         if output_edge(arc, input_edge) == "rise":
             energy -= value["load"] * vdd ** 2
         entry = found["grid"].setdefault(f"{arc_index} {state} {input_edge}",
-                                         [[None] * CANDIDATES for _ in range(CANDIDATES)])
+                                         [[None] * len(shares) for _ in slews])
         entry[i][j] = [value["delay"] * 1e9, value["transition"] * 1e9, energy * 1e12]
     for number, (kind, key, _) in enumerate(runs):
         if kind == "capacitance":
@@ -659,42 +844,244 @@ def settled(cell, arc, state, input_edge, final, vdd):
         raise CharacteriseError(f"{cell.name}: {arc.output} ends at {final:.4g} V after {arc.pin} {moved}")
 
 
-def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None):
-    """Characterises one cell at one corner with one ngspice process in its own folder."""
+def hold_levels(cell, chosen, into, levels, vdd):
+    """The level of every net that a cut holds, in each side state of the output's arcs, from the whole cell's
+    operating points. None when a held net moves as the arc's pin switches, since the cut then can't stand in."""
+    holds = {}
+    for arc in into:
+        for index, state in enumerate(arc.states):
+            before, after = (levels[when(cell, {**dict(state), arc.pin: level})] for level in (0, 1))
+            named = {net: f"level_{node(net)}" for net in chosen.held}
+            if any(abs(before[name] - after[name]) > SETTLED * vdd for name in named.values()):
+                return None
+            holds[arc.output, arc.pin, index] = {net: (before[name] + after[name]) / 2 for net, name in named.items()}
+    return holds
+
+
+# RUNS
+
+def simulate(folder, part, text, netlist):
+    """ngspice's output for one deck in the cell's folder, and the CPU time (user and system) that it took. A
+    finished run of the same deck on the same netlist is read again, with the time recorded when it was made."""
+    stamp, log = folder / f"{part}.json", folder / f"{part}.log"
+    key = hashlib.sha256(text.encode() + netlist.read_bytes()).hexdigest()
+    if stamp.exists() and log.exists():
+        try:
+            recorded = json.loads(stamp.read_text())
+        except json.JSONDecodeError:
+            recorded = {}
+        if recorded.get("key") == key and is_number(recorded.get("core_seconds")):
+            return log.read_text(), recorded["core_seconds"], False
+    stamp.unlink(missing_ok=True)
+    (folder / f"{part}.sp").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = subprocess.run(["ngspice", "-b", f"{part}.sp"], cwd=folder, env=environment, capture_output=True,
+                             text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = round(after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, 3)
+    output = process.stdout + process.stderr
+    log.write_text(output)
+    if process.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {process.returncode}, see {log}")
+    stamp.write_text(json.dumps({"key": key, "core_seconds": seconds}) + "\n")
+    return output, seconds, True
+
+
+class Runs:
+    """The decks of one cell at one corner, their results in one numbering, and what they cost."""
+
+    def __init__(self, folder, netlist, pdk):
+        self.folder, self.netlist, self.pdk = folder, netlist, pdk
+        self.runs, self.values, self.core_seconds, self.count = [], {}, 0.0, 0
+
+    def simulate(self, part, deck):
+        output, seconds, _ = simulate(self.folder, part, deck.text(self.pdk), self.netlist)
+        self.core_seconds += seconds
+        self.count += 1
+        try:
+            values = parse(output, deck.runs)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{error} (see {self.folder / (part + '.log')})") from None
+        offset = len(self.runs)
+        self.runs += deck.runs
+        self.values.update({offset + number: value for number, value in values.items()})
+        return values
+
+
+def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None, grid=None):
+    """Characterises one cell at one corner in its own folder: the whole cell's operating points, then each
+    output's largest load and its table grid, on the cell cut to that output where its other gates can be held."""
     started = time.monotonic()
-    limits = None if root == ROOT else [root / "signoff" / path.name for path in (LIMITS, MORE_LIMITS)]
-    cell, corner = BY_NAME[cell_name], library_corners(limits)[corner_name]
+    cell = cell_named(cell_name, root)
+    corner = library_corners(root / "signoff" / "elkora.toml")[corner_name]
     folder = folder or root / "build" / "char" / corner_name / cell_name
     netlist = netlist or root / "build" / "extracted" / f"{cell_name}.spice"
+    slews, shares = grid or cell.grid()
+    checked_ports(cell, netlist)
     folder.mkdir(parents=True, exist_ok=True)
-    text, runs = deck_text(cell, corner, netlist, pdk_root())
     (folder / "result.json").unlink(missing_ok=True)
+    vdd, pdk = corner["vdd"], pdk_root()
+    cell_arcs = arcs(cell)
+    into = {output: [arc for arc in cell_arcs if arc.output == output] for output, _ in cell.outputs}
+    into = {output: found for output, found in into.items() if found}
+    cuts = {}
+    if into:
+        try:
+            parsed = read_netlist(netlist.read_text(), cell.name)
+            cuts = {output: cut_to(parsed, output, cell.inputs) for output in into}
+        except CutError as error:
+            raise CharacteriseError(f"{cell_name}: {netlist}: {error}") from None
+    first = {pin: next((arc for arc in cell_arcs if arc.pin == pin), None) for pin in cell.inputs}
+    runs = Runs(folder, netlist, pdk)
 
-    # A finished run of the same deck on the same netlist is read again rather than simulated again.
-    stamp, log = folder / "deck.sha256", folder / "run.log"
-    key = hashlib.sha256(text.encode() + netlist.read_bytes()).hexdigest()
-    if stamp.exists() and stamp.read_text().strip() == key and log.exists():
-        output = log.read_text()
-    else:
-        stamp.unlink(missing_ok=True)
-        (folder / "deck.sp").write_text(text)
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-        environment = {**os.environ, "OMP_NUM_THREADS": "1"}
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                                 text=True)
-        output = process.stdout + process.stderr
-        log.write_text(output)
-        if process.returncode != 0:
-            raise CharacteriseError(f"{cell_name} at {corner_name}: ngspice exited with {process.returncode}, "
-                                    f"see {log}")
-        stamp.write_text(key + "\n")
     try:
-        found = results(cell, corner, runs, parse(output, runs))
+        # Whole cell
+        deck = Deck(Circuit(cell, corner, netlist))
+        observed = [pin for pin, _ in constants(cell)]
+        observed += [net for chosen in cuts.values() if chosen for net in chosen.held if net not in observed]
+        deck.leakage(list(dict.fromkeys(observed)))
+        for output, found in into.items():
+            if cuts[output] is None:
+                deck.sizing(output, found)
+        for pin, arc in first.items():
+            if arc is None:
+                deck.swing(pin)
+                deck.junction(pin)
+            elif cuts[arc.output] is None:
+                deck.capacitance(arc)
+        values = runs.simulate("cell", deck)
+        levels = {deck.runs[number][1]: value for number, value in values.items() if deck.runs[number][0] == "leakage"}
+        largest = {}
+        for number, value in values.items():
+            kind, key, _ = deck.runs[number]
+            if kind == "sizing":
+                largest[key[0]] = min(largest.get(key[0], value["load"] * 1e12), value["load"] * 1e12)
+
+        # Each output alone
+        for output, found in into.items():
+            chosen, holds = cuts[output], None
+            if chosen:
+                holds = hold_levels(cell, chosen, found, levels, vdd)
+                if holds is None:
+                    chosen = None
+                deck = Deck(Circuit(cell, corner, netlist, cut=chosen), holds)
+                deck.sizing(output, found)
+                for arc in first.values():
+                    if arc is not None and arc.output == output:
+                        deck.capacitance(arc)
+                for number, value in runs.simulate(f"{node(output)}_sizing", deck).items():
+                    if deck.runs[number][0] == "sizing":
+                        load = value["load"] * 1e12
+                        largest[output] = min(largest.get(output, load), load)
+            deck = Deck(Circuit(cell, corner, netlist, copies=COPIES, cut=chosen), holds)
+            for index, arc in enumerate(cell_arcs):
+                if arc.output == output:
+                    deck.grid(arc, index, slews, grid_loads(shares, largest[output]), largest[output])
+            runs.simulate(f"{node(output)}_grid", deck)
+        found = results(cell, corner, runs.runs, runs.values, slews, shares)
     except CharacteriseError as error:
-        raise CharacteriseError(f"{cell_name} at {corner_name}: {error} (see {folder / 'run.log'})") from None
+        raise CharacteriseError(f"{cell_name} at {corner_name}: {error}") from None
     found["seconds"] = round(time.monotonic() - started, 1)
+    found["core_seconds"] = round(runs.core_seconds, 3)
+    found["runs"] = runs.count
     (folder / "result.json").write_text(json.dumps(found, indent=1) + "\n")
     return found
+
+
+# PROBE
+
+def picked_tables(cell, found):
+    """Each arc's tables at the worst side state, by output edge."""
+    picked = {}
+    for index, arc in enumerate(arcs(cell)):
+        for input_edge in ("rise", "fall"):
+            by_state = [found["grid"][f"{index} {state} {input_edge}"] for state in range(len(arc.states))]
+            picked[index, output_edge(arc, input_edge)] = worst(by_state)
+    return picked
+
+
+def choose(cell, found):
+    """Indices of the probe's slews and loads where the delays and transitions bend, over every arc and output."""
+    picked, cell_arcs = picked_tables(cell, found), arcs(cell)
+    slews, shares = found["slews"], found["shares"]
+    along_slew, along_load = [], []
+    for (index, _), table in picked.items():
+        loads = found["loads"][cell_arcs[index].output]
+        for kind in (0, 1):
+            along_slew += [(slews, [line[j][kind] for line in table]) for j in range(len(shares))]
+            along_load += [(loads, [point[kind] for point in line]) for line in table]
+    return bend_points(along_slew), bend_points(along_load)
+
+
+def bilinear(table, slews, loads, rows, columns, i, j):
+    """A probe point's value from the chosen rows and columns only, as STA interpolates a table."""
+    def bracket(chosen, index, points):
+        right = min(point for point in chosen if point >= index)
+        left = max(point for point in chosen if point <= index)
+        share = 0.0 if left == right else (points[index] - points[left]) / (points[right] - points[left])
+        return left, right, share
+
+    top, bottom, u = bracket(rows, i, slews)
+    near, far, v = bracket(columns, j, loads)
+    return ((1 - u) * (1 - v) * table[top][near] + u * (1 - v) * table[bottom][near]
+            + (1 - u) * v * table[top][far] + u * v * table[bottom][far])
+
+
+def worst_miss(cell, found, rows, columns):
+    """The probe point that bilinear interpolation between the chosen points misses by most, in signoff's
+    allowance, as (miss, arc, output edge, kind, slew, load, simulated, interpolated)."""
+    cell_arcs, worst_found = arcs(cell), None
+    for (index, edge), table in picked_tables(cell, found).items():
+        arc = cell_arcs[index]
+        loads = found["loads"][arc.output]
+        for kind, label in ((0, "delay"), (1, "transition")):
+            values = [[point[kind] for point in line] for line in table]
+            for i, j in product(range(len(values)), range(len(values[0]))):
+                guess = bilinear(values, found["slews"], loads, rows, columns, i, j)
+                miss = allowances(guess, values[i][j])
+                if worst_found is None or miss > worst_found[0]:
+                    worst_found = (miss, arc, edge, label, found["slews"][i], loads[j], values[i][j], guess)
+    if worst_found is None:
+        raise CharacteriseError(f"{cell.name} has no arc to probe")
+    return worst_found
+
+
+GRID_SECTION = re.compile(r"^\[grid\]\n(?:(?!\[).*\n?)*", re.M)
+
+
+def keep_grid(path, slews, shares):
+    """Writes the grid into the cell's description in place of the one it held."""
+    text = files.text(path, CharacteriseError, "cell description")
+    section = (f"[grid]\nslews = [{', '.join(f'{slew:g}' for slew in slews)}]\n"
+               f"loads = [{', '.join(f'{share:g}' for share in shares)}]\n")
+    if GRID_SECTION.search(text):
+        text = GRID_SECTION.sub(section, text, count=1)
+    else:
+        text = text.rstrip("\n") + "\n\n" + section
+    path.write_text(text)
+    read_cell(path)
+
+
+def probe(cell_name, corner_name, root=ROOT):
+    """Simulates the dense candidate grid, keeps seven slews and load exponents in the cell's description and
+    says how far interpolation between them strays from the probe's own points."""
+    cell = cell_named(cell_name, root)
+    if not arcs(cell):
+        raise CharacteriseError(f"{cell_name} has no arc to probe")
+    folder = root / "build" / "probe" / corner_name / cell_name
+    found = run(cell_name, corner_name, root, folder=folder, grid=(slew_candidates(), share_candidates()))
+    rows, columns = choose(cell, found)
+    slews, shares = [found["slews"][i] for i in rows], [found["shares"][j] for j in columns]
+    keep_grid(description_path(cell_name, root), slews, shares)
+    miss, arc, edge, kind, slew, load, simulated, guess = worst_miss(cell, found, rows, columns)
+    print(f"{cell_name} at {corner_name}: kept slews {', '.join(f'{slew:g}' for slew in slews)} ns and load "
+          f"exponents {', '.join(f'{share:g}' for share in shares)} ({found['core_seconds']:.1f} core-seconds)")
+    print(f"{cell_name} at {corner_name}: worst miss {miss:.2f} times the allowance, {arc.pin} to {arc.output} "
+          f"{edge} {kind} at {slew:.4g} ns and {load * 1000:.4g} fF ({simulated * 1000:.1f} ps simulated, "
+          f"{guess * 1000:.1f} ps interpolated)")
+    return miss
 
 
 # LIBERTY
@@ -710,42 +1097,18 @@ def cell_area(name, root):
 
 
 def tables(cell, found):
-    """Each arc's Liberty tables: the worst side state at each point, on seven slews and seven loads placed
-    where the delay and transition bend."""
-    slews = found["slews"]
+    """Each arc's Liberty tables: the worst side state at each point of the cell's grid."""
     cell_arcs = arcs(cell)
-    picked = {}
-    for index, arc in enumerate(cell_arcs):
-        for input_edge in ("rise", "fall"):
-            by_state = [found["grid"][f"{index} {state} {input_edge}"] for state in range(len(arc.states))]
-            picked[index, output_edge(arc, input_edge)] = worst(by_state)
-    along_slew = []
-    for table in picked.values():
-        for j in range(CANDIDATES):
-            for kind in (0, 1):
-                along_slew.append([table[i][j][kind] for i in range(CANDIDATES)])
-    slew_index = bend_points(slews, along_slew)
-    load_index = {}
-    for output in {arc.output for arc in cell_arcs}:
-        along_load = []
-        for (index, _), table in picked.items():
-            if cell_arcs[index].output == output:
-                for i in range(CANDIDATES):
-                    for kind in (0, 1):
-                        along_load.append([table[i][j][kind] for j in range(CANDIDATES)])
-        load_index[output] = bend_points(found["loads"][output], along_load)
     written = {}
-    for index, arc in enumerate(cell_arcs):
-        loads = found["loads"][arc.output]
-        entry = {"pin": arc.pin, "sense": arc.sense, "slews": [slews[i] for i in slew_index],
-                 "loads": [loads[j] for j in load_index[arc.output]]}
-        for edge in ("rise", "fall"):
-            table = picked[index, edge]
-            grid = [[table[i][j] for j in load_index[arc.output]] for i in slew_index]
-            entry[f"cell_{edge}"] = [[point[0] for point in line] for line in grid]
-            entry[f"{edge}_transition"] = [[point[1] for point in line] for line in grid]
-            entry[f"{edge}_power"] = [[point[2] for point in line] for line in grid]
-        written.setdefault(arc.output, []).append(entry)
+    for (index, edge), table in picked_tables(cell, found).items():
+        arc = cell_arcs[index]
+        entry = next((entry for entry in written.get(arc.output, []) if entry["pin"] == arc.pin), None)
+        if entry is None:
+            entry = {"pin": arc.pin, "sense": arc.sense, "slews": found["slews"], "loads": found["loads"][arc.output]}
+            written.setdefault(arc.output, []).append(entry)
+        entry[f"cell_{edge}"] = [[point[0] for point in line] for line in table]
+        entry[f"{edge}_transition"] = [[point[1] for point in line] for line in table]
+        entry[f"{edge}_power"] = [[point[2] for point in line] for line in table]
     return written
 
 
@@ -769,78 +1132,138 @@ def liberty_cell(cell, found, root):
     return entry
 
 
-def write_library(corner, root, target):
-    cells = []
-    for cell in CELLS:
+def write_library(corner, root, target, cells):
+    written = []
+    for cell in cells:
         found = None
         if cell.outputs or cell.inputs:
             path = root / "build" / "char" / corner["name"] / cell.name / "result.json"
             if not path.exists():
                 raise CharacteriseError(f"{path} is missing: characterise {cell.name} at {corner['name']} first")
             found = json.loads(path.read_text())
-        cells.append(liberty_cell(cell, found, root))
-    liberty.write(target, {**corner, "max_transition": MAX_TRANSITION}, cells)
+        written.append(liberty_cell(cell, found, root))
+    liberty.write(target, {**corner, "max_transition": MAX_TRANSITION}, written)
+
+
+# BUDGET
+
+def budget(root=ROOT):
+    """The cost of every result in build/char, written to build/char/budget.csv, as rows of (cell, corner,
+    core-seconds, ngspice runs)."""
+    folder = root / "build" / "char"
+    rows = []
+    for path in sorted(folder.glob("*/*/result.json")):
+        try:
+            found = json.loads(path.read_text())
+            rows.append((found["cell"], found["corner"], float(found["core_seconds"]), int(found["runs"])))
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{path} holds no cost: characterise {path.parent.name} again") from None
+    with open(folder / "budget.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["cell", "corner", "core_seconds", "runs"])
+        writer.writerows((cell, corner, f"{seconds:.1f}", runs) for cell, corner, seconds, runs in rows)
+    return rows
+
+
+def totals(rows):
+    """Lines of core-seconds and runs by corner, by cell and in all."""
+    lines = []
+    for column, what in ((1, "corner"), (0, "cell")):
+        for name in dict.fromkeys(row[column] for row in rows):
+            mine = [row for row in rows if row[column] == name]
+            lines.append(f"budget: {what} {name}: {sum(row[2] for row in mine):.1f} core-seconds in "
+                         f"{sum(row[3] for row in mine)} runs")
+    lines.append(f"budget: total {sum(row[2] for row in rows):.1f} core-seconds in {sum(row[3] for row in rows)} "
+                 f"runs")
+    return lines
 
 
 # MAIN
 
 def job(arguments):
     cell_name, corner_name = arguments
-    return cell_name, corner_name, run(cell_name, corner_name)["seconds"]
+    found = run(cell_name, corner_name)
+    return cell_name, corner_name, found["seconds"], found["core_seconds"]
+
+
+def workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers can't run anything")
+    return count
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elkora.characterise")
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every one with signal pins)")
-    parser.add_argument("--corner", action="append", help=f"one of {', '.join(LIBERTY_CORNERS)} (default: every one)")
+    parser.add_argument("--corner", action="append", help="a corner of the configuration with a lib (default: "
+                                                          "every one)")
+    parser.add_argument("--workers", type=workers, default=len(os.sched_getaffinity(0)),
+                        help="ngspice processes at once (default: the cores this process may use)")
+    parser.add_argument("--probe", metavar="CELL", help="probe the dense grid of one cell at one corner and keep "
+                                                        "its seven points an axis in the cell's description")
     args = parser.parse_args(argv)
     try:
-        return run_all(args.cells, args.corner)
+        if args.probe:
+            if args.cells or not args.corner or len(args.corner) != 1:
+                raise CharacteriseError("--probe takes one cell and exactly one --corner")
+            known = library_corners()
+            if args.corner[0] not in known:
+                raise CharacteriseError(f"no corner {args.corner[0]} among {', '.join(known)}")
+            probe(args.probe, args.corner[0])
+            return 0
+        return run_all(args.cells, args.corner, args.workers)
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
 
-def run_all(cells, corner_names):
+def run_all(cells, corner_names, count):
     known = library_corners()
+    library = library_cells()
+    by_name = {cell.name: cell for cell in library}
     chosen_corners = corner_names or list(known)
-    chosen_cells = cells or [cell.name for cell in CELLS if cell.outputs or cell.inputs]
+    chosen_cells = cells or [cell.name for cell in library if cell.outputs or cell.inputs]
     for name in chosen_corners:
         if name not in known:
-            raise CharacteriseError(f"no corner {name} in the Liberty corners {', '.join(LIBERTY_CORNERS)}")
+            raise CharacteriseError(f"no corner {name} among the Liberty corners {', '.join(known)}")
     for name in chosen_cells:
-        if name not in BY_NAME or not (BY_NAME[name].outputs or BY_NAME[name].inputs):
+        if name not in by_name or not (by_name[name].outputs or by_name[name].inputs):
             raise CharacteriseError(f"{name} is no cell with pins to characterise")
     for name in chosen_cells:
         subcircuit_ports(ROOT / "build" / "extracted" / f"{name}.spice", name)
 
     # Cells with the most runs go first so the pool ends together.
-    jobs = sorted(product(chosen_cells, chosen_corners), key=lambda pair: -len(BY_NAME[pair[0]].inputs))
+    jobs = sorted(product(chosen_cells, chosen_corners), key=lambda pair: -len(by_name[pair[0]].inputs))
     started, finished = time.monotonic(), {}
-    usable = len(os.sched_getaffinity(0))
-    with ProcessPoolExecutor(max_workers=usable) as pool:
+    with ProcessPoolExecutor(max_workers=count) as pool:
         futures = [pool.submit(job, pair) for pair in jobs]
         try:
             for future in as_completed(futures):
-                cell_name, corner_name, seconds = future.result()
+                cell_name, corner_name, seconds, core_seconds = future.result()
                 finished[corner_name] = time.monotonic() - started
-                print(f"{cell_name} at {corner_name}: {seconds:.1f} s", flush=True)
+                print(f"{cell_name} at {corner_name}: {seconds:.1f} s, {core_seconds:.1f} core-seconds", flush=True)
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
     for name in chosen_corners:
-        print(f"{name}: {len(chosen_cells)} cells done {finished[name]:.1f} s after the start ({usable} workers)")
+        print(f"{name}: {len(chosen_cells)} cells done {finished[name]:.1f} s after the start ({count} workers)")
 
     views = ROOT / "build" / "views"
     for name in chosen_corners:
-        write_library(known[name], ROOT, views / "lib" / f"elkora__{name}.lib")
+        write_library(known[name], ROOT, views / "lib" / f"elkora__{name}.lib", library)
         print(f"wrote build/views/lib/elkora__{name}.lib")
     typical = views / "lib" / f"elkora__{VERILOG_CORNER}.lib"
     if typical.exists():
-        for cell in CELLS:
+        for cell in library:
             verilog.write(views / "verilog" / f"{cell.name}.v", cell.name, liberty.read(typical), typical.name,
                           SPECIFY_SLEW, SPECIFY_LOAD)
         print(f"wrote build/views/verilog from {typical.name}")
+    for line in totals(budget()):
+        print(line)
     return 0
 
 

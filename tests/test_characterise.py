@@ -1,13 +1,16 @@
+import csv
 import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from elkora import characterise, liberty, verilog
-from elkora.characterise import Cell, CharacteriseError
+from elkora.characterise import Arc, Cell, CharacteriseError, Circuit, Deck
+from elkora.cut import CutError, cut_to, read_netlist
 from elkora.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases"
@@ -40,6 +43,12 @@ def sta_complaints(path, folder):
     return complaints
 
 
+def refusal(capsys):
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("characterise: "), lines
+    return lines[0]
+
+
 # LOGIC AND SIDE STATES
 
 def test_function_precedence():
@@ -56,11 +65,11 @@ def test_garbled_function_is_refused(function):
 
 
 def test_side_inputs_at_their_non_controlling_value():
-    nand, nor = (characterise.arcs(characterise.BY_NAME[name]) for name in ("elkora__nand2_1", "elkora__nor2_1"))
+    nand, nor = (characterise.arcs(characterise.cell_named(name)) for name in ("elkora__nand2_1", "elkora__nor2_1"))
     assert [(arc.pin, arc.states, arc.sense) for arc in nand] == [
         ("A", ((("B", 1),),), "negative_unate"), ("B", ((("A", 1),),), "negative_unate")]
     assert [arc.states for arc in nor] == [((("B", 0),),), ((("A", 0),),)]
-    assert characterise.arcs(characterise.BY_NAME["elkora__tiehilo_1"]) == []
+    assert characterise.arcs(characterise.cell_named("elkora__tiehilo_1")) == []
 
 
 def test_side_states_of_a_wider_function():
@@ -90,31 +99,164 @@ def test_slowest_side_state_needs_states_on_one_grid():
         characterise.worst([[[(1, 1, 1)]], [[(1, 1, 1), (2, 2, 2)]]])
 
 
+# CELL DESCRIPTIONS
+
+def test_every_library_cell_has_a_description():
+    cells = characterise.library_cells()
+    assert [cell.name for cell in cells][:2] == ["elkora__tap_1", "elkora__fill_1"] and len(cells) == 12
+    spare = next(cell for cell in cells if cell.name == "elkora__spare_1")
+    assert spare.flags == ("dont_use",) and dict(spare.outputs)["NOR_Y"] == "!(NOR_A|NOR_B)"
+    assert next(cell for cell in cells if cell.name == "elkora__tap_1").bodies is False
+
+
+def test_probed_cells_keep_their_grid():
+    for name in ("elkora__inv_1", "elkora__buf_2", "elkora__nand2_1", "elkora__nor2_1", "elkora__spare_1"):
+        slews, loads = characterise.cell_named(name).grid()
+        assert characterise.cell_named(name).slews, f"{name} keeps no grid"
+        assert len(slews) == len(loads) == 7 and slews[0] == 0.05 and slews[-1] == 3.0 and loads[-1] == 1
+
+
+def test_unprobed_cell_takes_the_default_grid():
+    slews, loads = Cell("case", ("A",), (("Y", "!A"),)).grid()
+    assert slews == [0.05, 0.0989, 0.1957, 0.3873, 0.7663, 1.5162, 3.0]
+    assert loads == [0, 0.166667, 0.333333, 0.5, 0.666667, 0.833333, 1.0]
+
+
+INVERTER = 'name = "elkora__case_1"\ninputs = ["A"]\n\n[[output]]\npin = "Y"\nfunction = "!A"\n'
+GRID = "\n[grid]\nslews = [0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.0]\nloads = [0, 0.2, 0.4, 0.5, 0.6, 0.8, 1]\n"
+
+
+def description(tmp_path, text):
+    path = tmp_path / "cells" / "case_1" / "case_1.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_description_with_a_grid_and_constraint_grid_is_read(tmp_path):
+    constraint = "\n[constraint]\ndata_slews = [0.05, 0.5, 3.0]\nclock_slews = [0.05, 0.4, 1.5]\n"
+    cell = characterise.read_cell(description(tmp_path, INVERTER + GRID + constraint))
+    assert cell.inputs == ("A",) and cell.outputs == (("Y", "!A"),) and cell.bodies and cell.flags == ()
+    assert cell.grid() == ([0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.0], [0, 0.2, 0.4, 0.5, 0.6, 0.8, 1])
+    assert cell.constraint == ((0.05, 0.5, 3.0), (0.05, 0.4, 1.5))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('"elkora__case_1"', '"elkora__case_2"', "is not elkora__case_1"),
+    ('inputs = ["A"]', 'inputs = "A"', "inputs is not a list of pin names"),
+    ('inputs = ["A"]', 'inputs = ["A", "A-"]', "inputs is not a list of pin names"),
+    ('pin = "Y"', 'pin = "A"', "a pin is named twice"),
+    ('function = "!A"', 'function = "!B"', "output Y: function '!B': unexpected B"),
+    ('function = "!A"', 'function = "!A"\nload = 1', "output 1 is not a pin and a function"),
+    ('inputs = ["A"]', 'inputs = ["A"]\nflags = ["dont_touched"]', "flags are not among"),
+    ('inputs = ["A"]', 'inputs = ["A"]\nbodies = "yes"', "bodies is not true or false"),
+    ('inputs = ["A"]', 'inputs = ["A"]\ndrive = 1', "unknown key drive"),
+    ("0.1, 0.2", "0.1, 0.1", "slews does not rise"),
+    ("0.05, 0.1", "0.049, 0.1", "slews does not run from 0.05 to 3.0"),
+    ("1.6, 3.0", "1.6, 3.01", "slews does not run from 0.05 to 3.0"),
+    ("0.8, 1]", "0.8, 1.01]", "loads does not run from 0 to 1"),
+    ("0.8, 1]", "1]", "loads is not a list of 7 numbers"),
+    ("0.4, 0.8", "0.4, 0.8, 1.2", "slews is not a list of 7 numbers"),
+    ("0.4, 0.5", '0.4, "0.5"', "loads is not a list of 7 numbers"),
+    ("[grid]", "[grid]\nshares = 1", "grid is not a table of slews and loads"),
+    ("pin =", "pin = = ", "not valid TOML"),
+])
+def test_malformed_description_is_refused(tmp_path, old, new, says):
+    text = INVERTER + GRID
+    assert old in text
+    path = description(tmp_path, text.replace(old, new, 1))
+    with pytest.raises(CharacteriseError, match=re.escape(f"{path}: ")) as raised:
+        characterise.read_cell(path)
+    assert says in str(raised.value)
+
+
+@pytest.mark.parametrize("table, says", [
+    ("data_slews = [0.05, 0.5, 3.0]\nclock_slews = [0.05, 0.4, 1.5, 3.0]", "clock_slews is not a list of 3 numbers"),
+    ("data_slews = [0.049, 0.5, 3.0]\nclock_slews = [0.05, 0.4, 1.5]", "data_slews lies outside 0.05 to 3.0"),
+    ("data_slews = [0.05, 0.5, 3.01]\nclock_slews = [0.05, 0.4, 1.5]", "data_slews lies outside 0.05 to 3.0"),
+    ("data_slews = [0.05, 0.5, 3.0]", "constraint is not a table of data_slews and clock_slews"),
+])
+def test_constraint_grid_past_its_limit_is_refused(tmp_path, table, says):
+    path = description(tmp_path, INVERTER + "\n[constraint]\n" + table + "\n")
+    with pytest.raises(CharacteriseError, match=re.escape(says)):
+        characterise.read_cell(path)
+
+
+def test_constraint_grid_at_its_limits_is_read(tmp_path):
+    path = description(tmp_path, INVERTER + "\n[constraint]\ndata_slews = [0.05, 1, 3.0]\nclock_slews = [0.05, 2, 3]\n")
+    assert characterise.read_cell(path).constraint == ((0.05, 1, 3.0), (0.05, 2, 3))
+
+
+def test_missing_description_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="no such cell description"):
+        characterise.read_cell(tmp_path / "cells" / "case_1" / "case_1.toml")
+
+
+def test_kept_grid_replaces_the_old_one(tmp_path):
+    path = description(tmp_path, INVERTER + GRID)
+    slews, loads = [0.05, 0.0703, 0.2, 0.5, 1, 2, 3.0], [0, 0.083333, 0.25, 0.5, 0.75, 0.916667, 1]
+    characterise.keep_grid(path, slews, loads)
+    cell = characterise.read_cell(path)
+    assert cell.grid() == (slews, loads) and cell.outputs == (("Y", "!A"),)
+    assert path.read_text().count("[grid]") == 1
+    fresh = description(tmp_path, INVERTER)
+    characterise.keep_grid(fresh, slews, loads)
+    assert characterise.read_cell(fresh).grid() == (slews, loads)
+
+
+def test_configuration_without_a_description_is_refused_in_one_line(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    shutil.copytree(characterise.ROOT / "cells", root / "cells")
+    (root / "cells" / "nor2_1" / "nor2_1.toml").unlink()
+    monkeypatch.setattr(characterise, "CONFIGURATION", root / "signoff" / "elkora.toml")
+    assert characterise.main(["--corner", "tt_025C_3v30"]) == 1
+    line = refusal(capsys)
+    assert f"{root / 'cells' / 'nor2_1' / 'nor2_1.toml'}: no such cell description" in line
+
+
 # GRID
+
+def curves_on(axis, *values):
+    return [(axis, curve) for curve in values]
+
 
 def test_index_points_go_where_the_curve_bends():
     axis = list(range(13))
     knee = [0.1 + 0.2 * max(0, x - 4) for x in axis]
-    assert characterise.bend_points(axis, [knee], 3) == [0, 4, 12]
-    chosen = characterise.bend_points(axis, [knee, [0.05 * x * x for x in axis]])
+    assert characterise.bend_points(curves_on(axis, knee), 3) == [0, 4, 12]
+    chosen = characterise.bend_points(curves_on(axis, knee, [0.05 * x * x for x in axis]))
     assert len(chosen) == 7 and chosen[0] == 0 and chosen[-1] == 12 and 4 in chosen
 
 
 def test_index_points_on_a_straight_line_take_the_lower_indices():
     axis = [0.5, 1, 2, 4, 8]
-    assert characterise.bend_points(axis, [[2 * x for x in axis]], 4) == [0, 1, 2, 4]
+    assert characterise.bend_points(curves_on(axis, [2 * x for x in axis]), 4) == [0, 1, 2, 4]
+
+
+def test_index_points_follow_each_curve_on_its_own_axis():
+    values = [16, 9, 4, 1, 0]
+    assert characterise.bend_points([([0, 1, 2, 3, 4], values)], 3) == [0, 3, 4]
+    assert characterise.bend_points([([0, 3.7, 3.8, 3.9, 4], values)], 3) == [0, 1, 4]
 
 
 def test_index_points_refuse_a_short_axis_or_curve():
     with pytest.raises(CharacteriseError):
-        characterise.bend_points([1, 2, 3], [[1, 2, 3]], 4)
+        characterise.bend_points(curves_on([1, 2, 3], [1, 2, 3]), 4)
     with pytest.raises(CharacteriseError):
-        characterise.bend_points([1, 2, 3], [[1, 2]], 3)
+        characterise.bend_points(curves_on([1, 2, 3], [1, 2]), 3)
+    with pytest.raises(CharacteriseError):
+        characterise.bend_points([], 3)
 
 
-def test_candidate_slews_span_the_index():
-    slews = characterise.slew_candidates()
-    assert slews[0] == 0.05 and slews[-1] == 3.0 and slews == sorted(slews)
+def test_candidates_span_the_index():
+    slews, shares = characterise.slew_candidates(), characterise.share_candidates()
+    assert slews[0] == 0.05 and slews[-1] == 3.0 and slews == sorted(slews) and len(slews) == 13
+    assert shares[0] == 0 and shares[-1] == 1 and len(shares) == 13
+
+
+def test_grid_loads_follow_the_largest_load():
+    assert characterise.grid_loads([0, 0.5, 1], 0.2) == pytest.approx([0.0005, 0.01, 0.2])
+    assert characterise.grid_loads([0, 1], 0.1) == pytest.approx([0.0005, 0.1])
 
 
 def test_point_just_past_the_grid_is_refused():
@@ -123,6 +265,186 @@ def test_point_just_past_the_grid_is_refused():
     for slew, load in ((3.01, 0.1), (0.049, 0.1), (1.0, 0.201), (1.0, 0.0004)):
         with pytest.raises(CharacteriseError):
             characterise.check_point(slew, load, 0.2)
+
+
+# PROBE
+
+def probe_found(bump_at):
+    """A 3 by 3 probe of one inverter arc, straight in both axes but for one raised point."""
+    slews, loads = [0.1, 0.2, 0.3], [0.001, 0.002, 0.003]
+    table = [[[slew + 10 * load, 0.1, 0.0] for load in loads] for slew in slews]
+    for (i, j), bump in bump_at.items():
+        table[i][j][0] += bump
+    return {"slews": slews, "shares": [0, 0.5, 1], "loads": {"Y": loads},
+            "grid": {"0 0 rise": table, "0 0 fall": [[list(point) for point in line] for line in table]}}
+
+
+CASE_INVERTER = Cell("case", ("A",), (("Y", "!A"),))
+
+
+@pytest.mark.parametrize("bumps, at", [({(1, 1): 0.03, (1, 2): 0.05}, (1, 2)), ({(1, 1): 0.05, (1, 2): 0.03}, (1, 1))])
+def test_worst_interpolation_miss_in_either_order(bumps, at):
+    found = probe_found(bumps)
+    miss, arc, edge, kind, slew, load, simulated, guess = characterise.worst_miss(CASE_INVERTER, found, [0, 2],
+                                                                                  [0, 2])
+    assert (slew, load) == (found["slews"][at[0]], found["loads"]["Y"][at[1]]) and kind == "delay"
+    assert guess == pytest.approx(simulated - 0.05) and miss == pytest.approx(0.05 / (0.05 * simulated))
+
+
+def test_chosen_points_interpolate_exactly():
+    found = probe_found({(1, 1): 0.05})
+    assert characterise.worst_miss(CASE_INVERTER, found, [0, 1, 2], [0, 1, 2])[0] == 0
+
+
+def test_probe_refuses_a_cell_without_arcs(capsys):
+    assert characterise.main(["--probe", "elkora__tiehilo_1", "--corner", "tt_025C_3v30"]) == 1
+    assert "elkora__tiehilo_1 has no arc to probe" in refusal(capsys)
+
+
+@pytest.mark.parametrize("arguments, says", [
+    (["--probe", "elkora__inv_1"], "--probe takes one cell and exactly one --corner"),
+    (["--probe", "elkora__inv_1", "--corner", "tt_025C_3v30", "--corner", "ss_100C_3v00"], "exactly one --corner"),
+    (["--probe", "elkora__inv_1", "--corner", "sf_025C_3v30"], "no corner sf_025C_3v30 among"),
+])
+def test_probe_refuses_bad_arguments_in_one_line(capsys, arguments, says):
+    assert characterise.main(arguments) == 1
+    assert says in refusal(capsys)
+
+
+# BUDGET
+
+def result_file(root, corner, cell, seconds=2.5, runs=2):
+    path = root / "build" / "char" / corner / cell / "result.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": cell, "corner": corner, "core_seconds": seconds, "runs": runs}))
+    return path
+
+
+def test_budget_lists_every_result_and_totals_by_corner_and_cell(tmp_path):
+    result_file(tmp_path, "tt_025C_3v30", "elkora__inv_1", 2.5, 2)
+    result_file(tmp_path, "tt_025C_3v30", "elkora__spare_1", 40.25, 7)
+    result_file(tmp_path, "ss_100C_3v00", "elkora__inv_1", 3.0, 2)
+    rows = characterise.budget(tmp_path)
+    with open(tmp_path / "build" / "char" / "budget.csv") as stream:
+        written = list(csv.reader(stream))
+    assert written[0] == ["cell", "corner", "core_seconds", "runs"] and len(written) == 4
+    assert ["elkora__spare_1", "tt_025C_3v30", "40.2", "7"] in written or \
+        ["elkora__spare_1", "tt_025C_3v30", "40.3", "7"] in written
+    lines = characterise.totals(rows)
+    assert "budget: corner tt_025C_3v30: 42.8 core-seconds in 9 runs" in lines
+    assert "budget: cell elkora__inv_1: 5.5 core-seconds in 4 runs" in lines
+    assert lines[-1] == "budget: total 45.8 core-seconds in 11 runs"
+
+
+@pytest.mark.parametrize("text", ['{"cell": "elkora__inv_1", "corner": "tt_025C_3v30", "runs": 2}',
+                                  '{"cell": "elkora__inv_1", "corner": "tt_025C_3v30", "core_seconds": "fast", '
+                                  '"runs": 2}', '{"cell": '])
+def test_result_without_its_cost_fails_the_budget(tmp_path, text):
+    result_file(tmp_path, "tt_025C_3v30", "elkora__nand2_1")
+    path = result_file(tmp_path, "tt_025C_3v30", "elkora__inv_1")
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match="holds no cost"):
+        characterise.budget(tmp_path)
+
+
+def test_cached_run_keeps_the_cost_it_was_made_with(tmp_path):
+    netlist = tmp_path / "case.spice"
+    netlist.write_text("* nothing\n")
+    deck = 'cached run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho "result end"\n.endc\n.end\n'
+    output, seconds, fresh = characterise.simulate(tmp_path, "case", deck, netlist)
+    assert fresh and seconds > 0 and "result end" in output
+    recorded = json.loads((tmp_path / "case.json").read_text())
+    recorded["core_seconds"] = 123.0
+    (tmp_path / "case.json").write_text(json.dumps(recorded))
+    assert characterise.simulate(tmp_path, "case", deck, netlist)[1:] == (123.0, False)
+    netlist.write_text("* another netlist\n")
+    assert characterise.simulate(tmp_path, "case", deck, netlist)[2]
+
+
+@pytest.mark.parametrize("count", ["0", "-1", "two"])
+def test_workers_past_their_limit_are_refused(capsys, count):
+    with pytest.raises(SystemExit):
+        characterise.main(["--workers", count])
+    assert "--workers" in capsys.readouterr().err
+
+
+def test_one_worker_is_accepted():
+    assert characterise.workers("1") == 1
+
+
+# CUT TO ONE OUTPUT
+
+SPARE = characterise.cell_named("elkora__spare_1")
+
+
+def spare_netlist():
+    path = built(BUILD / "extracted" / "elkora__spare_1.spice")
+    return read_netlist(path.read_text(), "elkora__spare_1")
+
+
+def test_cut_keeps_the_gate_of_its_output():
+    netlist = spare_netlist()
+    nor = cut_to(netlist, "NOR_Y", SPARE.inputs)
+    devices = [line.split()[0] for line in nor.text.splitlines() if line.startswith("X")]
+    models = {line.split()[0]: line.split()[1:5] for line in nor.text.splitlines() if line.startswith("X")}
+    assert len(devices) == 4 and all("NOR_A" in nets or "NOR_B" in nets for nets in models.values())
+    assert set(nor.held) == {"INV_Y", "NAND_Y", "HI", "LO"}
+    nand = cut_to(netlist, "NAND_Y", SPARE.inputs)
+    assert {"ng", "pg"} <= set(nand.held) and nand.ports[-2:] == ("ng", "pg")
+
+
+def test_cell_of_one_gate_is_not_cut():
+    path = built(BUILD / "extracted" / "elkora__buf_2.spice")
+    assert cut_to(read_netlist(path.read_text(), "elkora__buf_2"), "X", ("A",)) is None
+
+
+CASE_NETLIST = """.subckt case A B Y Z VGND VPWR
+X0 Y A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X1 Y A VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+X2 Z B VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X3 Z B VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+C0 Y Z 1e-17
+.ends case
+"""
+
+
+def test_cut_of_two_inverters_holds_the_other_output():
+    chosen = cut_to(read_netlist(CASE_NETLIST, "case"), "Y", ("A", "B"), ("VGND", "VPWR"))
+    assert chosen.held == ("Z",) and "X2" not in chosen.text and "C0 Y Z" in chosen.text
+
+
+@pytest.mark.parametrize("line", ["L0 Y Z 1n", "X4 Y Z sky130_fd_pr__res_generic_po w=1 l=1", "C1 Y"])
+def test_netlist_the_cut_can_not_follow_is_refused(line):
+    with pytest.raises(CutError):
+        read_netlist(CASE_NETLIST.replace(".ends", line + "\n.ends"), "case")
+
+
+def test_netlist_without_the_subcircuit_is_refused():
+    with pytest.raises(CutError, match="no complete subcircuit"):
+        read_netlist(CASE_NETLIST.replace(".ends case\n", ""), "case")
+
+
+def case_levels(moved):
+    """Operating points of the two inverters, Z moving with A by the given volts."""
+    levels = {}
+    for a in (0, 1):
+        for b in (0, 1):
+            levels[characterise.when(TWO, {"A": a, "B": b})] = {"level_z": 3.3 * (1 - b) + moved * a}
+    return levels
+
+
+TWO = Cell("case", ("A", "B"), (("Y", "!A"), ("Z", "!B")))
+
+
+@pytest.mark.parametrize("moved, cut", [(0.032, True), (0.034, False)])
+def test_held_net_that_moves_with_the_pin_undoes_the_cut(moved, cut):
+    chosen = cut_to(read_netlist(CASE_NETLIST, "case"), "Y", ("A", "B"), ("VGND", "VPWR"))
+    into = [arc for arc in characterise.arcs(TWO) if arc.output == "Y"]
+    holds = characterise.hold_levels(TWO, chosen, into, case_levels(moved), 3.3)
+    if cut:
+        assert holds[("Y", "A", 0)]["Z"] == pytest.approx(3.3 + moved / 2)
+    else:
+        assert holds is None
 
 
 # DECKS AND NGSPICE OUTPUT
@@ -150,18 +472,25 @@ def test_netlist_with_other_ports_fails(tmp_path):
         characterise.run("elkora__inv_1", "tt_025C_3v30", folder=tmp_path, netlist=netlist)
 
 
+INVERTER_NETLIST = BUILD / "extracted" / "elkora__inv_1.spice"
+
+
 @pytest.fixture(scope="module")
 def inverter_run():
-    cell, corner = characterise.BY_NAME["elkora__inv_1"], CORNERS["tt_025C_3v30"]
-    _, runs = characterise.deck_text(cell, corner, built(BUILD / "extracted" / "elkora__inv_1.spice"),
-                                     characterise.pdk_root())
-    log = built(BUILD / "char" / "tt_025C_3v30" / "elkora__inv_1" / "run.log").read_text()
-    return log, runs
+    """The inverter's grid run at tt as the characteriser made it, with the runs that its deck expects."""
+    cell, corner = characterise.cell_named("elkora__inv_1"), CORNERS["tt_025C_3v30"]
+    folder = BUILD / "char" / "tt_025C_3v30" / "elkora__inv_1"
+    found = json.loads(built(folder / "result.json").read_text())
+    deck = Deck(Circuit(cell, corner, built(INVERTER_NETLIST)))
+    largest = found["largest"]["Y"]
+    deck.grid(characterise.arcs(cell)[0], 0, found["slews"], characterise.grid_loads(found["shares"], largest),
+              largest)
+    return built(folder / "y_grid.log").read_text(), deck.runs
 
 
 def test_whole_output_is_read(inverter_run):
     log, runs = inverter_run
-    assert len(characterise.parse(log, runs)) == len(runs)
+    assert len(characterise.parse(log, runs)) == len(runs) == 2 * 7 * 7
 
 
 def test_garbled_output_fails(inverter_run):
@@ -204,17 +533,55 @@ def test_failed_measure_fails(tmp_path, level, fails):
 
 
 def test_output_that_does_not_settle_fails():
-    cell = characterise.BY_NAME["elkora__inv_1"]
+    cell = characterise.cell_named("elkora__inv_1")
     arc = characterise.arcs(cell)[0]
     characterise.settled(cell, arc, (), "rise", 0.02, 3.3)
     with pytest.raises(CharacteriseError, match="ends at"):
         characterise.settled(cell, arc, (), "rise", 0.05, 3.3)
 
 
+# COPIES AND CUTS AGAINST LONE AND WHOLE RUNS
+
+def grid_point(folder, circuit, arc, slew, loads, largest, holds=None):
+    """Figures (delay, transition, energy before the load's share) of one slew's loads, from a deck of its own."""
+    deck = Deck(circuit, holds)
+    deck.grid(arc, 0, [slew], loads, largest)
+    folder.mkdir()
+    output = ngspice(folder, deck.text(characterise.pdk_root()))
+    values = characterise.parse(output, deck.runs)
+    return [(values[number]["delay"], values[number]["transition"], -values[number]["supply"])
+            for number in range(len(deck.runs))]
+
+
+def test_copy_equals_a_lone_run(tmp_path):
+    cell, corner = characterise.cell_named("elkora__inv_1"), CORNERS["tt_025C_3v30"]
+    arc, largest = characterise.arcs(cell)[0], 0.2
+    loads = characterise.grid_loads([0, 0.25, 0.4, 0.5, 0.6, 0.8, 1], largest)
+    together = grid_point(tmp_path / "copies", Circuit(cell, corner, built(INVERTER_NETLIST), copies=7), arc, 0.1,
+                          loads, largest)
+    for index in (0, 3):
+        alone = grid_point(tmp_path / f"alone{index}", Circuit(cell, corner, INVERTER_NETLIST), arc, 0.1,
+                           [loads[index]], largest)
+        for edge in (0, 1):
+            copy, lone = together[7 * edge + index], alone[edge]
+            for kind in (0, 1):
+                assert abs(copy[kind] - lone[kind]) <= max(0.005 * lone[kind], 0.2e-12), (index, side, kind)
+            assert copy[2] == pytest.approx(lone[2], rel=0.01)
+
+
+def test_spare_arc_on_its_cut_equals_the_whole_cell(tmp_path):
+    corner = CORNERS["tt_025C_3v30"]
+    netlist = built(BUILD / "extracted" / "elkora__spare_1.spice")
+    chosen = cut_to(spare_netlist(), "NOR_Y", SPARE.inputs)
+    arc = next(arc for arc in characterise.arcs(SPARE) if arc.pin == "NOR_B")
+    whole = grid_point(tmp_path / "whole", Circuit(SPARE, corner, netlist), arc, 0.2, [0.01], 0.1)
+    holds = {("NOR_Y", "NOR_B", 0): {"INV_Y": corner["vdd"], "NAND_Y": corner["vdd"], "HI": corner["vdd"], "LO": 0.0}}
+    cut = grid_point(tmp_path / "cut", Circuit(SPARE, corner, netlist, cut=chosen), arc, 0.2, [0.01], 0.1, holds)
+    for part, full in zip(cut, whole):
+        assert part[0] == pytest.approx(full[0], rel=0.005)
+
+
 # CONSTANT OUTPUTS
-
-SPARE = characterise.BY_NAME["elkora__spare_1"]
-
 
 @pytest.mark.parametrize("pin, level, fails", [("HI", 3.3 * 0.991, False), ("HI", 3.3 * 0.989, True),
                                                ("LO", 3.3 * 0.009, False), ("LO", 3.3 * 0.011, True)])
@@ -297,7 +664,7 @@ def test_diode_capacitance_against_its_junction(corner_name):
 def output_slews(folder, cell_name, corner, load_pf):
     """Output slews (ns) at the largest input slew and the given load, for every arc, side state and edge, from a
     deck of this test's own."""
-    cell = characterise.BY_NAME[cell_name]
+    cell = characterise.cell_named(cell_name)
     netlist = built(BUILD / "extracted" / f"{cell_name}.spice")
     vdd, ramp = corner["vdd"], characterise.SLEW_LAST / 0.6
     lines = [f"{cell_name} at a given load", *characterise.model_lines(corner["process"], characterise.pdk_root()),
@@ -418,100 +785,124 @@ def test_verilog_expression():
         verilog.expression("A+B")
 
 
-# LIMITS FILE
+# CORNERS FROM THE CONFIGURATION
 
-def limits_with(tmp_path, old, new):
-    text = characterise.LIMITS.read_text()
-    assert old in text
-    path = tmp_path / "elkora.limits.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+def project(tmp_path, change=None):
+    """A copy of the configuration and the files it includes under tmp_path/signoff, one of them changed."""
+    folder = tmp_path / "signoff"
+    folder.mkdir(exist_ok=True)
+    for name in ("elkora.toml", "elkora.limits.toml", "elkora.anchors.toml"):
+        text = (characterise.ROOT / "signoff" / name).read_text()
+        (folder / name).write_text(change(name, text) if change else text)
+    return tmp_path
+
+
+def changed(tmp_path, name, old, new):
+    def change(file, text):
+        if file != name:
+            return text
+        assert old in text
+        return text.replace(old, new, 1)
+    return project(tmp_path, change) / "signoff" / "elkora.toml"
+
+
+def test_corners_come_from_the_configuration_and_its_includes():
+    found = characterise.library_corners()
+    assert list(found) == ["tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60"]
+    assert [(corner["process"], corner["vdd"], corner["temp"]) for corner in found.values()] == [
+        ("tt", 3.3, 25), ("ss", 3.0, 100), ("ff", 3.6, -40)]
+    assert found["tt_025C_3v30"]["lib"] == ["views/lib/elkora__tt_025C_3v30.lib"]
+
+
+def test_corner_without_a_lib_is_no_liberty_corner(tmp_path):
+    path = changed(tmp_path, "elkora.toml", 'lib = ["views/lib/elkora__ss_100C_3v00.lib"]\n', "")
+    assert "ss_100C_3v00" in characterise.corners(path)
+    assert list(characterise.library_corners(path)) == ["tt_025C_3v30", "ff_n40C_3v60"]
 
 
 TT = 'name = "tt_025C_3v30"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n'
+LIMITS = "elkora.limits.toml"
 
 
 @pytest.mark.parametrize("new, says", [
-    ('name = "tt_025C_3v30"\nprocess = "tt"\ntemp = 25\n', "corner tt_025C_3v30 has no vdd"),
-    (TT.replace("vdd = 3.3", "vdd = 0"), "corner tt_025C_3v30 has vdd 0, not a positive voltage"),
-    (TT.replace("vdd = 3.3", "vdd = -3.3"), "has vdd -3.3, not a positive voltage"),
-    (TT.replace("vdd = 3.3", 'vdd = "3.3"'), "has vdd '3.3', not a positive voltage"),
-    (TT.replace("vdd = 3.3", "vdd = nan"), "has vdd nan, not a positive voltage"),
-    (TT.replace("temp = 25", 'temp = "hot"'), "corner tt_025C_3v30 has temp 'hot', not a number"),
+    (TT.replace("vdd = 3.3\n", ""), "corner tt_025C_3v30 has no vdd"),
+    (TT.replace("temp = 25\n", ""), "corner tt_025C_3v30 has no temp"),
     (TT.replace('process = "tt"\n', ""), "corner tt_025C_3v30 has no process"),
+    (TT.replace('"tt"', '"xx"'), "has process 'xx', not one of tt, ss, ff, sf, fs"),
+    (TT.replace('"tt"', '"TT"'), "has process 'TT', not one of"),
+    (TT.replace("vdd = 3.3", "vdd = 0"), "has vdd 0, not above 0 and at most 5.5 V"),
+    (TT.replace("vdd = 3.3", "vdd = -3.3"), "has vdd -3.3, not above 0"),
+    (TT.replace("vdd = 3.3", "vdd = 5.51"), "has vdd 5.51, not above 0 and at most 5.5 V"),
+    (TT.replace("vdd = 3.3", 'vdd = "3.3"'), "has vdd '3.3', not above 0"),
+    (TT.replace("vdd = 3.3", "vdd = nan"), "has vdd nan, not above 0"),
+    (TT.replace("temp = 25", "temp = -40.1"), "has temp -40.1, not from -40 to 150 C"),
+    (TT.replace("temp = 25", "temp = 150.1"), "has temp 150.1, not from -40 to 150 C"),
+    (TT.replace("temp = 25", 'temp = "hot"'), "has temp 'hot', not from -40 to 150 C"),
+    (TT.replace("temp = 25", "temp = true"), "has temp True, not from -40 to 150 C"),
     (TT.replace('"tt_025C_3v30"', '"ss_100C_3v00"'), "corner ss_100C_3v00 is given twice"),
     (TT.replace('name = "tt_025C_3v30"\n', ""), "corner 1 has no name"),
     (TT.replace("vdd = 3.3", "vdd = = 3.3"), "not valid TOML"),
 ])
 def test_corner_past_its_limit_is_refused(tmp_path, new, says):
-    path = limits_with(tmp_path, TT, new)
-    with pytest.raises(CharacteriseError, match=re.escape(f"{path}: ")) as raised:
+    path = changed(tmp_path, LIMITS, TT, new)
+    with pytest.raises(CharacteriseError, match=re.escape(f"{tmp_path / 'signoff'}/elkora")) as raised:
         characterise.corners(path)
     assert says in str(raised.value)
 
 
-def test_corner_at_its_limit_is_accepted(tmp_path):
-    path = limits_with(tmp_path, TT, TT.replace("vdd = 3.3", "vdd = 0.001").replace("temp = 25", "temp = -40"))
+@pytest.mark.parametrize("vdd, temp", [(5.5, -40), (0.001, 150), (3.3, 150.0)])
+def test_corner_at_its_limit_is_accepted(tmp_path, vdd, temp):
+    path = changed(tmp_path, LIMITS, TT, TT.replace("vdd = 3.3", f"vdd = {vdd}").replace("temp = 25", f"temp = {temp}"))
     corner = characterise.corners(path)["tt_025C_3v30"]
-    assert (corner["vdd"], corner["temp"]) == (0.001, -40)
+    assert (corner["vdd"], corner["temp"]) == (vdd, temp)
 
 
-def test_missing_or_empty_limits_file_is_refused(tmp_path):
-    with pytest.raises(CharacteriseError, match="no such limits file"):
-        characterise.corners(tmp_path / "absent.toml")
-    (tmp_path / "empty.toml").write_text('kind = "cells"\n')
-    with pytest.raises(CharacteriseError, match="names no corner"):
-        characterise.corners(tmp_path / "empty.toml")
+def test_corner_given_differently_in_two_files_is_refused(tmp_path):
+    path = changed(tmp_path, "elkora.toml", "vdd = 3.6", "vdd = 3.5")
+    path.write_text(path.read_text().replace('include = ["signoff/elkora.limits.toml"',
+                                             'include = ["signoff/elkora_corners.limits.toml", '
+                                             '"signoff/elkora.limits.toml"'))
+    shutil.copy(characterise.ROOT / "signoff" / "elkora_corners.limits.toml", tmp_path / "signoff")
+    with pytest.raises(CharacteriseError, match="corner ff_n40C_3v60 has vdd 3.6, but .* gives 3.5"):
+        characterise.corners(path)
+
+
+def test_included_file_that_is_missing_or_garbled_is_refused(tmp_path):
+    path = changed(tmp_path, "elkora.toml", "signoff/elkora.anchors.toml", "signoff/absent.toml")
+    with pytest.raises(CharacteriseError, match="absent.toml: no such configuration"):
+        characterise.corners(path)
+    path = changed(tmp_path, "elkora.toml", 'include = ["signoff/elkora.limits.toml", "signoff/elkora.anchors.toml"]',
+                   'include = 3')
+    with pytest.raises(CharacteriseError, match="include is not a path or a list of paths"):
+        characterise.corners(path)
+
+
+def test_configuration_without_corners_is_refused(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "empty.toml").write_text('kind = "cells"\n')
+    with pytest.raises(CharacteriseError, match="name no corner"):
+        characterise.corners(tmp_path / "signoff" / "empty.toml")
+    with pytest.raises(CharacteriseError, match="no such configuration"):
+        characterise.corners(tmp_path / "signoff" / "absent.toml")
 
 
 @pytest.mark.parametrize("new, says", [
-    ('name = "tt_025C_3v30"\nprocess = "tt"\ntemp = 25\n', "corner tt_025C_3v30 has no vdd"),
+    (TT.replace("vdd = 3.3\n", ""), "corner tt_025C_3v30 has no vdd"),
+    (TT.replace("temp = 25", "temp = 151"), "has temp 151, not from -40 to 150 C"),
     (TT.replace("vdd = 3.3", "vdd = = 3.3"), "not valid TOML"),
 ])
-def test_main_refuses_bad_limits_in_one_line(tmp_path, monkeypatch, capsys, new, says):
-    monkeypatch.setattr(characterise, "LIMITS", limits_with(tmp_path, TT, new))
+def test_main_refuses_a_bad_corner_in_one_line(tmp_path, monkeypatch, capsys, new, says):
+    monkeypatch.setattr(characterise, "CONFIGURATION", changed(tmp_path, LIMITS, TT, new))
     assert characterise.main([]) == 1
-    lines = capsys.readouterr().err.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("characterise: ") and says in lines[0]
+    assert says in refusal(capsys)
 
 
 @pytest.mark.parametrize("arguments, says", [
-    (["--corner", "nowhere"], "no corner nowhere in"),
+    (["--corner", "nowhere"], "no corner nowhere among"),
+    (["--corner", "sf_025C_3v30"], "no corner sf_025C_3v30 among"),
     (["elkora__nowhere", "--corner", "tt_025C_3v30"], "elkora__nowhere is no cell with pins to characterise"),
     (["elkora__fill_1", "--corner", "tt_025C_3v30"], "elkora__fill_1 is no cell with pins to characterise"),
 ])
 def test_main_refuses_an_unknown_corner_or_cell_in_one_line(capsys, arguments, says):
     assert characterise.main(arguments) == 1
-    lines = capsys.readouterr().err.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("characterise: ") and says in lines[0]
-
-
-# LIBERTY CORNERS
-
-def limits_copies(tmp_path, change=None):
-    copies = []
-    for path in (characterise.LIMITS, characterise.MORE_LIMITS):
-        text = path.read_text()
-        copies.append(tmp_path / path.name)
-        copies[-1].write_text(change(path.name, text) if change else text)
-    return copies
-
-
-def test_liberty_corners_come_from_both_limits_files(tmp_path):
-    found = characterise.library_corners(limits_copies(tmp_path))
-    assert list(found) == ["tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60"]
-    assert (found["ff_n40C_3v60"]["process"], found["ff_n40C_3v60"]["vdd"], found["ff_n40C_3v60"]["temp"]) == \
-        ("ff", 3.6, -40)
-
-
-def test_corner_in_both_limits_files_is_refused(tmp_path):
-    ff = '[[corner]]\nname = "ff_n40C_3v60"\nprocess = "ff"\nvdd = 3.6\ntemp = -40\n'
-    copies = limits_copies(tmp_path, lambda name, text: text + "\n" + ff if name == "elkora.limits.toml" else text)
-    with pytest.raises(CharacteriseError, match="corner ff_n40C_3v60 is given in another limits file too"):
-        characterise.library_corners(copies)
-
-
-def test_missing_liberty_corner_is_refused(tmp_path):
-    copies = limits_copies(tmp_path, lambda name, text: text.replace('"ff_n40C_3v60"', '"ff_n40C_3v50"'))
-    with pytest.raises(CharacteriseError, match="no corner ff_n40C_3v60 in the limits files"):
-        characterise.library_corners(copies)
+    assert says in refusal(capsys)

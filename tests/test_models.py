@@ -153,20 +153,24 @@ def test_expression_that_cannot_be_evaluated_fails(expression, says):
         models.evaluate(expression, Scope({"w": 1.0}, {"loop": "{loop*2}"}), "test")
 
 
-# LIMITS FILE
+# CONFIGURATION
 
 @pytest.mark.parametrize("old, new, says", [
     ("vdd = 3.3\n", "", "corner tt_025C_3v30 has no vdd"),
     ("vdd = 3.3\n", "vdd = = 3.3\n", "not valid TOML"),
 ])
-def test_bad_limits_file_is_refused_in_one_line(tmp_path, monkeypatch, capsys, old, new, says):
-    text = characterise.LIMITS.read_text()
-    assert old in text
-    limits = tmp_path / "elkora.limits.toml"
-    limits.write_text(text.replace(old, new, 1))
-    monkeypatch.setattr(characterise, "LIMITS", limits)
+def test_bad_corner_is_refused_in_one_line(tmp_path, monkeypatch, capsys, old, new, says):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    for name in ("elkora.toml", "elkora.limits.toml", "elkora.anchors.toml"):
+        text = (characterise.ROOT / "signoff" / name).read_text()
+        if name == "elkora.limits.toml":
+            assert old in text
+            text = text.replace(old, new, 1)
+        (folder / name).write_text(text)
+    monkeypatch.setattr(characterise, "CONFIGURATION", folder / "elkora.toml")
     assert models.main(["check"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.splitlines() == [captured.err.strip()]
-    assert captured.err.startswith(f"models: {limits}: ") and says in captured.err
+    assert captured.err.startswith(f"models: {folder}/elkora") and says in captured.err

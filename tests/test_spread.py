@@ -292,9 +292,12 @@ def test_seeds_on_models_without_mismatch_terms_are_refused(tmp_path, monkeypatc
     assert says in line and line.endswith("(and 1 more)")
 
 
-def test_bad_limits_file_is_refused(tmp_path, monkeypatch, capsys):
-    limits = tmp_path / "elkora.limits.toml"
-    limits.write_text(characterise.LIMITS.read_text().replace("vdd = 3.3\n", "", 1))
-    monkeypatch.setattr(characterise, "LIMITS", limits)
+def test_corner_without_a_supply_is_refused(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    for name in ("elkora.toml", "elkora.limits.toml", "elkora.anchors.toml"):
+        text = (characterise.ROOT / "signoff" / name).read_text()
+        (folder / name).write_text(text.replace("vdd = 3.3\n", "", 1) if name == "elkora.limits.toml" else text)
+    monkeypatch.setattr(characterise, "CONFIGURATION", folder / "elkora.toml")
     assert spread.main([]) == 1
-    assert refusal(capsys) == f"spread: {limits}: corner tt_025C_3v30 has no vdd"
+    assert refusal(capsys) == f"spread: {folder / 'elkora.toml'}: corner tt_025C_3v30 has no vdd in it or its includes"
