@@ -27,7 +27,10 @@ LOAD_FIRST = 0.0005                     # pF
 MAX_TRANSITION = 3.0                    # ns, the top of the slew index
 TABLE_POINTS = liberty.TABLE_POINTS
 CONSTRAINT_POINTS = 3                   # along each axis of a setup, hold or removal table
-COPIES = 1                              # of the cell in one grid run
+# Copies of the cell in one grid run, each with its own load. Every copy takes the steps of the smallest load's
+# lone run, or its transition strays by up to 3 percent, so seven copies cost 2.6 times their lone runs on inv_1 at
+# tt and each load runs alone.
+COPIES = 1
 CANDIDATES = 13                         # probed along each axis; the kept grid takes seven of them
 ALLOWANCE = (0.05, 0.002)               # signoff's arcs bar: 5 percent or 2 ps
 SIZING_STEPS = 8
