@@ -526,9 +526,7 @@ class Circuit:
             return f"hold_{node(port)}"
         if port in self.cell.inputs:
             return node(port)
-        if port in dict(self.cell.outputs):
-            return self.output(port, copy)
-        return f"hold_{node(port)}"
+        return self.output(port, copy)
 
     def lines(self, root):
         cell, vdd = self.cell, self.corner["vdd"]
@@ -918,7 +916,7 @@ def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None, grid=None)
     output's largest load and its table grid, on the cell cut to that output where its other gates can be held."""
     started = time.monotonic()
     cell = cell_named(cell_name, root)
-    corner = library_corners(root / "signoff" / "elkora.toml")[corner_name]
+    corner = library_corners(CONFIGURATION if root == ROOT else root / "signoff" / "elkora.toml")[corner_name]
     folder = folder or root / "build" / "char" / corner_name / cell_name
     netlist = netlist or root / "build" / "extracted" / f"{cell_name}.spice"
     slews, shares = grid or cell.grid()
@@ -955,7 +953,8 @@ def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None, grid=None)
             elif cuts[arc.output] is None:
                 deck.capacitance(arc)
         values = runs.simulate("cell", deck)
-        levels = {deck.runs[number][1]: value for number, value in values.items() if deck.runs[number][0] == "leakage"}
+        levels = {deck.runs[number][1]: value for number, value in values.items()
+                  if deck.runs[number][0] == "leakage"}
         largest = {}
         for number, value in values.items():
             kind, key, _ = deck.runs[number]

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from elkora import characterise, liberty, verilog
-from elkora.characterise import Arc, Cell, CharacteriseError, Circuit, Deck
+from elkora.characterise import Cell, CharacteriseError, Circuit, Deck
 from elkora.cut import CutError, cut_to, read_netlist
 from elkora.liberty import LibertyError
 

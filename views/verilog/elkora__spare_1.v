@@ -31,7 +31,7 @@ module elkora__spare_1 (INV_A, NOR_A, NOR_B, NAND_A, NAND_B, INV_Y, NOR_Y, NAND_
     assign LO = 1'b0;
 
     specify
-        (INV_A -=> INV_Y) = (0.170, 0.142);
+        (INV_A -=> INV_Y) = (0.171, 0.144);
         (NOR_A -=> NOR_Y) = (0.266, 0.164);
         (NOR_B -=> NOR_Y) = (0.262, 0.150);
         (NAND_A -=> NAND_Y) = (0.185, 0.189);
