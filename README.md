@@ -88,18 +88,109 @@ The committed views are generated files; `signoff`'s rebuilt check compares them
 
 ## Characterisation
 
-`python -m elkora.characterise` simulates each cell's extracted netlist in ngspice at tt_025C_3v30 (tt, 3.3 V,
-25 C), ss_100C_3v00 (ss, 3.0 V, 100 C) and ff_n40C_3v60 (ff, 3.6 V, -40 C), one single-threaded ngspice process a
-cell and corner, with the model cards that signoff's decks include. The corners come from the locked limits files,
-ff from signoff/elkora_corners.limits.toml, and signoff's arcs check simulates all three again. Tables are 7 by 7 over input slew (0.05 to 3.0 ns, 20 to 80 percent) and load
-(0.5 fF to max_capacitance), with the inner points placed where the delay bends. Delays are at 50 percent, and a
-delay is the slowest over the side states its `when` allows. A pin that drives no output (diode_2's DIODE) gets the
-charge over a full swing as its capacitance, and its small-signal capacitance at 0 V and vdd is kept for the
-datasheet. A constant output (tiehilo_1's and spare_1's HI and LO) must sit within 1 percent of its rail in every
-input state, or the run fails. Each arc of spare_1 takes only its own gate's side states, the other gates' inputs
-held low as a block ties them, while its tie outputs are held in all 32 input states. spare_1 still sets the time,
-about 275 s a corner against under 50 s for any other cell, because every transient solves all 14 of its devices. A finished run of the same deck on the same netlist is read again rather than
-simulated again, so `make clean` forces a fresh characterisation.
+`python -m elkora.characterise` simulates each cell's extracted netlist in ngspice, with the model cards that
+signoff's decks include, and writes the Liberty and the Verilog models. Each cell and corner is one job of a pool,
+and a job runs its ngspice processes one after another on one thread. `make characterise WORKERS=N` sets how many
+jobs run at once (`--workers`); by default the pool is as wide as the cores the process may use.
+
+### Cells and corners
+
+Each cell is described in cells/NAME/NAME.toml: its inputs, its outputs with their Liberty functions, its flags,
+whether it has body pins, and its grid. The library's cells are the [[cell]] list of signoff/elkora.toml, and the
+Liberty and Verilog writers read the same descriptions. A missing or malformed description is refused in one line
+that names the file.
+
+The corners are those of signoff/elkora.toml and the files it includes, followed through their own includes. A
+locked limits file gives a corner's process, vdd and temp, and the configuration's entry of the same name adds its
+lib. The Liberty is written at every corner with a lib, today tt_025C_3v30 (tt, 3.3 V, 25 C), ss_100C_3v00 (ss,
+3.0 V, 100 C) and ff_n40C_3v60 (ff, 3.6 V, -40 C), and signoff's arcs check simulates all three again. A corner is
+refused in one line when it lacks a process, vdd or temperature, when two files give it different values, or when
+a value is out of range:
+
+| key | accepted |
+|---|---|
+| process | tt, ss, ff, sf or fs |
+| vdd | above 0 and at most 5.5 V, the rating of the g5v0d10v5 devices |
+| temp | -40 to 150 C |
+
+### Tables
+
+Tables are 7 by 7 over input slew (20 to 80 percent) and load, and each point is simulated once. The grid is kept
+in the cell's description, slews in ns from 0.05 to 3.0 and loads as exponents t from 0 to 1, so that a load is
+0.5 fF x (largest / 0.5 fF)^t. The index therefore follows each corner's largest load, which is where the output
+slew reaches 3 ns at the 3 ns input slew, least over the arcs, side states and edges, and is found by a secant
+search. A cell without a kept grid takes geometric slews and evenly spaced exponents, so a new cell can be
+characterised before it is probed.
+
+Delays are at 50 percent, and a delay is the slowest over the side states its `when` allows. A pin that drives no
+output (diode_2's DIODE) gets the charge over a full swing as its capacitance, and its small-signal capacitance at
+0 V and vdd is kept for the datasheet. A constant output (tiehilo_1's and spare_1's HI and LO) must sit within 1
+percent of its rail in every input state, or the run fails.
+
+Sequential cells will need constraint tables. A description can hold a [constraint] grid of three data slews and
+three clock slews, and the bisection for a constraint is to stop at 1 ps.
+
+The grids come from a probe that CI never runs:
+
+```
+python -m elkora.characterise --probe elkora__nor2_1 --corner tt_025C_3v30
+```
+
+The probe simulates 13 slews by 13 loads at one corner, keeps seven of each where the delays and transitions bend,
+writes them into the description, and prints the worst miss of bilinear interpolation between the kept points
+against its own points, in units of signoff's allowance (5 percent or 2 ps). We probed every cell at tt_025C_3v30
+on 2026-12-21 with the characteriser of commit cdddfa6:
+
+| cell | worst miss (allowance) | where |
+|---|---|---|
+| inv_1 | 1.42 | A to Y fall delay, 3 ns, 94.2 fF |
+| buf_2 | 0.59 | A to X rise delay, 2.13 ns, 14.9 fF |
+| nand2_1 | 0.98 | B to Y rise transition, 0.099 ns, 3.69 fF |
+| nor2_1 | 2.40 | B to Y fall delay, 1.52 ns, 3.24 fF |
+| spare_1 | 2.22 | NOR_B to NOR_Y fall delay, 1.52 ns, 3.25 fF |
+
+nor2_1's grid is the one the characteriser picked at tt before grids were kept, and the miss is the same, 2.40
+from the same dense points. The miss stands in signoff/pending.
+
+We also measured several loads in one transient, each on its own copy of the cell, and did not adopt it. Every copy
+must take the time steps of the smallest load's lone run, or its transition strays by up to 3 percent, and seven
+copies then cost 2.6 times their lone runs (13.1 against 5.0 core-seconds for inv_1's grid at tt, measured on
+2026-12-21). Each load therefore runs alone (COPIES in elkora/characterise.py).
+
+### spare_1
+
+spare_1's outputs belong to three separate gates, so each output's runs use the cell cut to its own gate. The cut
+keeps the devices whose channels reach the output through drain and source, stopping at the rails, and through
+their gates the stages that drive them. Capacitors that touch a kept net stay, and every other net that they or the
+ports reach is held by an ideal source at its level in the arc's side state, from the whole cell's operating
+points. If a held net moves by more than 1 percent of vdd as the arc's pin switches, that output is simulated on the
+whole cell instead. A cell of one gate, buf_2 included, is never cut. Each arc takes only its own gate's side
+states, with the other gates' inputs held low as a block ties them. Leakage and the tie outputs' levels come from
+the whole cell in all 32 input states.
+
+### Budget
+
+The CPU time (user and system) of every ngspice process is measured, and build/char/budget.csv gives the cost of
+each result in build/char as cell, corner, core_seconds and runs (ngspice processes). A finished run of the same
+deck on the same netlist is read again rather than simulated again and keeps the cost recorded when it was made, so
+`make clean` forces a fresh characterisation. The command ends by printing the totals per corner and per cell.
+
+The table gives core-seconds (ngspice's user and system time) from build/char/budget.csv of the run of commit
+5d4209d on 2026-12-21, `taskset -c 6,7 make characterise WORKERS=2` after `rm -rf build/char`, while other jobs
+ran on the machine. The characterisation took 380 core-seconds of ngspice and 199 s, and the whole make, layouts
+and extraction included, 396 core-seconds and 207 s. The characteriser of commit 5950020 took 1974 core-seconds and
+1256 s on two cores of the same machine that day.
+
+| cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | ngspice runs a corner |
+|---|---|---|---|---|
+| inv_1 | 7.9 | 7.7 | 7.5 | 2 |
+| buf_2 | 15.6 | 14.0 | 15.4 | 2 |
+| nand2_1 | 22.9 | 23.7 | 24.2 | 2 |
+| nor2_1 | 23.9 | 22.2 | 23.9 | 2 |
+| spare_1 | 52.7 | 58.3 | 56.8 | 7 |
+| diode_2 | 0.4 | 0.5 | 0.5 | 1 |
+| tiehilo_1 | 0.4 | 0.4 | 0.4 | 1 |
+| all | 123.8 | 126.9 | 128.8 | 17 |
 
 ## Platform and block
 
