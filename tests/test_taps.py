@@ -11,7 +11,7 @@ from elkora.geometry import to_um, um
 from elkora.taps import TapError
 
 ROOT = Path(__file__).resolve().parent.parent
-TAPCELL_TCL = ROOT / "platform" / "elkora_hv" / "tapcell.tcl"
+PLATFORM_CONFIG = ROOT / "platform" / "elkora_hv" / "config.mk"
 
 
 @pytest.fixture(scope="module")
@@ -69,8 +69,8 @@ def test_limit_is_held_to_the_hundredth(geometry):
 
 
 def test_platform_passes_the_derived_distance(geometry):
-    found = re.search(r"-distance\s+([0-9.]+)", TAPCELL_TCL.read_text())
-    assert found, f"{TAPCELL_TCL} gives tapcell no -distance"
+    found = re.search(r"^export TAP_DISTANCE\s*=\s*([0-9.]+)\s*$", PLATFORM_CONFIG.read_text(), re.M)
+    assert found, f"{PLATFORM_CONFIG} gives tapcell no TAP_DISTANCE"
     assert float(found.group(1)) == taps.derive_distance(geometry=geometry)
 
 

@@ -68,6 +68,7 @@ export IO_PLACER_V ?= met2
 export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/pre_floorplan.tcl
 
 export TAP_CELL_NAME = elkora__tap_1
+export TAP_DISTANCE = 14.4
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 

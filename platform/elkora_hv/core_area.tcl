@@ -49,8 +49,8 @@ proc elkora_core_from_utilization { } {
     set master [$inst getMaster]
     set cells [expr {$cells + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
   }
-  # buffer_ports takes elkora__buf_2, the library's one buffer.
-  set buffer [elkora_master_area elkora__buf_2]
+  # buffer_ports takes the buffer of MIN_BUF_CELL_AND_PORTS.
+  set buffer [elkora_master_area [lindex $::env(MIN_BUF_CELL_AND_PORTS) 0]]
   set diode [elkora_master_area elkora__diode_2]
   set ports 0
   set inputs 0
@@ -66,8 +66,8 @@ proc elkora_core_from_utilization { } {
   set placed [expr {$cells + $ports * $buffer + $inputs * $diode}]
 
   # CORE
-  # Taps take at most one site in every 14.4 um of a row, tapcell.tcl's distance.
-  set tap_share [expr {$site_width / 14.4}]
+  # Taps take at most one site in every TAP_DISTANCE of a row.
+  set tap_share [expr {$site_width / $::env(TAP_DISTANCE)}]
   set area [expr {$placed / ($utilization * (1.0 - $tap_share))}]
   set rows [expr {max(1, int(round(sqrt($area * $aspect) / $row_height)))}]
   set sites [expr {int(ceil($area / ($rows * $row_height) / $site_width))}]

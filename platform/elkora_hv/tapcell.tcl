@@ -1,4 +1,4 @@
-# python -m elkora.taps derives the distance from LU.2 and LU.3 and from tapcell's own pattern.
+# python -m elkora.taps derives TAP_DISTANCE from LU.2 and LU.3 and from tapcell's own pattern.
 tapcell \
-  -distance 14.4 \
+  -distance $::env(TAP_DISTANCE) \
   -tapcell_master $::env(TAP_CELL_NAME)
