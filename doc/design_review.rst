@@ -514,3 +514,123 @@ None of these found a DRC or LVS fault in the cells. Its findings and what we di
        row primitive.
      - note
      - stated in the README; spare_1's gates are not compared with the kit
+
+Review of the second release
+----------------------------
+
+A review of main at commit 5950020 ran .ci/run on a clean clone (green), simulated the pending figures a second
+way, routed three combinational blocks the library was not tuned to, tried ``make`` as a new user would, fed 79 bad
+inputs to the entry points and drew 12 seeded mutants. Each item below names the failing case, what we changed and
+what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - The lock had gained signoff/eq4_5v.limits.toml, signoff/pwm8.limits.toml and the corner ff_n40C_5v50, so
+       every sign-off run failed its lock check.
+     - the lock copied again into signoff/
+     - signoff run: lock
+   * - S2
+     - A decap_4 whose VPWR sat on a node of its own in benches/rowcells.sp drew 0 pA, as a sound decap does, and
+       every row passed.
+     - benches/rowcells.sp measures the capacitance that decap_4 shows its own supply at 1 MHz; our row
+       decap_supply_c needs 6 fF (9.27 to 9.44 fF sound, 3.30 to 3.51 fF with the supply cut off)
+     - signoff run: spec; the fault decap_vpwr_open
+   * - S3
+     - The platform's GDS layer map could write a met3 pin on met2's number, and every flow, drc, lvs and routed
+       check still passed.
+     - tests/test_layer_map.py holds every line of elkora_hv.map to tech/sky130A.json (and its text lines to the
+       kit's text datatype)
+     - that test; the fault map_met3_pin_on_met2
+   * - S4
+     - A tie current source wired the wrong way round gave a negative drop, which the locked rows (a maximum only)
+       let pass. We also found that signoff does not fail such a figure, though its manual says that a figure
+       meeting a lone maximum only by being negative fails: ``signoff run --only spec`` on the planted bench
+       printed "pass tie_hi_drop: -0.00685 V (at most 0.05)".
+     - our own rows tie_hi_drop_floor, tie_lo_rise_floor and their mismatch rows hold both offsets at 0 or above
+     - signoff run: spec; the fault tie_hi_source_reversed
+   * - S5
+     - fastroute.tcl's layer range was seen only by the antenna-repair test.
+     - a reader of fastroute.tcl holds its layers and adjustment to config.mk's routing layers
+     - tests/test_platform.py, test_fastroute_*
+   * - S6
+     - ``make cells`` and ``python -m elkora.build`` accepted via1 on 69/44, an NDIFF contact enclosure of 0 and a
+       techlib naming the kit nokit, which ``python -m elkora.tech check`` refuses.
+     - the build runs the same check first and draws nothing from a refused file. The fault li_space_narrow,
+       whose patched file the check refuses, is drawn by tests/faults/build_unchecked.py through the build
+       function, and drc still catches it
+     - tests/test_build.py, test_build_refuses_what_the_tech_check_refuses; signoff run: faults
+   * - S7
+     - ``python -m elkora.netlist`` wrote the views of the cells before one it then failed on.
+     - every cell is rendered before any file is written
+     - tests/test_netlist.py, test_run_failing_on_a_later_cell_writes_nothing
+   * - S8
+     - ``make views`` replaced views/mag before extraction, so a failing extraction left views/ half new.
+     - extraction reads the freshly built CDL (``-D cdl=build/views/cdl``) and views/ is written only after every
+       step has passed
+     - tests/test_build.py, test_failing_step_of_make_views_leaves_views_as_they_were
+   * - S9
+     - A template band that inverts a rectangle was refused without naming its key or the cell; ``tech check``
+       with PDK_ROOT unset gave a traceback; ``make block BLOCK=nosuch`` and a missing PDK_ROOT failed deep in the
+       flow; xor printed its errors on stdout.
+     - each is refused in one line on stderr, naming what is wrong
+     - tests/test_build.py, test_tech.py, test_platform.py (test_block_refuses_before_anything_is_built) and
+       test_xor.py
+   * - S10
+     - No library folder could be handed to another flow: the platform found its views only through the
+       repository.
+     - ``make library`` writes build/library/elkora_hv with every view and the platform, which finds its views
+       inside the folder; Verilog views have include guards and ``default_nettype none``
+     - tests/test_library.py routes the comparator from a copy of the folder with only FLOW_HOME and PDK_ROOT
+       set; tests/test_verilog.py
+   * - S11
+     - CORE_UTILIZATION stopped global placement at 125 and 134 percent (GPL-0301), and the flow's parasitics put
+       the comparator's worst path at ss 14 percent above signoff's extracted one (12 percent on its dense run).
+     - the platform sizes the core for port buffers, input diodes and taps on the track grid; setRC.tcl is fitted
+       to signoff's extraction of both runs, which puts the ratio at 1.011 and 0.996
+     - tests/test_platform.py (test_block_floorplanned_from_utilization_is_routed); ``python -m
+       elkora.correlation``, which make test runs on the comparator, with tests/test_correlation.py
+   * - S12
+     - The datasheet showed nand2_1's fall energy as -7.843 fJ with no word on it; Liberty could write ``-0``;
+       decap_4.v claimed specify delays it lacks; benches/anchors.sp did not say how it runs; the note Row template
+       did not say that its 5 percent bound holds for one p finger.
+     - the datasheet gives the energy a cycle (rise plus fall) and says why an edge can read negative; number()
+       writes 0; the header of a model without arcs says so; the bench names ``signoff sim``; the note says it
+     - tests/test_datasheet.py, test_liberty.py and test_verilog.py
+
+The findings N1 to N5 of the third round's review (Design review of the plan, section Third round) bring their
+tests with the issues that build their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 55 40
+
+   * - #
+     - finding
+     - test, and the issue that brings it
+   * - N1
+     - The routed check needs every cell, and nothing places the drives and registers in the comparator.
+     - the registered block pwm8 with a spare bank of each drive and flip-flop, and a test comparing the routed
+       block's masters with the [[cell]] list (issues Drives and Registers)
+   * - N2
+     - This ORFS reads CTS_BUF_LIST, CTS_CLUSTER_SIZE and CTS_CLUSTER_DIAMETER and takes the clock slew limit from
+       the buffer's max_transition, so a default tree misses signoff's 150 ps.
+     - a flow test of the worst clock-pin slew at tt (issue Clock tree)
+   * - N3
+     - Characterisation as it was would pass CI's budget once the corners and cells are added.
+     - build/char/budget.csv, printed by every characterisation, and the budget table in the README (the
+       characteriser made three times cheaper: 380 against 1974 core-seconds for three corners; issue
+       Characterisation three times cheaper)
+   * - N4
+     - ff_100C_5v50 is barely faster than typical, so hold at 5 V is timed at ff_n40C_5v50.
+     - signoff/eq4_5v.toml's fast corner (issue 5 V characterisation)
+   * - N5
+     - A buffer's rise and fall pull apart with its first stage's threshold at slow input ramps.
+     - the rise-fall match of clkbuf_4 bounded up to 0.3 ns, and the duty-cycle check at pwm8's register pins
+       (issue Clock tree)

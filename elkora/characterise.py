@@ -27,10 +27,6 @@ LOAD_FIRST = 0.0005                     # pF
 MAX_TRANSITION = 3.0                    # ns, the top of the slew index
 TABLE_POINTS = liberty.TABLE_POINTS
 CONSTRAINT_POINTS = 3                   # along each axis of a setup, hold or removal table
-# Copies of the cell in one grid run, each with its own load. Every copy takes the steps of the smallest load's
-# lone run, or its transition strays by up to 3 percent, so seven copies cost 2.6 times their lone runs on inv_1 at
-# tt and each load runs alone.
-COPIES = 1
 CANDIDATES = 13                         # probed along each axis; the kept grid takes seven of them
 ALLOWANCE = (0.05, 0.002)               # signoff's arcs bar: 5 percent or 2 ps
 SIZING_STEPS = 8
@@ -506,27 +502,21 @@ def node(pin):
 
 @dataclass(frozen=True)
 class Circuit:
-    """Copies of the cell, or of its cut for one output, each on its own supply and loads, sharing the inputs."""
+    """The cell, or its cut for one output, on its supplies, drivers and loads."""
     cell: Cell
     corner: dict
     netlist: Path
-    copies: int = 1
     cut: Cut | None = None
 
     def held(self):
         return self.cut.held if self.cut else ()
 
-    def output(self, pin, copy):
-        return f"{node(pin)}_c{copy}"
-
-    def net(self, port, copy):
+    def net(self, port):
         if port in RAILS:
-            return "vgnd" if RAILS[port] == "vgnd" else f"vpwr_c{copy}"
+            return RAILS[port]
         if port in self.held():
             return f"hold_{node(port)}"
-        if port in self.cell.inputs:
-            return node(port)
-        return self.output(port, copy)
+        return node(port)
 
     def lines(self, root):
         cell, vdd = self.cell, self.corner["vdd"]
@@ -539,11 +529,9 @@ class Circuit:
         lines += ["", "* SUPPLIES, DRIVERS AND LOADS", "vgnd vgnd 0 0"]
         lines += [f"v_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
         lines += [f"v_hold_{node(net)} hold_{node(net)} 0 pwl(0 0 1 0)" for net in self.held()]
-        for copy in range(self.copies):
-            lines.append(f"vpwr_c{copy} vpwr_c{copy} 0 {vdd}")
-            lines += [f"cload_{self.output(pin, copy)} {self.output(pin, copy)} 0 1f" for pin, _ in cell.outputs
-                      if pin not in self.held()]
-            lines.append(f"xcell_c{copy} {' '.join(self.net(port, copy) for port in ports)} {name}")
+        lines.append(f"vpwr vpwr 0 {vdd}")
+        lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin, _ in cell.outputs if pin not in self.held()]
+        lines.append(f"xcell {' '.join(self.net(port) for port in ports)} {name}")
         return lines
 
 
@@ -584,38 +572,31 @@ class Deck:
         self.lines.append(f"alter v_{node(pin)} pwl = [ 0 {first} {start:.6g} {first} {end:.6g} {last} ]")
         return end
 
-    def transient(self, arc, state, input_edge, slew, loads, stop, measures, shortest=None):
-        """One run of every copy, each with its own load, from one input ramp. Its steps are no longer than a lone
-        run of the shortest stop would take."""
+    def transient(self, arc, state, input_edge, slew, load, stop, measures):
         self.levels(dict(state), self.held(arc, state))
         end = self.ramp(arc.pin, input_edge, slew)
         edge = output_edge(arc, input_edge)
-        vdd = self.vdd
-        for copy, load in enumerate(loads):
-            self.lines.append(f"alter cload_{self.circuit.output(arc.output, copy)} = {load}")
-        self.tran(f"{end:.6g} + {stop}", f"{end:.6g} + {shortest or stop}")
+        out, vdd = node(arc.output), self.vdd
+        self.lines.append(f"alter cload_{out} = {load}")
+        self.tran(f"{end:.6g} + {stop}")
         low, high = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
-        for copy in range(len(loads)):
-            out = self.circuit.output(arc.output, copy)
-            if "delay" in measures:
-                self.lines.append(f"meas tran delay_c{copy} trig v({node(arc.pin)}) val={vdd / 2:.6g} "
-                                  f"{input_edge}=1 targ v({out}) val={vdd / 2:.6g} {edge}=1")
-            self.lines.append(f"meas tran transition_c{copy} trig v({out}) val={low:.6g} {edge}=1 "
-                              f"targ v({out}) val={high:.6g} {edge}=1")
-            if "supply" in measures:
-                self.lines.append(f"meas tran supply_c{copy} integ i(vpwr_c{copy}) from=0")
-            self.lines += [f"let out_c{copy} = v({out})", f"let final_c{copy} = out_c{copy}[length(out_c{copy}) - 1]"]
+        if "delay" in measures:
+            self.lines.append(f"meas tran delay trig v({node(arc.pin)}) val={vdd / 2:.6g} {input_edge}=1 "
+                              f"targ v({out}) val={vdd / 2:.6g} {edge}=1")
+        self.lines.append(f"meas tran transition trig v({out}) val={low:.6g} {edge}=1 "
+                          f"targ v({out}) val={high:.6g} {edge}=1")
+        if "supply" in measures:
+            self.lines.append("meas tran supply integ i(vpwr) from=0")
+        self.lines += [f"let out = v({out})", "let final = out[length(out) - 1]"]
         if "input" in measures:
             self.lines.append(f"meas tran input integ i(v_{node(arc.pin)}) from=0")
         self.lines.append("let finish = time[length(time) - 1]")
 
-    def tran(self, stop, span=None):
-        """A transient to the stop that ngspice evaluates from an expression, and the line that shows it got there.
-        Its largest internal step is a span, the stop unless given, over RUN_STEPS."""
+    def tran(self, stop):
+        """A transient to the stop that ngspice evaluates from an expression, and the line that shows it got there."""
         self.lines += [f"let stop = {stop}",
                        "let stop = $&stop",
-                       f"let span = {span or 'stop'}",
-                       f"let largest = span / {RUN_STEPS}",
+                       f"let largest = stop / {RUN_STEPS}",
                        f"if largest < {STEP[1]}", f"let largest = {STEP[1]}", "end",
                        f"tran {STEP[0]} $&stop 0 $&largest",
                        "let shortfall = stop - time[length(time) - 1]",
@@ -627,12 +608,12 @@ class Deck:
         25 C, so these runs take 1e-15 S."""
         self.lines.append(f"option gmin={LEAKAGE_GMIN}")
         outputs = dict(self.cell.outputs)
-        probes = {f"level_{node(net)}": f"v({self.circuit.output(net, 0)})" if net in outputs else
-                  f"v(xcell_c0.{node(net)})" for net in observed}
+        probes = {f"level_{node(net)}": f"v({node(net)})" if net in outputs else f"v(xcell.{node(net)})"
+                  for net in observed}
         for vector in vectors(self.cell):
             self.levels(vector)
-            power = " + ".join([f"{self.vdd} * i(vpwr_c0)"] + [f"{self.vdd * vector[pin]} * i(v_{node(pin)})"
-                                                                 for pin in self.cell.inputs])
+            power = " + ".join([f"{self.vdd} * i(vpwr)"] + [f"{self.vdd * vector[pin]} * i(v_{node(pin)})"
+                                                              for pin in self.cell.inputs])
             number = self.expect("leakage", when(self.cell, vector), ["supply", *probes])
             self.lines += ["op", f"let supply = -({power})"]
             self.lines += [f"let {name} = {probe}" for name, probe in probes.items()]
@@ -663,29 +644,20 @@ class Deck:
                     self.echo(number, ["load", "transition"])
 
     def sized_run(self, arc, state, input_edge, load, result):
-        self.transient(arc, state, input_edge, SLEW_LAST, [f"$&{load}"], "4e-9 + 1e5 * " + load, ())
-        self.lines += ['set found = "$&transition_c0"', "destroy all", f"let {result} = $found"]
+        self.transient(arc, state, input_edge, SLEW_LAST, f"$&{load}", "4e-9 + 1e5 * " + load, ())
+        self.lines += ['set found = "$&transition"', "destroy all", f"let {result} = $found"]
 
     def grid(self, arc, arc_index, slews, loads, largest):
-        """Each slew's loads in runs of as many neighbouring loads as there are copies. A short last run repeats
-        its last load on the copies left over."""
         fields = ["load", "delay", "transition", "supply", "final", "finish"]
-        copies = self.circuit.copies
         for index, state in enumerate(arc.states):
             for input_edge in ("rise", "fall"):
                 for i, slew in enumerate(slews):
-                    for first in range(0, len(loads), copies):
-                        chosen = loads[first:first + copies]
-                        padded = chosen + chosen[-1:] * (copies - len(chosen))
-                        stop, shortest = (f"{(2 + 14 * load / largest) * 1e-9:.6g}" for load in (max(chosen),
-                                                                                               min(chosen)))
-                        self.transient(arc, state, input_edge, slew, [f"{load * 1e-12:.6g}" for load in padded], stop,
-                                       ("delay", "supply"), shortest)
-                        for copy, load in enumerate(chosen):
-                            self.lines.append(f"let load_c{copy} = {load * 1e-12:.6g}")
-                            number = self.expect("grid", (arc_index, index, input_edge, i, first + copy), fields)
-                            self.echo(number, [f"load_c{copy}", f"delay_c{copy}", f"transition_c{copy}",
-                                               f"supply_c{copy}", f"final_c{copy}", "finish"])
+                    for j, load in enumerate(loads):
+                        self.transient(arc, state, input_edge, slew, f"{load * 1e-12:.6g}",
+                                       f"{(2 + 14 * load / largest) * 1e-9:.6g}", ("delay", "supply"))
+                        self.lines.append(f"let load = {load * 1e-12:.6g}")
+                        number = self.expect("grid", (arc_index, index, input_edge, i, j), fields)
+                        self.echo(number, fields)
                         self.lines.append("destroy all")
 
     def swing(self, pin):
@@ -714,10 +686,10 @@ class Deck:
 
     def capacitance(self, arc):
         for input_edge in ("rise", "fall"):
-            self.transient(arc, arc.states[0], input_edge, CAPACITANCE_SLEW, [CAPACITANCE_LOAD * 1e-12], "6e-9",
+            self.transient(arc, arc.states[0], input_edge, CAPACITANCE_SLEW, CAPACITANCE_LOAD * 1e-12, "6e-9",
                            ("input",))
             number = self.expect("capacitance", (arc.pin, input_edge), ["input", "final"])
-            self.echo(number, ["input", "final_c0"])
+            self.echo(number, ["input", "final"])
             self.lines.append("destroy all")
 
 
@@ -977,7 +949,7 @@ def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None, grid=None)
                     if deck.runs[number][0] == "sizing":
                         load = value["load"] * 1e12
                         largest[output] = min(largest.get(output, load), load)
-            deck = Deck(Circuit(cell, corner, netlist, copies=COPIES, cut=chosen), holds)
+            deck = Deck(Circuit(cell, corner, netlist, cut=chosen), holds)
             for index, arc in enumerate(cell_arcs):
                 if arc.output == output:
                     deck.grid(arc, index, slews, grid_loads(shares, largest[output]), largest[output])
@@ -1004,17 +976,18 @@ def picked_tables(cell, found):
     return picked
 
 
-def choose(cell, found):
-    """Indices of the probe's slews and loads where the delays and transitions bend, over every arc and output."""
-    picked, cell_arcs = picked_tables(cell, found), arcs(cell)
-    slews, shares = found["slews"], found["shares"]
-    along_slew, along_load = [], []
-    for (index, _), table in picked.items():
-        loads = found["loads"][cell_arcs[index].output]
-        for kind in (0, 1):
-            along_slew += [(slews, [line[j][kind] for line in table]) for j in range(len(shares))]
-            along_load += [(loads, [point[kind] for point in line]) for line in table]
-    return bend_points(along_slew), bend_points(along_load)
+def choose(cell, founds, count=TABLE_POINTS):
+    """Indices of the probe's slews and loads where the delays and transitions bend, over every arc and output at
+    every corner probed."""
+    cell_arcs, along_slew, along_load = arcs(cell), [], []
+    for found in founds:
+        slews, shares = found["slews"], found["shares"]
+        for (index, _), table in picked_tables(cell, found).items():
+            loads = found["loads"][cell_arcs[index].output]
+            for kind in (0, 1):
+                along_slew += [(slews, [line[j][kind] for line in table]) for j in range(len(shares))]
+                along_load += [(loads, [point[kind] for point in line]) for line in table]
+    return bend_points(along_slew, count), bend_points(along_load, count)
 
 
 def bilinear(table, slews, loads, rows, columns, i, j):
@@ -1066,24 +1039,28 @@ def keep_grid(path, slews, shares):
     read_cell(path)
 
 
-def probe(cell_name, corner_name, root=ROOT):
-    """Simulates the dense candidate grid, keeps seven slews and load exponents in the cell's description and
-    says how far interpolation between them strays from the probe's own points."""
+def probe(cell_name, corner_names, root=ROOT):
+    """Simulates the dense candidate grid at each corner, keeps seven slews and load exponents in the cell's
+    description and says how far interpolation between them strays from the probe's own points at each corner."""
     cell = cell_named(cell_name, root)
     if not arcs(cell):
         raise CharacteriseError(f"{cell_name} has no arc to probe")
-    folder = root / "build" / "probe" / corner_name / cell_name
-    found = run(cell_name, corner_name, root, folder=folder, grid=(slew_candidates(), share_candidates()))
-    rows, columns = choose(cell, found)
-    slews, shares = [found["slews"][i] for i in rows], [found["shares"][j] for j in columns]
+    founds = [run(cell_name, corner_name, root, folder=root / "build" / "probe" / corner_name / cell_name,
+                  grid=(slew_candidates(), share_candidates())) for corner_name in corner_names]
+    rows, columns = choose(cell, founds)
+    slews, shares = [founds[0]["slews"][i] for i in rows], [founds[0]["shares"][j] for j in columns]
     keep_grid(description_path(cell_name, root), slews, shares)
-    miss, arc, edge, kind, slew, load, simulated, guess = worst_miss(cell, found, rows, columns)
-    print(f"{cell_name} at {corner_name}: kept slews {', '.join(f'{slew:g}' for slew in slews)} ns and load "
-          f"exponents {', '.join(f'{share:g}' for share in shares)} ({found['core_seconds']:.1f} core-seconds)")
-    print(f"{cell_name} at {corner_name}: worst miss {miss:.2f} times the allowance, {arc.pin} to {arc.output} "
-          f"{edge} {kind} at {slew:.4g} ns and {load * 1000:.4g} fF ({simulated * 1000:.1f} ps simulated, "
-          f"{guess * 1000:.1f} ps interpolated)")
-    return miss
+    print(f"{cell_name}: kept slews {', '.join(f'{slew:g}' for slew in slews)} ns and load exponents "
+          f"{', '.join(f'{share:g}' for share in shares)} "
+          f"({sum(found['core_seconds'] for found in founds):.1f} core-seconds)")
+    misses = []
+    for corner_name, found in zip(corner_names, founds):
+        miss, arc, edge, kind, slew, load, simulated, guess = worst_miss(cell, found, rows, columns)
+        print(f"{cell_name} at {corner_name}: worst miss {miss:.2f} times the allowance, {arc.pin} to {arc.output} "
+              f"{edge} {kind} at {slew:.4g} ns and {load * 1000:.4g} fF ({simulated * 1000:.1f} ps simulated, "
+              f"{guess * 1000:.1f} ps interpolated)")
+        misses.append(miss)
+    return max(misses)
 
 
 # LIBERTY
@@ -1205,17 +1182,18 @@ def main(argv=None):
                                                           "every one)")
     parser.add_argument("--workers", type=workers, default=len(os.sched_getaffinity(0)),
                         help="ngspice processes at once (default: the cores this process may use)")
-    parser.add_argument("--probe", metavar="CELL", help="probe the dense grid of one cell at one corner and keep "
-                                                        "its seven points an axis in the cell's description")
+    parser.add_argument("--probe", metavar="CELL", help="probe the dense grid of one cell at the corners given and "
+                                                        "keep its seven points an axis in the cell's description")
     args = parser.parse_args(argv)
     try:
         if args.probe:
-            if args.cells or not args.corner or len(args.corner) != 1:
-                raise CharacteriseError("--probe takes one cell and exactly one --corner")
+            if args.cells:
+                raise CharacteriseError("--probe takes one cell")
             known = library_corners()
-            if args.corner[0] not in known:
-                raise CharacteriseError(f"no corner {args.corner[0]} among {', '.join(known)}")
-            probe(args.probe, args.corner[0])
+            for name in args.corner or ():
+                if name not in known:
+                    raise CharacteriseError(f"no corner {name} among {', '.join(known)}")
+            probe(args.probe, args.corner or list(known))
             return 0
         return run_all(args.cells, args.corner, args.workers)
     except CharacteriseError as error:

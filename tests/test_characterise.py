@@ -301,9 +301,25 @@ def test_probe_refuses_a_cell_without_arcs(capsys):
     assert "elkora__tiehilo_1 has no arc to probe" in refusal(capsys)
 
 
+def probe_of_five(bump_at):
+    """A 5 by 5 probe like probe_found's, raised at one point."""
+    slews, loads = [0.1, 0.2, 0.3, 0.4, 0.5], [0.001, 0.002, 0.003, 0.004, 0.005]
+    table = [[[slew + 10 * load, 0.1, 0.0] for load in loads] for slew in slews]
+    for (i, j), bump in bump_at.items():
+        table[i][j][0] += bump
+    return {"slews": slews, "shares": [0, 0.25, 0.5, 0.75, 1], "loads": {"Y": loads},
+            "grid": {"0 0 rise": table, "0 0 fall": [[list(point) for point in line] for line in table]}}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_probe_keeps_a_bend_of_either_corner(order):
+    corners = [probe_of_five({}), probe_of_five({(2, 2): 0.05})]
+    assert characterise.choose(CASE_INVERTER, [corners[index] for index in order], 3) == ([0, 2, 4], [0, 2, 4])
+    assert characterise.choose(CASE_INVERTER, corners[:1], 3) == ([0, 1, 4], [0, 1, 4])
+
+
 @pytest.mark.parametrize("arguments, says", [
-    (["--probe", "elkora__inv_1"], "--probe takes one cell and exactly one --corner"),
-    (["--probe", "elkora__inv_1", "--corner", "tt_025C_3v30", "--corner", "ss_100C_3v00"], "exactly one --corner"),
+    (["--probe", "elkora__inv_1", "elkora__buf_2"], "--probe takes one cell"),
     (["--probe", "elkora__inv_1", "--corner", "sf_025C_3v30"], "no corner sf_025C_3v30 among"),
 ])
 def test_probe_refuses_bad_arguments_in_one_line(capsys, arguments, says):
@@ -540,7 +556,7 @@ def test_output_that_does_not_settle_fails():
         characterise.settled(cell, arc, (), "rise", 0.05, 3.3)
 
 
-# COPIES AND CUTS AGAINST LONE AND WHOLE RUNS
+# CUTS AGAINST WHOLE RUNS
 
 def grid_point(folder, circuit, arc, slew, loads, largest, holds=None):
     """Figures (delay, transition, energy before the load's share) of one slew's loads, from a deck of its own."""
@@ -551,22 +567,6 @@ def grid_point(folder, circuit, arc, slew, loads, largest, holds=None):
     values = characterise.parse(output, deck.runs)
     return [(values[number]["delay"], values[number]["transition"], -values[number]["supply"])
             for number in range(len(deck.runs))]
-
-
-def test_copy_equals_a_lone_run(tmp_path):
-    cell, corner = characterise.cell_named("elkora__inv_1"), CORNERS["tt_025C_3v30"]
-    arc, largest = characterise.arcs(cell)[0], 0.2
-    loads = characterise.grid_loads([0, 0.25, 0.4, 0.5, 0.6, 0.8, 1], largest)
-    together = grid_point(tmp_path / "copies", Circuit(cell, corner, built(INVERTER_NETLIST), copies=7), arc, 0.1,
-                          loads, largest)
-    for index in (0, 3):
-        alone = grid_point(tmp_path / f"alone{index}", Circuit(cell, corner, INVERTER_NETLIST), arc, 0.1,
-                           [loads[index]], largest)
-        for edge in (0, 1):
-            copy, lone = together[7 * edge + index], alone[edge]
-            for kind in (0, 1):
-                assert abs(copy[kind] - lone[kind]) <= max(0.005 * lone[kind], 0.2e-12), (index, side, kind)
-            assert copy[2] == pytest.approx(lone[2], rel=0.01)
 
 
 def test_spare_arc_on_its_cut_equals_the_whole_cell(tmp_path):

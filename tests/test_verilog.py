@@ -10,7 +10,7 @@ from elkora.liberty import LibertyError
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "views" / "verilog"
 TYPICAL = ROOT / "views" / "lib" / f"elkora__{characterise.VERILOG_CORNER}.lib"
-NAMES = [cell.name for cell in characterise.CELLS]
+NAMES = [cell.name for cell in characterise.library_cells()]
 
 
 @pytest.fixture(scope="module")

@@ -141,10 +141,11 @@ The grids come from a probe that CI never runs:
 python -m elkora.characterise --probe elkora__nor2_1 --corner tt_025C_3v30
 ```
 
-The probe simulates 13 slews by 13 loads at one corner, keeps seven of each where the delays and transitions bend,
-writes them into the description, and prints the worst miss of bilinear interpolation between the kept points
-against its own points, in units of signoff's allowance (5 percent or 2 ps). We probed every cell at tt_025C_3v30
-on 2026-12-21 with the characteriser of commit cdddfa6:
+The probe simulates 13 slews by 13 loads at each corner named by --corner (every Liberty corner when none is), keeps
+seven of each where the delays and transitions bend at any of them, writes them into the description, and prints
+for each corner the worst miss of bilinear interpolation between the kept points against its own points, in units
+of signoff's allowance (5 percent or 2 ps). We probed every cell at tt_025C_3v30 alone on 2026-12-21 with the
+characteriser of commit cdddfa6:
 
 | cell | worst miss (allowance) | where |
 |---|---|---|
@@ -160,7 +161,7 @@ from the same dense points. The miss stands in signoff/pending.
 We also measured several loads in one transient, each on its own copy of the cell, and did not adopt it. Every copy
 must take the time steps of the smallest load's lone run, or its transition strays by up to 3 percent, and seven
 copies then cost 2.6 times their lone runs (13.1 against 5.0 core-seconds for inv_1's grid at tt, measured on
-2026-12-21). Each load therefore runs alone (COPIES in elkora/characterise.py).
+2026-12-21, from a deck of that change). Each load therefore runs alone.
 
 ### spare_1
 
