@@ -1,4 +1,4 @@
-* Elkora spread study: inv_1 switching threshold, tie offsets under 1 uA, decap_4 capacitance at 3.3 V
+* Elkora spread study: inv_1 switching threshold, tie offsets under 1 uA, decap_4 capacitance at the supply
 * The 1 uA drawn from HI and fed into LO is far above the leakage of any fanout a tie drives at 100 C.
 
 vdd vpwr 0 {vdd}
@@ -12,8 +12,8 @@ xtie hi lo 0 0 vpwr vpwr elkora__tiehilo_1
 ihi hi 0 1u
 ilo vpwr lo 1u
 
-* DECAP, 3.3 V bias whatever the corner's supply, 1 V AC
-vcap cap 0 dc 3.3 ac 1
+* DECAP, biased at the corner's supply as in a row, 1 V AC
+vcap cap 0 dc {vdd} ac 1
 xcap 0 0 cap cap elkora__decap_4
 
 .control

@@ -4,7 +4,7 @@ import re
 import subprocess
 import sys
 
-from . import files, models
+from . import characterise, files, models
 from .characterise import (FAULT, ROOT, SPICEINIT, CharacteriseError, corners, model_lines, pdk_root,
                            subcircuit_ports)
 from .tech import TechError
@@ -15,6 +15,8 @@ FOLDER = ROOT / "build" / "spread"
 CELLS = ("elkora__inv_1", "elkora__tiehilo_1", "elkora__decap_4")
 FIGURES = ("tie_hi_drop", "tie_lo_rise", "inv_vm", "inv_vm_frac", "decap_c")
 TYPICAL = "tt_025C_3v30"
+FIVE_VOLT = "tt_025C_5v00"
+FIVE_VOLT_LIMITS = ROOT / "signoff" / "elkora_5v.limits.toml"
 SWITCH_OFF, SWITCH_ON = ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"
 END = "spread end"
 TIMEOUT = 600                           # s for one ngspice process
@@ -113,7 +115,7 @@ def run(corner_name=TYPICAL, seeds=(), folder=None, bench=None, extracted=None):
     """The bench's figures on the extracted cells at one corner: one run, or one for each seed with mismatch."""
     bench, extracted = bench or BENCH, extracted or EXTRACTED
     try:
-        known = corners()
+        known = spread_corners()
         root = pdk_root()
     except CharacteriseError as error:
         raise SpreadError(str(error)) from None
@@ -135,6 +137,17 @@ def run(corner_name=TYPICAL, seeds=(), folder=None, bench=None, extracted=None):
         raise SpreadError(f"{error} (see {folder / 'run.log'})") from None
 
 
+def spread_corners(paths=None):
+    """The corners of the 3.3 V and 5 V limits files by name. A name given in both is refused."""
+    found = {}
+    for path in paths or (characterise.LIMITS, FIVE_VOLT_LIMITS):
+        for name, corner in corners(path).items():
+            if name in found:
+                raise CharacteriseError(f"{path}: corner {name} is given in another limits file too")
+            found[name] = corner
+    return found
+
+
 def mismatch_terms(corner, root):
     """Refuses models in which some device has no mismatch term, since every seed would then give the same run."""
     try:
@@ -148,7 +161,8 @@ def mismatch_terms(corner, root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elkora.spread")
-    parser.add_argument("--corner", default=TYPICAL, help="a corner of signoff/elkora.limits.toml")
+    parser.add_argument("--corner", default=TYPICAL,
+                        help="a corner of signoff/elkora.limits.toml or elkora_5v.limits.toml")
     parser.add_argument("--seeds", type=int, default=0, help="runs with mismatch, seeded 1 to N")
     arguments = parser.parse_args(argv)
     try:

@@ -15,6 +15,7 @@ LOAD = 1e-6                             # A, drawn from HI and fed into LO
 SMALL_VDS = 1e-3                        # V, for the on-resistance
 OFFSET = 0.01                           # V, the threshold step for the sensitivities
 SEEDS = tuple(range(1, 31))
+HAND_CORNERS = (spread.TYPICAL, spread.FIVE_VOLT)
 
 
 @pytest.fixture(scope="module")
@@ -28,9 +29,20 @@ def nominal():
     return found, (spread.FOLDER / spread.TYPICAL / "run.log").read_text()
 
 
+# The hand calculations are made at both typical corners, 3.3 V and 5 V.
+@pytest.fixture(scope="module", params=HAND_CORNERS)
+def hand_corner(request):
+    return spread.spread_corners()[request.param]
+
+
 @pytest.fixture(scope="module")
-def library(corner):
-    return models.Library(corner["process"])
+def hand_figures(hand_corner):
+    return spread.run(hand_corner["name"])[0]
+
+
+@pytest.fixture(scope="module")
+def library(hand_corner):
+    return models.Library(hand_corner["process"])
 
 
 @pytest.fixture(scope="module")
@@ -51,7 +63,7 @@ def second_simulation(name, corner, netlist_lines, control, names):
     lines = [f"* {name}", *characterise.model_lines(corner["process"], characterise.pdk_root()),
              f".temp {corner['temp']}", f"vpwr vpwr 0 {corner['vdd']}", *netlist_lines,
              ".control", *control, f'echo "{spread.END}"', ".endc", ".end"]
-    output = spread.simulate(spread.FOLDER / name, "\n".join(lines) + "\n")
+    output = spread.simulate(spread.FOLDER / f"{name}_{corner['name']}", "\n".join(lines) + "\n")
     return spread.figures(output, names)[0]
 
 
@@ -126,16 +138,17 @@ def test_output_of_fewer_runs_than_seeds_fails(nominal):
 
 # HAND CALCULATIONS
 
-def test_decap_against_the_oxide_capacitance_of_its_gates(nominal, library, devices):
-    """Both gates are in strong inversion at 3.3 V (the n gate on VPWR, the p gate on VGND, each device's
-    channel, source, drain and body on the other rail, and |Vgs| = 3.3 V far above |Vt| of about 1 V), so each
-    adds its full oxide capacitance epsrox e0 / toxe over the drawn W x L. The extracted wiring between the
-    rails adds to it.
+def test_decap_against_the_oxide_capacitance_of_its_gates(hand_figures, hand_corner, library, devices):
+    """Both gates are in strong inversion at the supply (the n gate on VPWR, the p gate on VGND, each device's
+    channel, source, drain and body on the other rail, and |Vgs| of 3.3 or 5 V far above |Vt| of about 1 V), so
+    each adds its full oxide capacitance epsrox e0 / toxe over the drawn W x L. The extracted capacitance between
+    the two sides of the bench adds to it: VPWR and VPB on the bias source, VGND and VNB on ground.
 
-    Hand 7.23 fF of gates (2.93 n, 4.30 p) and 1.83 fF of wiring make 9.06 fF; the bench measures 9.36 fF at tt,
-    a ratio of 1.03. The model's overlap capacitance adds about 1.14 fF, the shorter electrical length (dlc)
-    takes about 0.79 fF and the inversion charge centroid about 0.2 fF, each under 13 percent of the hand value
-    and partly cancelling, so the band is 0.8 to 1.25. A bench off by 2 (ratio 2.07 or 0.52) lands outside it."""
+    Hand 7.23 fF of gates (2.93 n, 4.30 p) and 1.83 fF of wiring and well make 9.06 fF. The bench measures 9.36 fF
+    at tt_025C_3v30 and 9.41 fF at tt_025C_5v00, ratios of 1.03 and 1.04. The model's overlap capacitance adds
+    about 1.14 fF, the shorter electrical length (dlc) takes about 0.79 fF and the inversion charge centroid about
+    0.2 fF, each under 13 percent of the hand value and partly cancelling, so the band is 0.8 to 1.25. A bench off
+    by 2 (ratio 2.07 or 0.52) lands outside it."""
     cell = schematic("decap_4")
     oxide = 0.0
     for instance in cell.devices:
@@ -147,28 +160,31 @@ def test_decap_against_the_oxide_capacitance_of_its_gates(nominal, library, devi
         toxe = library.model_parameter(device, "toxe", geometry(instance))
         epsrox = library.model_parameter(device, "epsrox", geometry(instance))
         oxide += epsrox * EPSILON_0 / toxe * instance.w * instance.l * 1e-12 * 1e15
+    assert "xcap 0 0 cap cap elkora__decap_4" in spread.BENCH.read_text().splitlines()
+    source, ground = {"VPWR", "VPB"}, {"VGND", "VNB"}
     wiring = 0.0
     for line in (spread.EXTRACTED / "elkora__decap_4.spice").read_text().splitlines():
         words = line.split()
-        if words and words[0][0] in "Cc" and {words[1], words[2]} == {"VGND", "VPWR"}:
+        if words and words[0][0] in "Cc" and {words[1], words[2]} & source and {words[1], words[2]} & ground:
             wiring += float(words[3]) * 1e15
     hand = oxide + wiring
-    measured = nominal[0]["decap_c"]
-    assert 0.8 < measured / hand < 1.25, f"decap_c {measured:.3f} fF, hand {hand:.3f} fF"
+    measured = hand_figures["decap_c"]
+    assert 0.8 < measured / hand < 1.25, f"decap_c {measured:.3f} fF, hand {hand:.3f} fF at {hand_corner['name']}"
 
 
-def test_tie_offsets_against_the_on_resistance_of_their_drivers(nominal, corner, devices):
+def test_tie_offsets_against_the_on_resistance_of_their_drivers(hand_figures, hand_corner, devices):
     """The on-resistance comes from a second simulation. The kit's model bin for W 0.75, L 0.5 has a negative
     base u0 for the p device, which only its length and width terms make physical, so a hand Ron from u0, vth0
     and Cox would not be worth a band. The driver of each output is simulated alone, its gate on the far
     rail as the tie's diode-connected device holds it at DC, at 1 mV across it.
 
     Hand 1 uA x 9.71 kOhm = 9.71 mV against tie_hi_drop 9.74 mV, and 1 uA x 2.96 kOhm = 2.96 mV against
-    tie_lo_rise 2.96 mV at tt. The bench's offsets of 10 and 3 mV leave the driver deep in its linear region,
+    tie_lo_rise 2.96 mV at tt_025C_3v30. At tt_025C_5v00 the drivers give 7.13 and 2.35 kOhm against offsets of
+    7.14 and 2.35 mV. The bench's offsets of 10 mV and less leave the driver deep in its linear region,
     where Ron at 10 mV differs from Ron at 1 mV by about 0.3 percent, and the diode-connected device leaves the
-    driver's gate on the rail at DC, so the ratios are 1.002 and 1.001. A gate hold that slipped by more than
-    about 0.1 V would leave the band of 5 percent, and so would a factor of 2 in the load, the offset or the node
-    measured."""
+    driver's gate on the rail at DC, so the ratios are 1.002 and 1.001 (1.001 and 1.000 at 5 V). A gate hold
+    that slipped by more than about 0.1 V would leave the band of 5 percent, and so would a factor of 2 in the
+    load, the offset or the node measured."""
     cell = schematic("tiehilo_1")
     rails = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
     drivers = {}
@@ -183,29 +199,30 @@ def test_tie_offsets_against_the_on_resistance_of_their_drivers(nominal, corner,
     lines, control = [], ["op"]
     for output, (instance, rail, far) in drivers.items():
         node = output.lower()
-        level = corner["vdd"] if rail == "VPWR" else 0.0
+        level = hand_corner["vdd"] if rail == "VPWR" else 0.0
         forced = level - SMALL_VDS if rail == "VPWR" else level + SMALL_VDS
         nets = {**rails, output: node, instance.nets["G"]: rails[far]}
         lines += [f"v{node} {node} 0 {forced}", instance_line(instance, devices, nets)]
         control += [f"let ron_{node} = {SMALL_VDS} / abs(i(v{node}))", f"print ron_{node}"]
-    resistance = second_simulation("tie_on_resistance", corner, lines, control, ("ron_hi", "ron_lo"))
+    resistance = second_simulation("tie_on_resistance", hand_corner, lines, control, ("ron_hi", "ron_lo"))
 
-    figures = nominal[0]
     for figure, output in (("tie_hi_drop", "hi"), ("tie_lo_rise", "lo")):
         hand = LOAD * resistance[f"ron_{output}"]
-        measured = figures[figure]
-        assert 0.95 < measured / hand < 1.05, f"{figure} {measured * 1e3:.3f} mV, hand {hand * 1e3:.3f} mV"
+        measured = hand_figures[figure]
+        assert 0.95 < measured / hand < 1.05, \
+            f"{figure} {measured * 1e3:.3f} mV, hand {hand * 1e3:.3f} mV at {hand_corner['name']}"
 
 
-def test_inverter_threshold_spread_against_pelgrom(library, corner, devices):
+def test_inverter_threshold_spread_against_pelgrom(library, hand_corner, devices):
     """sigma_Vt of each device is the model file's matching constant over sqrt(W L) of the drawn device: 8.2 mV um
     over sqrt(0.75 x 0.5) = 13.4 mV for the n device and 12 mV um over sqrt(1.5 x 0.5) = 13.9 mV for the p device.
     The sensitivities dVm/dVt come from a second simulation that steps each device's delvto, the parameter that
-    the mismatch term moves: 0.520 for the n device and 0.503 for the p device at tt (square law with Wp/Wn = 2
-    would give r/(1+r) and 1/(1+r), near 0.5 each). Hand sigma_Vm = 9.85 mV.
+    the mismatch term moves: 0.520 for the n device and 0.503 for the p device at tt_025C_3v30, 0.498 and 0.584
+    at tt_025C_5v00 (square law with Wp/Wn = 2 would give r/(1+r) and 1/(1+r), near 0.5 each). Hand sigma_Vm is
+    9.85 mV at 3.3 V and 10.48 mV at 5 V.
 
-    The bench with mismatch on seeds 1 to 30 measures 11.2 mV, a ratio of 1.14. The devices' drawn delvto for
-    these seeds spread 1.25 (n) and 1.20 (p) times the model's sigma, which is sampling: 30 samples put the
+    The bench with mismatch on seeds 1 to 30 measures 11.23 and 11.92 mV, ratios of 1.14. The devices' drawn
+    delvto for these seeds spread 1.25 (n) and 1.20 (p) times the model's sigma, which is sampling: 30 samples put the
     sample sigma within 0.67 to 1.34 of the true one 99 times in 100 (chi with 29 degrees of freedom), and Vm
     follows delvto linearly here (to 0.1 mV). That range is the band. A bench off by 2 (2.28 or 0.57) lands
     outside it."""
@@ -219,7 +236,7 @@ def test_inverter_threshold_spread_against_pelgrom(library, corner, devices):
 
     nets = {"A": "a", "Y": "y", "VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
     lines = ["vin a 0 0", *(instance_line(instance, devices, nets) for instance in cell.devices)]
-    sweep = f"dc vin 0 {corner['vdd']} 0.5m"
+    sweep = f"dc vin 0 {hand_corner['vdd']} 0.5m"
     control, names = [], []
     for instance in cell.devices:
         for label, step in (("up", OFFSET), ("down", -OFFSET)):
@@ -228,17 +245,18 @@ def test_inverter_threshold_spread_against_pelgrom(library, corner, devices):
                         f"meas dc {name} when v(y)=v(a)"]
             names.append(name)
         control.append(f"alter {inner(instance, devices)}[delvto] = 0")
-    thresholds = second_simulation("inv_sensitivity", corner, lines, control, tuple(names))
+    thresholds = second_simulation("inv_sensitivity", hand_corner, lines, control, tuple(names))
     sensitivity = {instance.name: (thresholds[f"vm_{instance.name.lower()}_up"]
                                    - thresholds[f"vm_{instance.name.lower()}_down"]) / (2 * OFFSET)
                    for instance in cell.devices}
     assert all(0 < value < 1 for value in sensitivity.values()), sensitivity
     hand = math.sqrt(sum((sensitivity[name] * sigma[name]) ** 2 for name in sigma))
 
-    samples = spread.run(spread.TYPICAL, seeds=SEEDS)
+    samples = spread.run(hand_corner["name"], seeds=SEEDS)
     measured = statistics.stdev(sample["inv_vm"] for sample in samples)
     assert len(samples) == len(SEEDS)
-    assert 0.67 < measured / hand < 1.34, f"inv_vm sigma {measured * 1e3:.2f} mV, hand {hand * 1e3:.2f} mV"
+    assert 0.67 < measured / hand < 1.34, \
+        f"inv_vm sigma {measured * 1e3:.2f} mV, hand {hand * 1e3:.2f} mV at {hand_corner['name']}"
 
 
 # COMMAND LINE AND INPUTS
@@ -298,3 +316,31 @@ def test_bad_limits_file_is_refused(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(characterise, "LIMITS", limits)
     assert spread.main([]) == 1
     assert refusal(capsys) == f"spread: {limits}: corner tt_025C_3v30 has no vdd"
+
+
+def test_five_volt_corners_are_read_beside_the_others():
+    found = spread.spread_corners()
+    assert found[spread.TYPICAL]["vdd"] == 3.3
+    assert {name: found[name]["vdd"] for name in found if "5v" in name} == {
+        "tt_025C_5v00": 5.0, "ff_100C_5v50": 5.5, "ff_n40C_5v50": 5.5}
+    assert found["ss_100C_4v50"]["vdd"] == 4.5
+
+
+def test_missing_five_volt_limits_file_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spread, "FIVE_VOLT_LIMITS", tmp_path / "absent.toml")
+    assert spread.main(["--corner", spread.FIVE_VOLT]) == 1
+    assert refusal(capsys) == f"spread: {tmp_path / 'absent.toml'}: no such limits file"
+
+
+def test_corner_in_both_limits_files_is_refused(tmp_path, monkeypatch, capsys):
+    limits = tmp_path / "elkora_5v.limits.toml"
+    limits.write_text(spread.FIVE_VOLT_LIMITS.read_text() +
+                      '\n[[corner]]\nname = "tt_025C_3v30"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n')
+    monkeypatch.setattr(spread, "FIVE_VOLT_LIMITS", limits)
+    assert spread.main([]) == 1
+    assert refusal(capsys) == f"spread: {limits}: corner tt_025C_3v30 is given in another limits file too"
+
+
+def test_unknown_corner_is_refused(capsys):
+    assert spread.main(["--corner", "tt_025C_1v80"]) == 1
+    assert refusal(capsys) == "spread: no corner tt_025C_1v80 in the limits"

@@ -218,10 +218,11 @@ PDK_ROOT.
 ## Spread and mismatch
 
 benches/spread.sp measures the inv_1 switching threshold, the tie outputs' offsets from the rails with 1 uA drawn
-or fed, and the decap_4 capacitance at 3.3 V, in one ngspice session a corner. The whole sign-off runs it at tt and
-ss, with 30 mismatch samples at tt. `make corners`, a step of `make test`, runs the same rows at ff_n40C_3v60,
-sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. The note Spread and mismatch, in doc, gives the
-figures and the analytic estimates they were compared with. Our own rows in signoff/elkora.toml hold both tie
+or fed, and the decap_4 capacitance at the corner's supply, in one ngspice session a corner. The whole sign-off
+runs it at the three 3.3 V corners of the Liberty and the four 5 V corners of signoff/elkora_5v.limits.toml, with 30
+mismatch samples at tt_025C_3v30 and at tt_025C_5v00. `make corners`, a step of `make test`, runs the same rows at
+sf_025C_3v30 and fs_025C_3v30 as well through signoff/elkora_corners.toml. The note Spread and mismatch, in doc,
+gives the figures and the analytic estimates they were compared with. Our own rows in signoff/elkora.toml hold both tie
 offsets at zero or above, because the locked rows bound them from above only.
 
 `python3 -m elkora.models check` fails when the installed models give a transistor of the device map no mismatch
