@@ -49,11 +49,17 @@ CORNER_FIGURES = {
     "elkora__inv_1": (Figure("inv_vm_frac", "switching threshold over VDD", "V/V", 1, "V/V"),),
     "elkora__tiehilo_1": (Figure("tie_hi_drop", "VPWR less HI with 1 uA drawn", "V", 1000, "mV"),
                           Figure("tie_lo_rise", "LO less VGND with 1 uA fed in", "V", 1000, "mV")),
-    "elkora__decap_4": (Figure("decap_c", "capacitance at 3.3 V bias", "fF", 1, "fF"),),
+    "elkora__decap_4": (Figure("decap_c", "capacitance at the supply", "fF", 1, "fF"),),
 }
 SIGMA_FIGURES = {"elkora__inv_1": (Figure("inv_vm_sigma", "sigma of the switching threshold", "V", 1000, "mV"),)}
 SAMPLE_FIGURES = {"elkora__tiehilo_1": (Figure("tie_hi_drop_mismatch", "HI drop", "V", 1000, "mV"),
                                         Figure("tie_lo_rise_mismatch", "LO rise", "V", 1000, "mV"))}
+
+# RATING
+RATING = 5.5                            # V, the kit's largest VGS of the g5v0d10v5 devices
+RATING_CORNERS = ("ff_100C_5v50", "ff_n40C_5v50")
+RATING_FIGURES = (Figure("output_overshoot", "above VPWR", "mV", 1, "mV"),
+                  Figure("output_undershoot", "below VGND", "mV", 1, "mV"))
 
 # JUNCTION CELLS AND USE
 JUNCTIONS = {"elkora__diode_2": "DIODE"}
@@ -611,14 +617,37 @@ def page(folder, tech, template, sources, libraries, spread, bench, voltages):
                 render.svg(cell, tech, template.site, NOTE))
 
 
-def index(pages):
+def rating_lines(spread, bench):
+    """The logic outputs' excursions past the rails at the corners whose supply sits on the devices' rating."""
+    limits = {row.name: row.high for row in bench}
+    header, rows, sources = ["corner"], [[corner] for corner in RATING_CORNERS], set()
+    for figure in RATING_FIGURES:
+        if limits.get(figure.row) is None:
+            raise DatasheetError(f"{figure.row} is no row with a maximum in the specification")
+        header.append(f"{figure.about} ({figure.shown}, at most {limits[figure.row]:g})")
+        for corner, row in zip(RATING_CORNERS, rows):
+            row.append(significant(spread.get(figure, corner), f"{figure.row} at {corner}"))
+            sources.add(spread.origin[figure.row, corner])
+    runs = " and ".join(f"{relative(path)} of `{run}`" for path, run in sorted(sources))
+    return ["## Rating", "",
+            f"The kit rates the g5v0d10v5 devices at a VGS of at most {RATING:g} V, so the 5.5 V corners sit on "
+            "the rating, and the installed models carry no limit of their own. A logic output driven past a rail "
+            "puts the excess on the gates that it drives. With the fastest input edge and the lightest load of the "
+            "Liberty tables, the logic outputs go past their rails by the figures below (output_overshoot and "
+            "output_undershoot, from benches/overshoot.sp). The limits are our own, set so that the gates of a "
+            "fanout see at most the rating plus the limit.", ""] + \
+        table(header, rows) + [f"The figures come from {runs}."]
+
+
+def index(pages, spread, bench):
     lines = [f"<!-- {NOTE} -->", "# Datasheets", "",
              f"Each page gives a cell's layout, pins, timing and energy at {SPECIFY_SLEW:g} ns and "
              f"{SPECIFY_LOAD * MILLI:g} fF, leakage and, where they are measured, its bench, junction and spread "
              "figures.", ""]
     rows = [[f"[{made.name}]({made.name}.md)", made.function, str(made.sites), plain(made.area), made.purpose]
             for made in pages]
-    return "\n".join(lines + table(["cell", "function", "sites", "area (um2)", "what it is for"], rows)[:-1]) + "\n"
+    lines += table(["cell", "function", "sites", "area (um2)", "what it is for"], rows)
+    return "\n".join(lines + rating_lines(spread, bench)) + "\n"
 
 
 # MAIN
@@ -634,11 +663,12 @@ def write(folders, sources, out):
     bench = read_bench(sources.specification)
     made = sorted((page(folder, tech, template, sources, libraries, spread, bench, voltages)
                    for folder in dict.fromkeys(folders)), key=lambda entry: entry.name)
+    text = index(made, spread, bench)
     out.mkdir(parents=True, exist_ok=True)
     for entry in made:
         (out / f"{entry.name}.md").write_text(entry.text)
         (out / f"{entry.name}.svg").write_text(entry.picture)
-    (out / "README.md").write_text(index(made))
+    (out / "README.md").write_text(text)
     return made
 
 

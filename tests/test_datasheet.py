@@ -34,6 +34,10 @@ diode_reverse,ff_n40C_3v60,0.0001,pA,layout
 diode_forward,tt_025C_3v30,0.687,V,layout
 diode_forward,ss_100C_3v00,0.612,V,layout
 diode_forward,ff_n40C_3v60,0.781,V,layout
+output_overshoot,ff_100C_5v50,457.7,mV,layout
+output_overshoot,ff_n40C_5v50,419.0,mV,layout
+output_undershoot,ff_100C_5v50,390.3,mV,layout
+output_undershoot,ff_n40C_5v50,319.6,mV,layout
 """
 CELLS = ["inv_1", "tiehilo_1", "fill_1"]
 JUNCTION = {"tt_025C_3v30": {"0": 0.000658, "1": 0.000511}, "ss_100C_3v00": {"0": 0.000763, "1": 0.000582},
@@ -227,6 +231,35 @@ def test_junction_on_the_diode_page_is_the_result(tmp_path):
     row = next(line for line in (out / "elkora__diode_2.md").read_text().splitlines()
                if line.startswith("| ss_100C_3v00 | 3 |"))
     assert float(row.split("|")[4]) == pytest.approx(JUNCTION["ss_100C_3v00"]["1"] * 1000)
+
+
+def test_index_gives_the_rating_and_both_excursions_at_each_corner(tmp_path):
+    out = tmp_path / "out"
+    datasheet.write(["inv_1"], Sources(VIEWS, signoff_folder(tmp_path)), out)
+    text = (out / "README.md").read_text()
+    assert "a VGS of at most 5.5 V" in text
+    assert "| corner | above VPWR (mV, at most 100) | below VGND (mV, at most 100) |" in text
+    assert "| ff_100C_5v50 | 457.7 | 390.3 |" in text and "| ff_n40C_5v50 | 419.0 | 319.6 |" in text
+    assert text.endswith("values.csv of `signoff run signoff/elkora.toml`.\n")
+
+
+def test_missing_rating_figure_fails(tmp_path):
+    broken = VALUES.replace("output_undershoot,ff_n40C_5v50,319.6,mV,layout\n", "")
+    message = failure(tmp_path, Sources(VIEWS, signoff_folder(tmp_path, broken)))
+    assert "no output_undershoot at ff_n40C_5v50" in message
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("max = 100.0\n", "min = 0.0\n", 1),
+    lambda text: text.replace('name = "output_overshoot"', 'name = "output_overshoot_old"', 1),
+])
+def test_rating_row_without_a_maximum_fails(tmp_path, change):
+    specification = tmp_path / "elkora.toml"
+    text = (datasheet.ROOT / "signoff" / "elkora.toml").read_text()
+    start = text.index('name = "output_overshoot"')
+    specification.write_text(text[:start] + change(text[start:]))
+    sources = Sources(VIEWS, signoff_folder(tmp_path), specification=specification)
+    assert "output_overshoot is no row with a maximum" in failure(tmp_path, sources)
 
 
 # LEAST, GREATEST AND WORST, IN EITHER ORDER

@@ -59,6 +59,17 @@ its own that keep 0.285 um ends. A block ties every spare input to LO of the sam
 until a metal change frees an input and drives it. HI lets a nand2 input be tied high, which makes the nand2 an
 inverter.
 
+The kit rates the g5v0d10v5 devices at a VGS of at most 5.5 V, so the 5.5 V corners (ff_100C_5v50 and
+ff_n40C_5v50) sit on the rating, and the installed models carry no limit of their own. A logic output driven past
+a rail puts the excess on the gates of its fanout. benches/overshoot.sp switches every logic input with the fastest
+edge of the Liberty tables (0.05 ns) into the lightest load (0.5 fF), and our own rows output_overshoot and
+output_undershoot in signoff/elkora.toml allow 100 mV past either rail at those corners. The cells do not meet
+them. In `signoff run signoff/elkora.toml --only spec` on the layouts of commit 6b159e7, an output rises 457.7 mV
+above VPWR at ff_100C_5v50 (419.0 mV at ff_n40C_5v50) and falls 390.3 mV below VGND (319.6 mV), the worst being a
+nor2 and a nand2 switched from B. At the kit's anchor point of 0.2 ns and 10 fF, inv_1 reaches 5.564 V at
+ff_100C_5v50 (`signoff sim signoff/elkora.toml overshoot --corner ff_100C_5v50 --at cload=10f --at slew=0.2n`).
+Both rows stand in signoff/pending.
+
 Cells have no taps of their own, so every row needs elkora__tap_1 within the latch-up distance of each diffusion. Every
 cell with devices therefore has the body pins VPB (its n-well) and VNB (its substrate), as the kit's tapless cells do,
 in its schematic, layout, LEF (on nwell and pwell), Liberty (pg_pins) and Verilog (under USE_POWER_PINS). The taps tie

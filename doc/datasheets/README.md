@@ -17,3 +17,14 @@ Each page gives a cell's layout, pins, timing and energy at 0.2 ns and 10 fF, le
 | [elkora__spare_1](elkora__spare_1.md) | INV_Y = !INV_A, NOR_Y = !(NOR_A \| NOR_B), NAND_Y = !(NAND_A & NAND_B), HI = 1, LO = 0 | 16 | 31.2576 | Spare gates for a metal change: an inverter, a nand2, a nor2 and a tie of their own, every pin brought out. |
 | [elkora__tap_1](elkora__tap_1.md) | none | 1 | 1.9536 | Well and substrate ties: a p tap strip on the VGND edge and an n tap strip on the VPWR edge. |
 | [elkora__tiehilo_1](elkora__tiehilo_1.md) | HI = 1, LO = 0 | 5 | 9.768 | HI from a pfet whose gate a diode-connected nfet holds low, LO from an nfet whose gate a diode-connected pfet holds high. |
+
+## Rating
+
+The kit rates the g5v0d10v5 devices at a VGS of at most 5.5 V, so the 5.5 V corners sit on the rating, and the installed models carry no limit of their own. A logic output driven past a rail puts the excess on the gates that it drives. With the fastest input edge and the lightest load of the Liberty tables, the logic outputs go past their rails by the figures below (output_overshoot and output_undershoot, from benches/overshoot.sp). The limits are our own, set so that the gates of a fanout see at most the rating plus the limit.
+
+| corner | above VPWR (mV, at most 100) | below VGND (mV, at most 100) |
+|---|---|---|
+| ff_100C_5v50 | 457.7 | 390.3 |
+| ff_n40C_5v50 | 419.0 | 319.6 |
+
+The figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml`.
