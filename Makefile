@@ -86,6 +86,19 @@ flow: blockinputs $(MERGED_LEF)
 		PLATFORM_DIR=$(CURDIR)/platform/elkora_hv DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) \
 		WORK_HOME=$(abspath $(BLOCK_DIR)) FLOW_VARIANT=base RESULTS_DIR=$(abspath $(BLOCK_DIR)) $(BLOCK_STAGE)
 
+# BLOCK AT 5 V
+# The comparator synthesised at tt_025C_5v00 and repaired and timed at the 5 V corners of signoff/eq4_5v.toml. Its
+# results go to build/block/eq4_5v, so the 3.3 V run in build/block/eq4 is kept.
+FIVE_VOLT_CORNER = tt_025C_5v00
+FIVE_VOLT_CORNERS = tt_025C_5v00 ss_100C_4v50 ff_n40C_5v50
+
+.PHONY: block5v
+
+block5v: blockinputs cells
+	$(MAKE) --no-print-directory flow BLOCK=eq4_5v BLOCK_CONFIG=$(CURDIR)/blocks/eq4/config.mk \
+		CORNER=$(FIVE_VOLT_CORNER) CORNERS="$(FIVE_VOLT_CORNERS)"
+	test -f build/block/eq4_5v/6_final.odb && test -f build/block/eq4_5v/6_final.gds
+
 # DENSE BLOCKS
 # The comparator placed at a density of 0.65, and in a core 91 percent full, each routed with a diode on every input
 # port and held to signoff's block checks of its layout.
@@ -143,6 +156,7 @@ test: pytest block dense corners
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . | sed 's/^/  /'
 	time $(SIGNOFF) run signoff/elkora.toml
 	time $(SIGNOFF) run signoff/eq4.toml
+	$(MAKE) --no-print-directory block5v && time $(SIGNOFF) run signoff/eq4_5v.toml
 
 clean:
 	rm -rf build

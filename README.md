@@ -268,6 +268,11 @@ flow repairs and times the block at all three corners. The constant outputs id[0
 [[allow]]. runs/signoff.csv holds the figures that the check record compares, and
 `signoff run signoff/eq4.toml --record` writes them again after a change that moves them.
 
+signoff/eq4_5v.toml signs the comparator off at 5 V against the locked signoff/eq4_5v.limits.toml, with our Liberty
+at tt_025C_5v00, ss_100C_4v50 and ff_n40C_5v50. `make block5v` routes it into build/block/eq4_5v, synthesised at
+tt_025C_5v00 and timed at those three corners, and `make test` runs both after the 3.3 V sign-offs. Neither can run
+until the 5 V Liberty is in views/lib.
+
 Our own checks run under pytest: the technology file against the kit (`python -m elkora.tech check`), the XOR of the
 GDS that Magic writes from each committed .mag against the core's own GDS (`make xor`), and the tests of the
 netlister, LEF writer and generators.
