@@ -15,6 +15,7 @@ FOLDER = ROOT / "build" / "spread"
 CELLS = ("elkora__inv_1", "elkora__tiehilo_1", "elkora__decap_4")
 FIGURES = ("tie_hi_drop", "tie_lo_rise", "inv_vm", "inv_vm_frac", "decap_c")
 TYPICAL = "tt_025C_3v30"
+FIVE_VOLT = "tt_025C_5v00"
 SWITCH_OFF, SWITCH_ON = ".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"
 END = "spread end"
 TIMEOUT = 600                           # s for one ngspice process
@@ -148,7 +149,8 @@ def mismatch_terms(corner, root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elkora.spread")
-    parser.add_argument("--corner", default=TYPICAL, help="a corner of signoff/elkora.limits.toml")
+    parser.add_argument("--corner", default=TYPICAL,
+                        help="a corner of signoff/elkora.toml or the files it includes")
     parser.add_argument("--seeds", type=int, default=0, help="runs with mismatch, seeded 1 to N")
     arguments = parser.parse_args(argv)
     try:

@@ -59,6 +59,17 @@ its own that keep 0.285 um ends. A block ties every spare input to LO of the sam
 until a metal change frees an input and drives it. HI lets a nand2 input be tied high, which makes the nand2 an
 inverter.
 
+The kit rates the g5v0d10v5 devices at a VGS of at most 5.5 V, so the 5.5 V corners (ff_100C_5v50 and
+ff_n40C_5v50) sit on the rating, and the installed models carry no limit of their own. A logic output driven past
+a rail puts the excess on the gates of its fanout. benches/overshoot.sp switches every logic input with the fastest
+edge of the Liberty tables (0.05 ns) into the lightest load (0.5 fF), and our own rows output_overshoot and
+output_undershoot in signoff/elkora.toml allow 100 mV past either rail at those corners. The cells do not meet
+them. In `signoff run signoff/elkora.toml --only spec` on the layouts of commit 6b159e7, an output rises 457.7 mV
+above VPWR at ff_100C_5v50 (419.0 mV at ff_n40C_5v50) and falls 390.3 mV below VGND (319.6 mV), the worst being a
+nor2 and a nand2 switched from B. At the kit's anchor point of 0.2 ns and 10 fF, inv_1 reaches 5.564 V at
+ff_100C_5v50 (`signoff sim signoff/elkora.toml overshoot --corner ff_100C_5v50 --at cload=10f --at slew=0.2n`).
+Both rows stand in signoff/pending.
+
 Cells have no taps of their own, so every row needs elkora__tap_1 within the latch-up distance of each diffusion. Every
 cell with devices therefore has the body pins VPB (its n-well) and VNB (its substrate), as the kit's tapless cells do,
 in its schematic, layout, LEF (on nwell and pwell), Liberty (pg_pins) and Verilog (under USE_POWER_PINS). The taps tie
@@ -320,10 +331,11 @@ PDK_ROOT.
 ## Spread and mismatch
 
 benches/spread.sp measures the inv_1 switching threshold, the tie outputs' offsets from the rails with 1 uA drawn
-or fed, and the decap_4 capacitance at 3.3 V, in one ngspice session a corner. The whole sign-off runs it at tt and
-ss, with 30 mismatch samples at tt. `make corners`, a step of `make test`, runs the same rows at ff_n40C_3v60,
-sf_025C_3v30 and fs_025C_3v30 through signoff/elkora_corners.toml. The note Spread and mismatch, in doc, gives the
-figures and the analytic estimates they were compared with. Our own rows in signoff/elkora.toml hold both tie
+or fed, and the decap_4 capacitance at the corner's supply, in one ngspice session a corner. The whole sign-off
+runs it at the three 3.3 V corners of the Liberty and the four 5 V corners of signoff/elkora_5v.limits.toml, with 30
+mismatch samples at tt_025C_3v30 and at tt_025C_5v00. `make corners`, a step of `make test`, runs the same rows at
+sf_025C_3v30 and fs_025C_3v30 as well through signoff/elkora_corners.toml. The note Spread and mismatch, in doc,
+gives the figures and the analytic estimates they were compared with. Our own rows in signoff/elkora.toml hold both tie
 offsets at zero or above, because the locked rows bound them from above only.
 
 `python3 -m elkora.models check` fails when the installed models give a transistor of the device map no mismatch
@@ -357,6 +369,11 @@ an uncertainty of 0.05 ns for hold and 0.2 ns for setup, and derates of 5 percen
 flow repairs and times the block at all three corners. The constant outputs id[0] and id[1] are listed under
 [[allow]]. runs/signoff.csv holds the figures that the check record compares, and
 `signoff run signoff/eq4.toml --record` writes them again after a change that moves them.
+
+signoff/eq4_5v.toml signs the comparator off at 5 V against the locked signoff/eq4_5v.limits.toml, with our Liberty
+at tt_025C_5v00, ss_100C_4v50 and ff_n40C_5v50. `make block5v` routes it into build/block/eq4_5v, synthesised at
+tt_025C_5v00 and timed at those three corners, and `make test` runs both after the 3.3 V sign-offs. Neither can run
+until the 5 V Liberty is in views/lib.
 
 Our own checks run under pytest: the technology file against the kit (`python -m elkora.tech check`), the XOR of the
 GDS that Magic writes from each committed .mag against the core's own GDS (`make xor`), and the tests of the
