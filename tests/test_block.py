@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from elkora import liberty
+from elkora import characterise, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = sorted((ROOT / "views" / "lib").glob("elkora__*.lib"))
@@ -22,9 +22,9 @@ def test_library_has_no_cell_that_holds_state(path):
     assert registers(liberty.read(path)) == []
 
 
-def test_three_corners_of_liberty():
-    assert [path.stem for path in LIBRARIES] == ["elkora__ff_n40C_3v60", "elkora__ss_100C_3v00",
-                                                 "elkora__tt_025C_3v30"]
+def test_liberty_at_every_corner_of_the_configuration():
+    assert [path.stem for path in LIBRARIES] == sorted(f"elkora__{name}" for name in characterise.library_corners())
+    assert len(LIBRARIES) == 7
 
 
 def test_a_cell_that_holds_state_is_found(tmp_path):

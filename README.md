@@ -93,7 +93,7 @@ they carry none.
 | CDL, rendered from cells/NAME/NAME.sp | views/cdl/NAME.cdl | yes |
 | LEF and technology LEF | views/lef/NAME.lef, views/lef/elkora_hv.tlef | yes |
 | extracted netlist, from `signoff extract` | build/extracted/NAME.spice | no |
-| Liberty at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 | views/lib/elkora__CORNER.lib | yes |
+| Liberty at the seven corners of signoff/elkora.toml | views/lib/elkora__CORNER.lib | yes |
 | Verilog model with specify delays at 0.2 ns and 10 fF where the cell has arcs, supplies under USE_POWER_PINS | views/verilog/NAME.v | yes |
 | datasheet with an SVG picture, from `make datasheets` | doc/datasheets/NAME.md, NAME.svg | yes |
 
@@ -118,8 +118,19 @@ that names the file.
 
 The corners are those of signoff/elkora.toml and the files it includes, followed through their own includes. A
 locked limits file gives a corner's process, vdd and temp, and the configuration's entry of the same name adds its
-lib. The Liberty is written at every corner with a lib, today tt_025C_3v30 (tt, 3.3 V, 25 C), ss_100C_3v00 (ss,
-3.0 V, 100 C) and ff_n40C_3v60 (ff, 3.6 V, -40 C), and signoff's arcs check simulates all three again. A corner is
+lib. The Liberty is written at every corner with a lib, and signoff's arcs check simulates each again:
+
+| corner | process | vdd (V) | temp (C) |
+|---|---|---|---|
+| tt_025C_3v30 | tt | 3.3 | 25 |
+| ss_100C_3v00 | ss | 3.0 | 100 |
+| ff_n40C_3v60 | ff | 3.6 | -40 |
+| tt_025C_5v00 | tt | 5.0 | 25 |
+| ss_100C_4v50 | ss | 4.5 | 100 |
+| ff_100C_5v50 | ff | 5.5 | 100 |
+| ff_n40C_5v50 | ff | 5.5 | -40 |
+
+Hold at 5 V is timed at ff_n40C_5v50, because at 100 C the 5.5 V corner is barely faster than typical. A corner is
 refused in one line when it lacks a process, vdd or temperature, when two files give it different values, or when
 a value is out of range:
 
@@ -192,22 +203,26 @@ each result in build/char as cell, corner, core_seconds and runs (ngspice proces
 deck on the same netlist is read again rather than simulated again and keeps the cost recorded when it was made, so
 `make clean` forces a fresh characterisation. The command ends by printing the totals per corner and per cell.
 
-The table gives core-seconds (ngspice's user and system time) from build/char/budget.csv of the run of commit
-5d4209d on 2026-12-21, `taskset -c 6,7 make characterise WORKERS=2` after `rm -rf build/char`, while other jobs
-ran on the machine. The characterisation took 380 core-seconds of ngspice and 199 s, and the whole make, layouts
-and extraction included, 396 core-seconds and 207 s. The characteriser of commit 5950020 took 1974 core-seconds and
-1256 s on two cores of the same machine that day.
+On 2026-12-21, twelve cells at tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 took 380 core-seconds of ngspice (199 s)
+with the characteriser of commit 5d4209d, `taskset -c 6,7 make characterise WORKERS=2` after `rm -rf build/char`,
+against 1974 core-seconds (1256 s) for the characteriser of commit 5950020 on two cores of the same machine that
+day. Other jobs ran on the machine during both runs.
 
-| cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | ngspice runs a corner |
-|---|---|---|---|---|
-| inv_1 | 7.9 | 7.7 | 7.5 | 2 |
-| buf_2 | 15.6 | 14.0 | 15.4 | 2 |
-| nand2_1 | 22.9 | 23.7 | 24.2 | 2 |
-| nor2_1 | 23.9 | 22.2 | 23.9 | 2 |
-| spare_1 | 52.7 | 58.3 | 56.8 | 7 |
-| diode_2 | 0.4 | 0.5 | 0.5 | 1 |
-| tiehilo_1 | 0.4 | 0.4 | 0.4 | 1 |
-| all | 123.8 | 126.9 | 128.8 | 17 |
+The table gives core-seconds (ngspice's user and system time) a cell and corner from build/char/budget.csv of the
+run that made the committed Liberty at all seven corners (2026-12-21, `make characterise WORKERS=5`, the first
+commit with the 5 V Liberty). The run took 859 core-seconds and 110 s. Each cell takes two ngspice runs a corner,
+spare_1 seven (one for each of its outputs' cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one.
+
+| cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 7.0 | 6.8 | 7.3 | 7.3 | 7.2 | 7.8 | 7.5 |
+| buf_2 | 13.0 | 12.5 | 15.0 | 15.5 | 15.0 | 15.7 | 15.2 |
+| nand2_1 | 21.5 | 22.0 | 20.9 | 23.0 | 22.1 | 23.3 | 21.6 |
+| nor2_1 | 19.7 | 24.8 | 20.0 | 23.3 | 20.1 | 24.4 | 23.7 |
+| spare_1 | 52.4 | 57.5 | 50.4 | 57.7 | 56.4 | 55.5 | 59.7 |
+| diode_2 | 0.4 | 0.5 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 |
+| tiehilo_1 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 |
+| all | 114.5 | 124.5 | 114.6 | 127.6 | 121.7 | 127.5 | 128.6 |
 
 ## Platform and block
 
@@ -225,8 +240,9 @@ datatype, which the technology file does not carry.
 
 The flow synthesises a block with the Liberty of CORNER, which is tt_025C_3v30 unless set
 (`make block CORNER=ss_100C_3v00`). It places, repairs and times the block at every corner of CORNERS, which are
-tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 unless set. A corner with no Liberty in views/lib stops the flow at
-once.
+tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60 unless set. A block at 5 V sets CORNER=tt_025C_5v00 and
+CORNERS="tt_025C_5v00 ss_100C_4v50 ff_n40C_5v50", as `make block5v` does. A corner with no Liberty in views/lib
+stops the flow at once.
 
 `make block BLOCK=NAME` runs the flow on blocks/NAME and leaves every result in build/block/NAME, 6_final.odb and
 6_final.gds among them. A run at another corner replaces the block's results. BLOCK is eq4 unless set, a 4-bit
@@ -372,8 +388,7 @@ flow repairs and times the block at all three corners. The constant outputs id[0
 
 signoff/eq4_5v.toml signs the comparator off at 5 V against the locked signoff/eq4_5v.limits.toml, with our Liberty
 at tt_025C_5v00, ss_100C_4v50 and ff_n40C_5v50. `make block5v` routes it into build/block/eq4_5v, synthesised at
-tt_025C_5v00 and timed at those three corners, and `make test` runs both after the 3.3 V sign-offs. Neither can run
-until the 5 V Liberty is in views/lib.
+tt_025C_5v00 and timed at those three corners, and `make test` runs both after the 3.3 V sign-offs.
 
 Our own checks run under pytest: the technology file against the kit (`python -m elkora.tech check`), the XOR of the
 GDS that Magic writes from each committed .mag against the core's own GDS (`make xor`), and the tests of the

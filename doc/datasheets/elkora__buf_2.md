@@ -11,14 +11,14 @@ X = A: an inverter driving a two-finger output inverter, all three devices of a 
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| A | input | li1 | 4.363 | 4.287 | 4.450 |
-| X | output | li1 | n/a | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 4.363 | 4.287 | 4.450 | 4.493 | 4.417 | 4.615 | 4.577 |
+| X | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -30,9 +30,13 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 |---|---|---|---|---|---|---|---|---|
 | A to X | tt_025C_3v30 | 219.5 | 251.5 | 94.19 | 75.87 | 56.07 | 103.4 | 159.4 |
 | A to X | ss_100C_3v00 | 290.9 | 322.6 | 129.1 | 105.7 | 45.03 | 83.02 | 128.0 |
-| A to X | ff_n40C_3v60 | 169.1 | 202.5 | 71.15 | 58.07 | 72.89 | 131.5 | 204.4 |
+| A to X | ff_n40C_3v60 | 170.0 | 203.7 | 70.73 | 58.32 | 72.54 | 131.1 | 203.6 |
+| A to X | tt_025C_5v00 | 165.1 | 193.7 | 70.49 | 61.72 | 178.0 | 293.8 | 471.8 |
+| A to X | ss_100C_4v50 | 210.4 | 235.7 | 92.28 | 79.46 | 124.4 | 215.2 | 339.6 |
+| A to X | ff_100C_5v50 | 164.1 | 189.4 | 71.71 | 65.49 | 255.3 | 400.7 | 656.0 |
+| A to X | ff_n40C_5v50 | 136.1 | 165.4 | 55.08 | 50.33 | 263.9 | 406.8 | 670.7 |
 
-X drives at most 446.3 fF at tt_025C_3v30 and 326.1 fF at ss_100C_3v00 and 604.7 fF at ff_n40C_3v60 (max_capacitance).
+X drives at most 446.3 fF at tt_025C_3v30 and 326.1 fF at ss_100C_3v00 and 604.7 fF at ff_n40C_3v60 and 623.0 fF at tt_025C_5v00 and 473.9 fF at ss_100C_4v50 and 631.8 fF at ff_100C_5v50 and 803.2 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 
@@ -43,7 +47,11 @@ From VPWR, over the input states that the Liberty lists.
 | tt_025C_3v30 | 2 | 11.90 | 17.81 | 23.71 |
 | ss_100C_3v00 | 2 | 162.2 | 239.2 | 316.2 |
 | ff_n40C_3v60 | 2 | 0.3875 | 0.5614 | 0.7352 |
+| tt_025C_5v00 | 2 | 32.87 | 47.75 | 62.63 |
+| ss_100C_4v50 | 2 | 373.1 | 548.8 | 724.6 |
+| ff_100C_5v50 | 2 | 4831 | 6981 | 9130 |
+| ff_n40C_5v50 | 2 | 8.054 | 9.788 | 11.52 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__buf_2.lef, and the picture from the generator in cells/buf_2.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib and views/lib/elkora__tt_025C_5v00.lib and views/lib/elkora__ss_100C_4v50.lib and views/lib/elkora__ff_100C_5v50.lib and views/lib/elkora__ff_n40C_5v50.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__buf_2.lef, and the picture from the generator in cells/buf_2.

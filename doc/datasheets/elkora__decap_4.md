@@ -11,12 +11,12 @@ VPWR to VGND capacitance: an n device with its gate on VPWR and a p device with 
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 The cell has no signal pins, so the Liberty gives it no arcs, energy or leakage.
 
@@ -24,15 +24,16 @@ The cell has no signal pins, so the Liberty gives it no arcs, energy or leakage.
 
 Measured by signoff on the extracted netlist, in the unit of the limit.
 
-| row | what | limit | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
-|---|---|---|---|---|---|
-| decap_current | DC current that elkora__decap_4 draws from VPWR at vdd | at most 1 pA | 0.00008327 | 0.00002776 | 0.00002776 |
+| row | what | limit | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|---|---|---|---|
+| decap_current | DC current that elkora__decap_4 draws from VPWR at vdd | at most 1 pA | 0.00008327 | 0.00002776 | 0.00002776 | 0.00004163 | 0.00001388 | 0.00008327 | 0.00005551 |
+| decap_supply_c | capacitance that elkora__decap_4 presents to its supply source at vdd, 1 MHz | at least 6 fF | 9.356 | 9.266 | 9.444 | 9.413 | 9.332 | 9.469 | 9.492 |
 
 ## Spread and mismatch
 
-| figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | sf_025C_3v30 | fs_025C_3v30 |
-|---|---|---|---|---|---|
-| decap_c, capacitance at 3.3 V bias (fF) | 9.356 | 9.284 | 9.432 | 9.354 | 9.358 |
+| figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 | sf_025C_3v30 | fs_025C_3v30 |
+|---|---|---|---|---|---|---|---|---|---|
+| decap_c, capacitance at the supply (fF) | 9.356 | 9.266 | 9.444 | 9.413 | 9.332 | 9.469 | 9.492 | 9.354 | 9.358 |
 
 ## Sources
 

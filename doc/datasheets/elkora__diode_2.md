@@ -11,13 +11,13 @@ An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, i
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| DIODE | input | li1 | 0.5592 | 0.6404 | 0.4753 |
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| DIODE | input | li1 | 0.5592 | 0.6404 | 0.4753 | 0.5391 | 0.6167 | 0.4697 | 0.4589 |
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## Junction capacitance
 
@@ -28,6 +28,10 @@ The junction figures are the small-signal capacitance of DIODE held at 0 V and a
 | tt_025C_3v30 | 3.3 | 0.6582 | 0.5110 | 0.5592 |
 | ss_100C_3v00 | 3 | 0.7633 | 0.5822 | 0.6404 |
 | ff_n40C_3v60 | 3.6 | 0.5535 | 0.4365 | 0.4753 |
+| tt_025C_5v00 | 5 | 0.6582 | 0.4884 | 0.5391 |
+| ss_100C_4v50 | 4.5 | 0.7633 | 0.5560 | 0.6167 |
+| ff_100C_5v50 | 5.5 | 0.5853 | 0.4244 | 0.4697 |
+| ff_n40C_5v50 | 5.5 | 0.5535 | 0.4178 | 0.4589 |
 
 The cell has no outputs, so the Liberty gives it no arcs or energy.
 
@@ -40,16 +44,20 @@ The Liberty books the leakage to VPWR, but the current flows from whatever drive
 | tt_025C_3v30 | 0 | 0.01145 |
 | ss_100C_3v00 | 0 | 0.6522 |
 | ff_n40C_3v60 | 0 | 0.01296 |
+| tt_025C_5v00 | 0 | 0.02584 |
+| ss_100C_4v50 | 0 | 0.9850 |
+| ff_100C_5v50 | 0 | 1.209 |
+| ff_n40C_5v50 | 0 | 0.03025 |
 
 ## Bench figures
 
 Measured by signoff on the extracted netlist, in the unit of the limit.
 
-| row | what | limit | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
-|---|---|---|---|---|---|
-| diode_reverse | DC current into DIODE of elkora__diode_2 held at vdd | at most 1 pA | 0.003468 | 0.2174 | 0.003600 |
-| diode_forward | VGND less V(DIODE) of elkora__diode_2 with 10 uA drawn from DIODE | 0.4 to 0.9 V | 0.6867 | 0.6117 | 0.7481 |
+| row | what | limit | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|---|---|---|---|
+| diode_reverse | DC current into DIODE of elkora__diode_2 held at vdd | at most 1 pA | 0.003468 | 0.2174 | 0.003600 | 0.005168 | 0.2189 | 0.2199 | 0.005500 |
+| diode_forward | VGND less V(DIODE) of elkora__diode_2 with 10 uA drawn from DIODE | 0.4 to 0.9 V | 0.6867 | 0.6117 | 0.7481 | 0.6867 | 0.6117 | 0.6117 | 0.7481 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__diode_2.lef, and the picture from the generator in cells/diode_2. The bench figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml`, and their limits from signoff/elkora.toml. The junction capacitance comes from build/char/tt_025C_3v30/elkora__diode_2/result.json and build/char/ss_100C_3v00/elkora__diode_2/result.json and build/char/ff_n40C_3v60/elkora__diode_2/result.json, written by `python -m elkora.characterise`.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib and views/lib/elkora__tt_025C_5v00.lib and views/lib/elkora__ss_100C_4v50.lib and views/lib/elkora__ff_100C_5v50.lib and views/lib/elkora__ff_n40C_5v50.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__diode_2.lef, and the picture from the generator in cells/diode_2. The bench figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml`, and their limits from signoff/elkora.toml. The junction capacitance comes from build/char/tt_025C_3v30/elkora__diode_2/result.json and build/char/ss_100C_3v00/elkora__diode_2/result.json and build/char/ff_n40C_3v60/elkora__diode_2/result.json and build/char/tt_025C_5v00/elkora__diode_2/result.json and build/char/ss_100C_4v50/elkora__diode_2/result.json and build/char/ff_100C_5v50/elkora__diode_2/result.json and build/char/ff_n40C_5v50/elkora__diode_2/result.json, written by `python -m elkora.characterise`.

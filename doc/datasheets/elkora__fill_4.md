@@ -11,10 +11,10 @@ Rails, wells, thick oxide and implant bands, nothing else.
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 The cell has no signal pins, so the Liberty gives it no arcs, energy or leakage.
 
@@ -22,9 +22,9 @@ The cell has no signal pins, so the Liberty gives it no arcs, energy or leakage.
 
 Measured by signoff on the extracted netlist, in the unit of the limit.
 
-| row | what | limit | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 |
-|---|---|---|---|---|---|
-| fill_4_current | DC current that elkora__fill_4 draws from VPWR at vdd | at most 1 pA | 0 | 0 | 0 |
+| row | what | limit | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
+|---|---|---|---|---|---|---|---|---|---|
+| fill_4_current | DC current that elkora__fill_4 draws from VPWR at vdd | at most 1 pA | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## Sources
 

@@ -11,14 +11,14 @@ Y = !A with one n and one p device sharing a poly column.
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| A | input | li1 | 4.397 | 4.311 | 4.496 |
-| Y | output | li1 | n/a | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 4.397 | 4.311 | 4.496 | 4.555 | 4.468 | 4.696 | 4.651 |
+| Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -28,11 +28,15 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 167.6 | 138.9 | 146.9 | 124.5 | 42.04 | -7.734 | 34.30 |
-| A to Y | ss_100C_3v00 | 207.9 | 185.4 | 183.1 | 155.2 | 33.21 | -6.895 | 26.32 |
-| A to Y | ff_n40C_3v60 | 140.5 | 112.1 | 116.5 | 105.1 | 54.37 | -7.260 | 47.11 |
+| A to Y | tt_025C_3v30 | 167.6 | 138.9 | 146.9 | 124.5 | 42.04 | -7.734 | 34.31 |
+| A to Y | ss_100C_3v00 | 206.3 | 182.7 | 187.4 | 159.4 | 33.37 | -6.805 | 26.56 |
+| A to Y | ff_n40C_3v60 | 138.5 | 110.0 | 116.9 | 104.5 | 55.07 | -6.475 | 48.59 |
+| A to Y | tt_025C_5v00 | 125.0 | 111.1 | 118.4 | 110.5 | 133.5 | 5.678 | 139.1 |
+| A to Y | ss_100C_4v50 | 148.3 | 139.6 | 143.4 | 132.2 | 91.39 | -6.213 | 85.18 |
+| A to Y | ff_100C_5v50 | 120.4 | 110.6 | 120.7 | 116.4 | 178.3 | 22.55 | 200.9 |
+| A to Y | ff_n40C_5v50 | 109.5 | 93.92 | 99.36 | 98.04 | 192.5 | 34.25 | 226.8 |
 
-Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
+Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 and 370.6 fF at tt_025C_5v00 and 283.2 fF at ss_100C_4v50 and 371.0 fF at ff_100C_5v50 and 479.5 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 
@@ -40,18 +44,22 @@ From VPWR, over the input states that the Liberty lists.
 
 | corner | states | least (pW) | mean (pW) | greatest (pW) |
 |---|---|---|---|---|
-| tt_025C_3v30 | 2 | 0.03152 | 5.935 | 11.84 |
+| tt_025C_3v30 | 2 | 0.03153 | 5.935 | 11.84 |
 | ss_100C_3v00 | 2 | 2.165 | 80.09 | 158.0 |
 | ff_n40C_3v60 | 2 | 0.01328 | 0.1870 | 0.3607 |
+| tt_025C_5v00 | 2 | 1.132 | 15.96 | 30.80 |
+| ss_100C_4v50 | 2 | 7.075 | 183.8 | 360.6 |
+| ff_100C_5v50 | 2 | 156.2 | 2318 | 4479 |
+| ff_n40C_5v50 | 2 | 1.528 | 4.282 | 7.035 |
 
 ## Spread and mismatch
 
-| figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | sf_025C_3v30 | fs_025C_3v30 |
-|---|---|---|---|---|---|
-| inv_vm_frac, switching threshold over VDD (V/V) | 0.4611 | 0.4745 | 0.4546 | 0.4227 | 0.4996 |
+| figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 | sf_025C_3v30 | fs_025C_3v30 |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_vm_frac, switching threshold over VDD (V/V) | 0.4611 | 0.4745 | 0.4546 | 0.4727 | 0.4790 | 0.4811 | 0.4752 | 0.4227 | 0.4996 |
 
 The sigma of the switching threshold is 11.23 mV over 30 mismatch samples at tt_025C_3v30 (inv_vm_sigma).
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__inv_1.lef, and the picture from the generator in cells/inv_1. The spread figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml` and build/signoff/elkora_corners/spec/values.csv of `make corners`, measured on the layout netlist.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib and views/lib/elkora__tt_025C_5v00.lib and views/lib/elkora__ss_100C_4v50.lib and views/lib/elkora__ff_100C_5v50.lib and views/lib/elkora__ff_n40C_5v50.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__inv_1.lef, and the picture from the generator in cells/inv_1. The spread figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml` and build/signoff/elkora_corners/spec/values.csv of `make corners`, measured on the layout netlist.

@@ -11,15 +11,15 @@ Y = !(A & B): two n devices in series with no contact at the inner node, two p d
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| A | input | li1 | 4.311 | 4.225 | 4.408 |
-| B | input | li1 | 4.598 | 4.512 | 4.698 |
-| Y | output | li1 | n/a | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 4.311 | 4.225 | 4.408 | 4.480 | 4.392 | 4.626 | 4.575 |
+| B | input | li1 | 4.598 | 4.512 | 4.698 | 4.756 | 4.669 | 4.897 | 4.852 |
+| Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -30,13 +30,21 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
 | A to Y | tt_025C_3v30 | 185.0 | 189.1 | 158.3 | 184.9 | 57.25 | -7.843 | 49.41 |
-| A to Y | ss_100C_3v00 | 226.8 | 270.8 | 202.4 | 267.2 | 46.15 | -6.268 | 39.89 |
-| A to Y | ff_n40C_3v60 | 152.3 | 139.3 | 126.8 | 138.9 | 72.05 | -8.274 | 63.78 |
+| A to Y | ss_100C_3v00 | 227.2 | 271.1 | 205.1 | 269.0 | 46.25 | -6.179 | 40.07 |
+| A to Y | ff_n40C_3v60 | 151.8 | 139.3 | 127.5 | 139.6 | 72.29 | -7.939 | 64.35 |
+| A to Y | tt_025C_5v00 | 135.1 | 139.9 | 132.0 | 148.9 | 162.7 | -2.198 | 160.5 |
+| A to Y | ss_100C_4v50 | 162.5 | 188.8 | 157.1 | 198.9 | 117.8 | -9.845 | 108.0 |
+| A to Y | ff_100C_5v50 | 129.2 | 142.3 | 136.6 | 160.0 | 212.1 | 8.372 | 220.5 |
+| A to Y | ff_n40C_5v50 | 116.5 | 112.6 | 113.0 | 120.7 | 225.1 | 19.75 | 244.9 |
 | B to Y | tt_025C_3v30 | 176.0 | 199.2 | 147.7 | 187.5 | 47.43 | -7.650 | 39.78 |
-| B to Y | ss_100C_3v00 | 215.8 | 273.7 | 187.6 | 267.1 | 38.23 | -6.303 | 31.92 |
-| B to Y | ff_n40C_3v60 | 144.5 | 152.6 | 118.9 | 143.8 | 59.89 | -7.824 | 52.06 |
+| B to Y | ss_100C_3v00 | 216.2 | 274.1 | 190.6 | 269.9 | 38.32 | -6.204 | 32.11 |
+| B to Y | ff_n40C_3v60 | 144.0 | 152.4 | 119.7 | 144.6 | 60.14 | -7.562 | 52.58 |
+| B to Y | tt_025C_5v00 | 127.1 | 155.2 | 123.2 | 152.6 | 137.3 | -1.422 | 135.9 |
+| B to Y | ss_100C_4v50 | 154.2 | 201.8 | 145.9 | 200.6 | 98.59 | -9.059 | 89.54 |
+| B to Y | ff_100C_5v50 | 121.3 | 158.8 | 125.8 | 162.1 | 179.5 | 8.521 | 188.1 |
+| B to Y | ff_n40C_5v50 | 108.4 | 127.9 | 105.3 | 125.1 | 190.8 | 20.24 | 211.0 |
 
-Y drives at most 200.9 fF at tt_025C_3v30 and 134.3 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 (max_capacitance).
+Y drives at most 200.9 fF at tt_025C_3v30 and 134.3 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 and 263.0 fF at tt_025C_5v00 and 186.3 fF at ss_100C_4v50 and 244.6 fF at ff_100C_5v50 and 347.8 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 
@@ -47,7 +55,11 @@ From VPWR, over the input states that the Liberty lists.
 | tt_025C_3v30 | 4 | 0.06265 | 5.769 | 11.84 |
 | ss_100C_3v00 | 4 | 4.158 | 81.17 | 158.0 |
 | ff_n40C_3v60 | 4 | 0.02668 | 0.1864 | 0.3611 |
+| tt_025C_5v00 | 4 | 2.263 | 14.76 | 30.80 |
+| ss_100C_4v50 | 4 | 13.89 | 178.4 | 360.6 |
+| ff_100C_5v50 | 4 | 312.0 | 2107 | 4479 |
+| ff_n40C_5v50 | 4 | 0.5387 | 4.251 | 14.07 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__nand2_1.lef, and the picture from the generator in cells/nand2_1.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib and views/lib/elkora__tt_025C_5v00.lib and views/lib/elkora__ss_100C_4v50.lib and views/lib/elkora__ff_100C_5v50.lib and views/lib/elkora__ff_n40C_5v50.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__nand2_1.lef, and the picture from the generator in cells/nand2_1.

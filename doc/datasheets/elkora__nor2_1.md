@@ -11,15 +11,15 @@ Y = !(A | B): two n devices in parallel, two p devices in series with no contact
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| A | input | li1 | 4.203 | 4.125 | 4.296 |
-| B | input | li1 | 4.608 | 4.521 | 4.706 |
-| Y | output | li1 | n/a | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 4.203 | 4.125 | 4.296 | 4.380 | 4.297 | 4.533 | 4.473 |
+| B | input | li1 | 4.608 | 4.521 | 4.706 | 4.764 | 4.677 | 4.905 | 4.860 |
+| Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -30,13 +30,21 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
 | A to Y | tt_025C_3v30 | 265.9 | 163.4 | 268.9 | 137.1 | 58.78 | -2.785 | 56.00 |
-| A to Y | ss_100C_3v00 | 356.3 | 210.9 | 368.7 | 176.5 | 48.34 | -1.757 | 46.59 |
-| A to Y | ff_n40C_3v60 | 203.1 | 127.9 | 201.6 | 121.2 | 74.47 | -1.413 | 73.06 |
+| A to Y | ss_100C_3v00 | 356.0 | 210.6 | 368.9 | 177.7 | 48.29 | -1.775 | 46.52 |
+| A to Y | ff_n40C_3v60 | 201.6 | 131.7 | 198.9 | 116.4 | 72.62 | -2.609 | 70.01 |
+| A to Y | tt_025C_5v00 | 181.5 | 129.8 | 195.7 | 126.8 | 160.3 | 7.264 | 167.5 |
+| A to Y | ss_100C_4v50 | 231.2 | 162.7 | 256.4 | 150.1 | 119.2 | 0.05721 | 119.3 |
+| A to Y | ff_100C_5v50 | 175.8 | 127.0 | 198.3 | 136.3 | 213.5 | 17.99 | 231.5 |
+| A to Y | ff_n40C_5v50 | 147.5 | 107.4 | 153.9 | 116.0 | 224.3 | 27.55 | 251.8 |
 | B to Y | tt_025C_3v30 | 261.8 | 149.1 | 268.8 | 122.8 | 44.24 | -5.936 | 38.31 |
-| B to Y | ss_100C_3v00 | 339.3 | 193.5 | 368.6 | 154.8 | 35.85 | -4.771 | 31.08 |
-| B to Y | ff_n40C_3v60 | 209.9 | 114.0 | 203.8 | 108.7 | 57.47 | -4.642 | 52.83 |
+| B to Y | ss_100C_3v00 | 339.1 | 193.3 | 368.5 | 156.3 | 35.82 | -4.862 | 30.96 |
+| B to Y | ff_n40C_3v60 | 207.4 | 118.8 | 199.3 | 105.8 | 56.02 | -5.795 | 50.22 |
+| B to Y | tt_025C_5v00 | 191.7 | 116.6 | 196.2 | 111.8 | 127.2 | 1.723 | 128.9 |
+| B to Y | ss_100C_4v50 | 234.7 | 148.0 | 256.0 | 130.6 | 91.32 | -5.095 | 86.22 |
+| B to Y | ff_100C_5v50 | 188.5 | 114.0 | 197.4 | 117.8 | 166.5 | 12.69 | 179.2 |
+| B to Y | ff_n40C_5v50 | 163.3 | 94.22 | 154.3 | 101.4 | 178.0 | 20.26 | 198.3 |
 
-Y drives at most 136.5 fF at tt_025C_3v30 and 97.70 fF at ss_100C_3v00 and 189.7 fF at ff_n40C_3v60 (max_capacitance).
+Y drives at most 136.5 fF at tt_025C_3v30 and 97.70 fF at ss_100C_3v00 and 189.7 fF at ff_n40C_3v60 and 196.6 fF at tt_025C_5v00 and 145.7 fF at ss_100C_4v50 and 194.9 fF at ff_100C_5v50 and 261.6 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 
@@ -44,10 +52,14 @@ From VPWR, over the input states that the Liberty lists.
 
 | corner | states | least (pW) | mean (pW) | greatest (pW) |
 |---|---|---|---|---|
-| tt_025C_3v30 | 4 | 0.01401 | 5.941 | 23.68 |
+| tt_025C_3v30 | 4 | 0.01400 | 5.941 | 23.68 |
 | ss_100C_3v00 | 4 | 0.6084 | 79.65 | 314.1 |
 | ff_n40C_3v60 | 4 | 0.01334 | 0.1953 | 0.7215 |
+| tt_025C_5v00 | 4 | 0.1225 | 15.97 | 61.60 |
+| ss_100C_4v50 | 4 | 1.201 | 182.7 | 718.2 |
+| ff_100C_5v50 | 4 | 14.76 | 2304 | 8954 |
+| ff_n40C_5v50 | 4 | 0.1111 | 4.272 | 6.961 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__nor2_1.lef, and the picture from the generator in cells/nor2_1.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib and views/lib/elkora__tt_025C_5v00.lib and views/lib/elkora__ss_100C_4v50.lib and views/lib/elkora__ff_100C_5v50.lib and views/lib/elkora__ff_n40C_5v50.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__nor2_1.lef, and the picture from the generator in cells/nor2_1.

@@ -13,22 +13,22 @@ The block ties every input to the instance's own LO, so INV_Y, NOR_Y and NAND_Y 
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| INV_A | input | li1 | 4.488 | 4.401 | 4.587 |
-| NOR_A | input | li1 | 4.246 | 4.168 | 4.340 |
-| NOR_B | input | li1 | 4.679 | 4.592 | 4.778 |
-| NAND_A | input | li1 | 4.264 | 4.178 | 4.361 |
-| NAND_B | input | li1 | 4.562 | 4.475 | 4.661 |
-| INV_Y | output | li1 | n/a | n/a | n/a |
-| NOR_Y | output | li1 | n/a | n/a | n/a |
-| NAND_Y | output | li1 | n/a | n/a | n/a |
-| HI | output | li1 | n/a | n/a | n/a |
-| LO | output | li1 | n/a | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| INV_A | input | li1 | 4.488 | 4.401 | 4.587 | 4.646 | 4.558 | 4.787 | 4.742 |
+| NOR_A | input | li1 | 4.246 | 4.168 | 4.340 | 4.424 | 4.341 | 4.578 | 4.518 |
+| NOR_B | input | li1 | 4.679 | 4.592 | 4.778 | 4.836 | 4.749 | 4.977 | 4.933 |
+| NAND_A | input | li1 | 4.264 | 4.178 | 4.361 | 4.433 | 4.346 | 4.579 | 4.528 |
+| NAND_B | input | li1 | 4.562 | 4.475 | 4.661 | 4.719 | 4.632 | 4.860 | 4.816 |
+| INV_Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| NOR_Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| NAND_Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| HI | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| LO | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -38,27 +38,47 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| INV_A to INV_Y | tt_025C_3v30 | 170.0 | 141.7 | 144.8 | 123.9 | 42.03 | -8.086 | 33.95 |
-| INV_A to INV_Y | ss_100C_3v00 | 208.9 | 186.2 | 186.3 | 158.1 | 33.80 | -6.607 | 27.19 |
-| INV_A to INV_Y | ff_n40C_3v60 | 138.2 | 108.8 | 118.9 | 106.2 | 56.33 | -5.622 | 50.71 |
-| NAND_A to NAND_Y | tt_025C_3v30 | 185.0 | 189.1 | 156.8 | 183.9 | 56.66 | -7.664 | 49.00 |
-| NAND_A to NAND_Y | ss_100C_3v00 | 227.4 | 271.5 | 206.7 | 269.8 | 46.09 | -5.652 | 40.43 |
-| NAND_A to NAND_Y | ff_n40C_3v60 | 150.5 | 138.8 | 130.6 | 142.2 | 72.88 | -6.118 | 66.76 |
-| NAND_B to NAND_Y | tt_025C_3v30 | 176.5 | 198.6 | 146.1 | 185.8 | 46.75 | -7.451 | 39.30 |
-| NAND_B to NAND_Y | ss_100C_3v00 | 216.5 | 274.6 | 192.1 | 270.6 | 38.13 | -5.664 | 32.47 |
-| NAND_B to NAND_Y | ff_n40C_3v60 | 142.1 | 151.2 | 122.6 | 147.8 | 60.77 | -5.865 | 54.91 |
-| NOR_A to NOR_Y | tt_025C_3v30 | 266.1 | 164.3 | 268.9 | 137.7 | 58.71 | -1.518 | 57.19 |
-| NOR_A to NOR_Y | ss_100C_3v00 | 356.3 | 212.6 | 369.7 | 182.0 | 48.46 | -0.4771 | 47.99 |
-| NOR_A to NOR_Y | ff_n40C_3v60 | 203.2 | 128.7 | 201.6 | 121.7 | 74.37 | 0.03317 | 74.41 |
-| NOR_B to NOR_Y | tt_025C_3v30 | 262.3 | 150.3 | 268.7 | 123.2 | 44.31 | -4.881 | 39.42 |
-| NOR_B to NOR_Y | ss_100C_3v00 | 341.6 | 195.1 | 369.5 | 160.2 | 36.24 | -3.673 | 32.57 |
-| NOR_B to NOR_Y | ff_n40C_3v60 | 210.3 | 115.0 | 203.8 | 109.1 | 57.56 | -3.419 | 54.14 |
+| INV_A to INV_Y | tt_025C_3v30 | 170.7 | 144.0 | 143.0 | 122.2 | 41.91 | -8.098 | 33.81 |
+| INV_A to INV_Y | ss_100C_3v00 | 207.9 | 186.1 | 181.9 | 153.7 | 33.47 | -6.884 | 26.59 |
+| INV_A to INV_Y | ff_n40C_3v60 | 142.0 | 114.1 | 115.9 | 104.8 | 54.69 | -7.243 | 47.44 |
+| INV_A to INV_Y | tt_025C_5v00 | 127.7 | 114.4 | 118.2 | 110.1 | 132.1 | 3.292 | 135.4 |
+| INV_A to INV_Y | ss_100C_4v50 | 151.9 | 143.7 | 140.6 | 129.6 | 90.58 | -7.617 | 82.96 |
+| INV_A to INV_Y | ff_100C_5v50 | 123.1 | 113.7 | 120.3 | 115.5 | 176.0 | 18.86 | 194.9 |
+| INV_A to INV_Y | ff_n40C_5v50 | 111.7 | 96.36 | 99.90 | 98.47 | 190.9 | 30.82 | 221.8 |
+| NAND_A to NAND_Y | tt_025C_3v30 | 185.0 | 189.1 | 156.8 | 183.9 | 57.15 | -8.144 | 49.01 |
+| NAND_A to NAND_Y | ss_100C_3v00 | 226.7 | 270.5 | 203.6 | 267.8 | 46.26 | -6.357 | 39.91 |
+| NAND_A to NAND_Y | ff_n40C_3v60 | 153.0 | 139.7 | 126.7 | 138.8 | 72.02 | -8.421 | 63.60 |
+| NAND_A to NAND_Y | tt_025C_5v00 | 136.2 | 139.9 | 131.3 | 147.7 | 162.0 | -3.522 | 158.4 |
+| NAND_A to NAND_Y | ss_100C_4v50 | 163.9 | 188.6 | 155.7 | 197.9 | 117.5 | -10.72 | 106.8 |
+| NAND_A to NAND_Y | ff_100C_5v50 | 130.2 | 142.2 | 135.5 | 158.4 | 210.8 | 6.468 | 217.3 |
+| NAND_A to NAND_Y | ff_n40C_5v50 | 117.3 | 112.6 | 112.9 | 119.9 | 223.9 | 17.90 | 241.8 |
+| NAND_B to NAND_Y | tt_025C_3v30 | 176.5 | 198.6 | 146.1 | 185.8 | 47.25 | -7.942 | 39.31 |
+| NAND_B to NAND_Y | ss_100C_3v00 | 215.7 | 273.3 | 188.8 | 267.8 | 38.25 | -6.393 | 31.85 |
+| NAND_B to NAND_Y | ff_n40C_3v60 | 145.4 | 153.4 | 119.1 | 143.8 | 59.80 | -7.993 | 51.81 |
+| NAND_B to NAND_Y | tt_025C_5v00 | 128.3 | 155.9 | 122.6 | 151.6 | 136.5 | -2.509 | 134.0 |
+| NAND_B to NAND_Y | ss_100C_4v50 | 155.9 | 201.2 | 144.3 | 199.3 | 98.14 | -9.797 | 88.34 |
+| NAND_B to NAND_Y | ff_100C_5v50 | 122.4 | 159.4 | 125.0 | 160.8 | 178.3 | 6.971 | 185.2 |
+| NAND_B to NAND_Y | ff_n40C_5v50 | 109.2 | 128.5 | 105.4 | 125.3 | 189.6 | 18.74 | 208.3 |
+| NOR_A to NOR_Y | tt_025C_3v30 | 266.1 | 164.3 | 268.9 | 137.7 | 58.84 | -1.645 | 57.19 |
+| NOR_A to NOR_Y | ss_100C_3v00 | 356.3 | 211.8 | 368.9 | 178.8 | 48.34 | -0.7850 | 47.55 |
+| NOR_A to NOR_Y | ff_n40C_3v60 | 201.7 | 132.5 | 198.9 | 116.8 | 72.68 | -1.321 | 71.36 |
+| NOR_A to NOR_Y | tt_025C_5v00 | 181.4 | 130.6 | 195.7 | 127.2 | 160.4 | 9.825 | 170.2 |
+| NOR_A to NOR_Y | ss_100C_4v50 | 231.3 | 163.6 | 256.4 | 150.8 | 119.3 | 2.224 | 121.5 |
+| NOR_A to NOR_Y | ff_100C_5v50 | 175.7 | 127.8 | 198.3 | 136.6 | 213.7 | 21.01 | 234.7 |
+| NOR_A to NOR_Y | ff_n40C_5v50 | 147.4 | 108.1 | 153.9 | 116.3 | 224.5 | 30.55 | 255.0 |
+| NOR_B to NOR_Y | tt_025C_3v30 | 262.3 | 150.3 | 268.7 | 123.2 | 44.42 | -4.999 | 39.42 |
+| NOR_B to NOR_Y | ss_100C_3v00 | 340.0 | 194.8 | 368.5 | 157.0 | 36.00 | -4.055 | 31.94 |
+| NOR_B to NOR_Y | ff_n40C_3v60 | 207.7 | 119.8 | 199.3 | 106.1 | 56.20 | -4.729 | 51.47 |
+| NOR_B to NOR_Y | tt_025C_5v00 | 191.9 | 117.6 | 196.2 | 112.1 | 127.7 | 3.801 | 131.5 |
+| NOR_B to NOR_Y | ss_100C_4v50 | 235.1 | 149.2 | 255.9 | 131.0 | 91.70 | -3.362 | 88.34 |
+| NOR_B to NOR_Y | ff_100C_5v50 | 188.7 | 115.0 | 197.5 | 118.0 | 167.0 | 15.16 | 182.2 |
+| NOR_B to NOR_Y | ff_n40C_5v50 | 163.5 | 95.07 | 154.4 | 101.7 | 178.6 | 22.71 | 201.3 |
 
-INV_Y drives at most 268.5 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 (max_capacitance).
+INV_Y drives at most 268.5 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 and 370.6 fF at tt_025C_5v00 and 283.2 fF at ss_100C_4v50 and 371.0 fF at ff_100C_5v50 and 479.4 fF at ff_n40C_5v50 (max_capacitance).
 
-NOR_Y drives at most 137.3 fF at tt_025C_3v30 and 98.29 fF at ss_100C_3v00 and 190.9 fF at ff_n40C_3v60 (max_capacitance).
+NOR_Y drives at most 137.3 fF at tt_025C_3v30 and 98.29 fF at ss_100C_3v00 and 190.9 fF at ff_n40C_3v60 and 197.8 fF at tt_025C_5v00 and 146.6 fF at ss_100C_4v50 and 196.1 fF at ff_100C_5v50 and 263.2 fF at ff_n40C_5v50 (max_capacitance).
 
-NAND_Y drives at most 200.9 fF at tt_025C_3v30 and 134.3 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 (max_capacitance).
+NAND_Y drives at most 200.9 fF at tt_025C_3v30 and 134.3 fF at ss_100C_3v00 and 280.8 fF at ff_n40C_3v60 and 263.0 fF at tt_025C_5v00 and 186.3 fF at ss_100C_4v50 and 244.6 fF at ff_100C_5v50 and 347.8 fF at ff_n40C_5v50 (max_capacitance).
 
 HI and LO are constants with no timing arcs and no max_capacitance.
 
@@ -71,7 +91,11 @@ From VPWR, over the input states that the Liberty lists.
 | tt_025C_3v30 | 32 | 0.1072 | 17.64 | 47.35 |
 | ss_100C_3v00 | 32 | 6.950 | 241.1 | 630.3 |
 | ff_n40C_3v60 | 32 | 0.05117 | 0.5668 | 1.441 |
+| tt_025C_5v00 | 32 | 3.517 | 46.70 | 123.2 |
+| ss_100C_4v50 | 32 | 22.20 | 545.2 | 1440 |
+| ff_100C_5v50 | 32 | 483.0 | 6729 | 17912 |
+| ff_n40C_5v50 | 32 | 2.178 | 12.84 | 28.14 |
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__spare_1.lef, and the picture from the generator in cells/spare_1.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib and views/lib/elkora__tt_025C_5v00.lib and views/lib/elkora__ss_100C_4v50.lib and views/lib/elkora__ff_100C_5v50.lib and views/lib/elkora__ff_n40C_5v50.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__spare_1.lef, and the picture from the generator in cells/spare_1.

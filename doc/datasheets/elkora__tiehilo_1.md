@@ -11,14 +11,14 @@ HI from a pfet whose gate a diode-connected nfet holds low, LO from an nfet whos
 
 ## Pins
 
-| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) |
-|---|---|---|---|---|---|
-| HI | output | li1 | n/a | n/a | n/a |
-| LO | output | li1 | n/a | n/a | n/a |
-| VGND | inout, ground | met1 | n/a | n/a | n/a |
-| VPWR | inout, power | met1 | n/a | n/a | n/a |
-| VPB | inout, power | nwell | n/a | n/a | n/a |
-| VNB | inout, ground | pwell | n/a | n/a | n/a |
+| pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| HI | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| LO | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VPB | inout, power | nwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
+| VNB | inout, ground | pwell | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 
 ## Timing and energy
 
@@ -33,16 +33,20 @@ From VPWR, over the input states that the Liberty lists.
 | tt_025C_3v30 | 1 | 0.0002404 | 0.0002404 | 0.0002404 |
 | ss_100C_3v00 | 1 | 0.0001821 | 0.0001821 | 0.0001821 |
 | ff_n40C_3v60 | 1 | -0.000006245 | -0.000006245 | -0.000006245 |
+| tt_025C_5v00 | 1 | 0.0007980 | 0.0007980 | 0.0007980 |
+| ss_100C_4v50 | 1 | 0.0006089 | 0.0006089 | 0.0006089 |
+| ff_100C_5v50 | 1 | 0.001116 | 0.001116 | 0.001116 |
+| ff_n40C_5v50 | 1 | 0.001011 | 0.001011 | 0.001011 |
 
 ## Spread and mismatch
 
-| figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | sf_025C_3v30 | fs_025C_3v30 |
-|---|---|---|---|---|---|
-| tie_hi_drop, VPWR less HI with 1 uA drawn (mV) | 9.738 | 14.11 | 6.864 | 10.27 | 9.257 |
-| tie_lo_rise, LO less VGND with 1 uA fed in (mV) | 2.958 | 4.433 | 2.099 | 2.822 | 3.111 |
+| figure | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 | sf_025C_3v30 | fs_025C_3v30 |
+|---|---|---|---|---|---|---|---|---|---|
+| tie_hi_drop, VPWR less HI with 1 uA drawn (mV) | 9.738 | 14.11 | 6.864 | 7.136 | 9.869 | 7.248 | 5.331 | 10.27 | 9.257 |
+| tie_lo_rise, LO less VGND with 1 uA fed in (mV) | 2.958 | 4.433 | 2.099 | 2.350 | 3.339 | 2.636 | 1.763 | 2.822 | 3.111 |
 
 The worst mismatch samples give HI drop 9.921 mV (sample 10 of 30 at tt_025C_3v30, tie_hi_drop_mismatch) and LO rise 2.976 mV (sample 7 of 30 at tt_025C_3v30, tie_lo_rise_mismatch).
 
 ## Sources
 
-The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__tiehilo_1.lef, and the picture from the generator in cells/tiehilo_1. The spread figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml` and build/signoff/elkora_corners/spec/values.csv of `make corners`, measured on the layout netlist.
+The Liberty figures come from views/lib/elkora__tt_025C_3v30.lib and views/lib/elkora__ss_100C_3v00.lib and views/lib/elkora__ff_n40C_3v60.lib and views/lib/elkora__tt_025C_5v00.lib and views/lib/elkora__ss_100C_4v50.lib and views/lib/elkora__ff_100C_5v50.lib and views/lib/elkora__ff_n40C_5v50.lib, written by `python -m elkora.characterise` from the netlists of `signoff extract`. Pin directions and layers come from views/lef/elkora__tiehilo_1.lef, and the picture from the generator in cells/tiehilo_1. The spread figures come from build/signoff/elkora/spec/values.csv of `signoff run signoff/elkora.toml` and build/signoff/elkora_corners/spec/values.csv of `make corners`, measured on the layout netlist.
