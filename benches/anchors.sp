@@ -1,8 +1,9 @@
-* Elkora logic cells at the kit's anchor point: 0.2 ns input slew (20 to 80 percent), 10 fF load
+* Elkora logic cells at the kit's anchor point: 0.2 ns input slew (20 to 80 percent), 10 fF load, and 40 fF on
+* the drives 4 and 8
 * Each arc has its own cell and supply. Delays at 50 percent. Internal energy is the supply energy of one rise and
 * one fall of the output, less the load's C*V^2 and the leakage over the same 10 ns.
 
-.param cload=10f ramp={0.2n/0.6} trise=1n tfall=6n window=10n
+.param cload=10f cwide=40f ramp={0.2n/0.6} trise=1n tfall=6n window=10n
 
 * STIMULUS, one up and one down edge
 vin in 0 pwl(0 0 {trise} 0 {trise+ramp} {vdd} {tfall} {vdd} {tfall+ramp} 0)
@@ -29,6 +30,32 @@ vnrb snrb 0 {vdd}
 xnrb 0 in ynrb 0 0 snrb snrb elkora__nor2_1
 cnrb ynrb 0 {cload}
 
+* DRIVES
+vsupply_inv_2 supply_inv_2 0 {vdd}
+xinv_2 in out_inv_2 0 0 supply_inv_2 supply_inv_2 elkora__inv_2
+cinv_2 out_inv_2 0 {cload}
+vsupply_inv_4 supply_inv_4 0 {vdd}
+xinv_4 in out_inv_4 0 0 supply_inv_4 supply_inv_4 elkora__inv_4
+cinv_4 out_inv_4 0 {cload}
+vsupply_inv_4_40f supply_inv_4_40f 0 {vdd}
+xinv_4_40f in out_inv_4_40f 0 0 supply_inv_4_40f supply_inv_4_40f elkora__inv_4
+cinv_4_40f out_inv_4_40f 0 {cwide}
+vsupply_buf_1 supply_buf_1 0 {vdd}
+xbuf_1 in out_buf_1 0 0 supply_buf_1 supply_buf_1 elkora__buf_1
+cbuf_1 out_buf_1 0 {cload}
+vsupply_buf_4 supply_buf_4 0 {vdd}
+xbuf_4 in out_buf_4 0 0 supply_buf_4 supply_buf_4 elkora__buf_4
+cbuf_4 out_buf_4 0 {cload}
+vsupply_buf_4_40f supply_buf_4_40f 0 {vdd}
+xbuf_4_40f in out_buf_4_40f 0 0 supply_buf_4_40f supply_buf_4_40f elkora__buf_4
+cbuf_4_40f out_buf_4_40f 0 {cwide}
+vsupply_buf_8 supply_buf_8 0 {vdd}
+xbuf_8 in out_buf_8 0 0 supply_buf_8 supply_buf_8 elkora__buf_8
+cbuf_8 out_buf_8 0 {cload}
+vsupply_buf_8_40f supply_buf_8_40f 0 {vdd}
+xbuf_8_40f in out_buf_8_40f 0 0 supply_buf_8_40f supply_buf_8_40f elkora__buf_8
+cbuf_8_40f out_buf_8_40f 0 {cwide}
+
 .tran 2p 11n
 
 * DELAYS, output rise after the input fall and output fall after the input rise (buf_2 the other way round)
@@ -45,6 +72,24 @@ cnrb ynrb 0 {cload}
 .meas tran nrb_rise trig v(in) val={vdd/2} fall=1 targ v(ynrb) val={vdd/2} rise=1
 .meas tran nrb_fall trig v(in) val={vdd/2} rise=1 targ v(ynrb) val={vdd/2} fall=1
 
+* DRIVES, inverters as inv_1 and buffers as buf_2
+.meas tran inv_2_rise trig v(in) val={vdd/2} fall=1 targ v(out_inv_2) val={vdd/2} rise=1
+.meas tran inv_2_fall trig v(in) val={vdd/2} rise=1 targ v(out_inv_2) val={vdd/2} fall=1
+.meas tran inv_4_rise trig v(in) val={vdd/2} fall=1 targ v(out_inv_4) val={vdd/2} rise=1
+.meas tran inv_4_fall trig v(in) val={vdd/2} rise=1 targ v(out_inv_4) val={vdd/2} fall=1
+.meas tran inv_4_40f_rise trig v(in) val={vdd/2} fall=1 targ v(out_inv_4_40f) val={vdd/2} rise=1
+.meas tran inv_4_40f_fall trig v(in) val={vdd/2} rise=1 targ v(out_inv_4_40f) val={vdd/2} fall=1
+.meas tran buf_1_rise trig v(in) val={vdd/2} rise=1 targ v(out_buf_1) val={vdd/2} rise=1
+.meas tran buf_1_fall trig v(in) val={vdd/2} fall=1 targ v(out_buf_1) val={vdd/2} fall=1
+.meas tran buf_4_rise trig v(in) val={vdd/2} rise=1 targ v(out_buf_4) val={vdd/2} rise=1
+.meas tran buf_4_fall trig v(in) val={vdd/2} fall=1 targ v(out_buf_4) val={vdd/2} fall=1
+.meas tran buf_4_40f_rise trig v(in) val={vdd/2} rise=1 targ v(out_buf_4_40f) val={vdd/2} rise=1
+.meas tran buf_4_40f_fall trig v(in) val={vdd/2} fall=1 targ v(out_buf_4_40f) val={vdd/2} fall=1
+.meas tran buf_8_rise trig v(in) val={vdd/2} rise=1 targ v(out_buf_8) val={vdd/2} rise=1
+.meas tran buf_8_fall trig v(in) val={vdd/2} fall=1 targ v(out_buf_8) val={vdd/2} fall=1
+.meas tran buf_8_40f_rise trig v(in) val={vdd/2} rise=1 targ v(out_buf_8_40f) val={vdd/2} rise=1
+.meas tran buf_8_40f_fall trig v(in) val={vdd/2} fall=1 targ v(out_buf_8_40f) val={vdd/2} fall=1
+
 * SUPPLY CHARGE over both edges, and the leakage current before the first
 .meas tran inv_q integ i(vinv) from={trise-0.1n} to={trise-0.1n+window}
 .meas tran buf_q integ i(vbuf) from={trise-0.1n} to={trise-0.1n+window}
@@ -58,6 +103,22 @@ cnrb ynrb 0 {cload}
 .meas tran ndb_il avg i(vndb) from=0.5n to=0.9n
 .meas tran nra_il avg i(vnra) from=0.5n to=0.9n
 .meas tran nrb_il avg i(vnrb) from=0.5n to=0.9n
+.meas tran inv_2_q integ i(vsupply_inv_2) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran inv_4_q integ i(vsupply_inv_4) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran inv_4_40f_q integ i(vsupply_inv_4_40f) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran buf_1_q integ i(vsupply_buf_1) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran buf_4_q integ i(vsupply_buf_4) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran buf_4_40f_q integ i(vsupply_buf_4_40f) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran buf_8_q integ i(vsupply_buf_8) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran buf_8_40f_q integ i(vsupply_buf_8_40f) from={trise-0.1n} to={trise-0.1n+window}
+.meas tran inv_2_il avg i(vsupply_inv_2) from=0.5n to=0.9n
+.meas tran inv_4_il avg i(vsupply_inv_4) from=0.5n to=0.9n
+.meas tran inv_4_40f_il avg i(vsupply_inv_4_40f) from=0.5n to=0.9n
+.meas tran buf_1_il avg i(vsupply_buf_1) from=0.5n to=0.9n
+.meas tran buf_4_il avg i(vsupply_buf_4) from=0.5n to=0.9n
+.meas tran buf_4_40f_il avg i(vsupply_buf_4_40f) from=0.5n to=0.9n
+.meas tran buf_8_il avg i(vsupply_buf_8) from=0.5n to=0.9n
+.meas tran buf_8_40f_il avg i(vsupply_buf_8_40f) from=0.5n to=0.9n
 
 * FIGURES, the slower pin of a two-input cell
 .meas tran inv_1_rise_ps param='inv_rise*1e12'
@@ -72,4 +133,28 @@ cnrb ynrb 0 {cload}
 .meas tran buf_2_energy_fj param='(-vdd*(buf_q-buf_il*window) - cload*vdd*vdd)*1e15'
 .meas tran nand2_1_energy_fj param='max(-vdd*(nda_q-nda_il*window), -vdd*(ndb_q-ndb_il*window))*1e15 - cload*vdd*vdd*1e15'
 .meas tran nor2_1_energy_fj param='max(-vdd*(nra_q-nra_il*window), -vdd*(nrb_q-nrb_il*window))*1e15 - cload*vdd*vdd*1e15'
+.meas tran inv_2_rise_ps param='inv_2_rise*1e12'
+.meas tran inv_2_fall_ps param='inv_2_fall*1e12'
+.meas tran inv_4_rise_ps param='inv_4_rise*1e12'
+.meas tran inv_4_fall_ps param='inv_4_fall*1e12'
+.meas tran inv_4_40f_rise_ps param='inv_4_40f_rise*1e12'
+.meas tran inv_4_40f_fall_ps param='inv_4_40f_fall*1e12'
+.meas tran buf_1_rise_ps param='buf_1_rise*1e12'
+.meas tran buf_1_fall_ps param='buf_1_fall*1e12'
+.meas tran buf_4_rise_ps param='buf_4_rise*1e12'
+.meas tran buf_4_fall_ps param='buf_4_fall*1e12'
+.meas tran buf_4_40f_rise_ps param='buf_4_40f_rise*1e12'
+.meas tran buf_4_40f_fall_ps param='buf_4_40f_fall*1e12'
+.meas tran buf_8_rise_ps param='buf_8_rise*1e12'
+.meas tran buf_8_fall_ps param='buf_8_fall*1e12'
+.meas tran buf_8_40f_rise_ps param='buf_8_40f_rise*1e12'
+.meas tran buf_8_40f_fall_ps param='buf_8_40f_fall*1e12'
+.meas tran inv_2_energy_fj param='(-vdd*(inv_2_q-inv_2_il*window) - cload*vdd*vdd)*1e15'
+.meas tran inv_4_energy_fj param='(-vdd*(inv_4_q-inv_4_il*window) - cload*vdd*vdd)*1e15'
+.meas tran inv_4_40f_energy_fj param='(-vdd*(inv_4_40f_q-inv_4_40f_il*window) - cwide*vdd*vdd)*1e15'
+.meas tran buf_1_energy_fj param='(-vdd*(buf_1_q-buf_1_il*window) - cload*vdd*vdd)*1e15'
+.meas tran buf_4_energy_fj param='(-vdd*(buf_4_q-buf_4_il*window) - cload*vdd*vdd)*1e15'
+.meas tran buf_4_40f_energy_fj param='(-vdd*(buf_4_40f_q-buf_4_40f_il*window) - cwide*vdd*vdd)*1e15'
+.meas tran buf_8_energy_fj param='(-vdd*(buf_8_q-buf_8_il*window) - cload*vdd*vdd)*1e15'
+.meas tran buf_8_40f_energy_fj param='(-vdd*(buf_8_40f_q-buf_8_40f_il*window) - cwide*vdd*vdd)*1e15'
 .end

@@ -1,7 +1,7 @@
 * Generated from cells/inv_2/inv_2.sp by elkora.netlist, do not edit
 .SUBCKT elkora__inv_2 A Y VGND VNB VPB VPWR
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 nf=1
-XMN1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 nf=1
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
 XMP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1
 XMP1 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=1
 .ENDS elkora__inv_2
