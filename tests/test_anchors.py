@@ -1,4 +1,5 @@
 import csv
+import re
 import tomllib
 from pathlib import Path
 
@@ -7,19 +8,22 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "tests" / "fixtures" / "kit-hvl-layout-figures.csv"
 ANCHORS = ROOT / "signoff" / "elkora.anchors.toml"
-CELLS = ("inv_1", "buf_2", "nand2_1", "nor2_1")
+BENCH = ROOT / "benches" / "anchors.sp"
+CELLS = ("inv_1", "buf_2", "nand2_1", "nor2_1", "buf_1", "buf_4", "buf_8", "inv_2", "inv_4")
+WIDE = ("buf_4", "buf_8", "inv_4")  # also at 40 fF, at tt only
 CORNERS = {"tt": "tt_025C_3v30", "ss": "ss_100C_3v00"}
 COLUMNS = {"rise": ("rise_ps", "rise_ps"), "fall": ("fall_ps", "fall_ps"),
            "energy": ("internal_energy_fj", "energy_fj")}
+CASES = [(cell, short, "10") for cell in CELLS for short in CORNERS] + [(cell, "tt", "40") for cell in WIDE]
 
 
 def layout_figures(path=FIGURES):
-    """The kit layout's figures at the bench's point (0.2 ns, 10 fF), by (corner, cell)."""
+    """The kit layout's figures at the bench's slew (0.2 ns), by (corner, cell, load in fF)."""
     found = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
-            if row["input_slew_ps"] == "200" and row["load_ff"] == "10":
-                key = (row["corner"], row["cell"])
+            if row["input_slew_ps"] == "200":
+                key = (row["corner"], row["cell"], row["load_ff"])
                 if key in found:
                     raise ValueError(f"{path}: {key} is given twice")
                 found[key] = row
@@ -35,22 +39,28 @@ def rows():
     return layout_rows()
 
 
-@pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("short", CORNERS)
+@pytest.mark.parametrize("cell, short, load", CASES)
 @pytest.mark.parametrize("kind", COLUMNS)
-def test_layout_row_bounds_by_the_kit_layout_figure(rows, cell, short, kind):
+def test_layout_row_bounds_by_the_kit_layout_figure(rows, cell, short, load, kind):
     corner = CORNERS[short]
     column, figure = COLUMNS[kind]
-    row = rows[f"{cell}_{kind}_{short}_layout"]
-    assert row["figure"] == f"anchors.{cell}_{figure}"
+    tag = cell if load == "10" else f"{cell}_{load}f"
+    row = rows[f"{tag}_{kind}_{short}_layout"]
+    assert row["figure"] == f"anchors.{tag}_{figure}"
     assert row["corners"] == [corner]
     # The file gives two decimals, as the rows do.
-    assert row["max"] == float(layout_figures()[corner, cell][column])
+    assert row["max"] == float(layout_figures()[corner, cell, load][column])
     assert "min" not in row
 
 
 def test_every_layout_row_is_one_of_the_expected():
-    assert len(layout_rows()) == len(CELLS) * len(CORNERS) * len(COLUMNS)
+    assert len(layout_rows()) == len(CASES) * len(COLUMNS)
+
+
+def test_every_figure_of_the_bench_has_a_layout_row(rows):
+    printed = set(re.findall(r"^\.meas tran (\w+_(?:ps|fj)) param", BENCH.read_text(), re.M))
+    assert printed == {row["figure"].removeprefix("anchors.") for row in rows.values()}
+    assert len(printed) == len({(cell, load) for cell, _, load in CASES}) * len(COLUMNS)
 
 
 def test_a_figure_given_twice_is_refused(tmp_path):
