@@ -44,7 +44,7 @@ MACRO elkora__buf_1
     END
   END VNB
   PIN A
-    ANTENNAGATEAREA 0.750000 ;
+    ANTENNAGATEAREA 0.775000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -65,9 +65,9 @@ MACRO elkora__buf_1
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.985 2.400 4.155 ;
-      RECT 0.310 0.620 0.480 3.720 ;
+      RECT 0.310 0.645 0.480 3.720 ;
       RECT 0.310 1.580 1.745 1.750 ;
-      RECT 1.010 0.000 1.340 0.870 ;
+      RECT 1.010 0.000 1.340 0.895 ;
       RECT 1.010 2.790 1.340 4.070 ;
       RECT 1.415 1.580 1.745 1.750 ;
       RECT 1.915 0.575 2.085 3.620 ;

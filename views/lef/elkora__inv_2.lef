@@ -44,7 +44,7 @@ MACRO elkora__inv_2
     END
   END VNB
   PIN A
-    ANTENNAGATEAREA 2.200000 ;
+    ANTENNAGATEAREA 2.250000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -53,21 +53,21 @@ MACRO elkora__inv_2
     END
   END A
   PIN Y
-    ANTENNADIFFAREA 0.616000 ;
+    ANTENNADIFFAREA 0.630000 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 0.550 1.285 3.640 ;
+        RECT 1.115 0.575 1.285 3.640 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.985 2.400 4.155 ;
-      RECT 0.255 0.000 0.585 1.140 ;
+      RECT 0.255 0.000 0.585 1.165 ;
       RECT 0.255 2.370 0.585 4.070 ;
-      RECT 1.815 0.000 2.145 1.140 ;
+      RECT 1.815 0.000 2.145 1.165 ;
       RECT 1.815 2.370 2.145 4.070 ;
   END
 END elkora__inv_2

@@ -44,7 +44,7 @@ MACRO elkora__inv_4
     END
   END VNB
   PIN A
-    ANTENNAGATEAREA 4.300000 ;
+    ANTENNAGATEAREA 4.500000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -53,7 +53,7 @@ MACRO elkora__inv_4
     END
   END A
   PIN Y
-    ANTENNADIFFAREA 1.204000 ;
+    ANTENNADIFFAREA 1.260000 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -65,13 +65,13 @@ MACRO elkora__inv_4
     LAYER li1 ;
       RECT 0.000 -0.085 3.840 0.085 ;
       RECT 0.000 3.985 3.840 4.155 ;
-      RECT 0.195 0.000 0.525 1.115 ;
+      RECT 0.195 0.000 0.525 1.165 ;
       RECT 0.195 2.370 0.525 4.070 ;
-      RECT 1.055 0.525 1.225 3.640 ;
-      RECT 1.755 0.000 2.085 1.115 ;
+      RECT 1.055 0.575 1.225 3.640 ;
+      RECT 1.755 0.000 2.085 1.165 ;
       RECT 1.755 2.370 2.085 4.070 ;
-      RECT 2.615 0.525 2.785 3.640 ;
-      RECT 3.315 0.000 3.645 1.115 ;
+      RECT 2.615 0.575 2.785 3.640 ;
+      RECT 3.315 0.000 3.645 1.165 ;
       RECT 3.315 2.370 3.645 4.070 ;
   END
 END elkora__inv_4

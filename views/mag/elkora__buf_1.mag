@@ -7,27 +7,27 @@ rect -66 377 546 897
 << pwell >>
 rect 31 57 65 91
 << mvnmos >>
-rect 107 107 207 207
+rect 107 107 207 217
 rect 272 107 372 257
 << mvpmos >>
 rect 272 503 372 743
 rect 107 543 207 743
 << mvndiff >>
-rect 54 107 107 140
-rect 207 107 272 140
+rect 54 107 107 145
+rect 207 107 272 145
 rect 372 107 425 131
 rect 372 131 383 165
 rect 417 131 425 165
-rect 54 140 62 174
-rect 96 140 107 174
-rect 207 140 218 174
-rect 252 140 272 174
+rect 54 145 62 179
+rect 96 145 107 179
+rect 207 145 218 179
+rect 252 145 272 179
 rect 372 165 425 199
-rect 54 174 107 207
-rect 207 174 272 207
+rect 54 179 107 217
+rect 207 179 272 217
 rect 372 199 383 233
 rect 417 199 425 233
-rect 222 207 272 257
+rect 222 217 272 257
 rect 372 233 425 257
 << mvpdiff >>
 rect 222 503 272 543
@@ -64,7 +64,7 @@ rect 207 728 272 743
 << poly >>
 rect 107 81 207 107
 rect 272 81 372 107
-rect 107 207 207 390
+rect 107 217 207 390
 rect 272 257 372 316
 rect 272 316 299 350
 rect 333 316 372 350
@@ -76,8 +76,8 @@ rect 107 743 207 769
 rect 272 743 372 769
 << mvndiffc >>
 rect 383 131 417 165
-rect 62 140 96 174
-rect 218 140 252 174
+rect 62 145 96 179
+rect 218 145 252 179
 rect 383 199 417 233
 << mvpdiffc >>
 rect 383 538 417 572
@@ -99,14 +99,14 @@ rect 161 -17 223 17
 rect 257 -17 319 17
 rect 353 -17 415 17
 rect 449 -17 480 17
-rect 202 17 268 140
+rect 202 17 268 145
 rect 383 115 417 131
-rect 62 124 96 140
-rect 202 140 218 174
-rect 252 140 268 174
+rect 62 129 96 145
+rect 202 145 218 179
+rect 252 145 268 179
 rect 383 165 417 168
 rect 319 168 449 199
-rect 62 174 96 316
+rect 62 179 96 316
 rect 319 199 383 202
 rect 417 199 449 202
 rect 383 233 417 538

@@ -7,33 +7,33 @@ rect -66 377 546 897
 << pwell >>
 rect 31 57 65 91
 << mvnmos >>
-rect 112 107 212 247
-rect 268 107 368 247
+rect 112 107 212 257
+rect 268 107 368 257
 << mvpmos >>
 rect 112 443 212 743
 rect 268 443 368 743
 << mvndiff >>
-rect 59 107 112 126
-rect 212 107 268 126
-rect 368 107 421 126
-rect 59 126 67 160
-rect 101 126 112 160
-rect 212 126 223 160
-rect 257 126 268 160
-rect 368 126 379 160
-rect 413 126 421 160
-rect 59 160 112 194
-rect 212 160 268 194
-rect 368 160 421 194
-rect 59 194 67 228
-rect 101 194 112 228
-rect 212 194 223 228
-rect 257 194 268 228
-rect 368 194 379 228
-rect 413 194 421 228
-rect 59 228 112 247
-rect 212 228 268 247
-rect 368 228 421 247
+rect 59 107 112 131
+rect 212 107 268 131
+rect 368 107 421 131
+rect 59 131 67 165
+rect 101 131 112 165
+rect 212 131 223 165
+rect 257 131 268 165
+rect 368 131 379 165
+rect 413 131 421 165
+rect 59 165 112 199
+rect 212 165 268 199
+rect 368 165 421 199
+rect 59 199 67 233
+rect 101 199 112 233
+rect 212 199 223 233
+rect 257 199 268 233
+rect 368 199 379 233
+rect 413 199 421 233
+rect 59 233 112 257
+rect 212 233 268 257
+rect 368 233 421 257
 << mvpdiff >>
 rect 59 443 112 474
 rect 212 443 268 474
@@ -77,8 +77,8 @@ rect 368 712 421 743
 << poly >>
 rect 112 81 212 107
 rect 268 81 368 107
-rect 112 247 212 316
-rect 268 247 368 316
+rect 112 257 212 316
+rect 268 257 368 316
 rect 112 316 139 350
 rect 173 316 368 350
 rect 112 350 212 443
@@ -86,12 +86,12 @@ rect 268 350 368 443
 rect 112 743 212 769
 rect 268 743 368 769
 << mvndiffc >>
-rect 67 126 101 160
-rect 223 126 257 160
-rect 379 126 413 160
-rect 67 194 101 228
-rect 223 194 257 228
-rect 379 194 413 228
+rect 67 131 101 165
+rect 223 131 257 165
+rect 379 131 413 165
+rect 67 199 101 233
+rect 223 199 257 233
+rect 379 199 413 233
 << mvpdiffc >>
 rect 67 474 101 508
 rect 223 474 257 508
@@ -114,21 +114,21 @@ rect 161 -17 223 17
 rect 257 -17 319 17
 rect 353 -17 415 17
 rect 449 -17 480 17
-rect 51 17 117 126
-rect 363 17 429 126
-rect 223 110 257 126
-rect 51 126 67 160
-rect 101 126 117 160
-rect 363 126 379 160
-rect 413 126 429 160
-rect 51 160 117 194
-rect 223 160 257 194
-rect 363 160 429 194
-rect 51 194 67 228
-rect 101 194 117 228
-rect 363 194 379 228
-rect 413 194 429 228
-rect 223 228 257 474
+rect 51 17 117 131
+rect 363 17 429 131
+rect 223 115 257 131
+rect 51 131 67 165
+rect 101 131 117 165
+rect 363 131 379 165
+rect 413 131 429 165
+rect 51 165 117 199
+rect 223 165 257 199
+rect 363 165 429 199
+rect 51 199 67 233
+rect 101 199 117 233
+rect 363 199 379 233
+rect 413 199 429 233
+rect 223 233 257 474
 rect 31 316 139 350
 rect 173 316 189 350
 rect 51 474 67 508
@@ -196,7 +196,7 @@ rect 0 831 480 862
 << labels >>
 flabel locali s 31 316 189 350 0 FreeSans 100 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 110 257 728 0 FreeSans 100 0 0 0 Y
+flabel locali s 223 115 257 728 0 FreeSans 100 0 0 0 Y
 port 2 nsew signal output
 flabel metal1 s 0 -48 480 48 0 FreeSans 100 0 0 0 VGND
 port 3 nsew ground bidirectional

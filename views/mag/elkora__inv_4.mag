@@ -7,51 +7,51 @@ rect -66 377 834 897
 << pwell >>
 rect 31 57 65 91
 << mvnmos >>
-rect 100 107 200 237
-rect 256 107 356 237
-rect 412 107 512 237
-rect 568 107 668 237
+rect 100 107 200 257
+rect 256 107 356 257
+rect 412 107 512 257
+rect 568 107 668 257
 << mvpmos >>
 rect 100 443 200 743
 rect 256 443 356 743
 rect 412 443 512 743
 rect 568 443 668 743
 << mvndiff >>
-rect 47 107 100 121
-rect 200 107 256 121
-rect 356 107 412 121
-rect 512 107 568 121
-rect 668 107 721 121
-rect 47 121 55 155
-rect 89 121 100 155
-rect 200 121 211 155
-rect 245 121 256 155
-rect 356 121 367 155
-rect 401 121 412 155
-rect 512 121 523 155
-rect 557 121 568 155
-rect 668 121 679 155
-rect 713 121 721 155
-rect 47 155 100 189
-rect 200 155 256 189
-rect 356 155 412 189
-rect 512 155 568 189
-rect 668 155 721 189
-rect 47 189 55 223
-rect 89 189 100 223
-rect 200 189 211 223
-rect 245 189 256 223
-rect 356 189 367 223
-rect 401 189 412 223
-rect 512 189 523 223
-rect 557 189 568 223
-rect 668 189 679 223
-rect 713 189 721 223
-rect 47 223 100 237
-rect 200 223 256 237
-rect 356 223 412 237
-rect 512 223 568 237
-rect 668 223 721 237
+rect 47 107 100 131
+rect 200 107 256 131
+rect 356 107 412 131
+rect 512 107 568 131
+rect 668 107 721 131
+rect 47 131 55 165
+rect 89 131 100 165
+rect 200 131 211 165
+rect 245 131 256 165
+rect 356 131 367 165
+rect 401 131 412 165
+rect 512 131 523 165
+rect 557 131 568 165
+rect 668 131 679 165
+rect 713 131 721 165
+rect 47 165 100 199
+rect 200 165 256 199
+rect 356 165 412 199
+rect 512 165 568 199
+rect 668 165 721 199
+rect 47 199 55 233
+rect 89 199 100 233
+rect 200 199 211 233
+rect 245 199 256 233
+rect 356 199 367 233
+rect 401 199 412 233
+rect 512 199 523 233
+rect 557 199 568 233
+rect 668 199 679 233
+rect 713 199 721 233
+rect 47 233 100 257
+rect 200 233 256 257
+rect 356 233 412 257
+rect 512 233 568 257
+rect 668 233 721 257
 << mvpdiff >>
 rect 47 443 100 474
 rect 200 443 256 474
@@ -123,10 +123,10 @@ rect 100 81 200 107
 rect 256 81 356 107
 rect 412 81 512 107
 rect 568 81 668 107
-rect 100 237 200 316
-rect 256 237 356 316
-rect 412 237 512 316
-rect 568 237 668 316
+rect 100 257 200 316
+rect 256 257 356 316
+rect 412 257 512 316
+rect 568 257 668 316
 rect 100 316 127 350
 rect 161 316 668 350
 rect 100 350 200 443
@@ -138,16 +138,16 @@ rect 256 743 356 769
 rect 412 743 512 769
 rect 568 743 668 769
 << mvndiffc >>
-rect 55 121 89 155
-rect 211 121 245 155
-rect 367 121 401 155
-rect 523 121 557 155
-rect 679 121 713 155
-rect 55 189 89 223
-rect 211 189 245 223
-rect 367 189 401 223
-rect 523 189 557 223
-rect 679 189 713 223
+rect 55 131 89 165
+rect 211 131 245 165
+rect 367 131 401 165
+rect 523 131 557 165
+rect 679 131 713 165
+rect 55 199 89 233
+rect 211 199 245 233
+rect 367 199 401 233
+rect 523 199 557 233
+rect 679 199 713 233
 << mvpdiffc >>
 rect 55 474 89 508
 rect 211 474 245 508
@@ -181,30 +181,30 @@ rect 449 -17 511 17
 rect 545 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 768 17
-rect 39 17 105 121
-rect 351 17 417 121
-rect 663 17 729 121
-rect 211 105 245 121
-rect 523 105 557 121
-rect 39 121 55 155
-rect 89 121 105 155
-rect 351 121 367 155
-rect 401 121 417 155
-rect 663 121 679 155
-rect 713 121 729 155
-rect 39 155 105 189
-rect 211 155 245 189
-rect 351 155 417 189
-rect 523 155 557 189
-rect 663 155 729 189
-rect 39 189 55 223
-rect 89 189 105 223
-rect 351 189 367 223
-rect 401 189 417 223
-rect 663 189 679 223
-rect 713 189 729 223
-rect 211 223 245 390
-rect 523 223 557 390
+rect 39 17 105 131
+rect 351 17 417 131
+rect 663 17 729 131
+rect 211 115 245 131
+rect 523 115 557 131
+rect 39 131 55 165
+rect 89 131 105 165
+rect 351 131 367 165
+rect 401 131 417 165
+rect 663 131 679 165
+rect 713 131 729 165
+rect 39 165 105 199
+rect 211 165 245 199
+rect 351 165 417 199
+rect 523 165 557 199
+rect 663 165 729 199
+rect 39 199 55 233
+rect 89 199 105 233
+rect 351 199 367 233
+rect 401 199 417 233
+rect 663 199 679 233
+rect 713 199 729 233
+rect 211 233 245 390
+rect 523 233 557 390
 rect 31 316 127 350
 rect 161 316 177 350
 rect 211 390 557 424
