@@ -79,7 +79,7 @@ class Arc:
 
 # CELL DESCRIPTIONS
 
-DESCRIPTION_KEYS = ("name", "inputs", "output", "flags", "bodies", "grid", "constraint")
+DESCRIPTION_KEYS = ("name", "inputs", "output", "flags", "bodies", "grid", "constraint", "datasheet")
 IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
 
 

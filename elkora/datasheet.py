@@ -44,16 +44,17 @@ class Figure(NamedTuple):
     shown: str
 
 
-# SPREAD FIGURES
-CORNER_FIGURES = {
-    "elkora__inv_1": (Figure("inv_vm_frac", "switching threshold over VDD", "V/V", 1, "V/V"),),
-    "elkora__tiehilo_1": (Figure("tie_hi_drop", "VPWR less HI with 1 uA drawn", "V", 1000, "mV"),
-                          Figure("tie_lo_rise", "LO less VGND with 1 uA fed in", "V", 1000, "mV")),
-    "elkora__decap_4": (Figure("decap_c", "capacitance at the supply", "fF", 1, "fF"),),
-}
-SIGMA_FIGURES = {"elkora__inv_1": (Figure("inv_vm_sigma", "sigma of the switching threshold", "V", 1000, "mV"),)}
-SAMPLE_FIGURES = {"elkora__tiehilo_1": (Figure("tie_hi_drop_mismatch", "HI drop", "V", 1000, "mV"),
-                                        Figure("tie_lo_rise_mismatch", "LO rise", "V", 1000, "mV"))}
+class Sheet(NamedTuple):
+    """What a cell's description gives its datasheet besides the views."""
+    corner: tuple = ()                  # spread figures at each corner
+    sigma: tuple = ()                   # a sigma over mismatch samples
+    sample: tuple = ()                  # the worst mismatch sample
+    junction: str = ""                  # the pin whose junction capacitance is shown
+    use: str = ""                       # a paragraph on how a block uses the cell
+
+
+SHEET_KEYS = {"corner", "sigma", "sample", "junction", "use"}
+FIGURE_KEYS = set(Figure._fields)
 
 # RATING
 RATING = 5.5                            # V, the kit's largest VGS of the g5v0d10v5 devices
@@ -61,11 +62,34 @@ RATING_CORNERS = ("ff_100C_5v50", "ff_n40C_5v50")
 RATING_FIGURES = (Figure("output_overshoot", "above VPWR", "mV", 1, "mV"),
                   Figure("output_undershoot", "below VGND", "mV", 1, "mV"))
 
-# JUNCTION CELLS AND USE
-JUNCTIONS = {"elkora__diode_2": "DIODE"}
-USE = {"elkora__spare_1": "The block ties every input to the instance's own LO, so INV_Y, NOR_Y and NAND_Y sit at 1 "
-                          "until a metal change reroutes the inputs. HI lets a metal change tie one nand2 input high, "
-                          "which makes the nand2 an inverter."}
+def sheet(folder, root=ROOT):
+    """The [datasheet] table of a cell's description, cells/FOLDER/FOLDER.toml; a cell without one has none."""
+    path = root / "cells" / folder / f"{folder}.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"{relative(path)}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{relative(path)}: not valid TOML ({error})") from None
+    entry = data.get("datasheet", {})
+    if not isinstance(entry, dict) or set(entry) - SHEET_KEYS:
+        raise DatasheetError(f"{relative(path)}: datasheet is not a table of {', '.join(sorted(SHEET_KEYS))}")
+    figures = {}
+    for kind in ("corner", "sigma", "sample"):
+        rows = entry.get(kind, [])
+        if not isinstance(rows, list) or not all(isinstance(row, dict) and set(row) == FIGURE_KEYS for row in rows):
+            raise DatasheetError(f"{relative(path)}: datasheet.{kind} is not an array of tables of "
+                                 f"{', '.join(Figure._fields)}")
+        for row in rows:
+            if not all(isinstance(row[key], str) for key in ("row", "about", "unit", "shown")) or \
+                    isinstance(row["scale"], bool) or not isinstance(row["scale"], (int, float)) or row["scale"] <= 0:
+                raise DatasheetError(f"{relative(path)}: datasheet.{kind} row {row.get('row')!r} is garbled")
+        figures[kind] = tuple(Figure(**row) for row in rows)
+    for key in ("junction", "use"):
+        if not isinstance(entry.get(key, ""), str):
+            raise DatasheetError(f"{relative(path)}: datasheet.{key} is not a string")
+    return Sheet(figures["corner"], figures["sigma"], figures["sample"], entry.get("junction", ""),
+                 entry.get("use", ""))
 
 
 class BenchRow(NamedTuple):
@@ -494,10 +518,10 @@ def leakage_lines(name, cells, names):
         table(["corner", "states", "least (pW)", "mean (pW)", "greatest (pW)"], rows)
 
 
-def spread_lines(name, spread, names, used):
+def spread_lines(sheet, spread, names, used):
     """The cell's spread and mismatch figures; the keys read are added to used."""
-    figures = CORNER_FIGURES.get(name, ())
-    if not (figures or name in SIGMA_FIGURES or name in SAMPLE_FIGURES):
+    figures = sheet.corner
+    if not (figures or sheet.sigma or sheet.sample):
         return []
     lines = ["## Spread and mismatch", ""]
     if figures:
@@ -510,7 +534,7 @@ def spread_lines(name, spread, names, used):
                         [significant(spread.get(figure, where), f"{figure.row} at {where}") for where in columns])
             used.update((figure.row, where) for where in columns)
         lines += table(["figure"] + columns, rows)
-    for figure in SIGMA_FIGURES.get(name, ()):
+    for figure in sheet.sigma:
         found = spread.wheres(figure, SIGMA_OVER)
         if len(found) != 1:
             raise DatasheetError(f"{len(found)} rows of {figure.row} over mismatch samples, not one")
@@ -520,7 +544,7 @@ def spread_lines(name, spread, names, used):
         lines += [f"The {figure.about} is {value} {figure.shown} over {match.group(2)} mismatch samples at "
                   f"{match.group(1)} ({figure.row}).", ""]
     worst = []
-    for figure in SAMPLE_FIGURES.get(name, ()):
+    for figure in sheet.sample:
         by_corner = {}
         for where, match in spread.wheres(figure, SAMPLE):
             by_corner.setdefault(match.group(1), []).append((spread.get(figure, where), int(match.group(2)), where))
@@ -536,7 +560,7 @@ def spread_lines(name, spread, names, used):
     return lines
 
 
-def source_lines(name, folder, sources, names, liberty_used, spread, used, bench_used):
+def source_lines(name, folder, sources, names, liberty_used, spread, used, bench_used, junction):
     parts = []
     if liberty_used:
         files = " and ".join(relative(sources.liberty(corner)) for corner in names)
@@ -555,7 +579,7 @@ def source_lines(name, folder, sources, names, liberty_used, spread, used, bench
                                      for key in bench_used}))
         parts.append(f"The bench figures come from {files}, and their limits from "
                      f"{relative(sources.specification)}.")
-    if name in JUNCTIONS:
+    if junction:
         files = " and ".join(relative(sources.result(corner, name)) for corner in names)
         parts.append(f"The junction capacitance comes from {files}, written by `python -m elkora.characterise`.")
     return ["## Sources", "", " ".join(parts)]
@@ -591,14 +615,15 @@ def page(folder, tech, template, sources, libraries, spread, bench, voltages):
     sites, area = cell.width // template.site, cell.width * cell.height / 1e8
     about = purpose(generator, folder)
     lines = [f"<!-- {NOTE} -->", f"# {name}", "", about, ""]
-    if name in USE:
-        lines += [USE[name], ""]
+    details = sheet(folder)
+    if details.use:
+        lines += [details.use, ""]
     lines += [f"![layout of {name}]({name}.svg)", ""]
     lines += table(["function", "sites", "width x height (um)", "area (um2)"],
                    [[function or "none", str(sites), f"{plain(cell.width / 1e4)} x {plain(cell.height / 1e4)}",
                      plain(area)]])
     lines += pin_lines(name, lef_pins, cells, names)
-    junction = JUNCTIONS.get(name)
+    junction = details.junction
     if junction:
         if not characterised or signals != [junction]:
             raise DatasheetError(f"{name}: the Liberty and LEF must hold the one junction pin {junction}")
@@ -611,8 +636,9 @@ def page(folder, tech, template, sources, libraries, spread, bench, voltages):
         lines += ["The cell has no signal pins, so the Liberty gives it no arcs, energy or leakage.", ""]
     used, bench_used = set(), set()
     lines += bench_lines(name, bench, spread, names, bench_used)
-    lines += spread_lines(name, spread, names, used)
-    lines += source_lines(name, folder, sources, names, characterised and bool(signals), spread, used, bench_used)
+    lines += spread_lines(details, spread, names, used)
+    lines += source_lines(name, folder, sources, names, characterised and bool(signals), spread, used, bench_used,
+                          junction)
     return Page(name, about, function or "none", sites, area, "\n".join(lines) + "\n",
                 render.svg(cell, tech, template.site, NOTE))
 

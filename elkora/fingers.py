@@ -123,6 +123,8 @@ def draw(tech, template, name, sites, stages):
     The row sits as near the middle as lets both pins reach two track crossings, because the gate pitch and the
     track pitch differ.
     """
+    # A template that can't make the cell is refused here, not taken below for a row that found no place.
+    template.new_cell(name, sites, tech)
     rules = Rules(tech)
     parts = row_parts(rules, tech, stages)
     length = sum(parts)

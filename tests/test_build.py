@@ -224,7 +224,7 @@ def test_inverted_band_names_its_key_and_the_cell(tmp_path, folders, old, new, m
     path = template_copy(tmp_path, old, new)
     before = [contents(folder) for folder in folders]
     assert built(folders, "--template", str(path)) == 1
-    assert refusal(capsys) == f"build: {path}: elkora__buf_2: {message}"
+    assert refusal(capsys) == f"build: {path}: elkora__{build.cell_names()[0]}: {message}"
     assert [contents(folder) for folder in folders] == before
 
 

@@ -10,38 +10,25 @@ from elkora.datasheet import DatasheetError, Sources
 
 SVG = "{http://www.w3.org/2000/svg}"
 VIEWS = datasheet.ROOT / "views"
-VALUES = """row,where,value,unit,netlist
-inv_vm_frac,tt_025C_3v30,0.461,V/V,layout
-inv_vm_frac,ss_100C_3v00,0.474,V/V,layout
-inv_vm_frac,ff_n40C_3v60,0.455,V/V,layout
+CORNERS = list(characterise.library_corners())
+AT_EVERY_CORNER = (("inv_vm_frac", 0.461, "V/V"), ("tie_hi_drop", 0.0097, "V"), ("tie_lo_rise", 0.0030, "V"),
+                   ("fill_current", 0.0, "pA"), ("diode_reverse", 0.0035, "pA"), ("diode_forward", 0.687, "V"))
+VALUES = "row,where,value,unit,netlist\n" + "".join(
+    f"{row},{corner},{value * (1 + 0.01 * index)},{unit},layout\n"
+    for row, value, unit in AT_EVERY_CORNER for index, corner in enumerate(CORNERS)) + """\
 inv_vm_sigma,"tt_025C_3v30, sigma of 3 samples",0.0112,V,layout
-tie_hi_drop,tt_025C_3v30,0.0097,V,layout
-tie_hi_drop,ss_100C_3v00,0.0141,V,layout
-tie_hi_drop,ff_n40C_3v60,0.0069,V,layout
-tie_lo_rise,tt_025C_3v30,0.0030,V,layout
-tie_lo_rise,ss_100C_3v00,0.0044,V,layout
-tie_lo_rise,ff_n40C_3v60,0.0021,V,layout
 tie_hi_drop_mismatch,tt_025C_3v30 sample 1,0.0097,V,layout
 tie_hi_drop_mismatch,tt_025C_3v30 sample 2,0.0099,V,layout
 tie_lo_rise_mismatch,tt_025C_3v30 sample 1,0.0031,V,layout
 tie_lo_rise_mismatch,tt_025C_3v30 sample 2,0.0029,V,layout
-fill_current,tt_025C_3v30,0.0,pA,layout
-fill_current,ss_100C_3v00,0.0,pA,layout
-fill_current,ff_n40C_3v60,0.0,pA,layout
-diode_reverse,tt_025C_3v30,0.0035,pA,layout
-diode_reverse,ss_100C_3v00,0.22,pA,layout
-diode_reverse,ff_n40C_3v60,0.0001,pA,layout
-diode_forward,tt_025C_3v30,0.687,V,layout
-diode_forward,ss_100C_3v00,0.612,V,layout
-diode_forward,ff_n40C_3v60,0.781,V,layout
 output_overshoot,ff_100C_5v50,457.7,mV,layout
 output_overshoot,ff_n40C_5v50,419.0,mV,layout
 output_undershoot,ff_100C_5v50,390.3,mV,layout
 output_undershoot,ff_n40C_5v50,319.6,mV,layout
 """
 CELLS = ["inv_1", "tiehilo_1", "fill_1"]
-JUNCTION = {"tt_025C_3v30": {"0": 0.000658, "1": 0.000511}, "ss_100C_3v00": {"0": 0.000763, "1": 0.000582},
-            "ff_n40C_3v60": {"0": 0.000601, "1": 0.000462}}
+JUNCTION = {corner: {"0": 0.000658 + 0.00001 * index, "1": 0.000511 + 0.00001 * index}
+            for index, corner in enumerate(CORNERS)}
 
 
 def signoff_folder(tmp_path, text=VALUES):
@@ -131,9 +118,11 @@ def test_truncated_liberty_fails(tmp_path):
 
 
 def test_unparsed_values_row_fails(tmp_path):
-    broken = VALUES.replace("tie_lo_rise,ss_100C_3v00,0.0044,V,layout", "tie_lo_rise,ss_100C_3v00,4.4 mV,V,layout")
-    message = failure(tmp_path, Sources(VIEWS, signoff_folder(tmp_path, broken)))
-    assert "values.csv line 10 does not parse" in message
+    lines = VALUES.splitlines()
+    number = next(index for index, line in enumerate(lines, 1) if line.startswith("tie_lo_rise,ss_100C_3v00,"))
+    lines[number - 1] = "tie_lo_rise,ss_100C_3v00,4.4 mV,V,layout"
+    message = failure(tmp_path, Sources(VIEWS, signoff_folder(tmp_path, "\n".join(lines) + "\n")))
+    assert f"values.csv line {number} does not parse" in message
 
 
 def test_bench_row_without_a_value_fails(tmp_path):
@@ -276,7 +265,7 @@ def test_leakage_summary_in_either_order(values):
 def test_worst_mismatch_sample_in_either_order(tmp_path, samples):
     text = VALUES.replace("sample 1,0.0097", f"sample 1,{samples[0]}").replace("sample 2,0.0099", f"sample 2,{samples[1]}")
     spread = datasheet.read_spread(Sources(VIEWS, signoff_folder(tmp_path, text)))
-    lines = " ".join(datasheet.spread_lines("elkora__tiehilo_1", spread, ["tt_025C_3v30"], set()))
+    lines = " ".join(datasheet.spread_lines(datasheet.sheet("tiehilo_1"), spread, ["tt_025C_3v30"], set()))
     worst = 1 if samples[0] == "0.0099" else 2
     assert f"HI drop 9.900 mV (sample {worst} of 2 at tt_025C_3v30, tie_hi_drop_mismatch)" in lines
 
@@ -288,3 +277,41 @@ def test_garbled_limits_file_is_refused_in_one_line(tmp_path, monkeypatch, capsy
     assert datasheet.main(["inv_1", "--out", str(tmp_path / "out")]) == 1
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"datasheet: {garbled}")
+
+
+# DATASHEET TABLES OF THE CELL DESCRIPTIONS
+
+def description(tmp_path, text):
+    folder = tmp_path / "cells" / "case_1"
+    folder.mkdir(parents=True)
+    (folder / "case_1.toml").write_text('name = "elkora__case_1"\n' + text)
+    return tmp_path
+
+
+def test_sheet_reads_figures_use_and_junction(tmp_path):
+    root = description(tmp_path, '[datasheet]\njunction = "DIODE"\nuse = "Tied low."\n'
+                                 'corner = [{row = "r", about = "a", unit = "V", scale = 1000, shown = "mV"}]\n')
+    found = datasheet.sheet("case_1", root)
+    assert found.junction == "DIODE" and found.use == "Tied low." and found.sigma == () and found.sample == ()
+    assert found.corner == (datasheet.Figure("r", "a", "V", 1000, "mV"),)
+
+
+def test_cell_without_a_sheet_has_none(tmp_path):
+    assert datasheet.sheet("case_1", description(tmp_path, "")) == datasheet.Sheet()
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[datasheet]\nwidth = 2\n', "datasheet is not a table of"),
+    ('[datasheet]\ncorner = [{row = "r", about = "a", unit = "V", scale = 1000}]\n', "datasheet.corner is not"),
+    ('[datasheet]\nsigma = [{row = "r", about = "a", unit = "V", scale = 0, shown = "mV"}]\n', "is garbled"),
+    ('[datasheet]\nuse = 3\n', "datasheet.use is not a string"),
+    ('[datasheet\n', "not valid TOML"),
+])
+def test_garbled_sheet_is_refused(tmp_path, text, says):
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        datasheet.sheet("case_1", description(tmp_path, text))
+
+
+def test_missing_description_is_refused(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="No such file"):
+        datasheet.sheet("case_1", tmp_path)

@@ -162,7 +162,7 @@ def test_expression_that_cannot_be_evaluated_fails(expression, says):
 def test_bad_corner_is_refused_in_one_line(tmp_path, monkeypatch, capsys, old, new, says):
     folder = tmp_path / "signoff"
     folder.mkdir()
-    for name in ("elkora.toml", "elkora.limits.toml", "elkora.anchors.toml"):
+    for name in ("elkora.toml", "elkora.limits.toml", "elkora_5v.limits.toml", "elkora.anchors.toml"):
         text = (characterise.ROOT / "signoff" / name).read_text()
         if name == "elkora.limits.toml":
             assert old in text

@@ -202,7 +202,7 @@ def run_flow(tmp_path, config, stage, *overrides):
 def test_block_without_spares_is_routed(tmp_path):
     output, code = run_flow(tmp_path, PARITY4, "route")
     assert code == 0, output[-3000:]
-    assert "keep_spares: 0 elkora__spare_1 kept" in output
+    assert "keep_spares: 0 spare cells kept" in output
     assert (tmp_path / "parity4" / "5_route.odb").exists()
 
 
@@ -230,7 +230,7 @@ def test_block_is_synthesised_at_its_corner_and_timed_at_three(tmp_path):
     timed = set(re.findall(r"read_liberty -corner (\S+) (\S+)", output))
     assert timed == {(corner, str(library / f"elkora__{corner}.lib"))
                      for corner in ("tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60")}
-    assert "keep_spares: 2 elkora__spare_1 kept" in output
+    assert "keep_spares: 9 spare cells kept" in output
 
 
 @pytest.mark.parametrize("setting", ["CORNER=nocorner", "CORNERS=tt_025C_3v30 nocorner"])

@@ -313,7 +313,7 @@ def test_seeds_on_models_without_mismatch_terms_are_refused(tmp_path, monkeypatc
 def test_corner_without_a_supply_is_refused(tmp_path, monkeypatch, capsys):
     folder = tmp_path / "signoff"
     folder.mkdir()
-    for name in ("elkora.toml", "elkora.limits.toml", "elkora.anchors.toml"):
+    for name in ("elkora.toml", "elkora.limits.toml", "elkora_5v.limits.toml", "elkora.anchors.toml"):
         text = (characterise.ROOT / "signoff" / name).read_text()
         (folder / name).write_text(text.replace("vdd = 3.3\n", "", 1) if name == "elkora.limits.toml" else text)
     monkeypatch.setattr(characterise, "CONFIGURATION", folder / "elkora.toml")
@@ -324,7 +324,8 @@ def test_corner_without_a_supply_is_refused(tmp_path, monkeypatch, capsys):
 def test_five_volt_corners_are_read_beside_the_others():
     found = characterise.corners()
     assert found[spread.TYPICAL]["vdd"] == 3.3
-    assert {name: found[name]["vdd"] for name in found if "5v" in name} == {
+    five_volt = ("tt_025C_5v00", "ss_100C_4v50", "ff_100C_5v50", "ff_n40C_5v50")
+    assert {name: found[name]["vdd"] for name in five_volt} == {
         "tt_025C_5v00": 5.0, "ss_100C_4v50": 4.5, "ff_100C_5v50": 5.5, "ff_n40C_5v50": 5.5}
 
 

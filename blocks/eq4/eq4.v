@@ -27,4 +27,29 @@ module eq4 (
     .INV_Y(), .NOR_Y(), .NAND_Y(), .HI(), .LO(spare_lo[1])
   );
 
+  // SPARE DRIVES
+  // One of each drive, its input tied to LO of the bank's own tie, so a metal change finds a stronger driver here.
+  wire spare_bank_lo;
+
+  (* keep *)
+  elkora__tiehilo_1 spare_tie (.HI(), .LO(spare_bank_lo));
+
+  (* keep *)
+  elkora__buf_1 spare_buf_1 (.A(spare_bank_lo), .X());
+
+  (* keep *)
+  elkora__buf_2 spare_buf_2 (.A(spare_bank_lo), .X());
+
+  (* keep *)
+  elkora__buf_4 spare_buf_4 (.A(spare_bank_lo), .X());
+
+  (* keep *)
+  elkora__buf_8 spare_buf_8 (.A(spare_bank_lo), .X());
+
+  (* keep *)
+  elkora__inv_2 spare_inv_2 (.A(spare_bank_lo), .Y());
+
+  (* keep *)
+  elkora__inv_4 spare_inv_4 (.A(spare_bank_lo), .Y());
+
 endmodule

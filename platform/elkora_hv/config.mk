@@ -48,7 +48,7 @@ export FILL_CELLS ?= \
 # SYNTHESIS
 export TIEHI_CELL_AND_PORT = elkora__tiehilo_1 HI
 export TIELO_CELL_AND_PORT = elkora__tiehilo_1 LO
-export MIN_BUF_CELL_AND_PORTS = elkora__buf_2 A X
+export MIN_BUF_CELL_AND_PORTS = elkora__buf_1 A X
 
 export ABC_DRIVER_CELL = elkora__buf_2
 export ABC_LOAD_IN_FF = 10

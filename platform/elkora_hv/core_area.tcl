@@ -49,9 +49,9 @@ proc elkora_core_from_utilization { } {
     set master [$inst getMaster]
     set cells [expr {$cells + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
   }
-  # buffer_ports takes elkora__buf_2, the library's one buffer. MIN_BUF_CELL_AND_PORTS, which names it too, reaches
-  # only the synthesis step.
-  set buffer [elkora_master_area elkora__buf_2]
+  # buffer_ports takes the library's smallest buffer, elkora__buf_1. MIN_BUF_CELL_AND_PORTS, which names it too,
+  # reaches only the synthesis step.
+  set buffer [elkora_master_area elkora__buf_1]
   set diode [elkora_master_area elkora__diode_2]
   set ports 0
   set inputs 0

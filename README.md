@@ -43,6 +43,11 @@ was. Run it after changing a generator, schematic, template or the technology fi
 | elkora__buf_2 | X = A, two-finger output | 7 | 13.6752 |
 | elkora__nand2_1 | Y = !(A & B) | 5 | 9.768 |
 | elkora__nor2_1 | Y = !(A \| B) | 5 | 9.768 |
+| elkora__buf_1 | X = A | 5 | 9.768 |
+| elkora__buf_4 | X = A, four-finger output | 10 | 19.536 |
+| elkora__buf_8 | X = A, eight-finger output | 20 | 39.072 |
+| elkora__inv_2 | Y = !A, two fingers | 5 | 9.768 |
+| elkora__inv_4 | Y = !A, four fingers | 8 | 15.6288 |
 | elkora__spare_1 | spare inv, nand2 and nor2 with a tie of their own, every pin brought out | 16 | 31.2576 |
 
 Device sizes (w/l in um) are in each schematic: inv_1 and nand2_1 have n devices of 0.75 and p devices of 1.5,
@@ -51,6 +56,25 @@ A diffusion row ends 0.265 um past its last gate (licon.5a's 0.04 um along the r
 and an uncontacted series node is 0.25 um, the least diffusion past a gate. Where the n and p gates of a column do
 not line up as a result, each keeps its own column over its diffusion and the poly between the rows spans both. The
 note Row template, in doc, gives the study behind the row's n/p split and these sizes.
+
+The drives are drawn by one generator of fingered rows (elkora/fingers.py): one diffusion a band, fingers sharing
+their source contacts, the diffusion stepped where the two stages of a buffer differ in width. Their sizes:
+
+| cell | input stage, n / p (um) | output stage, n / p (um) | fanout of the input stage |
+|---|---|---|---|
+| buf_1 | 0.55 / 1.0 | 0.75 / 1.2 | 1.3 |
+| buf_4 | 1.0 / 1.5 | 4 x 0.7 / 4 x 0.9 | 2.6 |
+| buf_8 | 3 x 0.9 / 3 x 1.5 | 8 x 0.65 / 8 x 0.8 | 1.6 |
+| inv_2 | | 2 x 0.75 / 2 x 1.5 | |
+| inv_4 | | 4 x 0.75 / 4 x 1.5 | |
+
+A buffer's input stage drives its output stage at a fanout of 1.3 to 2.6, not the 4 of a delay-optimal chain,
+because at the loads the library is compared at (10 and 40 fF, about the output stage's own gate capacitance) a
+fanout of 4 left buf_4 1 to 2 percent faster than the kit's layout where the goal is 10 percent. The input
+capacitance is 5 to 21 percent above the kit's at tt (buf_1 3.6, buf_4 5.1 and buf_8 14.1 fF in our Liberty,
+against 3.0, 4.5 and 13.4 fF of the kit's layouts). The area of each drive
+equals the kit's, and the inverters' p fingers fill the 1.5 um p band as the kit's do, which is why inv_2 and inv_4
+are 1 to 3.5 percent faster than the kit's layout on their slower edge, not 10 (signoff/pending).
 
 decap_4 has one n gate of 1.01 by 0.975 um on VPWR and one p gate of 1.5 by 0.975 um on VGND. diode_2 is one
 sky130_fd_pr__diode_pw2nd_11v0 of 0.37 by 1.01 um, 0.535 um from each side edge so that abutted diodes keep their
@@ -112,9 +136,11 @@ jobs run at once (`--workers`); by default the pool is as wide as the cores the 
 ### Cells and corners
 
 Each cell is described in cells/NAME/NAME.toml: its inputs, its outputs with their Liberty functions, its flags,
-whether it has body pins, and its grid. The library's cells are the [[cell]] list of signoff/elkora.toml, and the
-Liberty and Verilog writers read the same descriptions. A missing or malformed description is refused in one line
-that names the file.
+whether it has body pins, its grid, and in a [datasheet] table what its datasheet shows beyond the views (spread
+figures, a junction pin, a paragraph on its use). The library's cells are the [[cell]] list of signoff/elkora.toml,
+and the characteriser and the Liberty, Verilog and datasheet writers read the same descriptions. A missing or
+malformed description is refused in one line that names the file. A new cell therefore touches its own folder,
+its [[cell]] entry and the platform's lists only.
 
 The corners are those of signoff/elkora.toml and the files it includes, followed through their own includes. A
 locked limits file gives a corner's process, vdd and temp, and the configuration's entry of the same name adds its
@@ -209,9 +235,11 @@ against 1974 core-seconds (1256 s) for the characteriser of commit 5950020 on tw
 day. Other jobs ran on the machine during both runs.
 
 The table gives core-seconds (ngspice's user and system time) a cell and corner from build/char/budget.csv of the
-run that made the committed Liberty at all seven corners (2026-12-21, `make characterise WORKERS=5`, the first
-commit with the 5 V Liberty). The run took 859 core-seconds and 110 s. Each cell takes two ngspice runs a corner,
-spare_1 seven (one for each of its outputs' cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one.
+run that made the committed Liberty of the drives (2026-12-21, `make characterise WORKERS=5`, the commit that adds
+them; the other cells' figures are those of the first run with the 5 V Liberty, read again from the cache). All
+cells at the seven corners take 1565 core-seconds. Each cell takes two ngspice runs a corner, spare_1 seven
+(one for each of its outputs' cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one. On two cores the
+seven corners of the cells before the drives took 376 s in a clean-clone run of .ci/run (703 core-seconds).
 
 | cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
 |---|---|---|---|---|---|---|---|
@@ -222,7 +250,12 @@ spare_1 seven (one for each of its outputs' cuts, the whole cell and its sizing)
 | spare_1 | 52.4 | 57.5 | 50.4 | 57.7 | 56.4 | 55.5 | 59.7 |
 | diode_2 | 0.4 | 0.5 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 |
 | tiehilo_1 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 |
-| all | 114.5 | 124.5 | 114.6 | 127.6 | 121.7 | 127.5 | 128.6 |
+| buf_1 | 10.6 | 9.1 | 10.6 | 8.6 | 10.4 | 10.6 | 11.0 |
+| buf_4 | 21.6 | 21.5 | 23.7 | 20.2 | 21.0 | 24.3 | 23.3 |
+| buf_8 | 39.1 | 41.3 | 42.3 | 42.6 | 44.0 | 41.2 | 39.7 |
+| inv_2 | 11.3 | 10.2 | 11.2 | 11.3 | 11.3 | 9.9 | 9.8 |
+| inv_4 | 16.6 | 17.5 | 17.2 | 16.4 | 16.2 | 15.7 | 15.2 |
+| all | 213.7 | 224.1 | 219.6 | 226.7 | 224.6 | 229.2 | 227.6 |
 
 ## Platform and block
 
@@ -256,8 +289,13 @@ pin, then one elkora__decap_4 at the left end of every free run of four sites or
 because the wire that reaches a port from outside the block is not seen here. A port that finds no free run gets no
 diode, and the flow names it ("rowcells: no free run for a elkora__diode_2 on the ports ..."). A dense core may
 likewise get no decap_4. The fillers (fill_4, fill_2, fill_1) take the rest. The flow's eliminate_dead_logic would
-remove the spares, so platform/elkora_hv/keep_spares.tcl keeps every elkora__spare_1 of the netlist before the
-floorplan, and a block without spares runs as it is. The comparator instantiates two spares in its RTL.
+remove the spares, so platform/elkora_hv/keep_spares.tcl keeps every elkora__spare_1 of the netlist, and every
+instance whose name begins with spare_, before the floorplan. A block without spares runs as it is. The comparator
+instantiates two spare_1 and a bank of spare drives in its RTL: one each of buf_1, buf_2, buf_4, buf_8, inv_2 and
+inv_4, every input on LO of the bank's own tiehilo_1, where a metal change finds a stronger driver. The bank also
+puts every drive into the routed block that signoff's routed check reads. Synthesis, buffer_ports and the resizer
+may use every drive (MIN_BUF_CELL_AND_PORTS is elkora__buf_1, the smallest buffer), and only the row cells and
+spare_1 are dont_use.
 
 After global and after detailed routing the flow runs repair_antennas, which inserts elkora__diode_2 (the one CORE
 ANTENNACELL) on internal nets that break the kit's antenna rules. The comparator breaks none at the kit's ratios,
@@ -283,7 +321,7 @@ built today. config.mk sets the following:
 | DIE_AREA, CORE_AREA | in place of CORE_UTILIZATION, in um, with the core corner on the track grid (a multiple of 0.48 um across and 0.37 um up) and the core a whole number of 0.48 um sites wide and 4.07 um rows high |
 | NUM_CORES | threads of each flow step, nproc unless set (`make block NUM_CORES=2`), as blocks/eq4 sets it |
 
-During placement the flow puts an elkora__buf_2 on every port that logic uses, rowcells.tcl an elkora__diode_2 on
+During placement the flow puts an elkora__buf_1 on every port that logic uses, rowcells.tcl an elkora__diode_2 on
 every input, and tapcell the taps, which on a small block is a large share of the area (the comparator grows from
 279 um2 after synthesis to 395 um2 after global placement). ORFS would apply CORE_UTILIZATION to the synthesised
 cells alone, so platform/elkora_hv/core_area.tcl turns it into DIE_AREA and CORE_AREA before the floorplan, counting

@@ -5,13 +5,18 @@ Each page gives a cell's layout, pins, timing and energy at 0.2 ns and 10 fF, le
 
 | cell | function | sites | area (um2) | what it is for |
 |---|---|---|---|---|
+| [elkora__buf_1](elkora__buf_1.md) | X = A | 5 | 9.768 | X = A: a small inverter driving a one-finger output inverter, both in one diffusion a band. |
 | [elkora__buf_2](elkora__buf_2.md) | X = A | 7 | 13.6752 | X = A: an inverter driving a two-finger output inverter, all three devices of a row in one diffusion. |
+| [elkora__buf_4](elkora__buf_4.md) | X = A | 10 | 19.536 | X = A: an inverter driving a four-finger output inverter, both in one diffusion a band. |
+| [elkora__buf_8](elkora__buf_8.md) | X = A | 20 | 39.072 | X = A: a three-finger inverter driving an eight-finger output inverter, both in one diffusion a band. |
 | [elkora__decap_4](elkora__decap_4.md) | none | 4 | 7.8144 | VPWR to VGND capacitance: an n device with its gate on VPWR and a p device with its gate on VGND. |
 | [elkora__diode_2](elkora__diode_2.md) | none | 3 | 5.8608 | An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, its anode the substrate (VNB). |
 | [elkora__fill_1](elkora__fill_1.md) | none | 1 | 1.9536 | Rails, wells, thick oxide and implant bands, nothing else. |
 | [elkora__fill_2](elkora__fill_2.md) | none | 2 | 3.9072 | Rails, wells, thick oxide and implant bands, nothing else. |
 | [elkora__fill_4](elkora__fill_4.md) | none | 4 | 7.8144 | Rails, wells, thick oxide and implant bands, nothing else. |
 | [elkora__inv_1](elkora__inv_1.md) | Y = !A | 3 | 5.8608 | Y = !A with one n and one p device sharing a poly column. |
+| [elkora__inv_2](elkora__inv_2.md) | Y = !A | 5 | 9.768 | Y = !A in two fingers that share the output drain. |
+| [elkora__inv_4](elkora__inv_4.md) | Y = !A | 8 | 15.6288 | Y = !A in four fingers, sources shared between neighbours. |
 | [elkora__nand2_1](elkora__nand2_1.md) | Y = !(A & B) | 5 | 9.768 | Y = !(A & B): two n devices in series with no contact at the inner node, two p devices in parallel. |
 | [elkora__nor2_1](elkora__nor2_1.md) | Y = !(A \| B) | 5 | 9.768 | Y = !(A \| B): two n devices in parallel, two p devices in series with no contact at the inner node. |
 | [elkora__spare_1](elkora__spare_1.md) | INV_Y = !INV_A, NOR_Y = !(NOR_A \| NOR_B), NAND_Y = !(NAND_A & NAND_B), HI = 1, LO = 0 | 16 | 31.2576 | Spare gates for a metal change: an inverter, a nand2, a nor2 and a tie of their own, every pin brought out. |
