@@ -37,9 +37,10 @@ SPECIFY_SLEW, SPECIFY_LOAD = 0.2, 0.01  # ns, pF, inside every table
 SETTLED = 0.01                          # of vdd, at the end of each run
 START = 0.1                             # ns before the input ramp
 STEP = (1e-12, 2e-12)                   # s, tran step and least of the largest internal steps
-# The largest internal step is a run's length over RUN_STEPS. Against a fixed 2 ps, this moved no table delay by
-# more than 0.15 ps on inv_1 and nand2_1 at tt and nor2_1 and buf_2 at ss, and runs 2.5 times as fast.
-RUN_STEPS = 2000
+# The largest internal step is a run's length over RUN_STEPS. Against 2000 steps, 1000 moved no table point of
+# buf_8 and spare_1 at tt, nor2_1 at ss or inv_1 at ff_n40C_5v50 by more than a tenth of signoff's allowance (delay,
+# transition and energy, 2026-12-21), and halves the time.
+RUN_STEPS = 1000
 REACHED = 1e-18                         # s, how near its stop a tran must end
 GMIN, LEAKAGE_GMIN = 1e-12, 1e-15       # S, ngspice's default and the one for leakage
 VERILOG_CORNER = "tt_025C_3v30"
