@@ -237,3 +237,134 @@ def pin_access(cell, rules, template, base, net, direction="INPUT"):
     cell.add("M1", tab, net)
     cell.pin(net, "M1", tab, direction)
     return tab
+
+
+def column_slots(rules, n_regions, p_regions):
+    """The width of each slot between and around the gate columns of two rows drawn together, the wider of what the
+    n and the p row need there. A region is a net (contacted), None (an uncontacted series node) or a pair of nets,
+    a break in the diffusion between the left net's piece and the right net's."""
+    end = rules.diff_licon + rules.licon + rules.licon_gate
+    shared = 2 * rules.licon_gate + rules.licon
+    series = max(rules.poly_space, rules.diff_overhang)
+    split = 2 * end + rules.diff_space
+    last = len(n_regions) - 1
+
+    def need(index, region):
+        if isinstance(region, tuple):
+            return split
+        if region is None:
+            if index in (0, last):
+                raise GeometryError("a row cannot end in an uncontacted series node")
+            return series
+        return end if index in (0, last) else shared
+
+    if len(p_regions) != len(n_regions):
+        raise GeometryError(f"{len(n_regions)} n regions against {len(p_regions)} p regions")
+    return [max(need(index, n), need(index, p)) for index, (n, p) in enumerate(zip(n_regions, p_regions))]
+
+
+def split_gate(cell, rules, n_gate, p_gate, n_net, p_net):
+    """A gate column whose n and p gates carry different nets: the poly is cut between the rows, and each part ends in
+    a contact on its own lane, the n gate's above the n diffusion and the p gate's below the p diffusion. Returns the
+    two li pads, n first."""
+    if (n_gate.x0, n_gate.x1) != (p_gate.x0, p_gate.x1):
+        raise GeometryError(f"{cell.name}: split gates {n_net} and {p_net} do not line up")
+    low, high = lanes(rules, n_gate.y1, p_gate.y0)
+    middle = (n_gate.x0 + n_gate.x1) // 2
+    reach = rules.licon // 2 + rules.poly_licon_end
+    if (high - reach) - (low + reach) < rules.poly_space:
+        raise GeometryError(f"{cell.name}: no room between the rows for the contacts of split gates {n_net} and {p_net}")
+    cell.add("PO", Rect(n_gate.x0, n_gate.y0 - rules.poly_endcap, n_gate.x1, low + reach), n_net)
+    cell.add("PO", Rect(p_gate.x0, high - reach, p_gate.x1, p_gate.y1 + rules.poly_endcap), p_net)
+    return poly_contact(cell, rules, middle, low, n_net), poly_contact(cell, rules, middle, high, p_net)
+
+
+def device_columns(cell, rules, template, columns, n_regions, p_regions, n_widths, p_widths, x0=None):
+    """An n row from the bottom of the n band and a p row down from the top of the p band, drawn column by column.
+
+    columns holds the (n, p) gate nets of each column; a column whose two nets differ gets split_gate's poly, the
+    others one poly column. The regions, one more than the columns, are column_slots's. Gates of one unbroken piece
+    of diffusion must share a width. Returns the n and p rows as {"gates": [(net, Rect)], "sd": [[(net, left,
+    right, cuts)] for each slot], "pads": {column: (n pad, p pad)} for the split columns}.
+    """
+    length = rules.tech.device("nch_hv").min_length
+    end = rules.diff_licon + rules.licon + rules.licon_gate
+    slots = column_slots(rules, n_regions, p_regions)
+    if len(slots) != len(columns) + 1 or len(n_widths) != len(columns) or len(p_widths) != len(columns):
+        raise GeometryError(f"{cell.name}: {len(columns)} columns need one more region each side and a width each")
+    if x0 is None:
+        x0 = snap_down((cell.width - sum(slots) - length * len(columns)) // 2)
+    positions, x = [], x0
+    for slot in slots[:-1]:
+        positions.append(x + slot)
+        x += slot + length
+    n_bottom, _ = template.n_band()
+    _, p_top = template.p_band()
+
+    rows = []
+    for kind, regions, widths, index in (("NDIFF", n_regions, n_widths, 0), ("PDIFF", p_regions, p_widths, 1)):
+        sized = [(um(width), n_bottom, n_bottom + um(width)) if index == 0 else (um(width), p_top - um(width), p_top)
+                 for width in widths]
+        gates = [(pair[index], Rect(left, y0, left + length, y1)) for pair, left, (_, y0, y1) in zip(columns, positions, sized)]
+        sd, start, piece_widths = [], x0, []
+        for slot, region in enumerate(regions):
+            left = x0 if slot == 0 else positions[slot - 1] + length
+            right = left + slots[slot]
+            near = [sized[column] for column in (slot - 1, slot) if 0 <= column < len(columns)]
+            pieces = []
+            if isinstance(region, tuple):
+                pieces = [(region[0], left, left + end, left + rules.licon_gate, near[0]),
+                          (region[1], right - end, right, right - end + rules.diff_licon, near[-1])]
+            elif region is None:
+                pieces = [(None, left, right, None, near[0])]
+            else:
+                cut_x = left + rules.diff_licon if slot == 0 else left + rules.licon_gate
+                pieces = [(region, left, right, cut_x, near[0])]
+            found = []
+            for net, piece_left, piece_right, cut_x, (_, y0, y1) in pieces:
+                cuts = [] if cut_x is None else contacts_along_y(cell, rules, cut_x, y0 + rules.diff_licon_end,
+                                                                 y1 - rules.diff_licon_end, net)
+                found.append((net, piece_left, piece_right, cuts))
+            sd.append(found)
+
+            # DIFFUSION, one rectangle for each unbroken piece
+            if slot > 0:
+                piece_widths.append(sized[slot - 1][0])
+            if isinstance(region, tuple) or slot == len(regions) - 1:
+                if len(set(piece_widths)) > 1:
+                    raise GeometryError(f"{cell.name}: gates of one {kind} piece differ in width")
+                _, y0, y1 = sized[slot - 1]
+                stop = left + end if isinstance(region, tuple) else right
+                cell.add(kind, Rect(start, y0, stop, y1))
+                start, piece_widths = right - end, []
+        rows.append({"gates": gates, "sd": sd, "pads": {}})
+
+    # POLY
+    n_row, p_row = rows
+    for column, ((n_net, n_gate), (p_net, p_gate)) in enumerate(zip(n_row["gates"], p_row["gates"])):
+        if n_net == p_net:
+            poly_gate(cell, rules, n_gate, p_gate, n_net)
+        else:
+            pads = split_gate(cell, rules, n_gate, p_gate, n_net, p_net)
+            n_row["pads"][column], p_row["pads"][column] = pads
+    return n_row, p_row
+
+
+def riser(cell, rules, x, terminal, y, net):
+    """li at x from a terminal's li up or down to the mcon room at height y."""
+    room = mcon_room(rules, x, y)
+    half = rules.li // 2
+    return cell.add("M1", Rect(x - half, min(terminal.y0, room.y0), x - half + rules.li, max(terminal.y1, room.y1)), net)
+
+
+def track_wire(cell, rules, net, y, terminals):
+    """A met1 wire on the track at height y joining terminals, each (x, li rect): li rises from each terminal to an
+    mcon at (x, y), and the met1 runs between the outermost mcons. Returns the met1 rect."""
+    if len(terminals) < 2:
+        raise GeometryError(f"{cell.name}: a wire of {net} needs two terminals")
+    for x, terminal in terminals:
+        riser(cell, rules, x, terminal, y, net)
+        mcon(cell, rules, x, y, net)
+    xs = [x for x, _ in terminals]
+    half = rules.mcon // 2 + rules.met1_mcon_end
+    return cell.add("M2", Rect(min(xs) - half, y - rules.met1 // 2, max(xs) + half, y - rules.met1 // 2 + rules.met1), net)

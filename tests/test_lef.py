@@ -190,7 +190,7 @@ def test_every_signal_pin_of_a_wide_cell_has_two_access_points(real, rows, cells
                 if len(points) < 2:
                     short.append(f"{name} {pin.name}: {len(points)}")
     assert short == []
-    assert checked == 23  # every signal pin of diode_2, inv_1, buf_2, nand2_1, nor2_1, tiehilo_1 and spare_1
+    assert checked == 26  # every signal pin of diode_2, inv_1, buf_2, nand2_1, nor2_1, tiehilo_1, spare_1 and dfxtp_1
 
 
 def test_two_crossings_side_by_side_and_one_five_nm_narrower(real, rows):
