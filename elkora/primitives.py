@@ -239,14 +239,16 @@ def pin_access(cell, rules, template, base, net, direction="INPUT"):
     return tab
 
 
-def column_slots(rules, n_regions, p_regions):
+def column_slots(rules, n_regions, p_regions, steps=None):
     """The width of each slot between and around the gate columns of two rows drawn together, the wider of what the
     n and the p row need there. A region is a net (contacted), None (an uncontacted series node) or a pair of nets,
-    a break in the diffusion between the left net's piece and the right net's."""
+    a break in the diffusion between the left net's piece and the right net's. A slot that steps steps[slot] marks,
+    between gates of two widths, keeps the poly spacing to diffusion and the least extension past a gate."""
     end = rules.diff_licon + rules.licon + rules.licon_gate
     shared = 2 * rules.licon_gate + rules.licon
     series = max(rules.poly_space, rules.diff_overhang)
     split = 2 * end + rules.diff_space
+    step = rules.poly_diff + rules.diff_overhang
     last = len(n_regions) - 1
 
     def need(index, region):
@@ -260,7 +262,9 @@ def column_slots(rules, n_regions, p_regions):
 
     if len(p_regions) != len(n_regions):
         raise GeometryError(f"{len(n_regions)} n regions against {len(p_regions)} p regions")
-    return [max(need(index, n), need(index, p)) for index, (n, p) in enumerate(zip(n_regions, p_regions))]
+    steps = steps or [False] * len(n_regions)
+    return [max(need(index, n), need(index, p), step if steps[index] else 0)
+            for index, (n, p) in enumerate(zip(n_regions, p_regions))]
 
 
 def split_gate(cell, rules, n_gate, p_gate, n_net, p_net):
@@ -283,15 +287,20 @@ def device_columns(cell, rules, template, columns, n_regions, p_regions, n_width
     """An n row from the bottom of the n band and a p row down from the top of the p band, drawn column by column.
 
     columns holds the (n, p) gate nets of each column; a column whose two nets differ gets split_gate's poly, the
-    others one poly column. The regions, one more than the columns, are column_slots's. Gates of one unbroken piece
-    of diffusion must share a width. Returns the n and p rows as {"gates": [(net, Rect)], "sd": [[(net, left,
-    right, cuts)] for each slot], "pads": {column: (n pad, p pad)} for the split columns}.
+    others one poly column. The regions, one more than the columns, are column_slots's, and the widths are each
+    column's device widths in um. Where two neighbouring gates differ in width, their region is as wide as the
+    narrower gate, with its contacts, and widens to the wider gate's width past the poly spacing to diffusion.
+    Returns the n and p rows as {"gates": [(net, Rect)], "sd": [[(net, left, right, cuts)] for each slot],
+    "pads": {column: (n pad, p pad)} for the split columns}.
     """
     length = rules.tech.device("nch_hv").min_length
     end = rules.diff_licon + rules.licon + rules.licon_gate
-    slots = column_slots(rules, n_regions, p_regions)
-    if len(slots) != len(columns) + 1 or len(n_widths) != len(columns) or len(p_widths) != len(columns):
+    if len(n_regions) != len(columns) + 1 or len(n_widths) != len(columns) or len(p_widths) != len(columns):
         raise GeometryError(f"{cell.name}: {len(columns)} columns need one more region each side and a width each")
+    steps = [0 < slot < len(columns) and not isinstance(regions[slot], tuple) and widths[slot - 1] != widths[slot]
+             for slot in range(len(n_regions)) for regions, widths in ((n_regions, n_widths), (p_regions, p_widths))]
+    steps = [steps[2 * slot] or steps[2 * slot + 1] for slot in range(len(n_regions))]
+    slots = column_slots(rules, n_regions, p_regions, steps)
     if x0 is None:
         x0 = snap_down((cell.width - sum(slots) - length * len(columns)) // 2)
     positions, x = [], x0
@@ -303,40 +312,41 @@ def device_columns(cell, rules, template, columns, n_regions, p_regions, n_width
 
     rows = []
     for kind, regions, widths, index in (("NDIFF", n_regions, n_widths, 0), ("PDIFF", p_regions, p_widths, 1)):
-        sized = [(um(width), n_bottom, n_bottom + um(width)) if index == 0 else (um(width), p_top - um(width), p_top)
-                 for width in widths]
-        gates = [(pair[index], Rect(left, y0, left + length, y1)) for pair, left, (_, y0, y1) in zip(columns, positions, sized)]
-        sd, start, piece_widths = [], x0, []
+        spans = [(n_bottom, n_bottom + um(width)) if index == 0 else (p_top - um(width), p_top) for width in widths]
+        gates = [(pair[index], Rect(left, y0, left + length, y1)) for pair, left, (y0, y1) in zip(columns, positions, spans)]
+        for _, gate in gates:
+            cell.add(kind, gate)
+        sd = []
         for slot, region in enumerate(regions):
             left = x0 if slot == 0 else positions[slot - 1] + length
             right = left + slots[slot]
-            near = [sized[column] for column in (slot - 1, slot) if 0 <= column < len(columns)]
-            pieces = []
+            before = spans[slot - 1] if slot > 0 else None
+            after = spans[slot] if slot < len(columns) else None
             if isinstance(region, tuple):
-                pieces = [(region[0], left, left + end, left + rules.licon_gate, near[0]),
-                          (region[1], right - end, right, right - end + rules.diff_licon, near[-1])]
-            elif region is None:
-                pieces = [(None, left, right, None, near[0])]
+                pieces = [(region[0], left, left + end, left + rules.licon_gate, before),
+                          (region[1], right - end, right, right - end + rules.diff_licon, after)]
             else:
-                cut_x = left + rules.diff_licon if slot == 0 else left + rules.licon_gate
-                pieces = [(region, left, right, cut_x, near[0])]
+                cut_x = None if region is None else left + (rules.diff_licon if slot == 0 else rules.licon_gate)
+                pieces = [(region, left, right, cut_x, None)]
             found = []
-            for net, piece_left, piece_right, cut_x, (_, y0, y1) in pieces:
-                cuts = [] if cut_x is None else contacts_along_y(cell, rules, cut_x, y0 + rules.diff_licon_end,
-                                                                 y1 - rules.diff_licon_end, net)
+            for net, piece_left, piece_right, cut_x, span in pieces:
+                near = [item for item in (before, after) if item] if span is None else [span]
+                common = (max(y0 for y0, _ in near), min(y1 for _, y1 in near))
+                cell.add(kind, Rect(piece_left, common[0], piece_right, common[1]))
+
+                # WIDTH STEP, the wider part kept clear of the narrower gate's poly
+                for side, neighbour in (("left", before), ("right", after)):
+                    if span is None and neighbour and neighbour != common and len(near) == 2:
+                        other = after if side == "left" else before
+                        if (neighbour[1] - neighbour[0]) < (other[1] - other[0]):
+                            continue
+                        inset_left = rules.poly_diff if side == "right" else 0
+                        inset_right = rules.poly_diff if side == "left" else 0
+                        cell.add(kind, Rect(piece_left + inset_left, neighbour[0], piece_right - inset_right, neighbour[1]))
+                cuts = [] if cut_x is None else contacts_along_y(cell, rules, cut_x, common[0] + rules.diff_licon_end,
+                                                                 common[1] - rules.diff_licon_end, net)
                 found.append((net, piece_left, piece_right, cuts))
             sd.append(found)
-
-            # DIFFUSION, one rectangle for each unbroken piece
-            if slot > 0:
-                piece_widths.append(sized[slot - 1][0])
-            if isinstance(region, tuple) or slot == len(regions) - 1:
-                if len(set(piece_widths)) > 1:
-                    raise GeometryError(f"{cell.name}: gates of one {kind} piece differ in width")
-                _, y0, y1 = sized[slot - 1]
-                stop = left + end if isinstance(region, tuple) else right
-                cell.add(kind, Rect(start, y0, stop, y1))
-                start, piece_widths = right - end, []
         rows.append({"gates": gates, "sd": sd, "pads": {}})
 
     # POLY
@@ -368,3 +378,55 @@ def track_wire(cell, rules, net, y, terminals):
     xs = [x for x, _ in terminals]
     half = rules.mcon // 2 + rules.met1_mcon_end
     return cell.add("M2", Rect(min(xs) - half, y - rules.met1 // 2, max(xs) + half, y - rules.met1 // 2 + rules.met1), net)
+
+
+def column_straps(cell, rules, n_row, p_row):
+    """li over the contacts of device_columns's rows: VGND's down to the bottom rail, VPWR's up to the top one, and
+    each other net's one strap a region, joined across the rows where the n and p regions line up on one net.
+    Returns {net: [strap]} of the signal nets."""
+    straps = {}
+    p_pieces = {(net, cuts[0].x0): cuts for slot in p_row["sd"] for net, _, _, cuts in slot if cuts}
+    joined = set()
+    for slot in n_row["sd"]:
+        for net, _, _, cuts in slot:
+            if not cuts:
+                continue
+            if net == "VGND":
+                strap_over(cell, rules, cuts, y0=0, net=net)
+            elif (net, cuts[0].x0) in p_pieces:
+                joined.add((net, cuts[0].x0))
+                straps.setdefault(net, []).append(strap_over(cell, rules, cuts + p_pieces[net, cuts[0].x0], net=net))
+            else:
+                straps.setdefault(net, []).append(strap_over(cell, rules, cuts, net=net))
+    for (net, x), cuts in p_pieces.items():
+        if net == "VPWR":
+            strap_over(cell, rules, cuts, y1=cell.height, net=net)
+        elif (net, x) not in joined:
+            straps.setdefault(net, []).append(strap_over(cell, rules, cuts, net=net))
+    return straps
+
+
+def column_pads(cell, rules, n_row, p_row):
+    """The gate contacts of device_columns's rows: the split columns' own and, for every other column, one on the
+    lane above the n diffusion. Returns {net: [(x, li pad, kind)]}, kind "n" or "p" for a split column's halves and
+    "gate" for a whole column."""
+    pads = {}
+    for column, ((n_net, n_gate), (p_net, p_gate)) in enumerate(zip(n_row["gates"], p_row["gates"])):
+        middle = (n_gate.x0 + n_gate.x1) // 2
+        if column in n_row["pads"]:
+            pads.setdefault(n_net, []).append((middle, n_row["pads"][column], "n"))
+            pads.setdefault(p_net, []).append((middle, p_row["pads"][column], "p"))
+        else:
+            low, _ = lanes(rules, n_gate.y1, p_gate.y0)
+            pads.setdefault(n_net, []).append((middle, gate_pad(cell, rules, n_gate, low, n_net), "gate"))
+    return pads
+
+
+def column_wires(cell, rules, template, wires, straps, pads):
+    """track_wire for each net of wires, {net: [(met1 track index, kinds of pad it takes)]}; each wire takes every
+    strap of its net as well."""
+    for net, tracks in wires.items():
+        for track, kinds in tracks:
+            terminals = [((strap.x0 + strap.x1) // 2, strap) for strap in straps.get(net, [])]
+            terminals += [(x, pad) for x, pad, kind in pads.get(net, []) if kind in kinds]
+            track_wire(cell, rules, net, template.track_y(track), terminals)

@@ -49,16 +49,16 @@ MACRO elkora__dfxtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.775 1.555 1.285 2.120 ;
+        RECT 0.705 1.210 1.285 1.750 ;
     END
   END CLK
   PIN D
-    ANTENNADIFFAREA 0.270300 ;
+    ANTENNADIFFAREA 0.222600 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.495 1.580 2.725 2.120 ;
+        RECT 2.470 1.580 2.725 2.120 ;
     END
   END D
   PIN Q
@@ -74,78 +74,79 @@ MACRO elkora__dfxtp_1
     LAYER li1 ;
       RECT 0.000 -0.085 10.560 0.085 ;
       RECT 0.000 3.985 10.560 4.155 ;
-      RECT 0.385 0.575 0.555 3.720 ;
-      RECT 0.775 1.395 0.945 1.725 ;
-      RECT 1.165 0.000 1.335 1.245 ;
-      RECT 1.165 2.710 1.335 4.070 ;
-      RECT 1.555 1.210 1.725 1.725 ;
-      RECT 1.555 1.395 1.725 1.725 ;
-      RECT 1.945 0.575 2.115 3.720 ;
-      RECT 2.495 0.580 2.665 3.580 ;
-      RECT 2.885 1.065 3.055 1.395 ;
-      RECT 2.885 2.630 3.055 2.960 ;
-      RECT 2.885 2.630 3.055 3.230 ;
-      RECT 3.275 0.580 3.445 3.580 ;
-      RECT 3.665 0.840 3.835 1.395 ;
-      RECT 3.665 1.065 3.835 1.395 ;
-      RECT 3.665 2.630 3.835 2.960 ;
-      RECT 4.415 1.065 4.585 1.395 ;
-      RECT 4.415 1.065 4.585 1.750 ;
-      RECT 4.805 0.000 4.975 0.910 ;
-      RECT 4.805 3.250 4.975 4.070 ;
-      RECT 5.195 1.065 5.365 1.395 ;
-      RECT 5.195 1.065 5.365 2.120 ;
-      RECT 5.585 0.580 5.755 3.580 ;
-      RECT 5.975 0.840 6.145 1.395 ;
-      RECT 5.975 1.065 6.145 1.395 ;
-      RECT 5.975 2.630 6.145 2.960 ;
-      RECT 6.365 0.580 6.535 3.580 ;
-      RECT 6.755 1.065 6.925 1.395 ;
-      RECT 6.755 2.630 6.925 2.960 ;
-      RECT 6.755 2.630 6.925 3.230 ;
-      RECT 7.505 1.065 7.675 1.395 ;
-      RECT 7.505 1.065 7.675 2.120 ;
-      RECT 7.895 0.000 8.065 0.910 ;
-      RECT 7.895 3.250 8.065 4.070 ;
-      RECT 8.285 1.065 8.455 1.395 ;
-      RECT 8.285 1.065 8.455 2.490 ;
-      RECT 8.675 0.580 8.845 3.580 ;
-      RECT 9.225 0.000 9.395 1.245 ;
-      RECT 9.225 2.290 9.395 4.070 ;
-      RECT 9.615 1.395 9.785 1.725 ;
-      RECT 9.615 1.395 9.785 2.490 ;
-      RECT 10.005 0.575 10.175 3.640 ;
+      RECT 0.315 0.575 0.485 3.720 ;
+      RECT 1.095 0.000 1.265 0.950 ;
+      RECT 1.095 3.005 1.265 4.070 ;
+      RECT 1.530 1.145 1.700 1.475 ;
+      RECT 1.920 0.470 2.090 3.675 ;
+      RECT 1.920 0.620 2.090 3.675 ;
+      RECT 2.470 0.580 2.640 3.670 ;
+      RECT 2.860 1.065 3.030 1.395 ;
+      RECT 2.860 2.810 3.030 3.140 ;
+      RECT 2.860 2.810 3.030 3.600 ;
+      RECT 3.250 0.580 3.420 3.670 ;
+      RECT 3.640 0.470 3.810 1.395 ;
+      RECT 3.640 1.065 3.810 1.395 ;
+      RECT 3.640 2.690 3.810 3.140 ;
+      RECT 3.640 2.810 3.810 3.140 ;
+      RECT 4.390 1.065 4.560 1.395 ;
+      RECT 4.390 1.065 4.560 1.750 ;
+      RECT 4.780 0.000 4.950 0.910 ;
+      RECT 4.780 3.340 4.950 4.070 ;
+      RECT 5.215 1.395 5.385 1.725 ;
+      RECT 5.215 1.395 5.385 2.120 ;
+      RECT 5.605 0.575 5.775 3.720 ;
+      RECT 5.995 0.470 6.165 1.725 ;
+      RECT 5.995 1.395 6.165 1.725 ;
+      RECT 5.995 2.230 6.165 2.560 ;
+      RECT 5.995 2.230 6.165 2.860 ;
+      RECT 6.385 0.580 6.555 3.670 ;
+      RECT 6.820 1.065 6.990 1.395 ;
+      RECT 6.820 2.810 6.990 3.140 ;
+      RECT 6.820 2.810 6.990 3.600 ;
+      RECT 7.570 1.065 7.740 1.395 ;
+      RECT 7.570 1.065 7.740 2.120 ;
+      RECT 7.960 0.000 8.130 0.910 ;
+      RECT 7.960 3.340 8.130 4.070 ;
+      RECT 8.350 1.065 8.520 1.395 ;
+      RECT 8.350 1.065 8.520 2.490 ;
+      RECT 8.740 0.580 8.910 3.670 ;
+      RECT 9.290 0.000 9.460 1.245 ;
+      RECT 9.290 2.290 9.460 4.070 ;
+      RECT 9.680 1.395 9.850 1.725 ;
+      RECT 9.680 1.395 9.850 2.490 ;
+      RECT 10.070 0.575 10.240 3.640 ;
     LAYER met1 ;
-      RECT 0.325 1.180 0.615 1.410 ;
-      RECT 0.325 1.225 6.985 1.365 ;
-      RECT 0.325 2.660 0.615 2.890 ;
-      RECT 0.325 2.705 6.205 2.845 ;
-      RECT 1.495 1.180 1.785 1.410 ;
-      RECT 1.885 0.810 2.175 1.040 ;
-      RECT 1.885 0.855 6.205 0.995 ;
-      RECT 1.885 3.030 2.175 3.260 ;
-      RECT 1.885 3.075 6.985 3.215 ;
-      RECT 2.825 1.180 3.115 1.410 ;
-      RECT 2.825 3.030 3.115 3.260 ;
-      RECT 3.215 1.920 3.505 2.150 ;
-      RECT 3.215 1.965 5.425 2.105 ;
-      RECT 3.605 0.810 3.895 1.040 ;
-      RECT 3.605 2.660 3.895 2.890 ;
-      RECT 4.355 1.550 4.645 1.780 ;
-      RECT 4.355 1.595 5.815 1.735 ;
-      RECT 5.135 1.920 5.425 2.150 ;
-      RECT 5.525 1.550 5.815 1.780 ;
-      RECT 5.915 0.810 6.205 1.040 ;
-      RECT 5.915 2.660 6.205 2.890 ;
-      RECT 6.305 2.290 6.595 2.520 ;
-      RECT 6.305 2.335 9.845 2.475 ;
-      RECT 6.695 1.180 6.985 1.410 ;
-      RECT 6.695 3.030 6.985 3.260 ;
-      RECT 7.445 1.920 7.735 2.150 ;
-      RECT 7.445 1.965 8.905 2.105 ;
-      RECT 8.225 2.290 8.515 2.520 ;
-      RECT 8.615 1.920 8.905 2.150 ;
-      RECT 9.555 2.290 9.845 2.520 ;
+      RECT 0.255 1.180 0.545 1.410 ;
+      RECT 0.255 1.225 7.050 1.365 ;
+      RECT 0.255 2.660 0.545 2.890 ;
+      RECT 0.255 2.705 6.225 2.845 ;
+      RECT 1.470 1.180 1.760 1.410 ;
+      RECT 1.860 0.440 2.150 0.670 ;
+      RECT 1.860 0.485 6.225 0.625 ;
+      RECT 1.860 3.400 2.150 3.630 ;
+      RECT 1.860 3.445 7.050 3.585 ;
+      RECT 2.800 1.180 3.090 1.410 ;
+      RECT 2.800 3.400 3.090 3.630 ;
+      RECT 3.190 1.920 3.480 2.150 ;
+      RECT 3.190 1.965 5.445 2.105 ;
+      RECT 3.580 0.440 3.870 0.670 ;
+      RECT 3.580 2.660 3.870 2.890 ;
+      RECT 4.330 1.550 4.620 1.780 ;
+      RECT 4.330 1.595 5.835 1.735 ;
+      RECT 5.155 1.920 5.445 2.150 ;
+      RECT 5.545 1.550 5.835 1.780 ;
+      RECT 5.935 0.440 6.225 0.670 ;
+      RECT 5.935 2.660 6.225 2.890 ;
+      RECT 6.325 2.290 6.615 2.520 ;
+      RECT 6.325 2.335 9.910 2.475 ;
+      RECT 6.760 1.180 7.050 1.410 ;
+      RECT 6.760 3.400 7.050 3.630 ;
+      RECT 7.510 1.920 7.800 2.150 ;
+      RECT 7.510 1.965 8.970 2.105 ;
+      RECT 8.290 2.290 8.580 2.520 ;
+      RECT 8.680 1.920 8.970 2.150 ;
+      RECT 9.620 2.290 9.910 2.520 ;
   END
 END elkora__dfxtp_1
 

@@ -7,324 +7,326 @@ rect -66 377 2178 897
 << pwell >>
 rect 31 57 65 91
 << mvnmos >>
-rect 122 107 222 257
-rect 278 107 378 257
-rect 544 107 644 191
-rect 700 107 800 191
-rect 850 107 950 191
-rect 1006 107 1106 191
-rect 1162 107 1262 191
-rect 1318 107 1418 191
-rect 1468 107 1568 191
-rect 1624 107 1724 191
-rect 1890 107 1990 257
+rect 108 107 208 257
+rect 273 107 373 207
+rect 539 107 639 191
+rect 695 107 795 191
+rect 845 107 945 191
+rect 1010 107 1110 257
+rect 1166 107 1266 257
+rect 1331 107 1431 191
+rect 1481 107 1581 191
+rect 1637 107 1737 191
+rect 1903 107 2003 257
 << mvpmos >>
-rect 1890 443 1990 743
-rect 122 543 222 743
-rect 278 543 378 743
-rect 544 623 644 743
-rect 700 623 800 743
-rect 850 623 950 743
-rect 1006 623 1106 743
-rect 1162 623 1262 743
-rect 1318 623 1418 743
-rect 1468 623 1568 743
-rect 1624 623 1724 743
+rect 1903 443 2003 743
+rect 108 543 208 743
+rect 1010 543 1110 743
+rect 1166 543 1266 743
+rect 273 593 373 743
+rect 539 659 639 743
+rect 695 659 795 743
+rect 845 659 945 743
+rect 1331 659 1431 743
+rect 1481 659 1581 743
+rect 1637 659 1737 743
 << mvndiff >>
-rect 69 107 122 131
-rect 222 107 278 131
-rect 378 107 431 131
-rect 491 107 544 132
-rect 644 107 700 132
-rect 800 107 850 191
-rect 950 107 1006 132
-rect 1106 107 1162 132
-rect 1262 107 1318 132
-rect 1418 107 1468 191
-rect 1568 107 1624 132
-rect 1724 107 1777 132
-rect 1837 107 1890 131
-rect 1990 107 2043 131
-rect 69 131 77 165
-rect 111 131 122 165
-rect 222 131 233 165
-rect 267 131 278 165
-rect 378 131 389 165
-rect 423 131 431 165
-rect 1837 131 1845 165
-rect 1879 131 1890 165
-rect 1990 131 2001 165
-rect 2035 131 2043 165
-rect 491 132 499 166
-rect 533 132 544 166
-rect 644 132 655 166
-rect 689 132 700 166
-rect 950 132 961 166
-rect 995 132 1006 166
-rect 1106 132 1117 166
-rect 1151 132 1162 166
-rect 1262 132 1273 166
-rect 1307 132 1318 166
-rect 1568 132 1579 166
-rect 1613 132 1624 166
-rect 1724 132 1735 166
-rect 1769 132 1777 166
-rect 69 165 122 199
-rect 222 165 278 199
-rect 378 165 431 199
-rect 1837 165 1890 199
-rect 1990 165 2043 199
-rect 491 166 544 191
-rect 644 166 700 191
-rect 950 166 1006 191
-rect 1106 166 1162 191
-rect 1262 166 1318 191
-rect 1568 166 1624 191
-rect 1724 166 1777 191
-rect 69 199 77 233
-rect 111 199 122 233
-rect 222 199 233 233
-rect 267 199 278 233
-rect 378 199 389 233
-rect 423 199 431 233
-rect 1837 199 1845 233
-rect 1879 199 1890 233
-rect 1990 199 2001 233
-rect 2035 199 2043 233
-rect 69 233 122 257
-rect 222 233 278 257
-rect 378 233 431 257
-rect 1837 233 1890 257
-rect 1990 233 2043 257
+rect 55 107 108 131
+rect 208 107 273 140
+rect 373 107 426 140
+rect 486 107 539 132
+rect 639 107 695 132
+rect 795 107 845 191
+rect 945 107 1010 132
+rect 1110 107 1166 131
+rect 1266 107 1331 132
+rect 1431 107 1481 191
+rect 1581 107 1637 132
+rect 1737 107 1790 132
+rect 1850 107 1903 131
+rect 2003 107 2056 131
+rect 55 131 63 165
+rect 97 131 108 165
+rect 1110 131 1121 165
+rect 1155 131 1166 165
+rect 1850 131 1858 165
+rect 1892 131 1903 165
+rect 2003 131 2014 165
+rect 2048 131 2056 165
+rect 486 132 494 166
+rect 528 132 539 166
+rect 639 132 650 166
+rect 684 132 695 166
+rect 945 132 956 166
+rect 990 132 1010 166
+rect 1266 132 1277 166
+rect 1311 132 1331 166
+rect 1581 132 1592 166
+rect 1626 132 1637 166
+rect 1737 132 1748 166
+rect 1782 132 1790 166
+rect 208 140 219 174
+rect 253 140 273 174
+rect 373 140 384 174
+rect 418 140 426 174
+rect 55 165 108 199
+rect 1110 165 1166 199
+rect 1850 165 1903 199
+rect 2003 165 2056 199
+rect 486 166 539 191
+rect 639 166 695 191
+rect 945 166 1010 191
+rect 1266 166 1331 191
+rect 1581 166 1637 191
+rect 1737 166 1790 191
+rect 208 174 273 207
+rect 373 174 426 207
+rect 960 191 1010 257
+rect 1266 191 1316 257
+rect 55 199 63 233
+rect 97 199 108 233
+rect 1110 199 1121 233
+rect 1155 199 1166 233
+rect 1850 199 1858 233
+rect 1892 199 1903 233
+rect 2003 199 2014 233
+rect 2048 199 2056 233
+rect 208 207 258 257
+rect 55 233 108 257
+rect 1110 233 1166 257
+rect 1850 233 1903 257
+rect 2003 233 2056 257
 << mvpdiff >>
-rect 1837 443 1890 474
-rect 1990 443 2043 474
-rect 1837 474 1845 508
-rect 1879 474 1890 508
-rect 1990 474 2001 508
-rect 2035 474 2043 508
-rect 1837 508 1890 542
-rect 1990 508 2043 542
-rect 1837 542 1845 576
-rect 1879 542 1890 576
-rect 1990 542 2001 576
-rect 2035 542 2043 576
-rect 69 543 122 558
-rect 222 543 278 558
-rect 378 543 431 558
-rect 69 558 77 592
-rect 111 558 122 592
-rect 222 558 233 592
-rect 267 558 278 592
-rect 378 558 389 592
-rect 423 558 431 592
-rect 1837 576 1890 610
-rect 1990 576 2043 610
-rect 69 592 122 626
-rect 222 592 278 626
-rect 378 592 431 626
-rect 1837 610 1845 644
-rect 1879 610 1890 644
-rect 1990 610 2001 644
-rect 2035 610 2043 644
-rect 491 623 544 666
-rect 644 623 700 666
-rect 800 623 850 743
-rect 950 623 1006 666
-rect 1106 623 1162 666
-rect 1262 623 1318 666
-rect 1418 623 1468 743
-rect 1568 623 1624 666
-rect 1724 623 1777 666
-rect 69 626 77 660
-rect 111 626 122 660
-rect 222 626 233 660
-rect 267 626 278 660
-rect 378 626 389 660
-rect 423 626 431 660
-rect 1837 644 1890 678
-rect 1990 644 2043 678
-rect 69 660 122 694
-rect 222 660 278 694
-rect 378 660 431 694
-rect 491 666 499 700
-rect 533 666 544 700
-rect 644 666 655 700
-rect 689 666 700 700
-rect 950 666 961 700
-rect 995 666 1006 700
-rect 1106 666 1117 700
-rect 1151 666 1162 700
-rect 1262 666 1273 700
-rect 1307 666 1318 700
-rect 1568 666 1579 700
-rect 1613 666 1624 700
-rect 1724 666 1735 700
-rect 1769 666 1777 700
-rect 1837 678 1845 712
-rect 1879 678 1890 712
-rect 1990 678 2001 712
-rect 2035 678 2043 712
-rect 69 694 77 728
-rect 111 694 122 728
-rect 222 694 233 728
-rect 267 694 278 728
-rect 378 694 389 728
-rect 423 694 431 728
-rect 491 700 544 743
-rect 644 700 700 743
-rect 950 700 1006 743
-rect 1106 700 1162 743
-rect 1262 700 1318 743
-rect 1568 700 1624 743
-rect 1724 700 1777 743
-rect 1837 712 1890 743
-rect 1990 712 2043 743
-rect 69 728 122 743
-rect 222 728 278 743
-rect 378 728 431 743
+rect 1850 443 1903 474
+rect 2003 443 2056 474
+rect 1850 474 1858 508
+rect 1892 474 1903 508
+rect 2003 474 2014 508
+rect 2048 474 2056 508
+rect 1850 508 1903 542
+rect 2003 508 2056 542
+rect 1850 542 1858 576
+rect 1892 542 1903 576
+rect 2003 542 2014 576
+rect 2048 542 2056 576
+rect 55 543 108 558
+rect 208 543 258 593
+rect 960 543 1010 659
+rect 1110 543 1166 558
+rect 1266 543 1316 659
+rect 55 558 63 592
+rect 97 558 108 592
+rect 1110 558 1121 592
+rect 1155 558 1166 592
+rect 1850 576 1903 610
+rect 2003 576 2056 610
+rect 55 592 108 626
+rect 1110 592 1166 626
+rect 208 593 273 617
+rect 373 593 426 617
+rect 1850 610 1858 644
+rect 1892 610 1903 644
+rect 2003 610 2014 644
+rect 2048 610 2056 644
+rect 208 617 219 651
+rect 253 617 273 651
+rect 373 617 384 651
+rect 418 617 426 651
+rect 55 626 63 660
+rect 97 626 108 660
+rect 1110 626 1121 660
+rect 1155 626 1166 660
+rect 1850 644 1903 678
+rect 2003 644 2056 678
+rect 208 651 273 685
+rect 373 651 426 685
+rect 486 659 539 684
+rect 639 659 695 684
+rect 795 659 845 743
+rect 945 659 1010 684
+rect 1266 659 1331 684
+rect 1431 659 1481 743
+rect 1581 659 1637 684
+rect 1737 659 1790 684
+rect 55 660 108 694
+rect 1110 660 1166 694
+rect 1850 678 1858 712
+rect 1892 678 1903 712
+rect 2003 678 2014 712
+rect 2048 678 2056 712
+rect 486 684 494 718
+rect 528 684 539 718
+rect 639 684 650 718
+rect 684 684 695 718
+rect 945 684 956 718
+rect 990 684 1010 718
+rect 1266 684 1277 718
+rect 1311 684 1331 718
+rect 1581 684 1592 718
+rect 1626 684 1637 718
+rect 1737 684 1748 718
+rect 1782 684 1790 718
+rect 208 685 219 719
+rect 253 685 273 719
+rect 373 685 384 719
+rect 418 685 426 719
+rect 55 694 63 728
+rect 97 694 108 728
+rect 1110 694 1121 728
+rect 1155 694 1166 728
+rect 1850 712 1903 743
+rect 2003 712 2056 743
+rect 486 718 539 743
+rect 639 718 695 743
+rect 945 718 1010 743
+rect 1266 718 1331 743
+rect 1581 718 1637 743
+rect 1737 718 1790 743
+rect 208 719 273 743
+rect 373 719 426 743
+rect 55 728 108 743
+rect 1110 728 1166 743
 << poly >>
-rect 122 81 222 107
-rect 278 81 378 107
-rect 544 81 644 107
-rect 700 81 800 107
-rect 850 81 950 107
-rect 1006 81 1106 107
-rect 1162 81 1262 107
-rect 1318 81 1418 107
-rect 1468 81 1568 107
-rect 1624 81 1724 107
-rect 1890 81 1990 107
-rect 544 191 644 229
-rect 700 191 800 229
-rect 850 191 950 229
-rect 1006 191 1106 229
-rect 1162 191 1262 229
-rect 1318 191 1418 229
-rect 1468 191 1568 229
-rect 1624 191 1724 229
-rect 544 229 577 263
-rect 611 229 644 263
-rect 700 229 733 263
-rect 767 229 800 263
-rect 850 229 883 263
-rect 917 229 950 263
-rect 1006 229 1039 263
-rect 1073 229 1106 263
-rect 1162 229 1195 263
-rect 1229 229 1262 263
-rect 1318 229 1351 263
-rect 1385 229 1418 263
-rect 1468 229 1501 263
-rect 1535 229 1568 263
-rect 1624 229 1657 263
-rect 1691 229 1724 263
-rect 122 257 222 295
-rect 278 257 378 295
-rect 1890 257 1990 295
-rect 544 263 644 279
-rect 700 263 800 279
-rect 850 263 950 623
-rect 1006 263 1106 623
-rect 1162 263 1262 279
-rect 1318 263 1418 279
-rect 1468 263 1568 623
-rect 1624 263 1724 623
-rect 122 295 155 329
-rect 189 295 222 329
-rect 278 295 311 329
-rect 345 295 378 329
-rect 1890 295 1923 329
-rect 1957 295 1990 329
-rect 122 329 222 543
-rect 278 329 378 543
-rect 1890 329 1990 443
-rect 544 526 644 542
-rect 700 526 800 542
-rect 1162 526 1262 542
-rect 1318 526 1418 542
-rect 544 542 577 576
-rect 611 542 644 576
-rect 700 542 733 576
-rect 767 542 800 576
-rect 1162 542 1195 576
-rect 1229 542 1262 576
-rect 1318 542 1351 576
-rect 1385 542 1418 576
-rect 544 576 644 623
-rect 700 576 800 623
-rect 1162 576 1262 623
-rect 1318 576 1418 623
-rect 122 743 222 769
-rect 278 743 378 769
-rect 544 743 644 769
-rect 700 743 800 769
-rect 850 743 950 769
-rect 1006 743 1106 769
-rect 1162 743 1262 769
-rect 1318 743 1418 769
-rect 1468 743 1568 769
-rect 1624 743 1724 769
-rect 1890 743 1990 769
+rect 108 81 208 107
+rect 273 81 373 107
+rect 539 81 639 107
+rect 695 81 795 107
+rect 845 81 945 107
+rect 1010 81 1110 107
+rect 1166 81 1266 107
+rect 1331 81 1431 107
+rect 1481 81 1581 107
+rect 1637 81 1737 107
+rect 1903 81 2003 107
+rect 539 191 639 229
+rect 695 191 795 229
+rect 845 191 945 229
+rect 1331 191 1431 229
+rect 1481 191 1581 229
+rect 1637 191 1737 229
+rect 273 207 373 245
+rect 539 229 572 263
+rect 606 229 639 263
+rect 695 229 728 263
+rect 762 229 795 263
+rect 845 229 878 263
+rect 912 229 945 263
+rect 1331 229 1364 263
+rect 1398 229 1431 263
+rect 1481 229 1514 263
+rect 1548 229 1581 263
+rect 1637 229 1670 263
+rect 1704 229 1737 263
+rect 273 245 306 279
+rect 340 245 373 279
+rect 108 257 208 295
+rect 1010 257 1110 295
+rect 1166 257 1266 295
+rect 1903 257 2003 295
+rect 539 263 639 279
+rect 695 263 795 279
+rect 845 263 945 659
+rect 1331 263 1431 279
+rect 1481 263 1581 659
+rect 1637 263 1737 659
+rect 273 279 373 593
+rect 108 295 141 329
+rect 175 295 208 329
+rect 1010 295 1043 329
+rect 1077 295 1110 329
+rect 1166 295 1199 329
+rect 1233 295 1266 329
+rect 1903 295 1936 329
+rect 1970 295 2003 329
+rect 108 329 208 543
+rect 1010 329 1110 543
+rect 1166 329 1266 345
+rect 1903 329 2003 443
+rect 1166 446 1266 462
+rect 1166 462 1199 496
+rect 1233 462 1266 496
+rect 1166 496 1266 543
+rect 539 562 639 578
+rect 695 562 795 578
+rect 1331 562 1431 578
+rect 539 578 572 612
+rect 606 578 639 612
+rect 695 578 728 612
+rect 762 578 795 612
+rect 1331 578 1364 612
+rect 1398 578 1431 612
+rect 539 612 639 659
+rect 695 612 795 659
+rect 1331 612 1431 659
+rect 108 743 208 769
+rect 273 743 373 769
+rect 539 743 639 769
+rect 695 743 795 769
+rect 845 743 945 769
+rect 1010 743 1110 769
+rect 1166 743 1266 769
+rect 1331 743 1431 769
+rect 1481 743 1581 769
+rect 1637 743 1737 769
+rect 1903 743 2003 769
 << mvndiffc >>
-rect 77 131 111 165
-rect 233 131 267 165
-rect 389 131 423 165
-rect 1845 131 1879 165
-rect 2001 131 2035 165
-rect 499 132 533 166
-rect 655 132 689 166
-rect 961 132 995 166
-rect 1117 132 1151 166
-rect 1273 132 1307 166
-rect 1579 132 1613 166
-rect 1735 132 1769 166
-rect 77 199 111 233
-rect 233 199 267 233
-rect 389 199 423 233
-rect 1845 199 1879 233
-rect 2001 199 2035 233
+rect 63 131 97 165
+rect 1121 131 1155 165
+rect 1858 131 1892 165
+rect 2014 131 2048 165
+rect 494 132 528 166
+rect 650 132 684 166
+rect 956 132 990 166
+rect 1277 132 1311 166
+rect 1592 132 1626 166
+rect 1748 132 1782 166
+rect 219 140 253 174
+rect 384 140 418 174
+rect 63 199 97 233
+rect 1121 199 1155 233
+rect 1858 199 1892 233
+rect 2014 199 2048 233
 << mvpdiffc >>
-rect 1845 474 1879 508
-rect 2001 474 2035 508
-rect 1845 542 1879 576
-rect 2001 542 2035 576
-rect 77 558 111 592
-rect 233 558 267 592
-rect 389 558 423 592
-rect 1845 610 1879 644
-rect 2001 610 2035 644
-rect 77 626 111 660
-rect 233 626 267 660
-rect 389 626 423 660
-rect 499 666 533 700
-rect 655 666 689 700
-rect 961 666 995 700
-rect 1117 666 1151 700
-rect 1273 666 1307 700
-rect 1579 666 1613 700
-rect 1735 666 1769 700
-rect 1845 678 1879 712
-rect 2001 678 2035 712
-rect 77 694 111 728
-rect 233 694 267 728
-rect 389 694 423 728
+rect 1858 474 1892 508
+rect 2014 474 2048 508
+rect 1858 542 1892 576
+rect 2014 542 2048 576
+rect 63 558 97 592
+rect 1121 558 1155 592
+rect 1858 610 1892 644
+rect 2014 610 2048 644
+rect 219 617 253 651
+rect 384 617 418 651
+rect 63 626 97 660
+rect 1121 626 1155 660
+rect 1858 678 1892 712
+rect 2014 678 2048 712
+rect 494 684 528 718
+rect 650 684 684 718
+rect 956 684 990 718
+rect 1277 684 1311 718
+rect 1592 684 1626 718
+rect 1748 684 1782 718
+rect 219 685 253 719
+rect 384 685 418 719
+rect 63 694 97 728
+rect 1121 694 1155 728
 << polycont >>
-rect 577 229 611 263
-rect 733 229 767 263
-rect 883 229 917 263
-rect 1039 229 1073 263
-rect 1195 229 1229 263
-rect 1351 229 1385 263
-rect 1501 229 1535 263
-rect 1657 229 1691 263
-rect 155 295 189 329
-rect 311 295 345 329
-rect 1923 295 1957 329
-rect 577 542 611 576
-rect 733 542 767 576
-rect 1195 542 1229 576
-rect 1351 542 1385 576
+rect 572 229 606 263
+rect 728 229 762 263
+rect 878 229 912 263
+rect 1364 229 1398 263
+rect 1514 229 1548 263
+rect 1670 229 1704 263
+rect 306 245 340 279
+rect 141 295 175 329
+rect 1043 295 1077 329
+rect 1199 295 1233 329
+rect 1936 295 1970 329
+rect 1199 462 1233 496
+rect 572 578 606 612
+rect 728 578 762 612
+rect 1364 578 1398 612
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -349,104 +351,103 @@ rect 1793 -17 1855 17
 rect 1889 -17 1951 17
 rect 1985 -17 2047 17
 rect 2081 -17 2112 17
-rect 233 17 267 131
-rect 961 17 995 132
-rect 1579 17 1613 132
-rect 1845 17 1879 131
-rect 77 115 111 131
-rect 389 115 423 131
-rect 2001 115 2035 131
-rect 499 116 533 132
-rect 655 116 689 132
-rect 1117 116 1151 132
-rect 1273 116 1307 132
-rect 1735 116 1769 132
-rect 77 165 111 199
-rect 233 165 267 199
-rect 389 165 423 168
-rect 1845 165 1879 199
-rect 2001 165 2035 168
-rect 499 166 533 316
-rect 655 166 689 390
-rect 961 166 995 182
-rect 1117 166 1151 316
-rect 1273 166 1307 464
-rect 1579 166 1613 182
-rect 1735 166 1769 390
+rect 219 17 253 140
+rect 956 17 990 132
+rect 1592 17 1626 132
+rect 1858 17 1892 131
+rect 63 115 97 131
+rect 1121 115 1155 131
+rect 2014 115 2048 131
+rect 494 116 528 132
+rect 650 116 684 132
+rect 1277 116 1311 132
+rect 1748 116 1782 132
+rect 384 128 418 140
+rect 728 128 762 229
+rect 1199 128 1233 295
+rect 63 165 97 199
+rect 1121 165 1155 199
+rect 1858 165 1892 199
+rect 2014 165 2048 168
+rect 494 166 528 316
+rect 650 166 684 390
+rect 956 166 990 182
+rect 1277 166 1311 464
+rect 1592 166 1626 182
+rect 1748 166 1782 390
 rect 1951 168 2081 199
-rect 1951 199 2001 202
-rect 2035 199 2081 202
-rect 733 202 767 229
-rect 1195 202 1229 229
-rect 577 213 611 229
-rect 883 213 917 229
-rect 1039 213 1073 229
-rect 1351 213 1385 229
-rect 1501 213 1535 229
-rect 1657 213 1691 229
-rect 77 233 111 242
-rect 233 233 267 249
-rect 389 233 423 558
-rect 1845 233 1879 249
-rect 2001 233 2035 474
-rect 733 263 767 279
-rect 883 263 917 316
-rect 1039 263 1073 390
-rect 1195 263 1229 279
-rect 1501 263 1535 390
-rect 1657 263 1691 464
-rect 77 276 111 538
-rect 311 276 345 295
-rect 577 276 611 279
-rect 1351 276 1385 279
-rect 155 279 189 295
-rect 1923 279 1957 295
-rect 189 311 257 329
-rect 499 316 545 424
-rect 155 329 257 424
-rect 311 329 345 345
-rect 1923 329 1957 464
-rect 1117 350 1151 666
-rect 499 424 533 666
-rect 655 424 689 666
-rect 1735 424 1769 666
-rect 1845 458 1879 474
-rect 1273 498 1307 666
-rect 1845 508 1879 542
-rect 2001 508 2035 542
-rect 577 526 611 542
-rect 733 526 767 538
-rect 1195 526 1229 538
-rect 1351 526 1385 542
-rect 233 542 267 558
-rect 577 576 611 612
-rect 733 576 767 592
-rect 1195 576 1229 592
-rect 1351 576 1385 612
-rect 1845 576 1879 610
-rect 2001 576 2035 610
-rect 77 592 111 626
-rect 233 592 267 626
-rect 389 592 423 612
-rect 1845 644 1879 678
-rect 2001 644 2035 678
-rect 961 650 995 666
-rect 1579 650 1613 666
-rect 77 660 111 694
-rect 233 660 267 694
-rect 389 660 423 694
-rect 499 700 533 716
-rect 655 700 689 716
-rect 961 700 995 797
-rect 1117 700 1151 716
-rect 1273 700 1307 716
-rect 1579 700 1613 797
-rect 1735 700 1769 716
-rect 1845 712 1879 797
-rect 2001 712 2035 728
-rect 77 728 111 744
-rect 233 728 267 797
-rect 389 728 423 744
+rect 219 174 253 190
+rect 384 174 418 617
+rect 1951 199 2014 202
+rect 2048 199 2081 202
+rect 572 213 606 229
+rect 878 213 912 229
+rect 1364 213 1398 229
+rect 1514 213 1548 229
+rect 1670 213 1704 229
+rect 306 229 340 242
+rect 63 233 97 242
+rect 1121 233 1155 316
+rect 1858 233 1892 249
+rect 2014 233 2048 474
+rect 141 242 257 295
+rect 728 263 762 279
+rect 878 263 912 316
+rect 1514 263 1548 390
+rect 1670 263 1704 464
+rect 63 276 97 538
+rect 572 276 606 279
+rect 1364 276 1398 279
+rect 306 279 340 295
+rect 1043 279 1077 295
+rect 1936 279 1970 295
+rect 175 295 257 329
+rect 494 316 545 424
+rect 141 329 257 350
+rect 1043 329 1077 390
+rect 1199 329 1233 345
+rect 1936 329 1970 464
+rect 1121 350 1155 558
+rect 494 424 528 684
+rect 650 424 684 684
+rect 1748 424 1782 684
+rect 1199 446 1233 462
+rect 1858 458 1892 474
+rect 1199 496 1233 538
+rect 1277 498 1311 684
+rect 1858 508 1892 542
+rect 2014 508 2048 542
+rect 572 562 606 578
+rect 1364 562 1398 578
+rect 728 572 762 578
+rect 1858 576 1892 610
+rect 2014 576 2048 610
+rect 63 592 97 626
+rect 1121 592 1155 626
+rect 219 601 253 617
+rect 572 612 606 686
+rect 728 612 762 628
+rect 1364 612 1398 686
+rect 1858 644 1892 678
+rect 2014 644 2048 678
+rect 219 651 253 685
+rect 384 651 418 685
+rect 63 660 97 694
+rect 1121 660 1155 694
+rect 956 668 990 684
+rect 1592 668 1626 684
+rect 1858 712 1892 797
+rect 2014 712 2048 728
+rect 494 718 528 734
+rect 650 718 684 734
+rect 956 718 990 797
+rect 1277 718 1311 734
+rect 1592 718 1626 797
+rect 1748 718 1782 734
+rect 219 719 253 797
+rect 384 720 418 735
+rect 63 728 97 744
+rect 1121 728 1155 744
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -493,28 +494,28 @@ rect 1759 -17 1793 17
 rect 1855 -17 1889 17
 rect 1951 -17 1985 17
 rect 2047 -17 2081 17
-rect 389 168 423 202
-rect 733 168 767 202
-rect 1195 168 1229 202
-rect 77 242 111 276
-rect 311 242 345 276
-rect 577 242 611 276
-rect 1351 242 1385 276
-rect 883 316 917 350
-rect 1117 316 1151 350
-rect 655 390 689 424
-rect 1039 390 1073 424
-rect 1501 390 1535 424
-rect 1735 390 1769 424
-rect 1273 464 1307 498
-rect 1657 464 1691 498
-rect 1923 464 1957 498
-rect 77 538 111 572
-rect 733 538 767 572
-rect 1195 538 1229 572
-rect 389 612 423 646
-rect 577 612 611 646
-rect 1351 612 1385 646
+rect 384 94 418 128
+rect 728 94 762 128
+rect 1199 94 1233 128
+rect 63 242 97 276
+rect 306 242 340 276
+rect 572 242 606 276
+rect 1364 242 1398 276
+rect 878 316 912 350
+rect 1121 316 1155 350
+rect 650 390 684 424
+rect 1043 390 1077 424
+rect 1514 390 1548 424
+rect 1748 390 1782 424
+rect 1277 464 1311 498
+rect 1670 464 1704 498
+rect 1936 464 1970 498
+rect 63 538 97 572
+rect 728 538 762 572
+rect 1199 538 1233 572
+rect 384 686 418 720
+rect 572 686 606 720
+rect 1364 686 1398 720
 rect 31 797 65 831
 rect 127 797 161 831
 rect 223 797 257 831
@@ -563,136 +564,136 @@ rect 1889 -17 1951 17
 rect 1985 -17 2047 17
 rect 2081 -17 2112 17
 rect 0 17 2112 48
-rect 377 162 435 168
-rect 721 162 779 168
-rect 1183 162 1241 168
-rect 377 168 389 202
-rect 423 168 435 171
-rect 721 168 733 171
-rect 767 168 779 171
-rect 1183 168 1195 171
-rect 1229 168 1241 202
-rect 423 171 733 199
-rect 767 171 1195 199
-rect 423 199 435 202
-rect 721 199 733 202
-rect 767 199 779 202
-rect 1183 199 1195 202
-rect 377 202 435 208
-rect 721 202 779 208
-rect 1183 202 1241 208
-rect 65 236 123 242
-rect 299 236 357 242
-rect 565 236 623 242
-rect 1339 236 1397 242
-rect 65 242 77 276
-rect 111 242 123 245
-rect 299 242 311 245
-rect 345 242 357 245
-rect 565 242 577 245
-rect 611 242 623 245
-rect 1339 242 1351 245
-rect 1385 242 1397 276
-rect 111 245 311 273
-rect 345 245 577 273
-rect 611 245 1351 273
-rect 111 273 123 276
-rect 299 273 311 276
-rect 345 273 357 276
-rect 565 273 577 276
-rect 611 273 623 276
-rect 1339 273 1351 276
-rect 65 276 123 282
-rect 299 276 357 282
-rect 565 276 623 282
-rect 1339 276 1397 282
-rect 871 310 929 316
-rect 1105 310 1163 316
-rect 871 316 883 350
-rect 917 316 929 319
-rect 1105 316 1117 319
-rect 1151 316 1163 350
-rect 917 319 1117 347
-rect 917 347 929 350
-rect 1105 347 1117 350
-rect 871 350 929 356
-rect 1105 350 1163 356
-rect 643 384 701 390
-rect 1027 384 1085 390
-rect 1489 384 1547 390
-rect 1723 384 1781 390
-rect 643 390 655 424
-rect 689 390 701 393
-rect 1027 390 1039 393
-rect 1073 390 1085 424
-rect 1489 390 1501 424
-rect 1535 390 1547 393
-rect 1723 390 1735 393
-rect 1769 390 1781 424
-rect 689 393 1039 421
-rect 1535 393 1735 421
-rect 689 421 701 424
-rect 1027 421 1039 424
-rect 1535 421 1547 424
-rect 1723 421 1735 424
-rect 643 424 701 430
-rect 1027 424 1085 430
-rect 1489 424 1547 430
-rect 1723 424 1781 430
-rect 1261 458 1319 464
-rect 1645 458 1703 464
-rect 1911 458 1969 464
-rect 1261 464 1273 498
-rect 1307 464 1319 467
-rect 1645 464 1657 467
-rect 1691 464 1703 467
-rect 1911 464 1923 467
-rect 1957 464 1969 498
-rect 1307 467 1657 495
-rect 1691 467 1923 495
-rect 1307 495 1319 498
-rect 1645 495 1657 498
-rect 1691 495 1703 498
-rect 1911 495 1923 498
-rect 1261 498 1319 504
-rect 1645 498 1703 504
-rect 1911 498 1969 504
-rect 65 532 123 538
-rect 721 532 779 538
-rect 1183 532 1241 538
-rect 65 538 77 572
-rect 111 538 123 541
-rect 721 538 733 541
-rect 767 538 779 541
-rect 1183 538 1195 541
-rect 1229 538 1241 572
-rect 111 541 733 569
-rect 767 541 1195 569
-rect 111 569 123 572
-rect 721 569 733 572
-rect 767 569 779 572
-rect 1183 569 1195 572
-rect 65 572 123 578
-rect 721 572 779 578
-rect 1183 572 1241 578
-rect 377 606 435 612
-rect 565 606 623 612
-rect 1339 606 1397 612
-rect 377 612 389 646
-rect 423 612 435 615
-rect 565 612 577 615
-rect 611 612 623 615
-rect 1339 612 1351 615
-rect 1385 612 1397 646
-rect 423 615 577 643
-rect 611 615 1351 643
-rect 423 643 435 646
-rect 565 643 577 646
-rect 611 643 623 646
-rect 1339 643 1351 646
-rect 377 646 435 652
-rect 565 646 623 652
-rect 1339 646 1397 652
+rect 372 88 430 94
+rect 716 88 774 94
+rect 1187 88 1245 94
+rect 372 94 384 128
+rect 418 94 430 97
+rect 716 94 728 97
+rect 762 94 774 97
+rect 1187 94 1199 97
+rect 1233 94 1245 128
+rect 418 97 728 125
+rect 762 97 1199 125
+rect 418 125 430 128
+rect 716 125 728 128
+rect 762 125 774 128
+rect 1187 125 1199 128
+rect 372 128 430 134
+rect 716 128 774 134
+rect 1187 128 1245 134
+rect 51 236 109 242
+rect 294 236 352 242
+rect 560 236 618 242
+rect 1352 236 1410 242
+rect 51 242 63 276
+rect 97 242 109 245
+rect 294 242 306 245
+rect 340 242 352 245
+rect 560 242 572 245
+rect 606 242 618 245
+rect 1352 242 1364 245
+rect 1398 242 1410 276
+rect 97 245 306 273
+rect 340 245 572 273
+rect 606 245 1364 273
+rect 97 273 109 276
+rect 294 273 306 276
+rect 340 273 352 276
+rect 560 273 572 276
+rect 606 273 618 276
+rect 1352 273 1364 276
+rect 51 276 109 282
+rect 294 276 352 282
+rect 560 276 618 282
+rect 1352 276 1410 282
+rect 866 310 924 316
+rect 1109 310 1167 316
+rect 866 316 878 350
+rect 912 316 924 319
+rect 1109 316 1121 319
+rect 1155 316 1167 350
+rect 912 319 1121 347
+rect 912 347 924 350
+rect 1109 347 1121 350
+rect 866 350 924 356
+rect 1109 350 1167 356
+rect 638 384 696 390
+rect 1031 384 1089 390
+rect 1502 384 1560 390
+rect 1736 384 1794 390
+rect 638 390 650 424
+rect 684 390 696 393
+rect 1031 390 1043 393
+rect 1077 390 1089 424
+rect 1502 390 1514 424
+rect 1548 390 1560 393
+rect 1736 390 1748 393
+rect 1782 390 1794 424
+rect 684 393 1043 421
+rect 1548 393 1748 421
+rect 684 421 696 424
+rect 1031 421 1043 424
+rect 1548 421 1560 424
+rect 1736 421 1748 424
+rect 638 424 696 430
+rect 1031 424 1089 430
+rect 1502 424 1560 430
+rect 1736 424 1794 430
+rect 1265 458 1323 464
+rect 1658 458 1716 464
+rect 1924 458 1982 464
+rect 1265 464 1277 498
+rect 1311 464 1323 467
+rect 1658 464 1670 467
+rect 1704 464 1716 467
+rect 1924 464 1936 467
+rect 1970 464 1982 498
+rect 1311 467 1670 495
+rect 1704 467 1936 495
+rect 1311 495 1323 498
+rect 1658 495 1670 498
+rect 1704 495 1716 498
+rect 1924 495 1936 498
+rect 1265 498 1323 504
+rect 1658 498 1716 504
+rect 1924 498 1982 504
+rect 51 532 109 538
+rect 716 532 774 538
+rect 1187 532 1245 538
+rect 51 538 63 572
+rect 97 538 109 541
+rect 716 538 728 541
+rect 762 538 774 541
+rect 1187 538 1199 541
+rect 1233 538 1245 572
+rect 97 541 728 569
+rect 762 541 1199 569
+rect 97 569 109 572
+rect 716 569 728 572
+rect 762 569 774 572
+rect 1187 569 1199 572
+rect 51 572 109 578
+rect 716 572 774 578
+rect 1187 572 1245 578
+rect 372 680 430 686
+rect 560 680 618 686
+rect 1352 680 1410 686
+rect 372 686 384 720
+rect 418 686 430 689
+rect 560 686 572 689
+rect 606 686 618 689
+rect 1352 686 1364 689
+rect 1398 686 1410 720
+rect 418 689 572 717
+rect 606 689 1364 717
+rect 418 717 430 720
+rect 560 717 572 720
+rect 606 717 618 720
+rect 1352 717 1364 720
+rect 372 720 430 726
+rect 560 720 618 726
+rect 1352 720 1410 726
 rect 0 766 2112 797
 rect 0 797 31 831
 rect 65 797 127 831
@@ -719,9 +720,9 @@ rect 1985 797 2047 831
 rect 2081 797 2112 831
 rect 0 831 2112 862
 << labels >>
-flabel locali s 155 311 257 424 0 FreeSans 100 0 0 0 CLK
+flabel locali s 141 242 257 350 0 FreeSans 100 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 499 316 545 424 0 FreeSans 100 0 0 0 D
+flabel locali s 494 316 545 424 0 FreeSans 100 0 0 0 D
 port 2 nsew signal input
 flabel locali s 1951 168 2081 202 0 FreeSans 100 0 0 0 Q
 port 3 nsew signal output
@@ -737,7 +738,7 @@ port 7 nsew power bidirectional
 string FIXED_BBOX 0 0 2112 814
 string MASKHINTS_HVI -66 -84 2178 898
 string MASKHINTS_HVNTM -22 70 2134 346
-string MASKHINTS_NPC 557 209 631 283 557 522 631 596 713 209 787 283 713 522 787 596 1175 209 1249 283 1175 522 1249 596 1331 209 1405 283 1331 522 1405 596 135 275 209 349 291 275 365 349 863 209 937 283 1019 209 1093 283 1481 209 1555 283 1637 209 1711 283 1903 275 1977 349
+string MASKHINTS_NPC 552 209 626 283 552 558 626 632 708 209 782 283 708 558 782 632 1179 275 1253 349 1179 442 1253 516 1344 209 1418 283 1344 558 1418 632 121 275 195 349 286 225 360 299 858 209 932 283 1023 275 1097 349 1494 209 1568 283 1650 209 1724 283 1916 275 1990 349
 string MASKHINTS_NSDM 0 42 2112 377 0 772 2112 856
 string MASKHINTS_PSDM 0 377 2112 772 0 -42 2112 42
 string LEFclass CORE
