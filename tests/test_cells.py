@@ -10,7 +10,8 @@ from elkora.primitives import Rules, pin_access
 from elkora.tech import MissingRule
 
 SITES = {"tap_1": 1, "fill_1": 1, "fill_2": 2, "fill_4": 4, "decap_4": 4, "diode_2": 3, "inv_1": 3, "buf_2": 7,
-         "nand2_1": 5, "nor2_1": 5, "tiehilo_1": 5, "spare_1": 16, "dfxtp_1": 22}
+         "nand2_1": 5, "nor2_1": 5, "tiehilo_1": 5, "spare_1": 16, "dfxtp_1": 22,
+         "dfrtp_1": 28}
 
 
 def tech_with(tmp_path, change):
@@ -132,7 +133,7 @@ def test_schematic_gates_are_at_least_half_a_micron(real):
                 continue
             assert round(device.l * 10000) >= 5000, f"{name} {device.name} l={device.l}"
             count += 1
-    assert count == 58  # every FET of the schematics
+    assert count == 84  # every FET of the schematics
 
 
 # PIN ACCESS

@@ -190,7 +190,7 @@ def test_every_signal_pin_of_a_wide_cell_has_two_access_points(real, rows, cells
                 if len(points) < 2:
                     short.append(f"{name} {pin.name}: {len(points)}")
     assert short == []
-    assert checked == 26  # every signal pin of diode_2, inv_1, buf_2, nand2_1, nor2_1, tiehilo_1, spare_1 and dfxtp_1
+    assert checked == 30  # every signal pin of diode_2, inv_1, buf_2, nand2_1, nor2_1, tiehilo_1, spare_1 and the flops
 
 
 def test_two_crossings_side_by_side_and_one_five_nm_narrower(real, rows):
