@@ -25,8 +25,8 @@ WIRES = {
 }
 
 
-def build(tech, template, name="elkora__dfrtp_1", sites=28, clock=((0.75, 1.0), (0.5, 0.75)), keeper=(0.42, 0.42),
-          nand=(1.0, 1.0), drive=(0.75, 1.0), output=(0.75, 1.5)):
+def build(tech, template, name="elkora__dfrtp_1", sites=28, clock=((0.9, 0.6), (0.42, 0.75)), keeper=(0.42, 0.42),
+          nand=(1.0, 1.0), slave=(0.75, 0.42), output=(0.75, 1.5)):
     """As dfxtp_1, with Q cleared while RESET_B is low.
 
     The master's inverter is a nand2 with RESET_B, which sets mb, and the slave keeper takes RESET_B in its n stack
@@ -38,7 +38,7 @@ def build(tech, template, name="elkora__dfrtp_1", sites=28, clock=((0.75, 1.0), 
     template.body_pins(cell, tech)
 
     # DEVICES
-    widths = list(clock) + [keeper] * 3 + [nand] * 2 + [drive] + [keeper] * 4 + [output]
+    widths = list(clock) + [keeper] * 3 + [nand] * 2 + [slave] + [keeper] * 4 + [output]
     n_row, p_row = device_columns(cell, rules, template, COLUMNS, N_REGIONS, P_REGIONS,
                                   [n for n, _ in widths], [p for _, p in widths])
 
