@@ -42,6 +42,8 @@ changing a generator, schematic, template or the technology file, and commit the
 | elkora__nand2_1 | Y = !(A & B) | 5 | 9.768 |
 | elkora__nor2_1 | Y = !(A \| B) | 5 | 9.768 |
 | elkora__spare_1 | spare inv, nand2 and nor2 with a tie of their own, every pin brought out | 16 | 31.2576 |
+| elkora__dfxtp_1 | Q takes D at the rising edge of CLK | 22 | 42.9792 |
+| elkora__dfrtp_1 | as dfxtp_1, Q cleared while RESET_B is low | 28 | 54.7008 |
 
 Device sizes (w/l in um) are in each schematic: inv_1 and nand2_1 have n devices of 0.75 and p devices of 1.5,
 nor2_1 0.75 and 1.49, buf_2 0.75 and 1.2 on all three fingers, tiehilo_1 0.75 on all four, every gate 0.5 long.
@@ -70,6 +72,78 @@ pieces that its licons contact), both traced from the drawn shapes; inv_1's A ha
 of gate. The technology LEF carries the kit's antenna model, side-area and cut ratios and metal thicknesses, as the
 kit's sky130_fd_sc_hd technology LEF gives them, on li1 to met4 and mcon to via3. met5 and via4 are not in our
 stack, so they carry none.
+
+## Flip-flops
+
+dfxtp_1 and dfrtp_1 are static master-slave flip-flops of transmission gates with clocked keepers. CLK drives one
+inverter pair inside the cell (ckb, then ckd), so a clock tree sees one gate pair a flop. D enters the master's gate
+directly, with no input inverter; the master's inverter drives the slave's gate, and Q is an inverter on the slave's
+node s, so the load never reaches the latch. Each keeper is on while its latch's gate is off, so both latches are
+static in either clock phase and no node is left floating at power-up.
+
+In dfrtp_1 the master's inverter is a nand2 with RESET_B, which sets mb, and the slave keeper carries RESET_B in its
+n stack and in a pull-up of its own on s. While RESET_B is low, s is held at 1 and Q at 0 by the keeper while CLK is
+low and through the slave's gate from mb while CLK is high.
+
+| devices, w in um (n / p), l 0.5 | dfxtp_1 | dfrtp_1 |
+|---|---|---|
+| CLK inverter, to ckb | 0.9 / 0.6 | 0.9 / 0.6 |
+| ckb inverter, to ckd | 0.42 / 0.75 | 0.42 / 0.75 |
+| master gate, both keepers, slave inverter | 0.42 / 0.42 | 0.42 / 0.42 |
+| master inverter or nand2 | 0.9 / 1.0 | 1.0 / 1.0 |
+| slave gate | 0.75 / 0.42 | 0.75 / 0.42 |
+| Q inverter | 0.75 / 1.5 | 0.75 / 1.5 |
+
+The device count is 22 and 26. A gate column whose n and p halves carry opposite clocks has its poly cut between the
+rows and a contact on each lane, which needs 1.135 um between the n and p diffusion of that column. Where two
+neighbouring gates differ in width, the region between them is 0.325 um wide, so the wider part keeps 0.075 um from
+the narrower gate's poly and reaches 0.25 um past its own. ckb runs on met1 tracks 3 and 7 and ckd on tracks 1 and 9,
+never side by side, because the two switch in opposite directions, so any capacitance between them is charged
+through twice the swing. The sizes were chosen on the extracted netlist for the least energy with Q quiet that keeps
+CLK to Q well under the kit's. The slave gate's p device sets Q's fall, which has the wider margin, and the second
+clock inverter's n device only pulls ckd down when CLK falls, so both are small.
+
+benches/flops.sp measures both flops as the kit's were measured for the anchors: 0.2 ns ramps between 20 and 80
+percent, 10 fF on Q, delays at 50 percent, setup, hold and recovery bisected to 1 ps as the offset at which CLK to Q
+grows by 10 percent, energy a cycle as VPWR's charge over two cycles less the load's C*V^2/2 of each Q edge, and input
+capacitance as the driver's charge over a swing. It runs for about 3.5 minutes a corner and has no rows of its own:
+
+```
+signoff sim signoff/elkora.toml flops --corner tt_025C_3v30
+```
+
+The figures below are from that command on the layouts of 2026-12-21, at the 5 V corners with a configuration that
+includes signoff/elkora.toml and signoff/elkora_5v.limits.toml. The kit's are its own dfxtp_1 and dfrtp_1, extracted
+and simulated with the same method and models.
+
+| figure (ps, fJ, fF) | corner | dfxtp_1 | kit's dfxtp_1 | dfrtp_1 | kit's dfrtp_1 |
+|---|---|---|---|---|---|
+| CLK to Q rise / fall | tt_025C_3v30 | 509 / 596 | 602 / 738 | 559 / 622 | 666 / 715 |
+| | ss_100C_3v00 | 716 / 866 | 842 / 1049 | 789 / 903 | 941 / 1015 |
+| | tt_025C_5v00 | 344 / 396 | 437 / 528 | 378 / 413 | 485 / 514 |
+| | ss_100C_4v50 | 468 / 551 | 580 / 710 | 516 / 575 | 649 / 689 |
+| | ff_100C_5v50 | 332 / 377 | 429 / 511 | 368 / 393 | 475 / 496 |
+| energy a cycle, Q toggling / quiet | tt_025C_3v30 | 329 / 194 | 398 / 202 | 354 / 207 | 433 / 212 |
+| | ss_100C_3v00 | 267 / 159 | 326 / 166 | 289 / 170 | 355 / 174 |
+| | tt_025C_5v00 | 874 / 493 | 1027 / 506 | 932 / 522 | 1116 / 531 |
+| | ss_100C_4v50 | 669 / 379 | 797 / 391 | 718 / 402 | 870 / 411 |
+| | ff_100C_5v50 | 1158 / 640 | 1346 / 653 | 1235 / 675 | 1471 / 686 |
+| setup, D rise / fall | tt_025C_3v30 | 6 / 85 | 131 / 189 | 22 / 92 | 248 / 255 |
+| hold, D rise / fall | tt_025C_3v30 | 63 / -59 | -66 / -56 | 65 / -58 | -152 / -82 |
+| recovery of RESET_B | tt_025C_3v30 | | | -136 | 260 |
+| CLK capacitance | tt_025C_3v30 | 3.59 | 3.10 | 3.68 | 3.08 |
+| D capacitance | tt_025C_3v30 | 7.56 | 2.56 | 7.93 | 2.65 |
+| area (um2, sites) | | 42.98, 22 | 48.84, 25 | 54.70, 28 | 62.52, 32 |
+
+Because D drives the master's node through its open gate, D's capacitance is about three times the kit's, and the
+charge that goes with it is the driving cell's, which the energy a cycle leaves out for both libraries. At tt it is
+about 41 fJ a cycle with Q toggling, against 14 fJ for the kit's. Hold on a rising D is positive (63 ps at tt), well
+under the 509 ps of CLK to Q, and a negative recovery means that RESET_B may rise up to 136 ps after CLK and Q still
+takes D at that edge.
+
+benches/powerup.sp ramps VPWR from 0 in 1 ns and in 100 ns with CLK and D low and Q starting at mid-rail, and the
+rows dfxtp_powerup and dfrtp_powerup of signoff/elkora.toml, our own bound, hold Q within 1 percent of vdd from a
+rail 10 ns after the ramp. Both flops come up with Q at 1 at tt, ss and ff_n40C_3v60.
 
 ## Views
 
