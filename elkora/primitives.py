@@ -242,8 +242,9 @@ def pin_access(cell, rules, template, base, net, direction="INPUT"):
 def column_slots(rules, n_regions, p_regions, steps=None):
     """The width of each slot between and around the gate columns of two rows drawn together, the wider of what the
     n and the p row need there. A region is a net (contacted), None (an uncontacted series node) or a pair of nets,
-    a break in the diffusion between the left net's piece and the right net's. A slot that steps steps[slot] marks,
-    between gates of two widths, keeps the poly spacing to diffusion and the least extension past a gate."""
+    a break in the diffusion between the left net's piece and the right net's. A slot marked in steps lies between
+    gates of two widths, and is wide enough for the wider part to keep the poly spacing to diffusion from the narrower
+    gate and still reach the least extension past its own."""
     end = rules.diff_licon + rules.licon + rules.licon_gate
     shared = 2 * rules.licon_gate + rules.licon
     series = max(rules.poly_space, rules.diff_overhang)
@@ -297,9 +298,11 @@ def device_columns(cell, rules, template, columns, n_regions, p_regions, n_width
     end = rules.diff_licon + rules.licon + rules.licon_gate
     if len(n_regions) != len(columns) + 1 or len(n_widths) != len(columns) or len(p_widths) != len(columns):
         raise GeometryError(f"{cell.name}: {len(columns)} columns need one more region each side and a width each")
-    steps = [0 < slot < len(columns) and not isinstance(regions[slot], tuple) and widths[slot - 1] != widths[slot]
-             for slot in range(len(n_regions)) for regions, widths in ((n_regions, n_widths), (p_regions, p_widths))]
-    steps = [steps[2 * slot] or steps[2 * slot + 1] for slot in range(len(n_regions))]
+
+    def stepped(regions, widths, slot):
+        return 0 < slot < len(columns) and not isinstance(regions[slot], tuple) and widths[slot - 1] != widths[slot]
+
+    steps = [stepped(n_regions, n_widths, slot) or stepped(p_regions, p_widths, slot) for slot in range(len(n_regions))]
     slots = column_slots(rules, n_regions, p_regions, steps)
     if x0 is None:
         x0 = snap_down((cell.width - sum(slots) - length * len(columns)) // 2)
@@ -335,14 +338,11 @@ def device_columns(cell, rules, template, columns, n_regions, p_regions, n_width
                 cell.add(kind, Rect(piece_left, common[0], piece_right, common[1]))
 
                 # WIDTH STEP, the wider part kept clear of the narrower gate's poly
-                for side, neighbour in (("left", before), ("right", after)):
-                    if span is None and neighbour and neighbour != common and len(near) == 2:
-                        other = after if side == "left" else before
-                        if (neighbour[1] - neighbour[0]) < (other[1] - other[0]):
-                            continue
-                        inset_left = rules.poly_diff if side == "right" else 0
-                        inset_right = rules.poly_diff if side == "left" else 0
-                        cell.add(kind, Rect(piece_left + inset_left, neighbour[0], piece_right - inset_right, neighbour[1]))
+                if span is None and len(near) == 2 and before != after:
+                    if before[1] - before[0] > after[1] - after[0]:
+                        cell.add(kind, Rect(piece_left, before[0], piece_right - rules.poly_diff, before[1]))
+                    else:
+                        cell.add(kind, Rect(piece_left + rules.poly_diff, after[0], piece_right, after[1]))
                 cuts = [] if cut_x is None else contacts_along_y(cell, rules, cut_x, common[0] + rules.diff_licon_end,
                                                                  common[1] - rules.diff_licon_end, net)
                 found.append((net, piece_left, piece_right, cuts))

@@ -4,9 +4,9 @@ import math
 import pytest
 
 from elkora import build, tech, template
-from elkora.geometry import Rect, Shape
+from elkora.geometry import GeometryError, Rect, Shape
 from elkora.netlist import read_schematic
-from elkora.primitives import Rules, pin_access
+from elkora.primitives import Rules, column_slots, device_columns, pin_access
 from elkora.tech import MissingRule
 
 SITES = {"tap_1": 1, "fill_1": 1, "fill_2": 2, "fill_4": 4, "decap_4": 4, "diode_2": 3, "inv_1": 3, "buf_2": 7,
@@ -172,3 +172,53 @@ def test_pin_access_without_room_for_a_pair_is_refused(real):
                         Rect(10150, 5000, 13850, 14800), Rect(10150, 18500, 13850, 30000))
     with pytest.raises(ValueError, match="no two track crossings for pin A"):
         pin_access(cell, Rules(real), rows, ROOM, "A")
+
+
+# DEVICE COLUMNS
+
+def test_column_slots_by_the_rules(real):
+    rules = Rules(real)
+    # Ends 0.265, a contacted region 0.28, a series node 0.25, a break 0.83 and a width step 0.325 um.
+    slots = column_slots(rules, ["A", "B", None, ("C", "D"), "E", "F"], ["A", "B", None, "X", "E", "F"],
+                         [False, False, False, False, True, False])
+    assert slots == [2650, 2800, 2500, 8300, 3250, 2650]
+
+
+def test_column_slots_take_the_wider_row_in_either_order(real):
+    rules = Rules(real)
+    assert column_slots(rules, ["A", None, "B"], ["A", "C", "B"]) == [2650, 2800, 2650]
+    assert column_slots(rules, ["A", "C", "B"], ["A", None, "B"]) == [2650, 2800, 2650]
+
+
+def test_row_ending_in_a_series_node_is_refused(real):
+    with pytest.raises(GeometryError, match="cannot end in an uncontacted series node"):
+        column_slots(Rules(real), [None, "A"], ["B", "A"])
+
+
+def test_split_gate_without_room_between_the_rows_is_refused(real):
+    rows = template.load()
+    cell = rows.new_cell("elkora__case", 5, real)
+    # Full n and p bands leave 0.67 um between the rows, under the 1.135 um that two lanes of contacts need.
+    with pytest.raises(GeometryError, match="no room between the rows"):
+        device_columns(cell, Rules(real), rows, [("a", "b")], ["A", "B"], ["A", "B"], [1.01], [1.5])
+
+
+def test_split_gate_just_within_its_room_is_drawn(real):
+    rows = template.load()
+    cell = rows.new_cell("elkora__case", 5, real)
+    n_row, p_row = device_columns(cell, Rules(real), rows, [("a", "b")], ["A", "B"], ["A", "B"], [0.75], [1.295])
+    assert set(n_row["pads"]) == set(p_row["pads"]) == {0}
+    with pytest.raises(GeometryError, match="no room between the rows"):
+        device_columns(rows.new_cell("elkora__case", 5, real), Rules(real), rows, [("a", "b")], ["A", "B"],
+                       ["A", "B"], [0.75], [1.3])
+
+
+def test_width_step_keeps_the_poly_spacing_from_the_narrower_gate(real):
+    rows = template.load()
+    cell = rows.new_cell("elkora__case", 5, real)
+    n_row, _ = device_columns(cell, Rules(real), rows, [("a", "a"), ("b", "b")], ["A", "B", "C"], ["A", "B", "C"],
+                              [0.42, 0.75], [0.42, 0.42])
+    (_, narrow), (_, wide) = n_row["gates"]
+    assert wide.x0 - narrow.x1 == 3250
+    tall = [rect for rect in cell.on("NDIFF") if rect.y1 == wide.y1 and rect.x1 == wide.x0]
+    assert [rect.x0 - narrow.x1 for rect in tall] == [real.rule("PO", "DIFFspace")]  # 0.075 um
