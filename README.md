@@ -113,8 +113,9 @@ signoff sim signoff/elkora.toml flops --corner tt_025C_3v30
 ```
 
 The figures below are from that command on the layouts of 2026-12-21, at the 5 V corners with a configuration that
-includes signoff/elkora.toml and signoff/elkora_5v.limits.toml. The kit's are its own dfxtp_1 and dfrtp_1, extracted
-and simulated with the same method and models.
+includes signoff/elkora.toml and signoff/elkora_5v.limits.toml. The kit's are from the note Kit anchor figures,
+section The kit's flip-flops simulated here: its own dfxtp_1 and dfrtp_1, extracted as signoff extracts and
+simulated with the same method and models.
 
 | figure (ps, fJ, fF) | corner | dfxtp_1 | kit's dfxtp_1 | dfrtp_1 | kit's dfrtp_1 |
 |---|---|---|---|---|---|
