@@ -193,6 +193,73 @@ def test_every_signal_pin_of_a_wide_cell_has_two_access_points(real, rows, cells
     assert checked == 30  # every signal pin of diode_2, inv_1, buf_2, nand2_1, nor2_1, tiehilo_1, spare_1 and the flops
 
 
+def clear_points(macro, name, rows, mcon, pad, space):
+    """The access points of pin name at which an mcon's met1, pad wide and tall around the crossing, keeps space from
+    every met1 rectangle of the macro's OBS along x or along y."""
+    blockers = macro["obs"].get("met1", [])
+    clear = []
+    for x, y in access_points(macro, name, rows, mcon):
+        cover = Rect(x - pad[0] // 2, y - pad[1] // 2, x + pad[0] // 2, y + pad[1] // 2)
+        if all(max(cover.x0 - other.x1, other.x0 - cover.x1, cover.y0 - other.y1, other.y0 - cover.y1) >= space
+               for other in blockers):
+            clear.append((x, y))
+    return clear
+
+
+def mcon_met1(real):
+    """The met1 that an mcon takes at a crossing, (width, height), with met1's enclosure of the cut."""
+    cut = real.rule("VIA1", "width")
+    return cut + 2 * real.rule("M2", "VIA1encOpposite"), cut + 2 * real.rule("M2", "VIA1enclosure")
+
+
+def test_every_signal_pin_of_a_wide_cell_has_two_points_clear_of_its_met1(real, rows, cells):
+    mcon, space = real.rule("VIA1", "width"), real.rule("M2", "space")
+    short = []
+    for name, cell in cells.items():
+        if cell.width < 3 * rows.site:
+            continue
+        macro = parse(lef.cell_lef(cell, real, "elkora_hv"))
+        for pin in cell.pins:
+            if pin.use == "SIGNAL" and len(clear_points(macro, pin.name, rows, mcon, mcon_met1(real), space)) < 2:
+                short.append(f"{name} {pin.name}")
+    assert short == []
+
+
+# A pin over the crossings (0.72, 1.665) and (1.2, 1.665); an mcon's met1 there is 0.29 by 0.23 um, so a blocker
+# one met1 space (0.14 um) to the side of either starts at 1.485 or ends at 0.435.
+CLEAR_PIN = ("A", "li1", [(0.635, 1.58, 1.285, 1.75)])
+RIGHT_AT_SPACE, RIGHT_NEARER = (1.485, 1.55, 1.665, 1.78), (1.48, 1.55, 1.66, 1.78)
+LEFT_AT_SPACE, LEFT_NEARER = (0.255, 1.55, 0.435, 1.78), (0.26, 1.55, 0.44, 1.78)
+
+
+def clear_count(real, rows, *blockers):
+    obs = ["  OBS", "    LAYER met1 ;"] + [f"      RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;"
+                                            for x0, y0, x1, y1 in blockers] + ["  END"]
+    text = macro_text(CLEAR_PIN)
+    if blockers:
+        text = text.replace("END elkora__case", "\n".join(obs) + "\nEND elkora__case")
+    macro = parse(text)
+    return len(clear_points(macro, "A", rows, real.rule("VIA1", "width"), mcon_met1(real), real.rule("M2", "space")))
+
+
+def test_blocker_one_met1_space_away_leaves_the_point(real, rows):
+    assert clear_count(real, rows) == 2
+    assert clear_count(real, rows, RIGHT_AT_SPACE) == 2
+    assert clear_count(real, rows, LEFT_AT_SPACE) == 2
+
+
+def test_blocker_five_nm_nearer_takes_the_point(real, rows):
+    assert clear_count(real, rows, RIGHT_NEARER) == 1
+    assert clear_count(real, rows, LEFT_NEARER) == 1
+
+
+def test_blockers_count_in_either_order(real, rows):
+    assert clear_count(real, rows, RIGHT_NEARER, LEFT_AT_SPACE) == 1
+    assert clear_count(real, rows, LEFT_AT_SPACE, RIGHT_NEARER) == 1
+    assert clear_count(real, rows, RIGHT_NEARER, LEFT_NEARER) == 0
+    assert clear_count(real, rows, LEFT_NEARER, RIGHT_NEARER) == 0
+
+
 def test_two_crossings_side_by_side_and_one_five_nm_narrower(real, rows):
     mcon = real.rule("VIA1", "width")
     assert count(rows, mcon, (0.635, 1.58, 1.285, 1.75)) == 2

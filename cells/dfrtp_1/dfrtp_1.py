@@ -1,4 +1,6 @@
-from elkora.primitives import Rules, column_pads, column_straps, column_wires, device_columns, pin_access
+from elkora.geometry import Rect
+from elkora.primitives import (Rules, column_pads, column_straps, column_wires, device_columns, mcon_room,
+                               pin_access)
 
 # Gate columns, (n, p) nets, left to right: the clock pair; the master's gate, keeper and nand2; the slave's gate,
 # keeper and inverter; the output inverter. A pair of nets is a break in the diffusion; None is an uncontacted
@@ -47,9 +49,13 @@ def build(tech, template, name="elkora__dfrtp_1", sites=28, clock=((0.9, 0.6), (
     pads = column_pads(cell, rules, n_row, p_row)
     column_wires(cell, rules, template, WIRES, straps, pads)
 
-    # PINS
+    # PINS, clear of the met1 wires above, so the router reaches each at two crossings
     pin_access(cell, rules, template, pads["CLK"][0][1], "CLK", "INPUT")
-    pin_access(cell, rules, template, straps["D"][0], "D", "INPUT")
-    pin_access(cell, rules, template, pads["RESET_B"][0][1], "RESET_B", "INPUT")
+    d_strap = straps["D"][0]
+    rooms = [mcon_room(rules, template.track_x(5), template.track_y(track)) for track in (4, 5)]
+    d_tab = cell.add("M1", Rect(min(d_strap.x0, rooms[0].x0), rooms[0].y0, max(d_strap.x1, rooms[0].x1),
+                                rooms[1].y1), "D")
+    pin_access(cell, rules, template, d_tab, "D", "INPUT")
+    pin_access(cell, rules, template, pads["RESET_B"][1][1], "RESET_B", "INPUT")
     pin_access(cell, rules, template, straps["Q"][0], "Q", "OUTPUT")
     return cell

@@ -58,7 +58,7 @@ MACRO elkora__dfrtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.555 0.470 2.750 1.010 ;
+        RECT 2.555 1.580 2.750 2.120 ;
     END
   END D
   PIN RESET_B
@@ -67,7 +67,7 @@ MACRO elkora__dfrtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.955 1.580 5.495 2.120 ;
+        RECT 9.755 1.210 10.405 1.380 ;
     END
   END RESET_B
   PIN Q
@@ -104,6 +104,7 @@ MACRO elkora__dfrtp_1
       RECT 4.890 0.000 5.060 0.910 ;
       RECT 4.890 3.340 5.060 4.070 ;
       RECT 5.325 0.840 5.495 1.975 ;
+      RECT 5.325 1.645 5.495 1.975 ;
       RECT 5.715 1.580 5.885 3.720 ;
       RECT 5.715 2.710 5.885 3.720 ;
       RECT 6.105 1.645 6.275 1.975 ;

@@ -397,9 +397,9 @@ rect 241 17 275 132
 rect 978 17 1012 132
 rect 2036 17 2070 132
 rect 2412 17 2446 131
-rect 511 94 550 132
 rect 1299 115 1333 131
 rect 2568 115 2602 131
+rect 516 116 550 132
 rect 672 116 706 132
 rect 1565 116 1599 132
 rect 2302 116 2336 132
@@ -407,13 +407,12 @@ rect 406 128 440 132
 rect 750 128 784 229
 rect 1487 128 1521 295
 rect 85 130 119 146
-rect 511 132 516 166
 rect 1299 165 1333 199
 rect 2412 165 2446 199
 rect 2568 165 2602 168
 rect 241 166 275 182
 rect 406 166 440 617
-rect 511 166 550 202
+rect 516 166 550 316
 rect 672 166 706 390
 rect 978 166 1012 182
 rect 1565 166 1599 464
@@ -423,8 +422,7 @@ rect 2527 168 2657 199
 rect 85 180 119 214
 rect 2527 199 2568 202
 rect 2602 199 2657 202
-rect 516 202 550 684
-rect 1065 202 1099 316
+rect 1065 202 1099 345
 rect 1958 202 1992 229
 rect 328 213 362 229
 rect 594 213 628 229
@@ -435,29 +433,32 @@ rect 2224 213 2258 229
 rect 1299 233 1333 316
 rect 2412 233 2446 249
 rect 2568 233 2602 474
+rect 1951 242 1958 263
+rect 1992 242 2081 263
 rect 750 263 784 279
 rect 900 263 934 316
 rect 1802 263 1836 390
-rect 1958 263 1992 279
+rect 1951 263 2081 276
 rect 2224 263 2258 464
 rect 85 276 119 538
 rect 328 276 362 279
 rect 594 276 628 279
 rect 1652 276 1686 279
+rect 1958 276 1992 279
 rect 2490 279 2524 295
 rect 163 309 197 316
 rect 163 316 353 325
-rect 991 316 1099 345
+rect 511 316 550 424
 rect 197 325 353 350
 rect 1221 329 1255 345
 rect 1487 329 1521 345
 rect 2490 329 2524 464
-rect 991 345 1065 379
 rect 1143 350 1177 558
 rect 1409 350 1443 684
 rect 163 359 197 375
-rect 991 379 1099 424
+rect 1065 379 1099 395
 rect 1221 379 1255 390
+rect 516 424 550 684
 rect 672 424 706 684
 rect 2302 424 2336 684
 rect 2412 458 2446 474
@@ -845,9 +846,9 @@ rect 0 831 2688 862
 << labels >>
 flabel locali s 163 316 353 350 0 FreeSans 100 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 511 94 550 202 0 FreeSans 100 0 0 0 D
+flabel locali s 511 316 550 424 0 FreeSans 100 0 0 0 D
 port 2 nsew signal input
-flabel locali s 991 316 1099 424 0 FreeSans 100 0 0 0 RESET_B
+flabel locali s 1951 242 2081 276 0 FreeSans 100 0 0 0 RESET_B
 port 3 nsew signal input
 flabel locali s 2527 168 2657 202 0 FreeSans 100 0 0 0 Q
 port 4 nsew signal output
