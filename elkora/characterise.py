@@ -64,9 +64,17 @@ class Cell:
     slews: tuple = ()                   # ns, the kept grid; none takes the library's default
     loads: tuple = ()                   # exponents t of load = LOAD_FIRST * (largest / LOAD_FIRST) ** t
     constraint: tuple = ()              # (data slews, clock slews) in ns, for a sequential cell's checks
+    register: "Register | None" = None
 
     def grid(self):
         return (list(self.slews), list(self.loads)) if self.slews else default_grid()
+
+
+@dataclass(frozen=True)
+class Register:
+    clock: str                          # stores at its rising edge
+    next_state: str
+    clear: str = ""                     # clears the state while low
 
 
 @dataclass(frozen=True)
@@ -79,7 +87,9 @@ class Arc:
 
 # CELL DESCRIPTIONS
 
-DESCRIPTION_KEYS = ("name", "inputs", "output", "flags", "bodies", "grid", "constraint")
+DESCRIPTION_KEYS = ("name", "inputs", "output", "flags", "bodies", "grid", "constraint", "register")
+REGISTER_KEYS = ("clock", "edge", "next_state", "clear")
+STATE = "IQ"                            # a register's state in its output functions
 IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
 
 
@@ -113,9 +123,12 @@ def read_cell(path):
     inputs = data.get("inputs", [])
     if not isinstance(inputs, list) or not all(isinstance(pin, str) and IDENTIFIER.fullmatch(pin) for pin in inputs):
         raise CharacteriseError(f"{path}: inputs is not a list of pin names")
+    register = read_register(path, data["register"], inputs) if "register" in data else None
     outputs = data.get("output", [])
     if not isinstance(outputs, list) or not all(isinstance(entry, dict) for entry in outputs):
         raise CharacteriseError(f"{path}: output is not an array of tables")
+    if register and [entry.get("function") for entry in outputs] != [STATE]:
+        raise CharacteriseError(f"{path}: a register has one output, whose function is {STATE}")
     pairs = []
     for index, entry in enumerate(outputs, 1):
         pin, function = entry.get("pin"), entry.get("function")
@@ -123,7 +136,7 @@ def read_cell(path):
                 or not isinstance(function, str):
             raise CharacteriseError(f"{path}: output {index} is not a pin and a function")
         try:
-            evaluate(function, dict.fromkeys(inputs, 0))
+            evaluate(function, {**dict.fromkeys(inputs, 0), **({STATE: 0} if register else {})})
         except CharacteriseError as error:
             raise CharacteriseError(f"{path}: output {pin}: {error}") from None
         pairs.append((pin, function))
@@ -149,7 +162,28 @@ def read_cell(path):
             raise CharacteriseError(f"{path}: constraint is not a table of data_slews and clock_slews")
         constraint = tuple(axis(path, table, key, CONSTRAINT_POINTS, low=SLEW_FIRST, high=SLEW_LAST)
                            for key in ("data_slews", "clock_slews"))
-    return Cell(name, tuple(inputs), tuple(pairs), tuple(flags), bodies, slews, loads, constraint)
+    if register and not constraint:
+        raise CharacteriseError(f"{path}: a register needs a constraint grid")
+    return Cell(name, tuple(inputs), tuple(pairs), tuple(flags), bodies, slews, loads, constraint, register)
+
+
+def read_register(path, table, inputs):
+    """A register's clock, next state and clear from its description. Only rising-edge registers whose next state
+    is one input, with an active-low clear or none, are characterised."""
+    if not isinstance(table, dict) or not {"clock", "edge", "next_state"} <= set(table) \
+            or not set(table) <= set(REGISTER_KEYS):
+        raise CharacteriseError(f"{path}: register is not a table of clock, edge, next_state and clear")
+    clock, edge, data, clear = (table.get(key, "") for key in REGISTER_KEYS)
+    if edge != "rise":
+        raise CharacteriseError(f"{path}: register edge {edge!r} is not rise")
+    if clock not in inputs or data not in inputs or clock == data:
+        raise CharacteriseError(f"{path}: register clock {clock!r} and next_state {data!r} are not two inputs")
+    pin = clear.removeprefix("!") if isinstance(clear, str) else None
+    if clear and (not clear.startswith("!") or pin not in inputs or pin in (clock, data)):
+        raise CharacteriseError(f"{path}: register clear {clear!r} is not !PIN of another input")
+    if set(inputs) != {clock, data} | ({pin} if clear else set()):
+        raise CharacteriseError(f"{path}: register inputs are not its clock, next state and clear")
+    return Register(clock, data, pin or "")
 
 
 def library_cells(path=None):
@@ -300,7 +334,10 @@ def evaluate(function, levels):
 
 
 def arcs(cell):
-    """An arc for each input that an output depends on, with the side states that let it through."""
+    """An arc for each input that an output depends on, with the side states that let it through. A register's
+    arcs are its own (elkora.register)."""
+    if cell.register:
+        return []
     found = []
     for output, function in cell.outputs:
         named = set(re.findall(r"[A-Za-z_]\w*", function))
@@ -908,6 +945,13 @@ def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None, grid=None)
             raise CharacteriseError(f"{cell_name}: {netlist}: {error}") from None
     first = {pin: next((arc for arc in cell_arcs if arc.pin == pin), None) for pin in cell.inputs}
     runs = Runs(folder, netlist, pdk)
+    if cell.register:
+        from . import register
+        try:
+            found = register.run(cell, corner, netlist, runs, slews, shares)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{cell_name} at {corner_name}: {error}") from None
+        return finish(folder, found, started, runs)
 
     try:
         # Whole cell
@@ -957,6 +1001,10 @@ def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None, grid=None)
         found = results(cell, corner, runs.runs, runs.values, slews, shares)
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell_name} at {corner_name}: {error}") from None
+    return finish(folder, found, started, runs)
+
+
+def finish(folder, found, started, runs):
     found["seconds"] = round(time.monotonic() - started, 1)
     found["core_seconds"] = round(runs.core_seconds, 3)
     found["runs"] = runs.count
@@ -1095,6 +1143,9 @@ def liberty_cell(cell, found, root):
     entry = {"name": cell.name, "area": cell_area(cell.name, root), "flags": cell.flags, "bodies": cell.bodies}
     if found is None:
         return entry
+    if cell.register:
+        from . import register
+        return register.liberty_entry(cell, found, entry)
     entry["leakage"] = [(key, power) for key, power in found["leakage"].items()]
     entry["inputs"] = [{"name": pin, "rise_capacitance": found["capacitance"][pin]["rise"],
                         "fall_capacitance": found["capacitance"][pin]["fall"],

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 
 TABLE_POINTS = 7
+CONSTRAINT_POINTS = 3
 
 
 class LibertyError(ValueError):
@@ -59,6 +60,29 @@ def table(kind, template, slews, loads, values, indent):
     return lines
 
 
+def line_table(kind, template, slews, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}    index_1 ("{row(slews)}");', f'{pad}    values ("{row(values)}");',
+            f"{pad}}}"]
+
+
+def constraint_lines(constraint):
+    """A setup, hold, recovery, removal or pulse-width group of an input pin: constrained pin's slew by the related
+    pin's, or the related pin's slew alone for a pulse width."""
+    lines = ["            timing () {", f'                related_pin : "{constraint["related"]}";',
+             f"                timing_type : {constraint['type']};"]
+    for edge in ("rise", "fall"):
+        if edge not in constraint:
+            continue
+        if constraint["type"] == "min_pulse_width":
+            lines += line_table(f"{edge}_constraint", "pulse_template", constraint["slews"], constraint[edge], 16)
+        else:
+            lines += table(f"{edge}_constraint", "constraint_template", constraint["slews"],
+                           constraint["related_slews"], constraint[edge], 16)
+    lines.append("            }")
+    return lines
+
+
 def pg_pins(bodies):
     """The rails, and the n-well and substrate of a cell that takes its bodies from the row's taps."""
     rails = [("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB")]
@@ -88,14 +112,32 @@ def cell_lines(cell):
         if when:
             lines.append(f'            when : "{when}";')
         lines += [f"            value : {number(power * 1e9)};", "        }"]
+    if "register" in cell:
+        register = cell["register"]
+        lines += ["        ff (IQ, IQ_N) {", f'            clocked_on : "{register["clocked_on"]}";',
+                  f'            next_state : "{register["next_state"]}";']
+        if register.get("clear"):
+            lines.append(f'            clear : "{register["clear"]}";')
+        lines.append("        }")
     lines += pg_pins(cell.get("bodies", False))
     for pin in cell.get("inputs", []):
-        lines += [f"        pin ({pin['name']}) {{", "            direction : input;",
-                  "            related_power_pin : VPWR;", "            related_ground_pin : VGND;",
+        lines += [f"        pin ({pin['name']}) {{", "            direction : input;"]
+        if pin.get("clock"):
+            lines.append("            clock : true;")
+        lines += ["            related_power_pin : VPWR;", "            related_ground_pin : VGND;",
                   f"            capacitance : {number(pin['capacitance'])};",
                   f"            rise_capacitance : {number(pin['rise_capacitance'])};",
                   f"            fall_capacitance : {number(pin['fall_capacitance'])};",
-                  f"            max_transition : {number(pin['max_transition'])};", "        }"]
+                  f"            max_transition : {number(pin['max_transition'])};"]
+        if "energy" in pin:
+            energy = pin["energy"]
+            lines.append("            internal_power () {")
+            for edge in ("rise", "fall"):
+                lines += line_table(f"{edge}_power", "pin_energy_template", energy["slews"], energy[edge], 16)
+            lines.append("            }")
+        for constraint in pin.get("constraints", []):
+            lines += constraint_lines(constraint)
+        lines.append("        }")
     for pin in cell.get("outputs", []):
         lines += [f"        pin ({pin['name']}) {{", "            direction : output;",
                   f'            function : "{pin["function"]}";',
@@ -106,13 +148,16 @@ def cell_lines(cell):
         for arc in pin.get("arcs", []):
             slews, loads = arc["slews"], arc["loads"]
             lines += ["            timing () {", f'                related_pin : "{arc["pin"]}";',
-                      f"                timing_sense : {arc['sense']};", "                timing_type : combinational;"]
+                      f"                timing_sense : {arc['sense']};",
+                      f"                timing_type : {arc.get('type', 'combinational')};"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += table(kind, "delay_template", slews, loads, arc[kind], 16)
+                if kind in arc:
+                    lines += table(kind, "delay_template", slews, loads, arc[kind], 16)
             lines += ["            }", "            internal_power () {",
                       f'                related_pin : "{arc["pin"]}";']
             for kind in ("rise_power", "fall_power"):
-                lines += table(kind, "energy_template", slews, loads, arc[kind], 16)
+                if kind in arc:
+                    lines += table(kind, "energy_template", slews, loads, arc[kind], 16)
             lines.append("            }")
         lines.append("        }")
     lines.append("    }")
@@ -153,6 +198,14 @@ def write(path, corner, cells):
         lines += [f"    {kind} ({name}) {{", f"        variable_1 : {slew};",
                   "        variable_2 : total_output_net_capacitance;", f'        index_1 ("{placeholder}");',
                   f'        index_2 ("{placeholder}");', "    }"]
+    constraint = ", ".join(str(point) for point in range(1, CONSTRAINT_POINTS + 1))
+    lines += ["    lu_table_template (constraint_template) {", "        variable_1 : constrained_pin_transition;",
+              "        variable_2 : related_pin_transition;", f'        index_1 ("{constraint}");',
+              f'        index_2 ("{constraint}");', "    }",
+              "    lu_table_template (pulse_template) {", "        variable_1 : related_pin_transition;",
+              f'        index_1 ("{constraint}");', "    }",
+              "    power_lut_template (pin_energy_template) {", "        variable_1 : input_transition_time;",
+              f'        index_1 ("{placeholder}");', "    }"]
     for cell in cells:
         lines.append("")
         lines += cell_lines(cell)
@@ -250,3 +303,16 @@ def lookup(group, slew, load):
     v = (load - loads[j]) / (loads[j + 1] - loads[j])
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def lookup_line(group, slew):
+    """A one-dimensional table's value at a slew inside its index, by linear interpolation."""
+    slews = floats(group.value("index_1")[0][0])
+    values = floats(group.value("values")[0][0])
+    if len(values) != len(slews) or len(slews) < 2:
+        raise LibertyError(f"{group.kind}: values are not {len(slews)} long")
+    if not slews[0] <= slew <= slews[-1]:
+        raise LibertyError(f"{group.kind}: slew {slew} lies outside {slews[0]} to {slews[-1]}")
+    i = min(bisect_right(slews, slew), len(slews) - 1) - 1
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    return (1 - u) * values[i] + u * values[i + 1]
