@@ -62,8 +62,8 @@ def table(kind, template, slews, loads, values, indent):
 
 def line_table(kind, template, slews, values, indent):
     pad = " " * indent
-    return [f"{pad}{kind} ({template}) {{", f'{pad}    index_1 ("{row(slews)}");', f'{pad}    values ("{row(values)}");',
-            f"{pad}}}"]
+    return [f"{pad}{kind} ({template}) {{", f'{pad}    index_1 ("{row(slews)}");',
+            f'{pad}    values ("{row(values)}");', f"{pad}}}"]
 
 
 def constraint_lines(constraint):

@@ -1,11 +1,10 @@
-import json
-import time
 from dataclasses import dataclass
 from itertools import product
 
-from .characterise import (CAPACITANCE_SLEW, CONFIGURATION, LOAD_FIRST, MAX_TRANSITION, ROOT, SETTLED, SIZING_STEPS,
-                           SIZING_TOLERANCE, SLEW_LAST, START, STEP, CharacteriseError, Circuit, Deck, Runs, cell_named,
-                           check_point, checked_ports, grid_loads, library_corners, node, pdk_root)
+from .characterise import (CAPACITANCE_SLEW, GMIN, LEAKAGE_GMIN, LOAD_FIRST, MAX_TRANSITION, SETTLED, SIZING_STEPS,
+                           SIZING_TOLERANCE, SLEW_LAST, START, STEP, CharacteriseError, Circuit, Deck, check_point,
+                           grid_loads, model_lines, node, subcircuit_ports)
+from .cut import read_netlist
 
 FAST = 0.05                             # ns, slew of every edge that only sets a state
 GAP = 0.1                               # ns between an edge that sets a state and the next one
@@ -16,7 +15,7 @@ SEARCH_STEP = 25e-12                    # s, largest internal step of a referenc
 STEPS_PER_TRANSITION = 8                # largest internal step of a table point, against Q's transition
 QUIET_STEPS = 50                        # largest internal step of an energy run, against its ramp
 SEARCH_TRIES = 40
-LEAKAGE_HOLD = 20.0                     # ns that each leakage state is held before it is read
+SEARCH_SPAN = 20e-9                     # s, the farthest offset that a search widens to
 FIRST_PLAN = (2.0, 2.0)                 # ns, clock high after the first edge and setup margin, before any is measured
 
 
@@ -82,7 +81,7 @@ class RegisterDeck(Deck):
     def find(self, name, at):
         self.lines.append(f"meas tran {name} find v({self.out}) at={self.value(at)}")
 
-    def measure_edge(self, name, pin, pin_edge, out_edge, after, load, largest):
+    def measure_edge(self, name, pin, pin_edge, out_edge, after):
         """Delay and transition of Q after an edge of pin that starts after the given time."""
         vdd, out = self.vdd, self.out
         low, high = (0.2 * vdd, 0.8 * vdd) if out_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
@@ -100,8 +99,8 @@ class RegisterDeck(Deck):
     # CLOCK TO Q
 
     def clock_edges(self, key, slew, load, largest, settle, kind="clock"):
-        """Q held 0 with D at 0 stores a 1 (Q rises), then Q held 1 with D at 0 stores a 0 (Q falls), both at
-        the clock slew given, with D set a setup margin ahead. Returns nothing; the run prints its figures."""
+        """Q held 0 with D set to 1 a setup margin ahead stores the 1 (Q rises), then Q held 1 with D set to 0
+        stores the 0 (Q falls), both edges at the clock slew given."""
         vdd, fast, ramp = self.vdd, self.fast, slew / 0.6 * 1e-9
         settle *= 1e-9
         clock, high, ready = self.init_edge(settle=settle)
@@ -121,8 +120,8 @@ class RegisterDeck(Deck):
         self.lines += [f"meas tran held_low find v({self.out}) at={high:.6g}",
                        f"meas tran held_high find v({self.out}) at={rise_end:.6g}",
                        f"let out = v({self.out})", "let final = out[length(out) - 1]"]
-        self.measure_edge("rise", self.clock, "rise", "rise", rise_at - ramp / 2, load, largest)
-        self.measure_edge("fall", self.clock, "rise", "fall", fall_at - ramp / 2, load, largest)
+        self.measure_edge("rise", self.clock, "rise", "rise", rise_at - ramp / 2)
+        self.measure_edge("fall", self.clock, "rise", "fall", fall_at - ramp / 2)
         self.supply("rise_supply", rise_at - ramp / 2, rise_end)
         self.supply("fall_supply", fall_at - ramp / 2, stop)
         fields = ["rise_delay", "rise_transition", "rise_supply", "fall_delay", "fall_transition", "fall_supply",
@@ -135,10 +134,12 @@ class RegisterDeck(Deck):
 
     def clear_edges(self, key, slew, load, largest, settle, levels=(1, 0), kind="clear"):
         """Q held 1 with D at 1 is cleared by RESET_B falling at the slew given, with the clock high (level 1)
-        and low (level 0), in that order; between two, the clear is released and the 1 stored again."""
+        and low (level 0), in that order; between two, the clear is released and the 1 stored again. The clock
+        falls a setup margin ahead of a clear with the clock low, since a clear right after it meets a slave
+        keeper that is not yet on and is faster than one from the held state."""
         vdd, fast, ramp = self.vdd, self.fast, slew / 0.6 * 1e-9
         settle *= 1e-9
-        clock, high, at = self.init_edge(stay_high=levels[0] == 1, settle=settle)
+        clock, high, at = self.init_edge(stay_high=True, settle=settle)
         clear, edges, names = [(0, vdd)], [], {1: "high", 0: "low"}
         held_at = high
         for index, level in enumerate(levels):
@@ -152,9 +153,9 @@ class RegisterDeck(Deck):
                 at += self.margin + fast + max(self.init_high, settle)
                 clock.append((at, vdd))
                 held_at = at
-            if not level and clock[-1][1]:
+            if not level:
                 clock += [(at, vdd), (at + fast, 0)]
-                at += fast + GAP * 1e-9
+                at += fast + self.margin
             clear += [(at, vdd), (at + ramp, 0)]
             edges.append((names[level], at, at + ramp + settle, held_at))
             at += ramp + settle
@@ -167,7 +168,7 @@ class RegisterDeck(Deck):
         self.lines += [f"let out = v({self.out})", "let final = out[length(out) - 1]", f"let load = {load:.6g}"]
         for name, start, end, held_at in edges:
             self.lines.append(f"meas tran {name}_held find v({self.out}) at={held_at:.6g}")
-            self.measure_edge(name, self.clear, "fall", "fall", start, load, largest)
+            self.measure_edge(name, self.clear, "fall", "fall", start)
             self.supply(f"{name}_supply", start, end)
             self.lines.append(f"let {name}_window = {end - start:.6g}")
             fields += [f"{name}_delay", f"{name}_transition", f"{name}_supply", f"{name}_window", f"{name}_held"]
@@ -205,7 +206,7 @@ class RegisterDeck(Deck):
         stored = at + fast + self.margin
         clock += [(stored, 0), (stored + fast, vdd), (stored + fast + self.init_high, vdd),
                   (stored + 2 * fast + self.init_high, 0)]
-        at = stored + 2 * fast + self.init_high + GAP * 1e-9
+        at = stored + 2 * fast + self.init_high + self.margin
         edge(clock, "clk1", 0, vdd)
         edge(clock, "clk1", vdd, 0)
         self.drive(self.clock, clock)
@@ -215,12 +216,13 @@ class RegisterDeck(Deck):
         self.lines.append(f"alter cload_{self.out} = {LOAD_FIRST * 1e-12:.6g}")
         self.tran(f"{at + GAP * 1e-9:.6g}", f"{largest:.6g}")
         fields = []
-        for index, (pin, edge_name, start, end) in enumerate(windows):
+        for pin, edge_name, start, end in windows:
             name = f"{pin}_{edge_name}"
             self.supply(f"{name}_supply", start, end)
             source = {"clk0": self.clock, "clk1": self.clock, "data": self.data, "clear": self.clear}[pin]
             self.charge(f"{name}_charge", source, start, end)
-            self.lines += [f"meas tran {name}_q find v({self.out}) at={end:.6g}", f"let {name}_window = {end - start:.6g}"]
+            self.lines += [f"meas tran {name}_q find v({self.out}) at={end:.6g}",
+                           f"let {name}_window = {end - start:.6g}"]
             fields += [f"{name}_supply", f"{name}_charge", f"{name}_q", f"{name}_window"]
         number = self.expect("quiet", key, fields)
         self.echo(number, fields)
@@ -285,7 +287,8 @@ class RegisterDeck(Deck):
         level = 1 if edge == "rise" else 0
         start = START * 1e-9
         self.lines += [f"let high = {start + fast + self.init_high} + 2e4 * {load}",
-                       f"let ready = high + {fast + GAP * 1e-9}", f"let at = ready + {max(fast + self.margin, ramp / 2)}"]
+                       f"let ready = high + {fast + GAP * 1e-9}",
+                       f"let at = ready + {max(fast + self.margin, ramp / 2)}"]
         self.drive(self.clock, [(0, 0), (start, 0), (start + fast, vdd), ("high", vdd), (f"high + {fast}", 0)]
                    + self.ramp_points("at", ramp, 0, vdd))
         self.drive(self.data, [(0, (1 - level) * vdd), ("ready", (1 - level) * vdd),
@@ -330,7 +333,8 @@ class RegisterDeck(Deck):
                        "if phase = 0", "if ok = 1", "let phase = 1", "if lofails = 1", "let phase = 2", "end",
                        "else", "let lo = hi", "let lofails = 1", "let hi = hi + width", "let width = 2 * width",
                        "end", "end",
-                       f"if tries >= {SEARCH_TRIES}", "let phase = 4", "end", "end"]
+                       f"if tries >= {SEARCH_TRIES} | hi > {SEARCH_SPAN} | lo < -{SEARCH_SPAN}", "let phase = 4", "end",
+                       "end"]
         fields = ["hi", "lo", "tries", "phase", "heldmiss"]
         number = self.expect("search", key, fields)
         self.echo(number, fields)
@@ -594,7 +598,6 @@ class LeakageDeck(Deck):
         self.out = node(self.cell.outputs[0][0])
 
     def text(self, root):
-        from .characterise import GMIN, LEAKAGE_GMIN, model_lines, subcircuit_ports
         cell, corner, vdd = self.cell, self.circuit.corner, self.vdd
         ports = subcircuit_ports(self.circuit.netlist, cell.name)
         lines = [f"{cell.name} at {corner['name']}, leakage by state", "", "* MODELS",
@@ -621,7 +624,6 @@ class LeakageDeck(Deck):
 
 def internal_nodes(netlist, name):
     """The nets of a subcircuit that are not its ports, in the order they first appear."""
-    from .cut import read_netlist
     parsed = read_netlist(netlist.read_text(), name)
     return [net for net in parsed.nets() if net not in parsed.ports]
 
@@ -650,8 +652,7 @@ class Plan:
         return self.transition + (MAX_TRANSITION - self.transition) * min(max(share, 0), 1)
 
     def step(self, load):
-        """Largest internal step of a table point, in s: Q's expected transition over STEPS_PER_TRANSITION. At a
-        tenth of it a delay moved by 0.2 ps and a transition by 0.2 percent against 2 ps steps, on dfxtp_1."""
+        """Largest internal step of a table point, in s: Q's expected transition over STEPS_PER_TRANSITION."""
         return max(STEP[1], self.expected(load) * 1e-9 / STEPS_PER_TRANSITION)
 
 
