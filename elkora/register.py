@@ -34,12 +34,16 @@ class RegisterDeck(Deck):
         self.counter = 0
 
     def text(self, root):
-        """The deck, with every internal node and Q set near the start state's levels, when it has one."""
+        """The deck, with every internal node and Q held at the levels that the walk through the states left them
+        at while each run solves its first operating point, when it has a start state. A free operating point
+        would move the nodes between two devices that are off to the level their leakage sets, which a register
+        that is clocked never reaches. From there setup came out 5 ps shorter than from a clock edge 3 ns
+        earlier, on dfxtp_1 at tt."""
         text = super().text(root)
         if self.start is None:
             return text
-        sets = [f".nodeset v(xcell.{name})={level:.6g}" for name, level in zip(self.nodes, self.start_levels)]
-        sets.append(f".nodeset v({self.out})={self.start['q'] * self.vdd:.6g}")
+        sets = [f".ic v(xcell.{name})={level:.6g}" for name, level in zip(self.nodes, self.start_levels)]
+        sets.append(f".ic v({self.out})={self.start['q'] * self.vdd:.6g}")
         return text.replace("\n.control\n", "\n" + "\n".join(sets) + "\n\n.control\n", 1)
 
     # WAVEFORMS
@@ -363,8 +367,8 @@ class RegisterDeck(Deck):
         return [(f"{at} - {ramp / 2}", level_from), (f"{at} + {ramp / 2}", level_to)]
 
     def begin(self, state):
-        """A trial starts in the deck's own state, set by its operating point: the clock's first point, when Q is
-        read as held and when the first edge may start."""
+        """A trial starts in the deck's own state, from the levels of the walk: the clock's first point, when Q
+        is read as held and when the first edge may start."""
         if state != self.start:
             raise CharacteriseError(f"a trial from {state} in a deck that starts from {self.start}")
         start = START * 1e-9
@@ -487,11 +491,12 @@ class RegisterDeck(Deck):
         return [(f"pulse_a - {ramp / 2}", level_from), ("turn_a", "peak"), ("turn_b", "peak"),
                 (f"pulse_b + {ramp / 2}", level_from)]
 
-    def clock_high_trial(self, clock_slew, reference):
-        """Q held 0 with D at 1 and the clock low; a clock pulse high for offset must store the 1."""
+    def clock_high_trial(self, level, clock_slew, reference):
+        """Q held at the other level with D at level and the clock low; a clock pulse high for offset must store
+        D."""
         vdd = self.vdd
         ramp = clock_slew / 0.6 * 1e-9
-        state = self.state(0, 1, 0)
+        state = self.state(0, level, 1 - level)
 
         def trial():
             clock, held_at, ready = self.begin(state)
@@ -501,19 +506,19 @@ class RegisterDeck(Deck):
                            f"if {at} + offset + {ramp / 2} + {reference} > tstop",
                            f"let tstop = {at} + offset + {ramp / 2} + {reference}", "end"]
             self.drive(self.clock, clock)
-            self.hold(self.data, vdd)
+            self.hold(self.data, level * vdd)
             if self.clear:
                 self.hold(self.clear, vdd)
             self.run_trial("tstop")
-            self.judge(1, "tdecide", "tstop", held_at, 0)
+            self.judge(level, "tdecide", "tstop", held_at, 1 - level)
         return state, trial
 
-    def clock_low_trial(self, clock_slew, reference):
-        """Q held 0 with D at 1 and the clock high, so that the master holds the 0; a clock pulse low for offset
-        must let the master take the 1, which the next rising edge stores."""
+    def clock_low_trial(self, level, clock_slew, reference):
+        """Q held at the other level with D at level and the clock high, so that the master holds Q's level; a
+        clock pulse low for offset must let the master take D, which the next rising edge stores."""
         vdd = self.vdd
         ramp = clock_slew / 0.6 * 1e-9
-        state = self.state(1, 1, 0)
+        state = self.state(1, level, 1 - level)
 
         def trial():
             clock, held_at, ready = self.begin(state)
@@ -522,11 +527,11 @@ class RegisterDeck(Deck):
             self.lines += [f"let tdecide = {at} + offset + {1 + DEGRADE} * {reference}",
                            f"let tstop = tdecide + {reference}"]
             self.drive(self.clock, clock)
-            self.hold(self.data, vdd)
+            self.hold(self.data, level * vdd)
             if self.clear:
                 self.hold(self.clear, vdd)
             self.run_trial("tstop")
-            self.judge(1, "tdecide", "tstop", held_at, 0)
+            self.judge(level, "tdecide", "tstop", held_at, 1 - level)
         return state, trial
 
     def clear_low_trial(self, clear_slew, clock_level, reference):
@@ -801,10 +806,12 @@ def searches(circuit, plan, cell, slews, reference, nodes, levels):
             deck.search((kind, edge, i, j), trial, predicted, 10e-12 if i or j else half)
             deck.lines.append(f"let f_{tag}_{i}_{j} = hi")
     slowest = max(reference["rise"].values())
-    pulses = [(("pulse", "clock_high"), clock_slews, lambda deck, j: deck.clock_high_trial(
-                  clock_slews[j], reference["rise"][j] * 1e-9)),
-              (("pulse", "clock_low"), clock_slews, lambda deck, j: deck.clock_low_trial(
-                  clock_slews[j], reference["rise"][j] * 1e-9))]
+    pulses = []
+    for level, edge in ((1, "rise"), (0, "fall")):
+        pulses += [(("pulse", f"clock_high_{level}"), clock_slews, lambda deck, j, l=level, e=edge:
+                    deck.clock_high_trial(l, clock_slews[j], reference[e][j] * 1e-9)),
+                   (("pulse", f"clock_low_{level}"), clock_slews, lambda deck, j, l=level, e=edge:
+                    deck.clock_low_trial(l, clock_slews[j], reference[e][j] * 1e-9))]
     if cell.register.clear:
         for level in (1, 0):
             pulses.append((("pulse", f"clear_low_{level}"), data_slews, lambda deck, i, c=level:
@@ -955,9 +962,10 @@ def results(cell, corner, runs, slews, shares, loads, largest, reference):
         else:
             kind, edge, i, j = key
             constraints.setdefault(f"{kind} {edge}", [[None] * len(clock_slews) for _ in data_slews])[i][j] = value
-    if clear:
-        constraints["pulse clear_low"] = [worst(pair) for pair in zip(constraints.pop("pulse clear_low_1"),
-                                                                       constraints.pop("pulse clear_low_0"))]
+    names = ["clock_high", "clock_low"] + (["clear_low"] if clear else [])
+    for name in names:
+        constraints[f"pulse {name}"] = [worst(pair) for pair in zip(constraints.pop(f"pulse {name}_1"),
+                                                                     constraints.pop(f"pulse {name}_0"))]
     found["register"]["constraints"] = constraints
     return found
 
