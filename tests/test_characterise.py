@@ -103,7 +103,7 @@ def test_slowest_side_state_needs_states_on_one_grid():
 
 def test_every_library_cell_has_a_description():
     cells = characterise.library_cells()
-    assert [cell.name for cell in cells][:2] == ["elkora__tap_1", "elkora__fill_1"] and len(cells) == 12
+    assert [cell.name for cell in cells][:2] == ["elkora__tap_1", "elkora__fill_1"] and len(cells) == 14
     spare = next(cell for cell in cells if cell.name == "elkora__spare_1")
     assert spare.flags == ("dont_use",) and dict(spare.outputs)["NOR_Y"] == "!(NOR_A|NOR_B)"
     assert next(cell for cell in cells if cell.name == "elkora__tap_1").bodies is False
@@ -791,7 +791,7 @@ def project(tmp_path, change=None):
     """A copy of the configuration and the files it includes under tmp_path/signoff, one of them changed."""
     folder = tmp_path / "signoff"
     folder.mkdir(exist_ok=True)
-    for name in ("elkora.toml", "elkora.limits.toml", "elkora.anchors.toml"):
+    for name in ("elkora.toml", "elkora.limits.toml", "elkora_5v.limits.toml", "elkora.anchors.toml"):
         text = (characterise.ROOT / "signoff" / name).read_text()
         (folder / name).write_text(change(name, text) if change else text)
     return tmp_path
@@ -808,16 +808,19 @@ def changed(tmp_path, name, old, new):
 
 def test_corners_come_from_the_configuration_and_its_includes():
     found = characterise.library_corners()
-    assert list(found) == ["tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60"]
+    assert list(found) == ["tt_025C_3v30", "ss_100C_3v00", "ff_n40C_3v60", "tt_025C_5v00", "ss_100C_4v50",
+                           "ff_100C_5v50", "ff_n40C_5v50"]
     assert [(corner["process"], corner["vdd"], corner["temp"]) for corner in found.values()] == [
-        ("tt", 3.3, 25), ("ss", 3.0, 100), ("ff", 3.6, -40)]
+        ("tt", 3.3, 25), ("ss", 3.0, 100), ("ff", 3.6, -40), ("tt", 5.0, 25), ("ss", 4.5, 100), ("ff", 5.5, 100),
+        ("ff", 5.5, -40)]
     assert found["tt_025C_3v30"]["lib"] == ["views/lib/elkora__tt_025C_3v30.lib"]
 
 
 def test_corner_without_a_lib_is_no_liberty_corner(tmp_path):
     path = changed(tmp_path, "elkora.toml", 'lib = ["views/lib/elkora__ss_100C_3v00.lib"]\n', "")
     assert "ss_100C_3v00" in characterise.corners(path)
-    assert list(characterise.library_corners(path)) == ["tt_025C_3v30", "ff_n40C_3v60"]
+    assert list(characterise.library_corners(path)) == ["tt_025C_3v30", "ff_n40C_3v60", "tt_025C_5v00",
+                                                        "ss_100C_4v50", "ff_100C_5v50", "ff_n40C_5v50"]
 
 
 TT = 'name = "tt_025C_3v30"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n'
@@ -871,8 +874,8 @@ def test_included_file_that_is_missing_or_garbled_is_refused(tmp_path):
     path = changed(tmp_path, "elkora.toml", "signoff/elkora.anchors.toml", "signoff/absent.toml")
     with pytest.raises(CharacteriseError, match="absent.toml: no such configuration"):
         characterise.corners(path)
-    path = changed(tmp_path, "elkora.toml", 'include = ["signoff/elkora.limits.toml", "signoff/elkora.anchors.toml"]',
-                   'include = 3')
+    path = changed(tmp_path, "elkora.toml", 'include = ["signoff/elkora.limits.toml", "signoff/elkora_5v.limits.toml", '
+                   '"signoff/elkora.anchors.toml"]', 'include = 3')
     with pytest.raises(CharacteriseError, match="include is not a path or a list of paths"):
         characterise.corners(path)
 

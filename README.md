@@ -118,8 +118,9 @@ that names the file.
 
 The corners are those of signoff/elkora.toml and the files it includes, followed through their own includes. A
 locked limits file gives a corner's process, vdd and temp, and the configuration's entry of the same name adds its
-lib. The Liberty is written at every corner with a lib, today tt_025C_3v30 (tt, 3.3 V, 25 C), ss_100C_3v00 (ss,
-3.0 V, 100 C) and ff_n40C_3v60 (ff, 3.6 V, -40 C), and signoff's arcs check simulates all three again. A corner is
+lib. The Liberty is written at every corner with a lib, today the seven of signoff/elkora.toml: tt_025C_3v30 (tt,
+3.3 V, 25 C), ss_100C_3v00 (ss, 3.0 V, 100 C), ff_n40C_3v60 (ff, 3.6 V, -40 C), tt_025C_5v00, ss_100C_4v50,
+ff_100C_5v50 and ff_n40C_5v50. signoff's arcs check simulates all of them again. A corner is
 refused in one line when it lacks a process, vdd or temperature, when two files give it different values, or when
 a value is out of range:
 
@@ -143,8 +144,16 @@ output (diode_2's DIODE) gets the charge over a full swing as its capacitance, a
 0 V and vdd is kept for the datasheet. A constant output (tiehilo_1's and spare_1's HI and LO) must sit within 1
 percent of its rail in every input state, or the run fails.
 
-Sequential cells will need constraint tables. A description can hold a [constraint] grid of three data slews and
-three clock slews, and the bisection for a constraint is to stop at 1 ps.
+A register's description adds a [register] table (clock pin, its edge, the next state and an active-low clear)
+and a [constraint] grid of three data slews and three clock slews, and its output's function is the state IQ:
+
+```
+[register]
+clock = "CLK"
+edge = "rise"
+next_state = "D"
+clear = "!RESET_B"
+```
 
 The grids come from a probe that CI never runs:
 
@@ -185,6 +194,56 @@ whole cell instead. A cell of one gate, buf_2 included, is never cut. Each arc t
 states, with the other gates' inputs held low as a block ties them. Leakage and the tie outputs' levels come from
 the whole cell in all 32 input states.
 
+### Registers
+
+dfxtp_1 and dfrtp_1 are characterised by elkora/register.py. Every run sets the register's state before it
+measures, and its deck says which: what Q held, what D was and where the clock sat. A run that finds Q more than 1
+percent of vdd off the level that the state names fails.
+
+| figure | Liberty | how |
+|---|---|---|
+| CLK to Q | rising_edge arc of Q, 7 by 7 over clock slew and Q load | a first edge stores the opposite level, D moves a setup margin ahead, then the edge at the table's slew; Q rises and falls in one transient |
+| clear | clear arc of Q from RESET_B, fall tables, 7 by 7 | Q held 1 with D at 1, then RESET_B falls at the table's slew |
+| setup, hold | setup_rising and hold_rising of D, rise and fall, 3 by 3 over D slew and clock slew | bisection to 1 ps of the D offset at which CLK to Q is 10 percent over its value with D set long before, the kit's own criterion |
+| recovery, removal | recovery_rising and removal_rising of RESET_B, 3 by 3 | recovery as setup, with Q held 0 by the clear and D at 1; removal as the least offset after the clock edge at which Q stays within 10 percent of vdd of VGND |
+| pulse widths | min_pulse_width of CLK (high and low) and RESET_B (low), over the three constraint slews | bisection of the width at which the edge after it, or the clear, is 10 percent late or Q does not keep its level; the worse of Q rising and falling, and for RESET_B of the clock high and low |
+| energy | internal power of CLK, D and RESET_B with Q quiet, over the seven table slews; Q's internal power less the clock's or RESET_B's own | the supply's charge over each ramp and its settling, less leakage and the load's CV2 |
+| capacitance | each input's rise and fall capacitance | charge over a swing at 0.2 ns: CLK the larger with D and Q at 0 and at 1, D with the clock low so that the master follows it, RESET_B with Q at 0 |
+| leakage | one leakage_power for each state of the inputs and the stored bit, whose `when` ends in Q as the kit's Liberty does (8 for dfxtp_1, 12 for dfrtp_1) | see below |
+
+Every delay is timed at 50 percent from the edge's own 50 percent point. A trial of a search passes when Q is past
+half of vdd toward the level it must take at 1.1 times the reference delay after the clock edge, and is still there
+one reference later, so a late capture that turns Q back fails. Constraints are taken at the lightest table load
+(0.5 fF), where CLK to Q and its 10 percent are shortest. The clear of dfrtp_1 is slower with the clock low, where
+only the slave's own pull-up on RESET_B raises its node, while with the clock high the master's nand2 drives it too
+through the transmission gate. Its table therefore takes the clock level whose reference clear comes within 10
+percent of the slower one at some slew, and both where both do.
+
+A search starts from its own state, with every internal node held by `.ic` at the level that a transient through the
+states left it at (see below) while the first operating point is solved. A first clock edge just before the measured
+one would leave, at the fastest points, a low phase shorter than the clock's own pulse width. A free operating point
+would move the nodes between two devices that are off to the level their leakage sets, which a clocked register
+never reaches, and gave a setup 5 ps shorter than the sweep of tests/test_register.py. Each bracket is centred where
+the neighbouring points already found put it and widened by doubling until its ends fail and pass. Searches take
+internal steps of at most 25 ps, which put every constraint of dfxtp_1 at tt within 4.6 ps of the same searches at
+15 ps. Tables take at most an eighth of Q's expected transition at their load, which moved a delay by 0.4 ps and a
+transition by 0.3 percent against 2 ps steps (dfxtp_1 at tt, 10 fF, 0.05 ns clock slew). The three comparisons were
+run on 2026-12-21 while the characteriser was written.
+
+Leakage comes from one operating point of a copy of the cell for each state, each copy with its own supply and
+inputs and every internal node set by `.nodeset` near the level that the transient through the states left it at.
+An operating point alone picks either level of a latch, and a transient's currents at rest stray by hundreds of
+picoamperes or more at any usable step, far above the 15 to 60 pW that the states leak at tt.
+
+The Verilog model of a register is written from its ff group: a state register set at the clock's rising edge (and
+cleared while RESET_B is low), the CLK to Q and RESET_B to Q paths at 0.2 ns and 10 fF, and $setuphold, $recrem
+and $width at 0.2 ns of both pins, each the worse of the rise and fall tables there.
+
+tests/test_register.py simulates dfxtp_1 a second time at tt_025C_3v30. Its own deck (tests/cases/dfxtp_setup.sp)
+sweeps the D offset in 1 ps steps around the Liberty's setup at the middle point of the grid (0.5 ns on both pins),
+and the least offset from which CLK to Q stays within 10 percent of its value must lie within 5 percent or 2 ps of
+the table. CLK's capacitance must lie between 1 and 2 times Cox W L of the two gates on CLK, from the models' oxide.
+
 ### Budget
 
 The CPU time (user and system) of every ngspice process is measured, and build/char/budget.csv gives the cost of
@@ -208,6 +267,17 @@ and extraction included, 396 core-seconds and 207 s. The characteriser of commit
 | diode_2 | 0.4 | 0.5 | 0.5 | 1 |
 | tiehilo_1 | 0.4 | 0.4 | 0.4 | 1 |
 | all | 123.8 | 126.9 | 128.8 | 17 |
+
+The flip-flops were characterised at all seven corners by commit 5663e28 on 2026-12-21, `make characterise
+WORKERS=2` after their results were removed from build/char, with the other cells' runs read again from an earlier
+run of the same decks that day, while other jobs ran on the machine. The two took 384.6 s on the two workers, and
+build/char/budget.csv gives them as below (core-seconds, ngspice processes in the last column). Two thirds to
+three quarters of each goes to the constraint searches, which take 7 to 19 trials each, 11 on average.
+
+| cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 | runs |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | 35.2 | 45.1 | 38.3 | 43.9 | 37.5 | 37.2 | 37.9 | 10 |
+| dfrtp_1 | 67.8 | 67.9 | 66.6 | 64.6 | 62.2 | 76.8 | 70.6 | 12 |
 
 ## Platform and block
 
