@@ -741,6 +741,17 @@ def reference_values(cell, runs, values, vdd):
     return found
 
 
+def largest_load(cell, searches):
+    """Q's largest load in pF, the least of its edges' searches; a search that ended off max_transition fails."""
+    if not searches:
+        raise CharacteriseError(f"{cell.name}: no search for Q's largest load was run")
+    for value in searches:
+        if abs(value["transition"] * 1e9 - MAX_TRANSITION) > SIZING_TOLERANCE * MAX_TRANSITION:
+            raise CharacteriseError(f"{cell.name}: the search for Q's largest load ended at "
+                                    f"{value['transition'] * 1e9:.4g} ns, not {MAX_TRANSITION} ns")
+    return min(value["load"] * 1e12 for value in searches)
+
+
 def clock_checks(cell, value, vdd):
     held(cell, "with D at 0 before the rising edge", value["held_low"], 0, vdd)
     held(cell, "with D at 0 after storing a 1", value["held_high"], 1, vdd)
@@ -837,15 +848,7 @@ def run(cell, corner, netlist, runs, slews, shares):
     deck.sizing(4.0)
     values = runs.simulate("cell", deck)
     reference = reference_values(cell, deck.runs, values, vdd)
-    largest = None
-    for number, value in values.items():
-        kind, key, _ = deck.runs[number]
-        if kind == "sizing":
-            if abs(value["transition"] * 1e9 - MAX_TRANSITION) > SIZING_TOLERANCE * MAX_TRANSITION:
-                raise CharacteriseError(f"{cell.name}: the search for Q's largest load ended at "
-                                        f"{value['transition'] * 1e9:.4g} ns, not {MAX_TRANSITION} ns")
-            load = value["load"] * 1e12
-            largest = load if largest is None else min(largest, load)
+    largest = largest_load(cell, [value for number, value in values.items() if deck.runs[number][0] == "sizing"])
     slowest = max([reference["rise"][0], reference["fall"][0], *reference["clear"].get(0, {}).values()])
     plan = Plan(slowest, min(reference["transition"]), largest)
 

@@ -177,6 +177,24 @@ def test_clear_level_just_past_a_tenth_below_the_slowest_is_dropped(other, kept)
     assert register.clear_levels(swapped) == ((1, 0) if other > 0.9 else (1,))
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_load_is_the_least_of_both_edges(order):
+    searches = [{"load": 2.8e-13, "transition": 3.0e-9}, {"load": 3.5e-13, "transition": 3.001e-9}]
+    assert register.largest_load(FLOP, [searches[index] for index in order]) == pytest.approx(0.28)
+
+
+@pytest.mark.parametrize("transition, fails", [(3.0059e-9, False), (3.0061e-9, True), (2.9939e-9, True)])
+def test_largest_load_search_off_max_transition_fails(transition, fails):
+    searches = [{"load": 2.8e-13, "transition": transition}]
+    if fails:
+        with pytest.raises(CharacteriseError, match="largest load ended at"):
+            register.largest_load(FLOP, searches)
+    else:
+        assert register.largest_load(FLOP, searches) == pytest.approx(0.28)
+    with pytest.raises(CharacteriseError, match="no search"):
+        register.largest_load(FLOP, [])
+
+
 def test_plan_spans_max_transition_from_the_lightest_load():
     plan = register.Plan(0.4, 0.06, 0.28)
     assert plan.expected(characterise.LOAD_FIRST) == pytest.approx(0.06)
@@ -324,6 +342,18 @@ def test_register_specify_values_lie_within_their_tables(library, name):
         for value, kind in ((recovery, "recovery_rising"), (removal, "removal_rising")):
             low, high = table_range(clear, kind, "CLK")
             assert low - 5e-4 <= value <= high + 5e-4, (kind, value, low, high)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.2, 0.1), (0.1, 0.2)])
+def test_specify_check_is_the_worse_of_rise_and_fall(tmp_path, rise, fall):
+    cell = flop_cell()
+    data = cell["inputs"][1]
+    data["constraints"][0]["rise"] = [[rise] * 3] * 3
+    data["constraints"][0]["fall"] = [[fall] * 3] * 3
+    path = tmp_path / "case.lib"
+    liberty.write(path, {"name": "tt_case", "vdd": VDD, "temp": 25, "max_transition": 3.0}, [cell])
+    pin = liberty.read(path).named("cell", "elkora__case_1").named("pin", "D")
+    assert verilog.constraint(pin, "setup_rising", "CLK", 0.2) == pytest.approx(0.2)
 
 
 def test_register_model_without_its_hold_fails(library):
