@@ -27,8 +27,8 @@ WIRES = {
 }
 
 
-def build(tech, template, name="elkora__dfrtp_1", sites=28, clock=((0.9, 0.6), (0.42, 0.75)), keeper=(0.42, 0.42),
-          nand=(1.0, 1.0), slave=(0.75, 0.42), output=(0.75, 1.5)):
+def build(tech, template, name="elkora__dfrtp_1", sites=28, clock=((0.75, 1.0), (0.5, 0.75)), keeper=(0.42, 0.42),
+          nand=(1.0, 1.0), slave=(0.75, 1.0), output=(0.75, 1.5)):
     """As dfxtp_1, with Q cleared while RESET_B is low.
 
     The master's inverter is a nand2 with RESET_B, which sets mb, and the slave keeper takes RESET_B in its n stack

@@ -23,8 +23,8 @@ WIRES = {
 }
 
 
-def build(tech, template, name="elkora__dfxtp_1", sites=22, clock=((0.9, 0.6), (0.42, 0.75)), keeper=(0.42, 0.42),
-          master=(0.9, 1.0), slave=(0.75, 0.42), output=(0.75, 1.5)):
+def build(tech, template, name="elkora__dfxtp_1", sites=22, clock=((0.75, 1.0), (0.5, 0.75)), keeper=(0.42, 0.42),
+          master=(0.75, 1.0), slave=(0.75, 1.0), output=(0.75, 1.5)):
     """Q takes D at the rising edge of CLK: a static master-slave flip-flop of transmission gates and clocked keepers.
 
     CLK drives one inverter pair (ckb, ckd). The master passes D while CLK is low and the slave while it is high; each

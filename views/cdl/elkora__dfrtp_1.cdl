@@ -1,8 +1,8 @@
 * Generated from cells/dfrtp_1/dfrtp_1.sp by elkora.netlist, do not edit
 .SUBCKT elkora__dfrtp_1 CLK D RESET_B Q VGND VNB VPB VPWR
-XMN0 ckb CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=0.5 nf=1
-XMP0 ckb CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 nf=1
-XMN1 ckd ckb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMN0 ckb CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
+XMP0 ckb CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XMN1 ckd ckb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1
 XMP1 ckd ckb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5 nf=1
 XMN2 D ckb m VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMP2 D ckd m VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
@@ -15,7 +15,7 @@ XMN6 mb m rn VNB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMP5 mb RESET_B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMP6 mb m VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMN7 mb ckd s VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
-XMP7 mb ckb s VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMP7 mb ckb s VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMN8 s ckb sn1 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMN9 sn1 sb sn2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMN10 sn2 RESET_B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1

@@ -1,8 +1,8 @@
 * Generated from cells/dfxtp_1/dfxtp_1.sp by elkora.netlist, do not edit
 .SUBCKT elkora__dfxtp_1 CLK D Q VGND VNB VPB VPWR
-XMN0 ckb CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=0.5 nf=1
-XMP0 ckb CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 nf=1
-XMN1 ckd ckb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMN0 ckb CLK VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
+XMP0 ckb CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XMN1 ckd ckb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1
 XMP1 ckd ckb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5 nf=1
 XMN2 D ckb m VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMP2 D ckd m VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
@@ -10,10 +10,10 @@ XMN3 m ckd mn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMN4 mn mb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMP3 m ckb mp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMP4 mp mb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
-XMN5 mb m VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=0.5 nf=1
+XMN5 mb m VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
 XMP5 mb m VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMN6 mb ckd s VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=1
-XMP6 mb ckb s VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XMP6 mb ckb s VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMN7 s ckb sn VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMN8 sn sb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 XMP7 s ckd sp VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1

@@ -44,12 +44,12 @@ MACRO elkora__dfrtp_1
     END
   END VNB
   PIN CLK
-    ANTENNAGATEAREA 0.750000 ;
+    ANTENNAGATEAREA 0.875000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.815 1.580 1.765 1.750 ;
+        RECT 0.815 1.210 1.285 1.750 ;
     END
   END CLK
   PIN D
@@ -83,13 +83,12 @@ MACRO elkora__dfrtp_1
     LAYER li1 ;
       RECT 0.000 -0.085 13.440 0.085 ;
       RECT 0.000 3.985 13.440 4.155 ;
-      RECT 0.425 0.650 0.595 3.580 ;
-      RECT 0.815 1.545 0.985 1.875 ;
-      RECT 1.205 0.000 1.375 0.910 ;
-      RECT 1.205 3.250 1.375 4.070 ;
-      RECT 1.640 1.065 1.810 1.395 ;
+      RECT 0.425 0.575 0.595 3.720 ;
+      RECT 1.205 0.000 1.375 0.950 ;
+      RECT 1.205 3.005 1.375 4.070 ;
+      RECT 1.640 1.145 1.810 1.475 ;
       RECT 2.030 0.470 2.200 3.675 ;
-      RECT 2.030 0.580 2.200 3.675 ;
+      RECT 2.030 0.620 2.200 3.675 ;
       RECT 2.580 0.580 2.750 3.670 ;
       RECT 2.970 1.065 3.140 1.395 ;
       RECT 2.970 2.810 3.140 3.140 ;
@@ -112,12 +111,12 @@ MACRO elkora__dfrtp_1
       RECT 6.495 0.575 6.665 1.245 ;
       RECT 6.495 0.575 6.665 1.750 ;
       RECT 6.495 2.710 6.665 4.070 ;
-      RECT 7.045 1.580 7.215 3.670 ;
-      RECT 7.045 3.340 7.215 3.670 ;
+      RECT 7.045 1.580 7.215 3.720 ;
+      RECT 7.045 2.710 7.215 3.720 ;
       RECT 7.435 0.470 7.605 1.725 ;
       RECT 7.435 1.395 7.605 1.725 ;
-      RECT 7.435 2.690 7.605 3.140 ;
-      RECT 7.435 2.810 7.605 3.140 ;
+      RECT 7.435 2.230 7.605 2.560 ;
+      RECT 7.435 2.230 7.605 2.860 ;
       RECT 7.825 0.580 7.995 3.670 ;
       RECT 8.260 1.065 8.430 1.395 ;
       RECT 8.260 2.810 8.430 3.140 ;

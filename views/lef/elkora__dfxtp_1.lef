@@ -44,12 +44,12 @@ MACRO elkora__dfxtp_1
     END
   END VNB
   PIN CLK
-    ANTENNAGATEAREA 0.750000 ;
+    ANTENNAGATEAREA 0.875000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.580 1.285 1.750 ;
+        RECT 0.705 1.210 1.285 1.750 ;
     END
   END CLK
   PIN D
@@ -58,7 +58,7 @@ MACRO elkora__dfxtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.450 1.580 2.725 2.120 ;
+        RECT 2.470 1.580 2.725 2.120 ;
     END
   END D
   PIN Q
@@ -74,80 +74,79 @@ MACRO elkora__dfxtp_1
     LAYER li1 ;
       RECT 0.000 -0.085 10.560 0.085 ;
       RECT 0.000 3.985 10.560 4.155 ;
-      RECT 0.295 0.650 0.465 3.580 ;
-      RECT 0.685 1.545 0.855 1.875 ;
-      RECT 1.075 0.000 1.245 0.910 ;
-      RECT 1.075 3.250 1.245 4.070 ;
-      RECT 1.510 1.065 1.680 1.395 ;
-      RECT 1.900 0.470 2.070 3.675 ;
-      RECT 1.900 0.580 2.070 3.675 ;
-      RECT 2.450 0.580 2.620 3.670 ;
-      RECT 2.840 1.065 3.010 1.395 ;
-      RECT 2.840 2.810 3.010 3.140 ;
-      RECT 2.840 2.810 3.010 3.600 ;
-      RECT 3.230 0.580 3.400 3.670 ;
-      RECT 3.620 0.470 3.790 1.395 ;
-      RECT 3.620 1.065 3.790 1.395 ;
-      RECT 3.620 2.690 3.790 3.140 ;
-      RECT 3.620 2.810 3.790 3.140 ;
-      RECT 4.370 1.065 4.540 1.395 ;
-      RECT 4.370 1.065 4.540 1.750 ;
-      RECT 4.760 0.000 4.930 0.910 ;
-      RECT 4.760 3.340 4.930 4.070 ;
-      RECT 5.195 1.545 5.365 1.875 ;
-      RECT 5.195 1.545 5.365 2.120 ;
-      RECT 5.585 0.575 5.755 3.670 ;
-      RECT 6.020 0.470 6.190 1.725 ;
-      RECT 6.020 1.395 6.190 1.725 ;
-      RECT 6.020 2.690 6.190 3.140 ;
-      RECT 6.020 2.810 6.190 3.140 ;
-      RECT 6.410 0.580 6.580 3.670 ;
-      RECT 6.845 1.065 7.015 1.395 ;
-      RECT 6.845 2.810 7.015 3.140 ;
-      RECT 6.845 2.810 7.015 3.600 ;
-      RECT 7.595 1.065 7.765 1.395 ;
-      RECT 7.595 1.065 7.765 2.120 ;
-      RECT 7.985 0.000 8.155 0.910 ;
-      RECT 7.985 3.340 8.155 4.070 ;
-      RECT 8.375 1.065 8.545 1.395 ;
-      RECT 8.375 1.065 8.545 2.490 ;
-      RECT 8.765 0.580 8.935 3.670 ;
-      RECT 9.315 0.000 9.485 1.245 ;
-      RECT 9.315 2.290 9.485 4.070 ;
-      RECT 9.705 1.395 9.875 1.725 ;
-      RECT 9.705 1.395 9.875 2.490 ;
-      RECT 10.095 0.575 10.265 3.640 ;
+      RECT 0.315 0.575 0.485 3.720 ;
+      RECT 1.095 0.000 1.265 0.950 ;
+      RECT 1.095 3.005 1.265 4.070 ;
+      RECT 1.530 1.145 1.700 1.475 ;
+      RECT 1.920 0.470 2.090 3.675 ;
+      RECT 1.920 0.620 2.090 3.675 ;
+      RECT 2.470 0.580 2.640 3.670 ;
+      RECT 2.860 1.065 3.030 1.395 ;
+      RECT 2.860 2.810 3.030 3.140 ;
+      RECT 2.860 2.810 3.030 3.600 ;
+      RECT 3.250 0.580 3.420 3.670 ;
+      RECT 3.640 0.470 3.810 1.395 ;
+      RECT 3.640 1.065 3.810 1.395 ;
+      RECT 3.640 2.690 3.810 3.140 ;
+      RECT 3.640 2.810 3.810 3.140 ;
+      RECT 4.390 1.065 4.560 1.395 ;
+      RECT 4.390 1.065 4.560 1.750 ;
+      RECT 4.780 0.000 4.950 0.910 ;
+      RECT 4.780 3.340 4.950 4.070 ;
+      RECT 5.215 1.395 5.385 1.725 ;
+      RECT 5.215 1.395 5.385 2.120 ;
+      RECT 5.605 0.575 5.775 3.720 ;
+      RECT 5.995 0.470 6.165 1.725 ;
+      RECT 5.995 1.395 6.165 1.725 ;
+      RECT 5.995 2.230 6.165 2.560 ;
+      RECT 5.995 2.230 6.165 2.860 ;
+      RECT 6.385 0.580 6.555 3.670 ;
+      RECT 6.820 1.065 6.990 1.395 ;
+      RECT 6.820 2.810 6.990 3.140 ;
+      RECT 6.820 2.810 6.990 3.600 ;
+      RECT 7.570 1.065 7.740 1.395 ;
+      RECT 7.570 1.065 7.740 2.120 ;
+      RECT 7.960 0.000 8.130 0.910 ;
+      RECT 7.960 3.340 8.130 4.070 ;
+      RECT 8.350 1.065 8.520 1.395 ;
+      RECT 8.350 1.065 8.520 2.490 ;
+      RECT 8.740 0.580 8.910 3.670 ;
+      RECT 9.290 0.000 9.460 1.245 ;
+      RECT 9.290 2.290 9.460 4.070 ;
+      RECT 9.680 1.395 9.850 1.725 ;
+      RECT 9.680 1.395 9.850 2.490 ;
+      RECT 10.070 0.575 10.240 3.640 ;
     LAYER met1 ;
-      RECT 0.235 1.180 0.525 1.410 ;
-      RECT 0.235 1.225 7.075 1.365 ;
-      RECT 0.235 2.660 0.525 2.890 ;
-      RECT 0.235 2.705 6.250 2.845 ;
-      RECT 1.450 1.180 1.740 1.410 ;
-      RECT 1.840 0.440 2.130 0.670 ;
-      RECT 1.840 0.485 6.250 0.625 ;
-      RECT 1.840 3.400 2.130 3.630 ;
-      RECT 1.840 3.445 7.075 3.585 ;
-      RECT 2.780 1.180 3.070 1.410 ;
-      RECT 2.780 3.400 3.070 3.630 ;
-      RECT 3.170 1.920 3.460 2.150 ;
-      RECT 3.170 1.965 5.425 2.105 ;
-      RECT 3.560 0.440 3.850 0.670 ;
-      RECT 3.560 2.660 3.850 2.890 ;
-      RECT 4.310 1.550 4.600 1.780 ;
-      RECT 4.310 1.595 5.815 1.735 ;
-      RECT 5.135 1.920 5.425 2.150 ;
-      RECT 5.525 1.550 5.815 1.780 ;
-      RECT 5.960 0.440 6.250 0.670 ;
-      RECT 5.960 2.660 6.250 2.890 ;
-      RECT 6.350 2.290 6.640 2.520 ;
-      RECT 6.350 2.335 9.935 2.475 ;
-      RECT 6.785 1.180 7.075 1.410 ;
-      RECT 6.785 3.400 7.075 3.630 ;
-      RECT 7.535 1.920 7.825 2.150 ;
-      RECT 7.535 1.965 8.995 2.105 ;
-      RECT 8.315 2.290 8.605 2.520 ;
-      RECT 8.705 1.920 8.995 2.150 ;
-      RECT 9.645 2.290 9.935 2.520 ;
+      RECT 0.255 1.180 0.545 1.410 ;
+      RECT 0.255 1.225 7.050 1.365 ;
+      RECT 0.255 2.660 0.545 2.890 ;
+      RECT 0.255 2.705 6.225 2.845 ;
+      RECT 1.470 1.180 1.760 1.410 ;
+      RECT 1.860 0.440 2.150 0.670 ;
+      RECT 1.860 0.485 6.225 0.625 ;
+      RECT 1.860 3.400 2.150 3.630 ;
+      RECT 1.860 3.445 7.050 3.585 ;
+      RECT 2.800 1.180 3.090 1.410 ;
+      RECT 2.800 3.400 3.090 3.630 ;
+      RECT 3.190 1.920 3.480 2.150 ;
+      RECT 3.190 1.965 5.445 2.105 ;
+      RECT 3.580 0.440 3.870 0.670 ;
+      RECT 3.580 2.660 3.870 2.890 ;
+      RECT 4.330 1.550 4.620 1.780 ;
+      RECT 4.330 1.595 5.835 1.735 ;
+      RECT 5.155 1.920 5.445 2.150 ;
+      RECT 5.545 1.550 5.835 1.780 ;
+      RECT 5.935 0.440 6.225 0.670 ;
+      RECT 5.935 2.660 6.225 2.890 ;
+      RECT 6.325 2.290 6.615 2.520 ;
+      RECT 6.325 2.335 9.910 2.475 ;
+      RECT 6.760 1.180 7.050 1.410 ;
+      RECT 6.760 3.400 7.050 3.630 ;
+      RECT 7.510 1.920 7.800 2.150 ;
+      RECT 7.510 1.965 8.970 2.105 ;
+      RECT 8.290 2.290 8.580 2.520 ;
+      RECT 8.680 1.920 8.970 2.150 ;
+      RECT 9.620 2.290 9.910 2.520 ;
   END
 END elkora__dfxtp_1
 

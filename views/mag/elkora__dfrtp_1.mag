@@ -7,8 +7,8 @@ rect -66 377 2754 897
 << pwell >>
 rect 31 57 65 91
 << mvnmos >>
-rect 130 107 230 287
-rect 295 107 395 191
+rect 130 107 230 257
+rect 295 107 395 207
 rect 561 107 661 191
 rect 717 107 817 191
 rect 867 107 967 191
@@ -22,22 +22,22 @@ rect 2191 107 2291 191
 rect 2457 107 2557 257
 << mvpmos >>
 rect 2457 443 2557 743
+rect 130 543 230 743
 rect 1032 543 1132 743
 rect 1188 543 1288 743
+rect 1454 543 1554 743
 rect 295 593 395 743
-rect 130 623 230 743
 rect 561 659 661 743
 rect 717 659 817 743
 rect 867 659 967 743
-rect 1454 659 1554 743
 rect 1619 659 1719 743
 rect 1769 659 1869 743
 rect 1925 659 2025 743
 rect 2191 659 2291 743
 << mvndiff >>
-rect 77 107 130 146
-rect 230 107 295 132
-rect 395 107 448 132
+rect 77 107 130 131
+rect 230 107 295 140
+rect 395 107 448 140
 rect 508 107 561 132
 rect 661 107 717 132
 rect 817 107 867 191
@@ -51,16 +51,14 @@ rect 2025 107 2191 132
 rect 2291 107 2344 132
 rect 2404 107 2457 131
 rect 2557 107 2610 131
+rect 77 131 85 165
+rect 119 131 130 165
 rect 1288 131 1299 165
 rect 1333 131 1454 165
 rect 2404 131 2412 165
 rect 2446 131 2457 165
 rect 2557 131 2568 165
 rect 2602 131 2610 165
-rect 230 132 241 166
-rect 275 132 295 166
-rect 395 132 406 166
-rect 440 132 448 166
 rect 508 132 516 166
 rect 550 132 561 166
 rect 661 132 672 166
@@ -73,35 +71,37 @@ rect 2025 132 2036 166
 rect 2070 132 2191 166
 rect 2291 132 2302 166
 rect 2336 132 2344 166
-rect 77 146 85 180
-rect 119 146 130 180
+rect 230 140 241 174
+rect 275 140 295 174
+rect 395 140 406 174
+rect 440 140 448 174
+rect 77 165 130 199
 rect 1288 165 1454 199
 rect 2404 165 2457 199
 rect 2557 165 2610 199
-rect 230 166 295 191
-rect 395 166 448 191
 rect 508 166 561 191
 rect 661 166 717 191
 rect 967 166 1032 191
 rect 1554 166 1619 191
 rect 2025 166 2191 191
 rect 2291 166 2344 191
-rect 77 180 130 214
-rect 230 191 280 287
+rect 230 174 295 207
+rect 395 174 448 207
 rect 982 191 1032 307
 rect 1554 191 1604 257
+rect 77 199 85 233
+rect 119 199 130 233
 rect 1288 199 1299 233
 rect 1333 199 1454 233
 rect 2404 199 2412 233
 rect 2446 199 2457 233
 rect 2557 199 2568 233
 rect 2602 199 2610 233
-rect 77 214 85 248
-rect 119 214 130 248
+rect 230 207 280 257
+rect 77 233 130 257
 rect 1288 233 1454 257
 rect 2404 233 2457 257
 rect 2557 233 2610 257
-rect 77 248 130 287
 rect 1288 257 1439 307
 << mvpdiff >>
 rect 2404 443 2457 474
@@ -116,51 +116,63 @@ rect 2404 542 2412 576
 rect 2446 542 2457 576
 rect 2557 542 2568 576
 rect 2602 542 2610 576
+rect 77 543 130 558
+rect 230 543 280 593
 rect 982 543 1032 659
 rect 1132 543 1188 558
 rect 1288 543 1341 558
+rect 1401 543 1454 558
+rect 1554 543 1604 659
+rect 77 558 85 592
+rect 119 558 130 592
 rect 1132 558 1143 592
 rect 1177 558 1188 592
 rect 1288 558 1299 592
 rect 1333 558 1341 592
+rect 1401 558 1409 592
+rect 1443 558 1454 592
 rect 2404 576 2457 610
 rect 2557 576 2610 610
+rect 77 592 130 626
 rect 1132 592 1188 626
 rect 1288 592 1341 626
-rect 245 593 295 623
+rect 1401 592 1454 626
+rect 230 593 295 617
 rect 395 593 448 617
 rect 2404 610 2412 644
 rect 2446 610 2457 644
 rect 2557 610 2568 644
 rect 2602 610 2610 644
+rect 230 617 241 651
+rect 275 617 295 651
 rect 395 617 406 651
 rect 440 617 448 651
-rect 77 623 130 666
-rect 230 623 295 666
+rect 77 626 85 660
+rect 119 626 130 660
 rect 1132 626 1143 660
 rect 1177 626 1188 660
 rect 1288 626 1299 660
 rect 1333 626 1341 660
+rect 1401 626 1409 660
+rect 1443 626 1454 660
 rect 2404 644 2457 678
 rect 2557 644 2610 678
+rect 230 651 295 685
 rect 395 651 448 685
 rect 508 659 561 684
 rect 661 659 717 684
 rect 817 659 867 743
 rect 967 659 1032 684
-rect 1401 659 1454 684
 rect 1554 659 1619 684
 rect 1719 659 1769 743
 rect 1869 659 1925 684
 rect 2025 659 2078 684
 rect 2138 659 2191 684
 rect 2291 659 2344 684
+rect 77 660 130 694
 rect 1132 660 1188 694
 rect 1288 660 1341 694
-rect 77 666 85 700
-rect 119 666 130 700
-rect 230 666 241 700
-rect 275 666 295 700
+rect 1401 660 1454 694
 rect 2404 678 2412 712
 rect 2446 678 2457 712
 rect 2557 678 2568 712
@@ -171,8 +183,6 @@ rect 661 684 672 718
 rect 706 684 717 718
 rect 967 684 978 718
 rect 1012 684 1032 718
-rect 1401 684 1409 718
-rect 1443 684 1454 718
 rect 1554 684 1565 718
 rect 1599 684 1619 718
 rect 1869 684 1880 718
@@ -183,28 +193,34 @@ rect 2138 684 2146 718
 rect 2180 684 2191 718
 rect 2291 684 2302 718
 rect 2336 684 2344 718
+rect 230 685 241 719
+rect 275 685 295 719
 rect 395 685 406 719
 rect 440 685 448 719
+rect 77 694 85 728
+rect 119 694 130 728
 rect 1132 694 1143 728
 rect 1177 694 1188 728
 rect 1288 694 1299 728
 rect 1333 694 1341 728
-rect 77 700 130 743
-rect 230 700 295 743
+rect 1401 694 1409 728
+rect 1443 694 1454 728
 rect 2404 712 2457 743
 rect 2557 712 2610 743
 rect 508 718 561 743
 rect 661 718 717 743
 rect 967 718 1032 743
-rect 1401 718 1454 743
 rect 1554 718 1619 743
 rect 1869 718 1925 743
 rect 2025 718 2078 743
 rect 2138 718 2191 743
 rect 2291 718 2344 743
+rect 230 719 295 743
 rect 395 719 448 743
+rect 77 728 130 743
 rect 1132 728 1188 743
 rect 1288 728 1341 743
+rect 1401 728 1454 743
 << poly >>
 rect 130 81 230 107
 rect 295 81 395 107
@@ -219,7 +235,6 @@ rect 1769 81 1869 107
 rect 1925 81 2025 107
 rect 2191 81 2291 107
 rect 2457 81 2557 107
-rect 295 191 395 229
 rect 561 191 661 229
 rect 717 191 817 229
 rect 867 191 967 229
@@ -227,8 +242,7 @@ rect 1619 191 1719 229
 rect 1769 191 1869 229
 rect 1925 191 2025 229
 rect 2191 191 2291 229
-rect 295 229 328 263
-rect 362 229 395 263
+rect 295 207 395 245
 rect 561 229 594 263
 rect 628 229 661 263
 rect 717 229 750 263
@@ -243,9 +257,11 @@ rect 1925 229 1958 263
 rect 1992 229 2025 263
 rect 2191 229 2224 263
 rect 2258 229 2291 263
+rect 295 245 328 279
+rect 362 245 395 279
+rect 130 257 230 295
 rect 1454 257 1554 295
 rect 2457 257 2557 295
-rect 295 263 395 593
 rect 561 263 661 279
 rect 717 263 817 279
 rect 867 263 967 659
@@ -253,39 +269,39 @@ rect 1619 263 1719 279
 rect 1769 263 1869 659
 rect 1925 263 2025 659
 rect 2191 263 2291 659
-rect 130 287 230 325
+rect 295 279 395 593
+rect 130 295 163 329
+rect 197 295 230 329
 rect 1454 295 1487 329
 rect 1521 295 1554 329
 rect 2457 295 2490 329
 rect 2524 295 2557 329
 rect 1032 307 1132 345
 rect 1188 307 1288 345
-rect 130 325 163 359
-rect 197 325 230 359
+rect 130 329 230 543
 rect 1454 329 1554 345
 rect 2457 329 2557 443
 rect 1032 345 1065 379
 rect 1099 345 1132 379
 rect 1188 345 1221 379
 rect 1255 345 1288 379
-rect 130 359 230 623
 rect 1032 379 1132 543
 rect 1188 379 1288 543
+rect 1454 446 1554 462
+rect 1454 462 1487 496
+rect 1521 462 1554 496
+rect 1454 496 1554 543
 rect 561 562 661 578
 rect 717 562 817 578
-rect 1454 562 1554 578
 rect 1619 562 1719 578
 rect 561 578 594 612
 rect 628 578 661 612
 rect 717 578 750 612
 rect 784 578 817 612
-rect 1454 578 1487 612
-rect 1521 578 1554 612
 rect 1619 578 1652 612
 rect 1686 578 1719 612
 rect 561 612 661 659
 rect 717 612 817 659
-rect 1454 612 1554 659
 rect 1619 612 1719 659
 rect 130 743 230 769
 rect 295 743 395 769
@@ -301,52 +317,56 @@ rect 1925 743 2025 769
 rect 2191 743 2291 769
 rect 2457 743 2557 769
 << mvndiffc >>
+rect 85 131 119 165
 rect 1299 131 1333 165
 rect 2412 131 2446 165
 rect 2568 131 2602 165
-rect 241 132 275 166
-rect 406 132 440 166
 rect 516 132 550 166
 rect 672 132 706 166
 rect 978 132 1012 166
 rect 1565 132 1599 166
 rect 2036 132 2070 166
 rect 2302 132 2336 166
-rect 85 146 119 180
+rect 241 140 275 174
+rect 406 140 440 174
+rect 85 199 119 233
 rect 1299 199 1333 233
 rect 2412 199 2446 233
 rect 2568 199 2602 233
-rect 85 214 119 248
 << mvpdiffc >>
 rect 2412 474 2446 508
 rect 2568 474 2602 508
 rect 2412 542 2446 576
 rect 2568 542 2602 576
+rect 85 558 119 592
 rect 1143 558 1177 592
 rect 1299 558 1333 592
+rect 1409 558 1443 592
 rect 2412 610 2446 644
 rect 2568 610 2602 644
+rect 241 617 275 651
 rect 406 617 440 651
+rect 85 626 119 660
 rect 1143 626 1177 660
 rect 1299 626 1333 660
-rect 85 666 119 700
-rect 241 666 275 700
+rect 1409 626 1443 660
 rect 2412 678 2446 712
 rect 2568 678 2602 712
 rect 516 684 550 718
 rect 672 684 706 718
 rect 978 684 1012 718
-rect 1409 684 1443 718
 rect 1565 684 1599 718
 rect 1880 684 1914 718
 rect 2036 684 2070 718
 rect 2146 684 2180 718
 rect 2302 684 2336 718
+rect 241 685 275 719
 rect 406 685 440 719
+rect 85 694 119 728
 rect 1143 694 1177 728
 rect 1299 694 1333 728
+rect 1409 694 1443 728
 << polycont >>
-rect 328 229 362 263
 rect 594 229 628 263
 rect 750 229 784 263
 rect 900 229 934 263
@@ -354,14 +374,15 @@ rect 1652 229 1686 263
 rect 1802 229 1836 263
 rect 1958 229 1992 263
 rect 2224 229 2258 263
+rect 328 245 362 279
+rect 163 295 197 329
 rect 1487 295 1521 329
 rect 2490 295 2524 329
-rect 163 325 197 359
 rect 1065 345 1099 379
 rect 1221 345 1255 379
+rect 1487 462 1521 496
 rect 594 578 628 612
 rect 750 578 784 612
-rect 1487 578 1521 612
 rect 1652 578 1686 612
 << locali >>
 rect 0 -17 31 17
@@ -393,25 +414,24 @@ rect 2369 -17 2431 17
 rect 2465 -17 2527 17
 rect 2561 -17 2623 17
 rect 2657 -17 2688 17
-rect 241 17 275 132
+rect 241 17 275 140
 rect 978 17 1012 132
 rect 2036 17 2070 132
 rect 2412 17 2446 131
+rect 85 115 119 131
 rect 1299 115 1333 131
 rect 2568 115 2602 131
 rect 516 116 550 132
 rect 672 116 706 132
 rect 1565 116 1599 132
 rect 2302 116 2336 132
-rect 406 128 440 132
+rect 406 128 440 140
 rect 750 128 784 229
 rect 1487 128 1521 295
-rect 85 130 119 146
+rect 85 165 119 199
 rect 1299 165 1333 199
 rect 2412 165 2446 199
 rect 2568 165 2602 168
-rect 241 166 275 182
-rect 406 166 440 617
 rect 516 166 550 316
 rect 672 166 706 390
 rect 978 166 1012 182
@@ -419,20 +439,23 @@ rect 1565 166 1599 464
 rect 2036 166 2070 182
 rect 2302 166 2336 390
 rect 2527 168 2657 199
-rect 85 180 119 214
+rect 241 174 275 190
+rect 406 174 440 617
 rect 2527 199 2568 202
 rect 2602 199 2657 202
 rect 1065 202 1099 345
 rect 1958 202 1992 229
-rect 328 213 362 229
 rect 594 213 628 229
 rect 900 213 934 229
 rect 1652 213 1686 229
 rect 1802 213 1836 229
 rect 2224 213 2258 229
+rect 328 229 362 242
+rect 85 233 119 242
 rect 1299 233 1333 316
 rect 2412 233 2446 249
 rect 2568 233 2602 474
+rect 163 242 257 295
 rect 1951 242 1958 263
 rect 1992 242 2081 263
 rect 750 263 784 279
@@ -441,27 +464,27 @@ rect 1802 263 1836 390
 rect 1951 263 2081 276
 rect 2224 263 2258 464
 rect 85 276 119 538
-rect 328 276 362 279
 rect 594 276 628 279
 rect 1652 276 1686 279
 rect 1958 276 1992 279
+rect 328 279 362 295
 rect 2490 279 2524 295
-rect 163 309 197 316
-rect 163 316 353 325
+rect 197 295 257 329
 rect 511 316 550 424
-rect 197 325 353 350
+rect 163 329 257 350
 rect 1221 329 1255 345
 rect 1487 329 1521 345
 rect 2490 329 2524 464
 rect 1143 350 1177 558
-rect 1409 350 1443 684
-rect 163 359 197 375
+rect 1409 350 1443 558
 rect 1065 379 1099 395
 rect 1221 379 1255 390
 rect 516 424 550 684
 rect 672 424 706 684
 rect 2302 424 2336 684
+rect 1487 446 1521 462
 rect 2412 458 2446 474
+rect 1487 496 1521 538
 rect 1565 498 1599 684
 rect 2036 498 2070 684
 rect 2412 508 2446 542
@@ -469,42 +492,44 @@ rect 2568 508 2602 542
 rect 1299 542 1333 558
 rect 594 562 628 578
 rect 1652 562 1686 578
-rect 85 572 119 666
 rect 750 572 784 578
-rect 1487 572 1521 578
 rect 2412 576 2446 610
 rect 2568 576 2602 610
+rect 85 592 119 626
 rect 1143 592 1177 626
 rect 1299 592 1333 626
+rect 1409 592 1443 626
+rect 241 601 275 617
 rect 594 612 628 686
 rect 750 612 784 628
-rect 1487 612 1521 628
 rect 1652 612 1686 686
 rect 2412 644 2446 678
 rect 2568 644 2602 678
-rect 241 650 275 666
+rect 241 651 275 685
 rect 406 651 440 685
+rect 85 660 119 694
 rect 1143 660 1177 694
 rect 1299 660 1333 694
+rect 1409 660 1443 694
 rect 978 668 1012 684
 rect 1880 668 1914 684
 rect 2146 668 2180 684
-rect 85 700 119 716
-rect 241 700 275 797
 rect 2412 712 2446 797
 rect 2568 712 2602 728
 rect 516 718 550 734
 rect 672 718 706 734
 rect 978 718 1012 797
-rect 1409 718 1443 734
 rect 1565 718 1599 734
 rect 1880 718 1914 797
 rect 2036 718 2070 734
 rect 2146 718 2180 797
 rect 2302 718 2336 734
+rect 241 719 275 797
 rect 406 720 440 735
+rect 85 728 119 744
 rect 1143 728 1177 744
 rect 1299 728 1333 797
+rect 1409 728 1443 744
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -844,7 +869,7 @@ rect 2561 797 2623 831
 rect 2657 797 2688 831
 rect 0 831 2688 862
 << labels >>
-flabel locali s 163 316 353 350 0 FreeSans 100 0 0 0 CLK
+flabel locali s 163 242 257 350 0 FreeSans 100 0 0 0 CLK
 port 1 nsew signal input
 flabel locali s 511 316 550 424 0 FreeSans 100 0 0 0 D
 port 2 nsew signal input
@@ -864,7 +889,7 @@ port 8 nsew power bidirectional
 string FIXED_BBOX 0 0 2688 814
 string MASKHINTS_HVI -66 -84 2754 898
 string MASKHINTS_HVNTM -22 70 2710 346
-string MASKHINTS_NPC 574 209 648 283 574 558 648 632 730 209 804 283 730 558 804 632 1467 275 1541 349 1467 558 1541 632 1632 209 1706 283 1632 558 1706 632 143 305 217 379 308 209 382 283 880 209 954 283 1045 325 1119 399 1201 325 1275 399 1782 209 1856 283 1938 209 2012 283 2204 209 2278 283 2470 275 2544 349
+string MASKHINTS_NPC 574 209 648 283 574 558 648 632 730 209 804 283 730 558 804 632 1467 275 1541 349 1467 442 1541 516 1632 209 1706 283 1632 558 1706 632 143 275 217 349 308 225 382 299 880 209 954 283 1045 325 1119 399 1201 325 1275 399 1782 209 1856 283 1938 209 2012 283 2204 209 2278 283 2470 275 2544 349
 string MASKHINTS_NSDM 0 42 2688 377 0 772 2688 856
 string MASKHINTS_PSDM 0 377 2688 772 0 -42 2688 42
 string LEFclass CORE

@@ -7,307 +7,326 @@ rect -66 377 2178 897
 << pwell >>
 rect 31 57 65 91
 << mvnmos >>
-rect 104 107 204 287
-rect 269 107 369 191
-rect 535 107 635 191
-rect 691 107 791 191
-rect 841 107 941 191
-rect 1006 107 1106 287
-rect 1171 107 1271 257
-rect 1336 107 1436 191
-rect 1486 107 1586 191
-rect 1642 107 1742 191
-rect 1908 107 2008 257
+rect 108 107 208 257
+rect 273 107 373 207
+rect 539 107 639 191
+rect 695 107 795 191
+rect 845 107 945 191
+rect 1010 107 1110 257
+rect 1166 107 1266 257
+rect 1331 107 1431 191
+rect 1481 107 1581 191
+rect 1637 107 1737 191
+rect 1903 107 2003 257
 << mvpmos >>
-rect 1908 443 2008 743
-rect 1006 543 1106 743
-rect 269 593 369 743
-rect 104 623 204 743
-rect 535 659 635 743
-rect 691 659 791 743
-rect 841 659 941 743
-rect 1171 659 1271 743
-rect 1336 659 1436 743
-rect 1486 659 1586 743
-rect 1642 659 1742 743
+rect 1903 443 2003 743
+rect 108 543 208 743
+rect 1010 543 1110 743
+rect 1166 543 1266 743
+rect 273 593 373 743
+rect 539 659 639 743
+rect 695 659 795 743
+rect 845 659 945 743
+rect 1331 659 1431 743
+rect 1481 659 1581 743
+rect 1637 659 1737 743
 << mvndiff >>
-rect 51 107 104 146
-rect 204 107 269 132
-rect 369 107 422 132
-rect 482 107 535 132
-rect 635 107 691 132
-rect 791 107 841 191
-rect 941 107 1006 132
-rect 1106 107 1171 131
-rect 1271 107 1336 132
-rect 1436 107 1486 191
-rect 1586 107 1642 132
-rect 1742 107 1795 132
-rect 1855 107 1908 131
-rect 2008 107 2061 131
-rect 1106 131 1117 165
-rect 1151 131 1171 165
-rect 1855 131 1863 165
-rect 1897 131 1908 165
-rect 2008 131 2019 165
-rect 2053 131 2061 165
-rect 204 132 215 166
-rect 249 132 269 166
-rect 369 132 380 166
-rect 414 132 422 166
-rect 482 132 490 166
-rect 524 132 535 166
-rect 635 132 646 166
-rect 680 132 691 166
-rect 941 132 952 166
-rect 986 132 1006 166
-rect 1271 132 1282 166
-rect 1316 132 1336 166
-rect 1586 132 1597 166
-rect 1631 132 1642 166
-rect 1742 132 1753 166
-rect 1787 132 1795 166
-rect 51 146 59 180
-rect 93 146 104 180
-rect 1106 165 1171 199
-rect 1855 165 1908 199
-rect 2008 165 2061 199
-rect 204 166 269 191
-rect 369 166 422 191
-rect 482 166 535 191
-rect 635 166 691 191
-rect 941 166 1006 191
-rect 1271 166 1336 191
-rect 1586 166 1642 191
-rect 1742 166 1795 191
-rect 51 180 104 214
-rect 204 191 254 287
-rect 956 191 1006 287
-rect 1271 191 1321 257
-rect 1106 199 1117 233
-rect 1151 199 1171 233
-rect 1855 199 1863 233
-rect 1897 199 1908 233
-rect 2008 199 2019 233
-rect 2053 199 2061 233
-rect 51 214 59 248
-rect 93 214 104 248
-rect 1106 233 1171 257
-rect 1855 233 1908 257
-rect 2008 233 2061 257
-rect 51 248 104 287
-rect 1106 257 1156 287
+rect 55 107 108 131
+rect 208 107 273 140
+rect 373 107 426 140
+rect 486 107 539 132
+rect 639 107 695 132
+rect 795 107 845 191
+rect 945 107 1010 132
+rect 1110 107 1166 131
+rect 1266 107 1331 132
+rect 1431 107 1481 191
+rect 1581 107 1637 132
+rect 1737 107 1790 132
+rect 1850 107 1903 131
+rect 2003 107 2056 131
+rect 55 131 63 165
+rect 97 131 108 165
+rect 1110 131 1121 165
+rect 1155 131 1166 165
+rect 1850 131 1858 165
+rect 1892 131 1903 165
+rect 2003 131 2014 165
+rect 2048 131 2056 165
+rect 486 132 494 166
+rect 528 132 539 166
+rect 639 132 650 166
+rect 684 132 695 166
+rect 945 132 956 166
+rect 990 132 1010 166
+rect 1266 132 1277 166
+rect 1311 132 1331 166
+rect 1581 132 1592 166
+rect 1626 132 1637 166
+rect 1737 132 1748 166
+rect 1782 132 1790 166
+rect 208 140 219 174
+rect 253 140 273 174
+rect 373 140 384 174
+rect 418 140 426 174
+rect 55 165 108 199
+rect 1110 165 1166 199
+rect 1850 165 1903 199
+rect 2003 165 2056 199
+rect 486 166 539 191
+rect 639 166 695 191
+rect 945 166 1010 191
+rect 1266 166 1331 191
+rect 1581 166 1637 191
+rect 1737 166 1790 191
+rect 208 174 273 207
+rect 373 174 426 207
+rect 960 191 1010 257
+rect 1266 191 1316 257
+rect 55 199 63 233
+rect 97 199 108 233
+rect 1110 199 1121 233
+rect 1155 199 1166 233
+rect 1850 199 1858 233
+rect 1892 199 1903 233
+rect 2003 199 2014 233
+rect 2048 199 2056 233
+rect 208 207 258 257
+rect 55 233 108 257
+rect 1110 233 1166 257
+rect 1850 233 1903 257
+rect 2003 233 2056 257
 << mvpdiff >>
-rect 1855 443 1908 474
-rect 2008 443 2061 474
-rect 1855 474 1863 508
-rect 1897 474 1908 508
-rect 2008 474 2019 508
-rect 2053 474 2061 508
-rect 1855 508 1908 542
-rect 2008 508 2061 542
-rect 1855 542 1863 576
-rect 1897 542 1908 576
-rect 2008 542 2019 576
-rect 2053 542 2061 576
-rect 956 543 1006 659
-rect 1106 543 1156 659
-rect 1855 576 1908 610
-rect 2008 576 2061 610
-rect 219 593 269 623
-rect 369 593 422 617
-rect 1855 610 1863 644
-rect 1897 610 1908 644
-rect 2008 610 2019 644
-rect 2053 610 2061 644
-rect 369 617 380 651
-rect 414 617 422 651
-rect 51 623 104 666
-rect 204 623 269 666
-rect 1855 644 1908 678
-rect 2008 644 2061 678
-rect 369 651 422 685
-rect 482 659 535 684
-rect 635 659 691 684
-rect 791 659 841 743
-rect 941 659 1006 684
-rect 1106 659 1171 684
-rect 1271 659 1336 684
-rect 1436 659 1486 743
-rect 1586 659 1642 684
-rect 1742 659 1795 684
-rect 51 666 59 700
-rect 93 666 104 700
-rect 204 666 215 700
-rect 249 666 269 700
-rect 1855 678 1863 712
-rect 1897 678 1908 712
-rect 2008 678 2019 712
-rect 2053 678 2061 712
-rect 482 684 490 718
-rect 524 684 535 718
-rect 635 684 646 718
-rect 680 684 691 718
-rect 941 684 952 718
-rect 986 684 1006 718
-rect 1106 684 1117 718
-rect 1151 684 1171 718
-rect 1271 684 1282 718
-rect 1316 684 1336 718
-rect 1586 684 1597 718
-rect 1631 684 1642 718
-rect 1742 684 1753 718
-rect 1787 684 1795 718
-rect 369 685 380 719
-rect 414 685 422 719
-rect 51 700 104 743
-rect 204 700 269 743
-rect 1855 712 1908 743
-rect 2008 712 2061 743
-rect 482 718 535 743
-rect 635 718 691 743
-rect 941 718 1006 743
-rect 1106 718 1171 743
-rect 1271 718 1336 743
-rect 1586 718 1642 743
-rect 1742 718 1795 743
-rect 369 719 422 743
+rect 1850 443 1903 474
+rect 2003 443 2056 474
+rect 1850 474 1858 508
+rect 1892 474 1903 508
+rect 2003 474 2014 508
+rect 2048 474 2056 508
+rect 1850 508 1903 542
+rect 2003 508 2056 542
+rect 1850 542 1858 576
+rect 1892 542 1903 576
+rect 2003 542 2014 576
+rect 2048 542 2056 576
+rect 55 543 108 558
+rect 208 543 258 593
+rect 960 543 1010 659
+rect 1110 543 1166 558
+rect 1266 543 1316 659
+rect 55 558 63 592
+rect 97 558 108 592
+rect 1110 558 1121 592
+rect 1155 558 1166 592
+rect 1850 576 1903 610
+rect 2003 576 2056 610
+rect 55 592 108 626
+rect 1110 592 1166 626
+rect 208 593 273 617
+rect 373 593 426 617
+rect 1850 610 1858 644
+rect 1892 610 1903 644
+rect 2003 610 2014 644
+rect 2048 610 2056 644
+rect 208 617 219 651
+rect 253 617 273 651
+rect 373 617 384 651
+rect 418 617 426 651
+rect 55 626 63 660
+rect 97 626 108 660
+rect 1110 626 1121 660
+rect 1155 626 1166 660
+rect 1850 644 1903 678
+rect 2003 644 2056 678
+rect 208 651 273 685
+rect 373 651 426 685
+rect 486 659 539 684
+rect 639 659 695 684
+rect 795 659 845 743
+rect 945 659 1010 684
+rect 1266 659 1331 684
+rect 1431 659 1481 743
+rect 1581 659 1637 684
+rect 1737 659 1790 684
+rect 55 660 108 694
+rect 1110 660 1166 694
+rect 1850 678 1858 712
+rect 1892 678 1903 712
+rect 2003 678 2014 712
+rect 2048 678 2056 712
+rect 486 684 494 718
+rect 528 684 539 718
+rect 639 684 650 718
+rect 684 684 695 718
+rect 945 684 956 718
+rect 990 684 1010 718
+rect 1266 684 1277 718
+rect 1311 684 1331 718
+rect 1581 684 1592 718
+rect 1626 684 1637 718
+rect 1737 684 1748 718
+rect 1782 684 1790 718
+rect 208 685 219 719
+rect 253 685 273 719
+rect 373 685 384 719
+rect 418 685 426 719
+rect 55 694 63 728
+rect 97 694 108 728
+rect 1110 694 1121 728
+rect 1155 694 1166 728
+rect 1850 712 1903 743
+rect 2003 712 2056 743
+rect 486 718 539 743
+rect 639 718 695 743
+rect 945 718 1010 743
+rect 1266 718 1331 743
+rect 1581 718 1637 743
+rect 1737 718 1790 743
+rect 208 719 273 743
+rect 373 719 426 743
+rect 55 728 108 743
+rect 1110 728 1166 743
 << poly >>
-rect 104 81 204 107
-rect 269 81 369 107
-rect 535 81 635 107
-rect 691 81 791 107
-rect 841 81 941 107
-rect 1006 81 1106 107
-rect 1171 81 1271 107
-rect 1336 81 1436 107
-rect 1486 81 1586 107
-rect 1642 81 1742 107
-rect 1908 81 2008 107
-rect 269 191 369 229
-rect 535 191 635 229
-rect 691 191 791 229
-rect 841 191 941 229
-rect 1336 191 1436 229
-rect 1486 191 1586 229
-rect 1642 191 1742 229
-rect 269 229 302 263
-rect 336 229 369 263
-rect 535 229 568 263
-rect 602 229 635 263
-rect 691 229 724 263
-rect 758 229 791 263
-rect 841 229 874 263
-rect 908 229 941 263
-rect 1336 229 1369 263
-rect 1403 229 1436 263
-rect 1486 229 1519 263
-rect 1553 229 1586 263
-rect 1642 229 1675 263
-rect 1709 229 1742 263
-rect 1171 257 1271 295
-rect 1908 257 2008 295
-rect 269 263 369 593
-rect 535 263 635 279
-rect 691 263 791 279
-rect 841 263 941 659
-rect 1336 263 1436 279
-rect 1486 263 1586 659
-rect 1642 263 1742 659
-rect 104 287 204 325
-rect 1006 287 1106 325
-rect 1171 295 1204 329
-rect 1238 295 1271 329
-rect 1908 295 1941 329
-rect 1975 295 2008 329
-rect 104 325 137 359
-rect 171 325 204 359
-rect 1006 325 1039 359
-rect 1073 325 1106 359
-rect 1171 329 1271 345
-rect 1908 329 2008 443
-rect 104 359 204 623
-rect 1006 359 1106 543
-rect 535 562 635 578
-rect 691 562 791 578
-rect 1171 562 1271 578
-rect 1336 562 1436 578
-rect 535 578 568 612
-rect 602 578 635 612
-rect 691 578 724 612
-rect 758 578 791 612
-rect 1171 578 1204 612
-rect 1238 578 1271 612
-rect 1336 578 1369 612
-rect 1403 578 1436 612
-rect 535 612 635 659
-rect 691 612 791 659
-rect 1171 612 1271 659
-rect 1336 612 1436 659
-rect 104 743 204 769
-rect 269 743 369 769
-rect 535 743 635 769
-rect 691 743 791 769
-rect 841 743 941 769
-rect 1006 743 1106 769
-rect 1171 743 1271 769
-rect 1336 743 1436 769
-rect 1486 743 1586 769
-rect 1642 743 1742 769
-rect 1908 743 2008 769
+rect 108 81 208 107
+rect 273 81 373 107
+rect 539 81 639 107
+rect 695 81 795 107
+rect 845 81 945 107
+rect 1010 81 1110 107
+rect 1166 81 1266 107
+rect 1331 81 1431 107
+rect 1481 81 1581 107
+rect 1637 81 1737 107
+rect 1903 81 2003 107
+rect 539 191 639 229
+rect 695 191 795 229
+rect 845 191 945 229
+rect 1331 191 1431 229
+rect 1481 191 1581 229
+rect 1637 191 1737 229
+rect 273 207 373 245
+rect 539 229 572 263
+rect 606 229 639 263
+rect 695 229 728 263
+rect 762 229 795 263
+rect 845 229 878 263
+rect 912 229 945 263
+rect 1331 229 1364 263
+rect 1398 229 1431 263
+rect 1481 229 1514 263
+rect 1548 229 1581 263
+rect 1637 229 1670 263
+rect 1704 229 1737 263
+rect 273 245 306 279
+rect 340 245 373 279
+rect 108 257 208 295
+rect 1010 257 1110 295
+rect 1166 257 1266 295
+rect 1903 257 2003 295
+rect 539 263 639 279
+rect 695 263 795 279
+rect 845 263 945 659
+rect 1331 263 1431 279
+rect 1481 263 1581 659
+rect 1637 263 1737 659
+rect 273 279 373 593
+rect 108 295 141 329
+rect 175 295 208 329
+rect 1010 295 1043 329
+rect 1077 295 1110 329
+rect 1166 295 1199 329
+rect 1233 295 1266 329
+rect 1903 295 1936 329
+rect 1970 295 2003 329
+rect 108 329 208 543
+rect 1010 329 1110 543
+rect 1166 329 1266 345
+rect 1903 329 2003 443
+rect 1166 446 1266 462
+rect 1166 462 1199 496
+rect 1233 462 1266 496
+rect 1166 496 1266 543
+rect 539 562 639 578
+rect 695 562 795 578
+rect 1331 562 1431 578
+rect 539 578 572 612
+rect 606 578 639 612
+rect 695 578 728 612
+rect 762 578 795 612
+rect 1331 578 1364 612
+rect 1398 578 1431 612
+rect 539 612 639 659
+rect 695 612 795 659
+rect 1331 612 1431 659
+rect 108 743 208 769
+rect 273 743 373 769
+rect 539 743 639 769
+rect 695 743 795 769
+rect 845 743 945 769
+rect 1010 743 1110 769
+rect 1166 743 1266 769
+rect 1331 743 1431 769
+rect 1481 743 1581 769
+rect 1637 743 1737 769
+rect 1903 743 2003 769
 << mvndiffc >>
-rect 1117 131 1151 165
-rect 1863 131 1897 165
-rect 2019 131 2053 165
-rect 215 132 249 166
-rect 380 132 414 166
-rect 490 132 524 166
-rect 646 132 680 166
-rect 952 132 986 166
-rect 1282 132 1316 166
-rect 1597 132 1631 166
-rect 1753 132 1787 166
-rect 59 146 93 180
-rect 1117 199 1151 233
-rect 1863 199 1897 233
-rect 2019 199 2053 233
-rect 59 214 93 248
+rect 63 131 97 165
+rect 1121 131 1155 165
+rect 1858 131 1892 165
+rect 2014 131 2048 165
+rect 494 132 528 166
+rect 650 132 684 166
+rect 956 132 990 166
+rect 1277 132 1311 166
+rect 1592 132 1626 166
+rect 1748 132 1782 166
+rect 219 140 253 174
+rect 384 140 418 174
+rect 63 199 97 233
+rect 1121 199 1155 233
+rect 1858 199 1892 233
+rect 2014 199 2048 233
 << mvpdiffc >>
-rect 1863 474 1897 508
-rect 2019 474 2053 508
-rect 1863 542 1897 576
-rect 2019 542 2053 576
-rect 1863 610 1897 644
-rect 2019 610 2053 644
-rect 380 617 414 651
-rect 59 666 93 700
-rect 215 666 249 700
-rect 1863 678 1897 712
-rect 2019 678 2053 712
-rect 490 684 524 718
-rect 646 684 680 718
-rect 952 684 986 718
-rect 1117 684 1151 718
-rect 1282 684 1316 718
-rect 1597 684 1631 718
-rect 1753 684 1787 718
-rect 380 685 414 719
+rect 1858 474 1892 508
+rect 2014 474 2048 508
+rect 1858 542 1892 576
+rect 2014 542 2048 576
+rect 63 558 97 592
+rect 1121 558 1155 592
+rect 1858 610 1892 644
+rect 2014 610 2048 644
+rect 219 617 253 651
+rect 384 617 418 651
+rect 63 626 97 660
+rect 1121 626 1155 660
+rect 1858 678 1892 712
+rect 2014 678 2048 712
+rect 494 684 528 718
+rect 650 684 684 718
+rect 956 684 990 718
+rect 1277 684 1311 718
+rect 1592 684 1626 718
+rect 1748 684 1782 718
+rect 219 685 253 719
+rect 384 685 418 719
+rect 63 694 97 728
+rect 1121 694 1155 728
 << polycont >>
-rect 302 229 336 263
-rect 568 229 602 263
-rect 724 229 758 263
-rect 874 229 908 263
-rect 1369 229 1403 263
-rect 1519 229 1553 263
-rect 1675 229 1709 263
-rect 1204 295 1238 329
-rect 1941 295 1975 329
-rect 137 325 171 359
-rect 1039 325 1073 359
-rect 568 578 602 612
-rect 724 578 758 612
-rect 1204 578 1238 612
-rect 1369 578 1403 612
+rect 572 229 606 263
+rect 728 229 762 263
+rect 878 229 912 263
+rect 1364 229 1398 263
+rect 1514 229 1548 263
+rect 1670 229 1704 263
+rect 306 245 340 279
+rect 141 295 175 329
+rect 1043 295 1077 329
+rect 1199 295 1233 329
+rect 1936 295 1970 329
+rect 1199 462 1233 496
+rect 572 578 606 612
+rect 728 578 762 612
+rect 1364 578 1398 612
 << locali >>
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -332,100 +351,103 @@ rect 1793 -17 1855 17
 rect 1889 -17 1951 17
 rect 1985 -17 2047 17
 rect 2081 -17 2112 17
-rect 215 17 249 132
-rect 952 17 986 132
-rect 1597 17 1631 132
-rect 1863 17 1897 131
-rect 1117 115 1151 131
-rect 2019 115 2053 131
-rect 490 116 524 132
-rect 646 116 680 132
-rect 1282 116 1316 132
-rect 1753 116 1787 132
-rect 380 128 414 132
-rect 724 128 758 229
-rect 1204 128 1238 295
-rect 59 130 93 146
-rect 1117 165 1151 199
-rect 1863 165 1897 199
-rect 2019 165 2053 168
-rect 215 166 249 182
-rect 380 166 414 617
-rect 490 166 524 316
-rect 646 166 680 390
-rect 952 166 986 182
-rect 1282 166 1316 464
-rect 1597 166 1631 182
-rect 1753 166 1787 390
+rect 219 17 253 140
+rect 956 17 990 132
+rect 1592 17 1626 132
+rect 1858 17 1892 131
+rect 63 115 97 131
+rect 1121 115 1155 131
+rect 2014 115 2048 131
+rect 494 116 528 132
+rect 650 116 684 132
+rect 1277 116 1311 132
+rect 1748 116 1782 132
+rect 384 128 418 140
+rect 728 128 762 229
+rect 1199 128 1233 295
+rect 63 165 97 199
+rect 1121 165 1155 199
+rect 1858 165 1892 199
+rect 2014 165 2048 168
+rect 494 166 528 316
+rect 650 166 684 390
+rect 956 166 990 182
+rect 1277 166 1311 464
+rect 1592 166 1626 182
+rect 1748 166 1782 390
 rect 1951 168 2081 199
-rect 59 180 93 214
-rect 1951 199 2019 202
-rect 2053 199 2081 202
-rect 302 213 336 229
-rect 568 213 602 229
-rect 874 213 908 229
-rect 1369 213 1403 229
-rect 1519 213 1553 229
-rect 1675 213 1709 229
-rect 1117 233 1151 316
-rect 1863 233 1897 249
-rect 2019 233 2053 474
-rect 724 263 758 279
-rect 874 263 908 316
-rect 1519 263 1553 390
-rect 1675 263 1709 464
-rect 59 276 93 538
-rect 302 276 336 279
-rect 568 276 602 279
-rect 1369 276 1403 279
-rect 1941 279 1975 295
-rect 137 309 171 316
-rect 1039 309 1073 325
-rect 127 316 257 325
-rect 490 316 545 424
-rect 127 325 137 350
-rect 171 325 257 350
-rect 1204 329 1238 345
-rect 1941 329 1975 464
-rect 1117 350 1151 684
-rect 137 359 171 375
-rect 1039 359 1073 390
-rect 490 424 524 684
-rect 646 424 680 684
-rect 1753 424 1787 684
-rect 1863 458 1897 474
-rect 1282 498 1316 684
-rect 1863 508 1897 542
-rect 2019 508 2053 542
-rect 568 562 602 578
-rect 1369 562 1403 578
-rect 59 572 93 666
-rect 724 572 758 578
-rect 1204 572 1238 578
-rect 1863 576 1897 610
-rect 2019 576 2053 610
-rect 568 612 602 686
-rect 724 612 758 628
-rect 1204 612 1238 628
-rect 1369 612 1403 686
-rect 1863 644 1897 678
-rect 2019 644 2053 678
-rect 215 650 249 666
-rect 380 651 414 685
-rect 952 668 986 684
-rect 1597 668 1631 684
-rect 59 700 93 716
-rect 215 700 249 797
-rect 1863 712 1897 797
-rect 2019 712 2053 728
-rect 490 718 524 734
-rect 646 718 680 734
-rect 952 718 986 797
-rect 1117 718 1151 734
-rect 1282 718 1316 734
-rect 1597 718 1631 797
-rect 1753 718 1787 734
-rect 380 720 414 735
+rect 219 174 253 190
+rect 384 174 418 617
+rect 1951 199 2014 202
+rect 2048 199 2081 202
+rect 572 213 606 229
+rect 878 213 912 229
+rect 1364 213 1398 229
+rect 1514 213 1548 229
+rect 1670 213 1704 229
+rect 306 229 340 242
+rect 63 233 97 242
+rect 1121 233 1155 316
+rect 1858 233 1892 249
+rect 2014 233 2048 474
+rect 141 242 257 295
+rect 728 263 762 279
+rect 878 263 912 316
+rect 1514 263 1548 390
+rect 1670 263 1704 464
+rect 63 276 97 538
+rect 572 276 606 279
+rect 1364 276 1398 279
+rect 306 279 340 295
+rect 1043 279 1077 295
+rect 1936 279 1970 295
+rect 175 295 257 329
+rect 494 316 545 424
+rect 141 329 257 350
+rect 1043 329 1077 390
+rect 1199 329 1233 345
+rect 1936 329 1970 464
+rect 1121 350 1155 558
+rect 494 424 528 684
+rect 650 424 684 684
+rect 1748 424 1782 684
+rect 1199 446 1233 462
+rect 1858 458 1892 474
+rect 1199 496 1233 538
+rect 1277 498 1311 684
+rect 1858 508 1892 542
+rect 2014 508 2048 542
+rect 572 562 606 578
+rect 1364 562 1398 578
+rect 728 572 762 578
+rect 1858 576 1892 610
+rect 2014 576 2048 610
+rect 63 592 97 626
+rect 1121 592 1155 626
+rect 219 601 253 617
+rect 572 612 606 686
+rect 728 612 762 628
+rect 1364 612 1398 686
+rect 1858 644 1892 678
+rect 2014 644 2048 678
+rect 219 651 253 685
+rect 384 651 418 685
+rect 63 660 97 694
+rect 1121 660 1155 694
+rect 956 668 990 684
+rect 1592 668 1626 684
+rect 1858 712 1892 797
+rect 2014 712 2048 728
+rect 494 718 528 734
+rect 650 718 684 734
+rect 956 718 990 797
+rect 1277 718 1311 734
+rect 1592 718 1626 797
+rect 1748 718 1782 734
+rect 219 719 253 797
+rect 384 720 418 735
+rect 63 728 97 744
+rect 1121 728 1155 744
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -472,28 +494,28 @@ rect 1759 -17 1793 17
 rect 1855 -17 1889 17
 rect 1951 -17 1985 17
 rect 2047 -17 2081 17
-rect 380 94 414 128
-rect 724 94 758 128
-rect 1204 94 1238 128
-rect 59 242 93 276
-rect 302 242 336 276
-rect 568 242 602 276
-rect 1369 242 1403 276
-rect 874 316 908 350
-rect 1117 316 1151 350
-rect 646 390 680 424
-rect 1039 390 1073 424
-rect 1519 390 1553 424
-rect 1753 390 1787 424
-rect 1282 464 1316 498
-rect 1675 464 1709 498
-rect 1941 464 1975 498
-rect 59 538 93 572
-rect 724 538 758 572
-rect 1204 538 1238 572
-rect 380 686 414 720
-rect 568 686 602 720
-rect 1369 686 1403 720
+rect 384 94 418 128
+rect 728 94 762 128
+rect 1199 94 1233 128
+rect 63 242 97 276
+rect 306 242 340 276
+rect 572 242 606 276
+rect 1364 242 1398 276
+rect 878 316 912 350
+rect 1121 316 1155 350
+rect 650 390 684 424
+rect 1043 390 1077 424
+rect 1514 390 1548 424
+rect 1748 390 1782 424
+rect 1277 464 1311 498
+rect 1670 464 1704 498
+rect 1936 464 1970 498
+rect 63 538 97 572
+rect 728 538 762 572
+rect 1199 538 1233 572
+rect 384 686 418 720
+rect 572 686 606 720
+rect 1364 686 1398 720
 rect 31 797 65 831
 rect 127 797 161 831
 rect 223 797 257 831
@@ -542,136 +564,136 @@ rect 1889 -17 1951 17
 rect 1985 -17 2047 17
 rect 2081 -17 2112 17
 rect 0 17 2112 48
-rect 368 88 426 94
-rect 712 88 770 94
-rect 1192 88 1250 94
-rect 368 94 380 128
-rect 414 94 426 97
-rect 712 94 724 97
-rect 758 94 770 97
-rect 1192 94 1204 97
-rect 1238 94 1250 128
-rect 414 97 724 125
-rect 758 97 1204 125
-rect 414 125 426 128
-rect 712 125 724 128
-rect 758 125 770 128
-rect 1192 125 1204 128
-rect 368 128 426 134
-rect 712 128 770 134
-rect 1192 128 1250 134
-rect 47 236 105 242
-rect 290 236 348 242
-rect 556 236 614 242
-rect 1357 236 1415 242
-rect 47 242 59 276
-rect 93 242 105 245
-rect 290 242 302 245
-rect 336 242 348 245
-rect 556 242 568 245
-rect 602 242 614 245
-rect 1357 242 1369 245
-rect 1403 242 1415 276
-rect 93 245 302 273
-rect 336 245 568 273
-rect 602 245 1369 273
-rect 93 273 105 276
-rect 290 273 302 276
-rect 336 273 348 276
-rect 556 273 568 276
-rect 602 273 614 276
-rect 1357 273 1369 276
-rect 47 276 105 282
-rect 290 276 348 282
-rect 556 276 614 282
-rect 1357 276 1415 282
-rect 862 310 920 316
-rect 1105 310 1163 316
-rect 862 316 874 350
-rect 908 316 920 319
-rect 1105 316 1117 319
-rect 1151 316 1163 350
-rect 908 319 1117 347
-rect 908 347 920 350
-rect 1105 347 1117 350
-rect 862 350 920 356
-rect 1105 350 1163 356
-rect 634 384 692 390
-rect 1027 384 1085 390
-rect 1507 384 1565 390
-rect 1741 384 1799 390
-rect 634 390 646 424
-rect 680 390 692 393
-rect 1027 390 1039 393
-rect 1073 390 1085 424
-rect 1507 390 1519 424
-rect 1553 390 1565 393
-rect 1741 390 1753 393
-rect 1787 390 1799 424
-rect 680 393 1039 421
-rect 1553 393 1753 421
-rect 680 421 692 424
-rect 1027 421 1039 424
-rect 1553 421 1565 424
-rect 1741 421 1753 424
-rect 634 424 692 430
-rect 1027 424 1085 430
-rect 1507 424 1565 430
-rect 1741 424 1799 430
-rect 1270 458 1328 464
-rect 1663 458 1721 464
-rect 1929 458 1987 464
-rect 1270 464 1282 498
-rect 1316 464 1328 467
-rect 1663 464 1675 467
-rect 1709 464 1721 467
-rect 1929 464 1941 467
-rect 1975 464 1987 498
-rect 1316 467 1675 495
-rect 1709 467 1941 495
-rect 1316 495 1328 498
-rect 1663 495 1675 498
-rect 1709 495 1721 498
-rect 1929 495 1941 498
-rect 1270 498 1328 504
-rect 1663 498 1721 504
-rect 1929 498 1987 504
-rect 47 532 105 538
-rect 712 532 770 538
-rect 1192 532 1250 538
-rect 47 538 59 572
-rect 93 538 105 541
-rect 712 538 724 541
-rect 758 538 770 541
-rect 1192 538 1204 541
-rect 1238 538 1250 572
-rect 93 541 724 569
-rect 758 541 1204 569
-rect 93 569 105 572
-rect 712 569 724 572
-rect 758 569 770 572
-rect 1192 569 1204 572
-rect 47 572 105 578
-rect 712 572 770 578
-rect 1192 572 1250 578
-rect 368 680 426 686
-rect 556 680 614 686
-rect 1357 680 1415 686
-rect 368 686 380 720
-rect 414 686 426 689
-rect 556 686 568 689
-rect 602 686 614 689
-rect 1357 686 1369 689
-rect 1403 686 1415 720
-rect 414 689 568 717
-rect 602 689 1369 717
-rect 414 717 426 720
-rect 556 717 568 720
-rect 602 717 614 720
-rect 1357 717 1369 720
-rect 368 720 426 726
-rect 556 720 614 726
-rect 1357 720 1415 726
+rect 372 88 430 94
+rect 716 88 774 94
+rect 1187 88 1245 94
+rect 372 94 384 128
+rect 418 94 430 97
+rect 716 94 728 97
+rect 762 94 774 97
+rect 1187 94 1199 97
+rect 1233 94 1245 128
+rect 418 97 728 125
+rect 762 97 1199 125
+rect 418 125 430 128
+rect 716 125 728 128
+rect 762 125 774 128
+rect 1187 125 1199 128
+rect 372 128 430 134
+rect 716 128 774 134
+rect 1187 128 1245 134
+rect 51 236 109 242
+rect 294 236 352 242
+rect 560 236 618 242
+rect 1352 236 1410 242
+rect 51 242 63 276
+rect 97 242 109 245
+rect 294 242 306 245
+rect 340 242 352 245
+rect 560 242 572 245
+rect 606 242 618 245
+rect 1352 242 1364 245
+rect 1398 242 1410 276
+rect 97 245 306 273
+rect 340 245 572 273
+rect 606 245 1364 273
+rect 97 273 109 276
+rect 294 273 306 276
+rect 340 273 352 276
+rect 560 273 572 276
+rect 606 273 618 276
+rect 1352 273 1364 276
+rect 51 276 109 282
+rect 294 276 352 282
+rect 560 276 618 282
+rect 1352 276 1410 282
+rect 866 310 924 316
+rect 1109 310 1167 316
+rect 866 316 878 350
+rect 912 316 924 319
+rect 1109 316 1121 319
+rect 1155 316 1167 350
+rect 912 319 1121 347
+rect 912 347 924 350
+rect 1109 347 1121 350
+rect 866 350 924 356
+rect 1109 350 1167 356
+rect 638 384 696 390
+rect 1031 384 1089 390
+rect 1502 384 1560 390
+rect 1736 384 1794 390
+rect 638 390 650 424
+rect 684 390 696 393
+rect 1031 390 1043 393
+rect 1077 390 1089 424
+rect 1502 390 1514 424
+rect 1548 390 1560 393
+rect 1736 390 1748 393
+rect 1782 390 1794 424
+rect 684 393 1043 421
+rect 1548 393 1748 421
+rect 684 421 696 424
+rect 1031 421 1043 424
+rect 1548 421 1560 424
+rect 1736 421 1748 424
+rect 638 424 696 430
+rect 1031 424 1089 430
+rect 1502 424 1560 430
+rect 1736 424 1794 430
+rect 1265 458 1323 464
+rect 1658 458 1716 464
+rect 1924 458 1982 464
+rect 1265 464 1277 498
+rect 1311 464 1323 467
+rect 1658 464 1670 467
+rect 1704 464 1716 467
+rect 1924 464 1936 467
+rect 1970 464 1982 498
+rect 1311 467 1670 495
+rect 1704 467 1936 495
+rect 1311 495 1323 498
+rect 1658 495 1670 498
+rect 1704 495 1716 498
+rect 1924 495 1936 498
+rect 1265 498 1323 504
+rect 1658 498 1716 504
+rect 1924 498 1982 504
+rect 51 532 109 538
+rect 716 532 774 538
+rect 1187 532 1245 538
+rect 51 538 63 572
+rect 97 538 109 541
+rect 716 538 728 541
+rect 762 538 774 541
+rect 1187 538 1199 541
+rect 1233 538 1245 572
+rect 97 541 728 569
+rect 762 541 1199 569
+rect 97 569 109 572
+rect 716 569 728 572
+rect 762 569 774 572
+rect 1187 569 1199 572
+rect 51 572 109 578
+rect 716 572 774 578
+rect 1187 572 1245 578
+rect 372 680 430 686
+rect 560 680 618 686
+rect 1352 680 1410 686
+rect 372 686 384 720
+rect 418 686 430 689
+rect 560 686 572 689
+rect 606 686 618 689
+rect 1352 686 1364 689
+rect 1398 686 1410 720
+rect 418 689 572 717
+rect 606 689 1364 717
+rect 418 717 430 720
+rect 560 717 572 720
+rect 606 717 618 720
+rect 1352 717 1364 720
+rect 372 720 430 726
+rect 560 720 618 726
+rect 1352 720 1410 726
 rect 0 766 2112 797
 rect 0 797 31 831
 rect 65 797 127 831
@@ -698,9 +720,9 @@ rect 1985 797 2047 831
 rect 2081 797 2112 831
 rect 0 831 2112 862
 << labels >>
-flabel locali s 127 316 257 350 0 FreeSans 100 0 0 0 CLK
+flabel locali s 141 242 257 350 0 FreeSans 100 0 0 0 CLK
 port 1 nsew signal input
-flabel locali s 490 316 545 424 0 FreeSans 100 0 0 0 D
+flabel locali s 494 316 545 424 0 FreeSans 100 0 0 0 D
 port 2 nsew signal input
 flabel locali s 1951 168 2081 202 0 FreeSans 100 0 0 0 Q
 port 3 nsew signal output
@@ -716,7 +738,7 @@ port 7 nsew power bidirectional
 string FIXED_BBOX 0 0 2112 814
 string MASKHINTS_HVI -66 -84 2178 898
 string MASKHINTS_HVNTM -22 70 2134 346
-string MASKHINTS_NPC 548 209 622 283 548 558 622 632 704 209 778 283 704 558 778 632 1184 275 1258 349 1184 558 1258 632 1349 209 1423 283 1349 558 1423 632 117 305 191 379 282 209 356 283 854 209 928 283 1019 305 1093 379 1499 209 1573 283 1655 209 1729 283 1921 275 1995 349
+string MASKHINTS_NPC 552 209 626 283 552 558 626 632 708 209 782 283 708 558 782 632 1179 275 1253 349 1179 442 1253 516 1344 209 1418 283 1344 558 1418 632 121 275 195 349 286 225 360 299 858 209 932 283 1023 275 1097 349 1494 209 1568 283 1650 209 1724 283 1916 275 1990 349
 string MASKHINTS_NSDM 0 42 2112 377 0 772 2112 856
 string MASKHINTS_PSDM 0 377 2112 772 0 -42 2112 42
 string LEFclass CORE

@@ -33,11 +33,11 @@ module elkora__dfrtp_1 (CLK, D, RESET_B, Q
 
     specify
         (posedge CLK => (Q +: D)) = (0.569, 0.533);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.564, 0.564);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.565, 0.565);
         $setuphold(posedge CLK, D, 0.169, 0.128);
         $recrem(posedge RESET_B, posedge CLK, -0.130, 0.226);
         $width(posedge CLK, 0.291);
-        $width(negedge CLK, 0.407);
+        $width(negedge CLK, 0.406);
         $width(negedge RESET_B, 0.490);
     endspecify
 endmodule

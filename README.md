@@ -124,11 +124,11 @@ low and through the slave's gate from mb while CLK is high.
 
 | devices, w in um (n / p), l 0.5 | dfxtp_1 | dfrtp_1 |
 |---|---|---|
-| CLK inverter, to ckb | 0.9 / 0.6 | 0.9 / 0.6 |
-| ckb inverter, to ckd | 0.42 / 0.75 | 0.42 / 0.75 |
+| CLK inverter, to ckb | 0.75 / 1.0 | 0.75 / 1.0 |
+| ckb inverter, to ckd | 0.5 / 0.75 | 0.5 / 0.75 |
 | master gate, both keepers, slave inverter | 0.42 / 0.42 | 0.42 / 0.42 |
-| master inverter or nand2 | 0.9 / 1.0 | 1.0 / 1.0 |
-| slave gate | 0.75 / 0.42 | 0.75 / 0.42 |
+| master inverter or nand2 | 0.75 / 1.0 | 1.0 / 1.0 |
+| slave gate | 0.75 / 1.0 | 0.75 / 1.0 |
 | Q inverter | 0.75 / 1.5 | 0.75 / 1.5 |
 
 The device count is 22 and 26. A gate column whose n and p halves carry opposite clocks has its poly cut between the
@@ -478,14 +478,12 @@ block's own locked limits file (corners, clock and port budgets) and names a des
 files, bench, and the flow's config and SDC).
 
 `make dense` routes the comparator at PLACE_DENSITY 0.65 on its own floorplan (tests/cases/eq4_density) and in a
-core of five rows of 48 sites (tests/cases/eq4_util91), fails if a port gets no diode, and runs signoff's block
-checks placement, routing, antenna, grid, drc and lvs on each (`signoff run signoff/eq4.toml -D run=NAME`).
-signoff's utilisation_pct, cells and taps over the core, is 35.3 percent in the first and 91.2 percent in the
-second. The highest measured with every port diode in place is 93.2 percent, five rows of 47 sites, in the run of
-the adopted row template (2026-12-20); in an earlier run of the same core with nor2_1's old Liberty one port was
-left without a diode, which is why the committed case keeps a site of room. Cores of 46 and 45 sites (93.9 and 94.7
-percent) routed clean but left one and two ports without a diode. A core this full holds few or no decap_4, so it
-cannot serve as the library's routed block.
+core of five rows of 57 sites (tests/cases/eq4_util91), fails if a port gets no diode, and runs signoff's block
+checks placement, routing, antenna, grid, drc and lvs on each (`signoff run signoff/eq4.toml -D run=NAME`). With the
+comparator's bank of spare drives, signoff's utilisation_pct (cells and taps over the core) is 91.6 percent in the
+second case, every port with its diode (run of 2026-12-21). The note History, in doc, gives the densest cores of the
+comparator before the bank. A core this full holds few or no decap_4, so it cannot serve as the library's routed
+block.
 
 signoff's routed check reads build/block/$block, where block is eq4 in the [vars] of signoff/elkora.toml, and
 `signoff run signoff/elkora.toml -D block=NAME --only routed` checks another block. The check wants every cell of
