@@ -211,13 +211,22 @@ def arc_figures(cell, label):
         energies = {group.attributes.get("related_pin"): group for group in pin.all("internal_power")}
         for timing in timings:
             related = timing.value("related_pin")
-            if related not in energies:
+            # A register's clear moves Q one way only, so its arc has the fall tables alone and no energy of its
+            # own; every other arc has all six.
+            one_way = timing.attributes.get("timing_type") == "clear"
+            if related not in energies and not one_way:
                 raise DatasheetError(f"{label}: no internal_power from {related} to {output}")
-            try:
-                found[related, output] = {kind: delay(energies[related] if kind.endswith("power") else timing,
-                                                      kind, SPECIFY_SLEW, SPECIFY_LOAD) for kind in KINDS}
-            except LibertyError as error:
-                raise DatasheetError(f"{label}, {related} to {output}: {error}") from None
+            figures = {}
+            for kind in KINDS:
+                group = energies.get(related) if kind.endswith("power") else timing
+                if one_way and (group is None or not any(table.kind == kind for table in group.groups)):
+                    figures[kind] = None
+                    continue
+                try:
+                    figures[kind] = delay(group, kind, SPECIFY_SLEW, SPECIFY_LOAD)
+                except LibertyError as error:
+                    raise DatasheetError(f"{label}, {related} to {output}: {error}") from None
+            found[related, output] = figures
     return found
 
 
@@ -431,10 +440,12 @@ def timing_lines(name, cells, names):
             for corner in names:
                 figures = found[corner][related, output]
                 what = f"{name} {related} to {output} at {corner}"
-                cycle = (figures["rise_power"] + figures["fall_power"]) * MILLI
+                energies = (figures["rise_power"], figures["fall_power"])
+                cycle = None if None in energies else sum(energies) * MILLI
                 rows.append([f"{related} to {output}", corner] +
-                            [significant(figures[kind] * MILLI, f"{what} {kind}") for kind in KINDS] +
-                            [significant(cycle, f"{what} energy per cycle")])
+                            ["n/a" if figures[kind] is None else significant(figures[kind] * MILLI, f"{what} {kind}")
+                             for kind in KINDS] +
+                            ["n/a" if cycle is None else significant(cycle, f"{what} energy per cycle")])
         lines += table(["arc", "corner", "delay rise (ps)", "delay fall (ps)", "slew rise (ps)", "slew fall (ps)",
                         "energy rise (fJ)", "energy fall (fJ)", "energy per cycle (fJ)"], rows)
     fixed = []

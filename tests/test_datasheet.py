@@ -315,3 +315,48 @@ def test_garbled_sheet_is_refused(tmp_path, text, says):
 def test_missing_description_is_refused(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="No such file"):
         datasheet.sheet("case_1", tmp_path)
+
+
+# REGISTER ARCS
+
+CLEAR_CELL = """library (case) {
+    cell (elkora__flop) {
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : clear;
+                timing_sense : positive_unate;
+                cell_fall (delay_template) {
+                    index_1 ("0.1, 0.3");
+                    index_2 ("0.005, 0.02");
+                    values ("0.3, 0.4", "0.5, 0.6");
+                }
+                fall_transition (delay_template) {
+                    index_1 ("0.1, 0.3");
+                    index_2 ("0.005, 0.02");
+                    values ("0.1, 0.2", "0.1, 0.2");
+                }
+            }
+        }
+    }
+}
+"""
+
+
+def test_clear_arc_has_its_fall_figures_and_no_others(tmp_path):
+    path = tmp_path / "flop.lib"
+    path.write_text(CLEAR_CELL)
+    cell = liberty.read(path).named("cell", "elkora__flop")
+    figures = datasheet.arc_figures(cell, "flop")[("RESET_B", "Q")]
+    assert figures["cell_fall"] == pytest.approx(0.3 / 3 + 0.5 / 3 + 0.4 / 6 + 0.6 / 6)  # 0.2 ns, 10 fF
+    assert figures["cell_rise"] is None and figures["rise_power"] is None and figures["fall_power"] is None
+
+
+def test_arc_without_its_energy_fails_unless_a_clear(tmp_path):
+    path = tmp_path / "flop.lib"
+    path.write_text(CLEAR_CELL.replace("timing_type : clear;", "timing_type : combinational;"))
+    cell = liberty.read(path).named("cell", "elkora__flop")
+    with pytest.raises(DatasheetError, match="no internal_power from RESET_B to Q"):
+        datasheet.arc_figures(cell, "flop")
