@@ -368,38 +368,29 @@ against 1974 core-seconds (1256 s) for the characteriser of commit 5950020 on tw
 day. Other jobs ran on the machine during both runs.
 
 The table gives core-seconds (ngspice's user and system time) a cell and corner from build/char/budget.csv of the
-run that made the committed Liberty of the drives (2026-12-21, `make characterise WORKERS=5`, the commit that adds
-them; the other cells' figures are those of the first run with the 5 V Liberty, read again from the cache). All
-cells at the seven corners take 1565 core-seconds. Each cell takes two ngspice runs a corner, spare_1 seven
-(one for each of its outputs' cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one. On two cores the
-seven corners of the cells before the drives took 376 s in a clean-clone run of .ci/run (703 core-seconds).
+run that made the committed Liberty (2026-12-21, `make views` on eight cores, the commit that puts the flip-flops
+back at their characterised sizes, with 1000 steps a run). All cells at the seven corners take 1728
+core-seconds. A combinational cell takes two ngspice runs a corner, spare_1 seven (one for each of its outputs'
+cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one, and a flip-flop ten to twelve (its walk through the
+states, leakage, tables and one run for each constraint table).
 
 | cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
 |---|---|---|---|---|---|---|---|
-| inv_1 | 7.0 | 6.8 | 7.3 | 7.3 | 7.2 | 7.8 | 7.5 |
-| buf_2 | 13.0 | 12.5 | 15.0 | 15.5 | 15.0 | 15.7 | 15.2 |
-| nand2_1 | 21.5 | 22.0 | 20.9 | 23.0 | 22.1 | 23.3 | 21.6 |
-| nor2_1 | 19.7 | 24.8 | 20.0 | 23.3 | 20.1 | 24.4 | 23.7 |
-| spare_1 | 52.4 | 57.5 | 50.4 | 57.7 | 56.4 | 55.5 | 59.7 |
-| diode_2 | 0.4 | 0.5 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 |
+| inv_1 | 4.9 | 5.1 | 4.9 | 4.7 | 4.9 | 4.5 | 4.5 |
+| buf_2 | 9.4 | 6.2 | 8.1 | 8.8 | 8.2 | 10.0 | 8.4 |
+| nand2_1 | 13.3 | 13.4 | 13.1 | 10.9 | 17.3 | 13.1 | 14.0 |
+| nor2_1 | 12.3 | 8.9 | 8.8 | 14.4 | 13.8 | 14.4 | 15.4 |
+| spare_1 | 35.7 | 33.0 | 31.6 | 35.4 | 35.1 | 36.0 | 34.5 |
+| diode_2 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.6 |
 | tiehilo_1 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 |
-| buf_1 | 10.6 | 9.1 | 10.6 | 8.6 | 10.4 | 10.6 | 11.0 |
-| buf_4 | 21.6 | 21.5 | 23.7 | 20.2 | 21.0 | 24.3 | 23.3 |
-| buf_8 | 39.1 | 41.3 | 42.3 | 42.6 | 44.0 | 41.2 | 39.7 |
-| inv_2 | 11.3 | 10.2 | 11.2 | 11.3 | 11.3 | 9.9 | 9.8 |
-| inv_4 | 16.6 | 17.5 | 17.2 | 16.4 | 16.2 | 15.7 | 15.2 |
-| all | 213.7 | 224.1 | 219.6 | 226.7 | 224.6 | 229.2 | 227.6 |
-
-The flip-flops were characterised at all seven corners by commit 5663e28 on 2026-12-21, `make characterise
-WORKERS=2` after their results were removed from build/char, with the other cells' runs read again from an earlier
-run of the same decks that day, while other jobs ran on the machine. The two took 384.6 s on the two workers, and
-build/char/budget.csv gives them as below (core-seconds, ngspice processes in the last column). Two thirds to
-three quarters of each goes to the constraint searches, which take 7 to 19 trials each, 11 on average.
-
-| cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 | runs |
-|---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | 35.2 | 45.1 | 38.3 | 43.9 | 37.5 | 37.2 | 37.9 | 10 |
-| dfrtp_1 | 67.8 | 67.9 | 66.6 | 64.6 | 62.2 | 76.8 | 70.6 | 12 |
+| buf_1 | 5.5 | 6.4 | 7.0 | 6.9 | 5.2 | 6.8 | 5.4 |
+| buf_4 | 13.3 | 9.0 | 11.3 | 11.3 | 12.7 | 12.5 | 12.6 |
+| buf_8 | 33.2 | 21.8 | 26.3 | 19.4 | 21.7 | 32.5 | 21.8 |
+| inv_2 | 5.1 | 6.4 | 7.0 | 4.6 | 4.9 | 6.4 | 6.3 |
+| inv_4 | 8.0 | 7.5 | 7.4 | 9.1 | 11.5 | 8.2 | 6.7 |
+| dfxtp_1 | 46.6 | 42.9 | 43.6 | 41.6 | 42.0 | 46.2 | 47.7 |
+| dfrtp_1 | 68.9 | 71.1 | 73.8 | 66.0 | 71.3 | 72.8 | 68.6 |
+| all | 257.1 | 232.5 | 243.8 | 233.9 | 249.5 | 264.2 | 247.0 |
 
 ## Platform and block
 
