@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 
 .PHONY: all install cells views xor extract characterise block dense blocksignoff corners datasheets test pytest signoff clean
 
-all: characterise block
+all: characterise block registered
 
 # PYTHON
 # Every Python step, signoff's fault commands too, runs in build/venv. The venv is made over the site packages of
@@ -95,12 +95,17 @@ flow: blockinputs $(MERGED_LEF)
 FIVE_VOLT_CORNER = tt_025C_5v00
 FIVE_VOLT_CORNERS = tt_025C_5v00 ss_100C_4v50 ff_n40C_5v50
 
-.PHONY: block5v
+.PHONY: block5v registered
 
 block5v: blockinputs cells
 	$(MAKE) --no-print-directory flow BLOCK=eq4_5v BLOCK_CONFIG=$(CURDIR)/blocks/eq4/config.mk \
 		CORNER=$(FIVE_VOLT_CORNER) CORNERS="$(FIVE_VOLT_CORNERS)"
 	test -f build/block/eq4_5v/6_final.odb && test -f build/block/eq4_5v/6_final.gds
+
+# The registered block pwm8, which holds every cell of the library and is the block of the library's routed check.
+registered: blockinputs cells
+	$(MAKE) --no-print-directory flow BLOCK=pwm8
+	test -f build/block/pwm8/6_final.odb && test -f build/block/pwm8/6_final.gds
 
 # DENSE BLOCKS
 # The comparator placed at a density of 0.65, and in a core 91 percent full, each routed with a diode on every input
@@ -158,7 +163,7 @@ datasheets: install
 # The flow's worst path at ss_100C_3v00 against signoff's, on the comparator's last make block.
 EQ4_FLOW_REPORT = build/block/eq4/reports/elkora_hv/eq4/base/6_finish.rpt
 
-test: pytest block dense corners
+test: pytest block registered dense corners
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . | sed 's/^/  /'
 	time $(SIGNOFF) run signoff/elkora.toml
 	time $(SIGNOFF) run signoff/eq4.toml
