@@ -251,3 +251,196 @@ def pin_access(cell, rules, template, base, net, direction="INPUT"):
     cell.add("M1", tab, net)
     cell.pin(net, "M1", tab, direction)
     return tab
+
+
+def column_slots(rules, n_regions, p_regions, steps=None):
+    """The width of each slot between and around the gate columns of two rows drawn together, the wider of what the
+    n and the p row need there. A region is a net (contacted), None (an uncontacted series node) or a pair of nets,
+    a break in the diffusion between the left net's piece and the right net's. A slot marked in steps lies between
+    gates of two widths, and is wide enough for the wider part to keep the poly spacing to diffusion from the narrower
+    gate and still reach the least extension past its own."""
+    end = rules.diff_licon + rules.licon + rules.licon_gate
+    shared = 2 * rules.licon_gate + rules.licon
+    series = max(rules.poly_space, rules.diff_overhang)
+    split = 2 * end + rules.diff_space
+    step = rules.poly_diff + rules.diff_overhang
+    last = len(n_regions) - 1
+
+    def need(index, region):
+        if isinstance(region, tuple):
+            return split
+        if region is None:
+            if index in (0, last):
+                raise GeometryError("a row cannot end in an uncontacted series node")
+            return series
+        return end if index in (0, last) else shared
+
+    if len(p_regions) != len(n_regions):
+        raise GeometryError(f"{len(n_regions)} n regions against {len(p_regions)} p regions")
+    steps = steps or [False] * len(n_regions)
+    return [max(need(index, n), need(index, p), step if steps[index] else 0)
+            for index, (n, p) in enumerate(zip(n_regions, p_regions))]
+
+
+def split_gate(cell, rules, n_gate, p_gate, n_net, p_net):
+    """A gate column whose n and p gates carry different nets: the poly is cut between the rows, and each part ends in
+    a contact on its own lane, the n gate's above the n diffusion and the p gate's below the p diffusion. Returns the
+    two li pads, n first."""
+    if (n_gate.x0, n_gate.x1) != (p_gate.x0, p_gate.x1):
+        raise GeometryError(f"{cell.name}: split gates {n_net} and {p_net} do not line up")
+    low, high = lanes(rules, n_gate.y1, p_gate.y0)
+    middle = (n_gate.x0 + n_gate.x1) // 2
+    reach = rules.licon // 2 + rules.poly_licon_end
+    if (high - reach) - (low + reach) < rules.poly_space:
+        raise GeometryError(f"{cell.name}: no room between the rows for the contacts of split gates {n_net} and {p_net}")
+    cell.add("PO", Rect(n_gate.x0, n_gate.y0 - rules.poly_endcap, n_gate.x1, low + reach), n_net)
+    cell.add("PO", Rect(p_gate.x0, high - reach, p_gate.x1, p_gate.y1 + rules.poly_endcap), p_net)
+    return poly_contact(cell, rules, middle, low, n_net), poly_contact(cell, rules, middle, high, p_net)
+
+
+def device_columns(cell, rules, template, columns, n_regions, p_regions, n_widths, p_widths, x0=None):
+    """An n row from the bottom of the n band and a p row down from the top of the p band, drawn column by column.
+
+    columns holds the (n, p) gate nets of each column; a column whose two nets differ gets split_gate's poly, the
+    others one poly column. The regions, one more than the columns, are column_slots's, and the widths are each
+    column's device widths in um. Where two neighbouring gates differ in width, their region is as wide as the
+    narrower gate, with its contacts, and widens to the wider gate's width past the poly spacing to diffusion.
+    Returns the n and p rows as {"gates": [(net, Rect)], "sd": [[(net, left, right, cuts)] for each slot],
+    "pads": {column: (n pad, p pad)} for the split columns}.
+    """
+    length = rules.tech.device("nch_hv").min_length
+    end = rules.diff_licon + rules.licon + rules.licon_gate
+    if len(n_regions) != len(columns) + 1 or len(n_widths) != len(columns) or len(p_widths) != len(columns):
+        raise GeometryError(f"{cell.name}: {len(columns)} columns need one more region each side and a width each")
+
+    def stepped(regions, widths, slot):
+        return 0 < slot < len(columns) and not isinstance(regions[slot], tuple) and widths[slot - 1] != widths[slot]
+
+    steps = [stepped(n_regions, n_widths, slot) or stepped(p_regions, p_widths, slot) for slot in range(len(n_regions))]
+    slots = column_slots(rules, n_regions, p_regions, steps)
+    if x0 is None:
+        x0 = snap_down((cell.width - sum(slots) - length * len(columns)) // 2)
+    positions, x = [], x0
+    for slot in slots[:-1]:
+        positions.append(x + slot)
+        x += slot + length
+    n_bottom, _ = template.n_band()
+    _, p_top = template.p_band()
+
+    rows = []
+    for kind, regions, widths, index in (("NDIFF", n_regions, n_widths, 0), ("PDIFF", p_regions, p_widths, 1)):
+        spans = [(n_bottom, n_bottom + um(width)) if index == 0 else (p_top - um(width), p_top) for width in widths]
+        gates = [(pair[index], Rect(left, y0, left + length, y1)) for pair, left, (y0, y1) in zip(columns, positions, spans)]
+        for _, gate in gates:
+            cell.add(kind, gate)
+        sd = []
+        for slot, region in enumerate(regions):
+            left = x0 if slot == 0 else positions[slot - 1] + length
+            right = left + slots[slot]
+            before = spans[slot - 1] if slot > 0 else None
+            after = spans[slot] if slot < len(columns) else None
+            if isinstance(region, tuple):
+                pieces = [(region[0], left, left + end, left + rules.licon_gate, before),
+                          (region[1], right - end, right, right - end + rules.diff_licon, after)]
+            else:
+                cut_x = None if region is None else left + (rules.diff_licon if slot == 0 else rules.licon_gate)
+                pieces = [(region, left, right, cut_x, None)]
+            found = []
+            for net, piece_left, piece_right, cut_x, span in pieces:
+                near = [item for item in (before, after) if item] if span is None else [span]
+                common = (max(y0 for y0, _ in near), min(y1 for _, y1 in near))
+                cell.add(kind, Rect(piece_left, common[0], piece_right, common[1]))
+
+                # WIDTH STEP, the wider part kept clear of the narrower gate's poly
+                if span is None and len(near) == 2 and before != after:
+                    if before[1] - before[0] > after[1] - after[0]:
+                        cell.add(kind, Rect(piece_left, before[0], piece_right - rules.poly_diff, before[1]))
+                    else:
+                        cell.add(kind, Rect(piece_left + rules.poly_diff, after[0], piece_right, after[1]))
+                cuts = [] if cut_x is None else contacts_along_y(cell, rules, cut_x, common[0] + rules.diff_licon_end,
+                                                                 common[1] - rules.diff_licon_end, net)
+                found.append((net, piece_left, piece_right, cuts))
+            sd.append(found)
+        rows.append({"gates": gates, "sd": sd, "pads": {}})
+
+    # POLY
+    n_row, p_row = rows
+    for column, ((n_net, n_gate), (p_net, p_gate)) in enumerate(zip(n_row["gates"], p_row["gates"])):
+        if n_net == p_net:
+            poly_gate(cell, rules, n_gate, p_gate, n_net)
+        else:
+            pads = split_gate(cell, rules, n_gate, p_gate, n_net, p_net)
+            n_row["pads"][column], p_row["pads"][column] = pads
+    return n_row, p_row
+
+
+def riser(cell, rules, x, terminal, y, net):
+    """li at x from a terminal's li up or down to the mcon room at height y."""
+    room = mcon_room(rules, x, y)
+    half = rules.li // 2
+    return cell.add("M1", Rect(x - half, min(terminal.y0, room.y0), x - half + rules.li, max(terminal.y1, room.y1)), net)
+
+
+def track_wire(cell, rules, net, y, terminals):
+    """A met1 wire on the track at height y joining terminals, each (x, li rect): li rises from each terminal to an
+    mcon at (x, y), and the met1 runs between the outermost mcons. Returns the met1 rect."""
+    if len(terminals) < 2:
+        raise GeometryError(f"{cell.name}: a wire of {net} needs two terminals")
+    for x, terminal in terminals:
+        riser(cell, rules, x, terminal, y, net)
+        mcon(cell, rules, x, y, net)
+    xs = [x for x, _ in terminals]
+    half = rules.mcon // 2 + rules.met1_mcon_end
+    return cell.add("M2", Rect(min(xs) - half, y - rules.met1 // 2, max(xs) + half, y - rules.met1 // 2 + rules.met1), net)
+
+
+def column_straps(cell, rules, n_row, p_row):
+    """li over the contacts of device_columns's rows: VGND's down to the bottom rail, VPWR's up to the top one, and
+    each other net's one strap a region, joined across the rows where the n and p regions line up on one net.
+    Returns {net: [strap]} of the signal nets."""
+    straps = {}
+    p_pieces = {(net, cuts[0].x0): cuts for slot in p_row["sd"] for net, _, _, cuts in slot if cuts}
+    joined = set()
+    for slot in n_row["sd"]:
+        for net, _, _, cuts in slot:
+            if not cuts:
+                continue
+            if net == "VGND":
+                strap_over(cell, rules, cuts, y0=0, net=net)
+            elif (net, cuts[0].x0) in p_pieces:
+                joined.add((net, cuts[0].x0))
+                straps.setdefault(net, []).append(strap_over(cell, rules, cuts + p_pieces[net, cuts[0].x0], net=net))
+            else:
+                straps.setdefault(net, []).append(strap_over(cell, rules, cuts, net=net))
+    for (net, x), cuts in p_pieces.items():
+        if net == "VPWR":
+            strap_over(cell, rules, cuts, y1=cell.height, net=net)
+        elif (net, x) not in joined:
+            straps.setdefault(net, []).append(strap_over(cell, rules, cuts, net=net))
+    return straps
+
+
+def column_pads(cell, rules, n_row, p_row):
+    """The gate contacts of device_columns's rows: the split columns' own and, for every other column, one on the
+    lane above the n diffusion. Returns {net: [(x, li pad, kind)]}, kind "n" or "p" for a split column's halves and
+    "gate" for a whole column."""
+    pads = {}
+    for column, ((n_net, n_gate), (p_net, p_gate)) in enumerate(zip(n_row["gates"], p_row["gates"])):
+        middle = (n_gate.x0 + n_gate.x1) // 2
+        if column in n_row["pads"]:
+            pads.setdefault(n_net, []).append((middle, n_row["pads"][column], "n"))
+            pads.setdefault(p_net, []).append((middle, p_row["pads"][column], "p"))
+        else:
+            low, _ = lanes(rules, n_gate.y1, p_gate.y0)
+            pads.setdefault(n_net, []).append((middle, gate_pad(cell, rules, n_gate, low, n_net), "gate"))
+    return pads
+
+
+def column_wires(cell, rules, template, wires, straps, pads):
+    """track_wire for each net of wires, {net: [(met1 track index, kinds of pad it takes)]}; each wire takes every
+    strap of its net as well."""
+    for net, tracks in wires.items():
+        for track, kinds in tracks:
+            terminals = [((strap.x0 + strap.x1) // 2, strap) for strap in straps.get(net, [])]
+            terminals += [(x, pad) for x, pad, kind in pads.get(net, []) if kind in kinds]
+            track_wire(cell, rules, net, template.track_y(track), terminals)
