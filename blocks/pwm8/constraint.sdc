@@ -16,13 +16,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
+set synchronous_inputs [get_ports {load duty[*]}]
 set_driving_cell -lib_cell elkora__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Budgets count from the mean clock arrival at the registers, which is the clock port itself before the tree.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set synchronous_inputs [get_ports {load duty[*]}]
 set_input_delay {*}$outside -max 3.0 $synchronous_inputs
 set_input_delay {*}$outside -min 0.1 $synchronous_inputs
 set_output_delay {*}$outside -max 3.0 [all_outputs]
