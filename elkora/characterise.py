@@ -37,9 +37,10 @@ SPECIFY_SLEW, SPECIFY_LOAD = 0.2, 0.01  # ns, pF, inside every table
 SETTLED = 0.01                          # of vdd, at the end of each run
 START = 0.1                             # ns before the input ramp
 STEP = (1e-12, 2e-12)                   # s, tran step and least of the largest internal steps
-# The largest internal step is a run's length over RUN_STEPS. Against a fixed 2 ps, this moved no table delay by
-# more than 0.15 ps on inv_1 and nand2_1 at tt and nor2_1 and buf_2 at ss, and runs 2.5 times as fast.
-RUN_STEPS = 2000
+# The largest internal step is a run's length over RUN_STEPS. Against 2000 steps, 1000 moved no table point of
+# buf_8 and spare_1 at tt, nor2_1 at ss or inv_1 at ff_n40C_5v50 by more than a tenth of signoff's allowance (delay,
+# transition and energy, 2026-12-21), and halves the time.
+RUN_STEPS = 1000
 REACHED = 1e-18                         # s, how near its stop a tran must end
 GMIN, LEAKAGE_GMIN = 1e-12, 1e-15       # S, ngspice's default and the one for leakage
 VERILOG_CORNER = "tt_025C_3v30"
@@ -64,9 +65,17 @@ class Cell:
     slews: tuple = ()                   # ns, the kept grid; none takes the library's default
     loads: tuple = ()                   # exponents t of load = LOAD_FIRST * (largest / LOAD_FIRST) ** t
     constraint: tuple = ()              # (data slews, clock slews) in ns, for a sequential cell's checks
+    register: "Register | None" = None
 
     def grid(self):
         return (list(self.slews), list(self.loads)) if self.slews else default_grid()
+
+
+@dataclass(frozen=True)
+class Register:
+    clock: str                          # stores at its rising edge
+    next_state: str
+    clear: str = ""                     # clears the state while low
 
 
 @dataclass(frozen=True)
@@ -79,7 +88,10 @@ class Arc:
 
 # CELL DESCRIPTIONS
 
-DESCRIPTION_KEYS = ("name", "inputs", "output", "flags", "bodies", "grid", "constraint", "datasheet")
+DESCRIPTION_KEYS = ("name", "inputs", "output", "flags", "bodies", "grid", "constraint", "register",
+                    "datasheet")
+REGISTER_KEYS = ("clock", "edge", "next_state", "clear")
+STATE = "IQ"                            # a register's state in its output functions
 IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
 
 
@@ -113,9 +125,12 @@ def read_cell(path):
     inputs = data.get("inputs", [])
     if not isinstance(inputs, list) or not all(isinstance(pin, str) and IDENTIFIER.fullmatch(pin) for pin in inputs):
         raise CharacteriseError(f"{path}: inputs is not a list of pin names")
+    register = read_register(path, data["register"], inputs) if "register" in data else None
     outputs = data.get("output", [])
     if not isinstance(outputs, list) or not all(isinstance(entry, dict) for entry in outputs):
         raise CharacteriseError(f"{path}: output is not an array of tables")
+    if register and [entry.get("function") for entry in outputs] != [STATE]:
+        raise CharacteriseError(f"{path}: a register has one output, whose function is {STATE}")
     pairs = []
     for index, entry in enumerate(outputs, 1):
         pin, function = entry.get("pin"), entry.get("function")
@@ -123,7 +138,7 @@ def read_cell(path):
                 or not isinstance(function, str):
             raise CharacteriseError(f"{path}: output {index} is not a pin and a function")
         try:
-            evaluate(function, dict.fromkeys(inputs, 0))
+            evaluate(function, {**dict.fromkeys(inputs, 0), **({STATE: 0} if register else {})})
         except CharacteriseError as error:
             raise CharacteriseError(f"{path}: output {pin}: {error}") from None
         pairs.append((pin, function))
@@ -149,7 +164,28 @@ def read_cell(path):
             raise CharacteriseError(f"{path}: constraint is not a table of data_slews and clock_slews")
         constraint = tuple(axis(path, table, key, CONSTRAINT_POINTS, low=SLEW_FIRST, high=SLEW_LAST)
                            for key in ("data_slews", "clock_slews"))
-    return Cell(name, tuple(inputs), tuple(pairs), tuple(flags), bodies, slews, loads, constraint)
+    if register and not constraint:
+        raise CharacteriseError(f"{path}: a register needs a constraint grid")
+    return Cell(name, tuple(inputs), tuple(pairs), tuple(flags), bodies, slews, loads, constraint, register)
+
+
+def read_register(path, table, inputs):
+    """A register's clock, next state and clear from its description. Only rising-edge registers whose next state
+    is one input, with an active-low clear or none, are characterised."""
+    if not isinstance(table, dict) or not {"clock", "edge", "next_state"} <= set(table) \
+            or not set(table) <= set(REGISTER_KEYS):
+        raise CharacteriseError(f"{path}: register is not a table of clock, edge, next_state and clear")
+    clock, edge, data, clear = (table.get(key, "") for key in REGISTER_KEYS)
+    if edge != "rise":
+        raise CharacteriseError(f"{path}: register edge {edge!r} is not rise")
+    if clock not in inputs or data not in inputs or clock == data:
+        raise CharacteriseError(f"{path}: register clock {clock!r} and next_state {data!r} are not two inputs")
+    pin = clear.removeprefix("!") if isinstance(clear, str) else None
+    if clear and (not clear.startswith("!") or pin not in inputs or pin in (clock, data)):
+        raise CharacteriseError(f"{path}: register clear {clear!r} is not !PIN of another input")
+    if set(inputs) != {clock, data} | ({pin} if clear else set()):
+        raise CharacteriseError(f"{path}: register inputs are not its clock, next state and clear")
+    return Register(clock, data, pin or "")
 
 
 def library_cells(path=None):
@@ -300,7 +336,10 @@ def evaluate(function, levels):
 
 
 def arcs(cell):
-    """An arc for each input that an output depends on, with the side states that let it through."""
+    """An arc for each input that an output depends on, with the side states that let it through. A register's
+    arcs are its own (elkora.register)."""
+    if cell.register:
+        return []
     found = []
     for output, function in cell.outputs:
         named = set(re.findall(r"[A-Za-z_]\w*", function))
@@ -908,6 +947,13 @@ def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None, grid=None)
             raise CharacteriseError(f"{cell_name}: {netlist}: {error}") from None
     first = {pin: next((arc for arc in cell_arcs if arc.pin == pin), None) for pin in cell.inputs}
     runs = Runs(folder, netlist, pdk)
+    if cell.register:
+        from . import register
+        try:
+            found = register.run(cell, corner, netlist, runs, slews, shares)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{cell_name} at {corner_name}: {error}") from None
+        return finish(folder, found, started, runs)
 
     try:
         # Whole cell
@@ -957,6 +1003,10 @@ def run(cell_name, corner_name, root=ROOT, folder=None, netlist=None, grid=None)
         found = results(cell, corner, runs.runs, runs.values, slews, shares)
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell_name} at {corner_name}: {error}") from None
+    return finish(folder, found, started, runs)
+
+
+def finish(folder, found, started, runs):
     found["seconds"] = round(time.monotonic() - started, 1)
     found["core_seconds"] = round(runs.core_seconds, 3)
     found["runs"] = runs.count
@@ -1095,6 +1145,9 @@ def liberty_cell(cell, found, root):
     entry = {"name": cell.name, "area": cell_area(cell.name, root), "flags": cell.flags, "bodies": cell.bodies}
     if found is None:
         return entry
+    if cell.register:
+        from . import register
+        return register.liberty_entry(cell, found, entry)
     entry["leakage"] = [(key, power) for key, power in found["leakage"].items()]
     entry["inputs"] = [{"name": pin, "rise_capacitance": found["capacitance"][pin]["rise"],
                         "fall_capacitance": found["capacitance"][pin]["fall"],

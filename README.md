@@ -124,11 +124,11 @@ low and through the slave's gate from mb while CLK is high.
 
 | devices, w in um (n / p), l 0.5 | dfxtp_1 | dfrtp_1 |
 |---|---|---|
-| CLK inverter, to ckb | 0.9 / 0.6 | 0.9 / 0.6 |
-| ckb inverter, to ckd | 0.42 / 0.75 | 0.42 / 0.75 |
+| CLK inverter, to ckb | 0.75 / 1.0 | 0.75 / 1.0 |
+| ckb inverter, to ckd | 0.5 / 0.75 | 0.5 / 0.75 |
 | master gate, both keepers, slave inverter | 0.42 / 0.42 | 0.42 / 0.42 |
-| master inverter or nand2 | 0.9 / 1.0 | 1.0 / 1.0 |
-| slave gate | 0.75 / 0.42 | 0.75 / 0.42 |
+| master inverter or nand2 | 0.75 / 1.0 | 1.0 / 1.0 |
+| slave gate | 0.75 / 1.0 | 0.75 / 1.0 |
 | Q inverter | 0.75 / 1.5 | 0.75 / 1.5 |
 
 The device count is 22 and 26. A gate column whose n and p halves carry opposite clocks has its poly cut between the
@@ -255,8 +255,16 @@ output (diode_2's DIODE) gets the charge over a full swing as its capacitance, a
 0 V and vdd is kept for the datasheet. A constant output (tiehilo_1's and spare_1's HI and LO) must sit within 1
 percent of its rail in every input state, or the run fails.
 
-Sequential cells will need constraint tables. A description can hold a [constraint] grid of three data slews and
-three clock slews, and the bisection for a constraint is to stop at 1 ps.
+A register's description adds a [register] table (clock pin, its edge, the next state and an active-low clear)
+and a [constraint] grid of three data slews and three clock slews, and its output's function is the state IQ:
+
+```
+[register]
+clock = "CLK"
+edge = "rise"
+next_state = "D"
+clear = "!RESET_B"
+```
 
 The grids come from a probe that CI never runs:
 
@@ -297,6 +305,56 @@ whole cell instead. A cell of one gate, buf_2 included, is never cut. Each arc t
 states, with the other gates' inputs held low as a block ties them. Leakage and the tie outputs' levels come from
 the whole cell in all 32 input states.
 
+### Registers
+
+dfxtp_1 and dfrtp_1 are characterised by elkora/register.py. Every run sets the register's state before it
+measures, and its deck says which: what Q held, what D was and where the clock sat. A run that finds Q more than 1
+percent of vdd off the level that the state names fails.
+
+| figure | Liberty | how |
+|---|---|---|
+| CLK to Q | rising_edge arc of Q, 7 by 7 over clock slew and Q load | a first edge stores the opposite level, D moves a setup margin ahead, then the edge at the table's slew; Q rises and falls in one transient |
+| clear | clear arc of Q from RESET_B, fall tables, 7 by 7 | Q held 1 with D at 1, then RESET_B falls at the table's slew |
+| setup, hold | setup_rising and hold_rising of D, rise and fall, 3 by 3 over D slew and clock slew | bisection to 1 ps of the D offset at which CLK to Q is 10 percent over its value with D set long before, the kit's own criterion |
+| recovery, removal | recovery_rising and removal_rising of RESET_B, 3 by 3 | recovery as setup, with Q held 0 by the clear and D at 1; removal as the least offset after the clock edge at which Q stays within 10 percent of vdd of VGND |
+| pulse widths | min_pulse_width of CLK (high and low) and RESET_B (low), over the three constraint slews | bisection of the width at which the edge after it, or the clear, is 10 percent late or Q does not keep its level; the worse of Q rising and falling, and for RESET_B of the clock high and low |
+| energy | internal power of CLK, D and RESET_B with Q quiet, over the seven table slews; Q's internal power less the clock's or RESET_B's own | the supply's charge over each ramp and its settling, less leakage and the load's CV2 |
+| capacitance | each input's rise and fall capacitance | charge over a swing at 0.2 ns: CLK the larger with D and Q at 0 and at 1, D with the clock low so that the master follows it, RESET_B with Q at 0 |
+| leakage | one leakage_power for each state of the inputs and the stored bit, whose `when` ends in Q as the kit's Liberty does (8 for dfxtp_1, 12 for dfrtp_1) | see below |
+
+Every delay is timed at 50 percent from the edge's own 50 percent point. A trial of a search passes when Q is past
+half of vdd toward the level it must take at 1.1 times the reference delay after the clock edge, and is still there
+one reference later, so a late capture that turns Q back fails. Constraints are taken at the lightest table load
+(0.5 fF), where CLK to Q and its 10 percent are shortest. The clear of dfrtp_1 is slower with the clock low, where
+only the slave's own pull-up on RESET_B raises its node, while with the clock high the master's nand2 drives it too
+through the transmission gate. Its table therefore takes the clock level whose reference clear comes within 10
+percent of the slower one at some slew, and both where both do.
+
+A search starts from its own state, with every internal node held by `.ic` at the level that a transient through the
+states left it at (see below) while the first operating point is solved. A first clock edge just before the measured
+one would leave, at the fastest points, a low phase shorter than the clock's own pulse width. A free operating point
+would move the nodes between two devices that are off to the level their leakage sets, which a clocked register
+never reaches, and gave a setup 5 ps shorter than the sweep of tests/test_register.py. Each bracket is centred where
+the neighbouring points already found put it and widened by doubling until its ends fail and pass. Searches take
+internal steps of at most 25 ps, which put every constraint of dfxtp_1 at tt within 4.6 ps of the same searches at
+15 ps. Tables take at most an eighth of Q's expected transition at their load, which moved a delay by 0.4 ps and a
+transition by 0.3 percent against 2 ps steps (dfxtp_1 at tt, 10 fF, 0.05 ns clock slew). The three comparisons were
+run on 2026-12-21 while the characteriser was written.
+
+Leakage comes from one operating point of a copy of the cell for each state, each copy with its own supply and
+inputs and every internal node set by `.nodeset` near the level that the transient through the states left it at.
+An operating point alone picks either level of a latch, and a transient's currents at rest stray by hundreds of
+picoamperes or more at any usable step, far above the 15 to 60 pW that the states leak at tt.
+
+The Verilog model of a register is written from its ff group: a state register set at the clock's rising edge (and
+cleared while RESET_B is low), the CLK to Q and RESET_B to Q paths at 0.2 ns and 10 fF, and $setuphold, $recrem
+and $width at 0.2 ns of both pins, each the worse of the rise and fall tables there.
+
+tests/test_register.py simulates dfxtp_1 a second time at tt_025C_3v30. Its own deck (tests/cases/dfxtp_setup.sp)
+sweeps the D offset in 1 ps steps around the Liberty's setup at the middle point of the grid (0.5 ns on both pins),
+and the least offset from which CLK to Q stays within 10 percent of its value must lie within 5 percent or 2 ps of
+the table. CLK's capacitance must lie between 1 and 2 times Cox W L of the two gates on CLK, from the models' oxide.
+
 ### Budget
 
 The CPU time (user and system) of every ngspice process is measured, and build/char/budget.csv gives the cost of
@@ -310,27 +368,29 @@ against 1974 core-seconds (1256 s) for the characteriser of commit 5950020 on tw
 day. Other jobs ran on the machine during both runs.
 
 The table gives core-seconds (ngspice's user and system time) a cell and corner from build/char/budget.csv of the
-run that made the committed Liberty of the drives (2026-12-21, `make characterise WORKERS=5`, the commit that adds
-them; the other cells' figures are those of the first run with the 5 V Liberty, read again from the cache). All
-cells at the seven corners take 1565 core-seconds. Each cell takes two ngspice runs a corner, spare_1 seven
-(one for each of its outputs' cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one. On two cores the
-seven corners of the cells before the drives took 376 s in a clean-clone run of .ci/run (703 core-seconds).
+run that made the committed Liberty (2026-12-21, `make views` on eight cores, the commit that puts the flip-flops
+back at their characterised sizes, with 1000 steps a run). All cells at the seven corners take 1728
+core-seconds. A combinational cell takes two ngspice runs a corner, spare_1 seven (one for each of its outputs'
+cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one, and a flip-flop ten to twelve (its walk through the
+states, leakage, tables and one run for each constraint table).
 
 | cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
 |---|---|---|---|---|---|---|---|
-| inv_1 | 7.0 | 6.8 | 7.3 | 7.3 | 7.2 | 7.8 | 7.5 |
-| buf_2 | 13.0 | 12.5 | 15.0 | 15.5 | 15.0 | 15.7 | 15.2 |
-| nand2_1 | 21.5 | 22.0 | 20.9 | 23.0 | 22.1 | 23.3 | 21.6 |
-| nor2_1 | 19.7 | 24.8 | 20.0 | 23.3 | 20.1 | 24.4 | 23.7 |
-| spare_1 | 52.4 | 57.5 | 50.4 | 57.7 | 56.4 | 55.5 | 59.7 |
-| diode_2 | 0.4 | 0.5 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 |
+| inv_1 | 4.9 | 5.1 | 4.9 | 4.7 | 4.9 | 4.5 | 4.5 |
+| buf_2 | 9.4 | 6.2 | 8.1 | 8.8 | 8.2 | 10.0 | 8.4 |
+| nand2_1 | 13.3 | 13.4 | 13.1 | 10.9 | 17.3 | 13.1 | 14.0 |
+| nor2_1 | 12.3 | 8.9 | 8.8 | 14.4 | 13.8 | 14.4 | 15.4 |
+| spare_1 | 35.7 | 33.0 | 31.6 | 35.4 | 35.1 | 36.0 | 34.5 |
+| diode_2 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.6 |
 | tiehilo_1 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 |
-| buf_1 | 10.6 | 9.1 | 10.6 | 8.6 | 10.4 | 10.6 | 11.0 |
-| buf_4 | 21.6 | 21.5 | 23.7 | 20.2 | 21.0 | 24.3 | 23.3 |
-| buf_8 | 39.1 | 41.3 | 42.3 | 42.6 | 44.0 | 41.2 | 39.7 |
-| inv_2 | 11.3 | 10.2 | 11.2 | 11.3 | 11.3 | 9.9 | 9.8 |
-| inv_4 | 16.6 | 17.5 | 17.2 | 16.4 | 16.2 | 15.7 | 15.2 |
-| all | 213.7 | 224.1 | 219.6 | 226.7 | 224.6 | 229.2 | 227.6 |
+| buf_1 | 5.5 | 6.4 | 7.0 | 6.9 | 5.2 | 6.8 | 5.4 |
+| buf_4 | 13.3 | 9.0 | 11.3 | 11.3 | 12.7 | 12.5 | 12.6 |
+| buf_8 | 33.2 | 21.8 | 26.3 | 19.4 | 21.7 | 32.5 | 21.8 |
+| inv_2 | 5.1 | 6.4 | 7.0 | 4.6 | 4.9 | 6.4 | 6.3 |
+| inv_4 | 8.0 | 7.5 | 7.4 | 9.1 | 11.5 | 8.2 | 6.7 |
+| dfxtp_1 | 46.6 | 42.9 | 43.6 | 41.6 | 42.0 | 46.2 | 47.7 |
+| dfrtp_1 | 68.9 | 71.1 | 73.8 | 66.0 | 71.3 | 72.8 | 68.6 |
+| all | 257.1 | 232.5 | 243.8 | 233.9 | 249.5 | 264.2 | 247.0 |
 
 ## Platform and block
 
@@ -409,14 +469,12 @@ block's own locked limits file (corners, clock and port budgets) and names a des
 files, bench, and the flow's config and SDC).
 
 `make dense` routes the comparator at PLACE_DENSITY 0.65 on its own floorplan (tests/cases/eq4_density) and in a
-core of five rows of 48 sites (tests/cases/eq4_util91), fails if a port gets no diode, and runs signoff's block
-checks placement, routing, antenna, grid, drc and lvs on each (`signoff run signoff/eq4.toml -D run=NAME`).
-signoff's utilisation_pct, cells and taps over the core, is 35.3 percent in the first and 91.2 percent in the
-second. The highest measured with every port diode in place is 93.2 percent, five rows of 47 sites, in the run of
-the adopted row template (2026-12-20); in an earlier run of the same core with nor2_1's old Liberty one port was
-left without a diode, which is why the committed case keeps a site of room. Cores of 46 and 45 sites (93.9 and 94.7
-percent) routed clean but left one and two ports without a diode. A core this full holds few or no decap_4, so it
-cannot serve as the library's routed block.
+core of five rows of 57 sites (tests/cases/eq4_util91), fails if a port gets no diode, and runs signoff's block
+checks placement, routing, antenna, grid, drc and lvs on each (`signoff run signoff/eq4.toml -D run=NAME`). With the
+comparator's bank of spare drives, signoff's utilisation_pct (cells and taps over the core) is 91.6 percent in the
+second case, every port with its diode (run of 2026-12-21). The note History, in doc, gives the densest cores of the
+comparator before the bank. A core this full holds few or no decap_4, so it cannot serve as the library's routed
+block.
 
 signoff's routed check reads build/block/$block, where block is eq4 in the [vars] of signoff/elkora.toml, and
 `signoff run signoff/elkora.toml -D block=NAME --only routed` checks another block. The check wants every cell of
