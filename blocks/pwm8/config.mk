@@ -11,14 +11,18 @@ export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 export ABC_AREA = 1
 
 # FLOORPLAN
-export CORE_UTILIZATION ?= 45
+# At 45 and 50 percent the placer left one site between a buf_1 and a nand2_1, whose n diffusions are then 1.065 um
+# apart. Magic's check regenerates HVNTM from the diffusion and leaves that gap at 0.695 um, under hvntm.2's 0.7.
+export CORE_UTILIZATION ?= 55
 export PLACE_DENSITY ?= 0.55
 
 # CLOCK TREE
-# Leaves of buf_8 over small clusters keep the slew at the clock pins within 150 ps at tt_025C_3v30.
+# Leaves of buf_8 with at most 8 sinks each keep the slew at the clock pins within 150 ps at tt_025C_3v30. With
+# 10 sinks a leaf it was 163 ps. pre_cts.tcl sets the leaf size.
 export CTS_BUF_LIST = elkora__buf_8
 export CTS_CLUSTER_SIZE = 8
 export CTS_CLUSTER_DIAMETER = 40
+export PRE_CTS_TCL = $(BLOCK_HOME)/pre_cts.tcl
 
 # Port budgets follow the built tree, so timing is repaired after the SDC is read again in post_cts.tcl, which
 # finds the SDC under a name of its own because the flow unsets SDC_FILE by then.

@@ -1,3 +1,6 @@
+# LEAF SIZE
+set_max_fanout 100000 [current_design]
+
 # TIMING ON THE BUILT TREE
 set ::clock_tree_built 1
 source $::env(PWM8_SDC_FILE)
