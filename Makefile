@@ -169,6 +169,7 @@ test: pytest block registered dense corners
 	time $(SIGNOFF) run signoff/eq4.toml
 	$(PYTHON) -m elkora.correlation $(EQ4_FLOW_REPORT) build/signoff/eq4/report.json
 	$(MAKE) --no-print-directory block5v && time $(SIGNOFF) run signoff/eq4_5v.toml
+	time $(SIGNOFF) run signoff/pwm8.toml
 
 clean:
 	rm -rf build

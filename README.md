@@ -443,10 +443,10 @@ the gate area.
 
 ### A new block
 
-A new block is a folder blocks/NAME with its RTL, its SDC and a config.mk, laid out as blocks/eq4 is. The SDC gives
-the ports their driving cell and load, and a block without registers times its paths with a virtual clock. The
-library has no flip-flop yet (dfxtp_1 and dfrtp_1 come with the next release), so a block with registers cannot be
-built today. config.mk sets the following:
+A new block is a folder blocks/NAME with its RTL, its SDC and a config.mk, laid out as blocks/eq4 (without
+registers) or blocks/pwm8 (with registers and a clock tree) is. The SDC gives the ports their driving cell and load,
+and a block without registers times its paths with a virtual clock. Synthesis maps registers onto dfxtp_1 and, with
+an asynchronous clear, dfrtp_1. config.mk sets the following:
 
 | variable | value |
 |---|---|
@@ -477,10 +477,36 @@ second case, every port with its diode (run of 2026-12-21). The note History, in
 comparator before the bank. A core this full holds few or no decap_4, so it cannot serve as the library's routed
 block.
 
-signoff's routed check reads build/block/$block, where block is eq4 in the [vars] of signoff/elkora.toml, and
+### The registered block
+
+blocks/pwm8 is an 8-bit PWM timer at 100 MHz and the library's routed block. `make registered` routes it into
+build/block/pwm8, and `make test` signs it off whole with `signoff run signoff/pwm8.toml` against the locked
+signoff/pwm8.limits.toml.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | clock, 100 MHz |
+| rst_n | input | asynchronous active-low reset, released through a two-stage synchroniser of dfrtp_1 |
+| load | input | loads duty into the duty register at the next edge |
+| duty[7:0] | input | duty value |
+| pwm | output | 1 while the free-running 8-bit count is below the duty register |
+| wrap | output | 1 for the cycle in which the count is 255 |
+
+rst_n clears only the synchroniser's two registers, and every other register clears on the synchronised reset. pwm
+and wrap are registered, so they leave the block without glitches. The RTL also carries a spare bank: its own
+tiehilo_1, a spare_1, and one each of buf_1, buf_2, buf_4, buf_8, inv_2, inv_4, dfxtp_1 and dfrtp_1, every input
+(a spare register's CLK too) on the bank's LO. With the flow's taps, fills, decaps and port diodes and the logic that
+synthesis maps, the routed block holds every cell of the library. The clock tree is built of buf_8 leaves of at most
+eight sinks (pre_cts.tcl limits the fanout on the tree alone), and post_cts.tcl reads the SDC again once the tree is
+built, so the port budgets count from the mean clock arrival. The bench blocks/pwm8/pwm8_tb.v checks every cycle
+against a model of its own over all 256 duty values, loads in the middle of a count and resets asserted and released
+in the middle of a count, and ends with BENCH PASS. In the run of 2026-12-21 the whole sign-off ended SIGNOFF PASS,
+with 1.80 ns of setup slack, 0.18 ns of hold slack at the worst corner and 96 ps of clock-pin slew at tt.
+
+signoff's routed check reads build/block/$block, where block is pwm8 in the [vars] of signoff/elkora.toml, and
 `signoff run signoff/elkora.toml -D block=NAME --only routed` checks another block. The check wants every cell of
-the library in the block, the row cells and the spares too, so a block other than the comparator signs off the
-library's routed check only if it uses them all. tests/cases/parity4, a 4-bit parity block without spares or ties,
+the library in the block, the row cells and the spares too, so another block signs off the library's routed check
+only if it uses them all. tests/cases/parity4, a 4-bit parity block without spares or ties,
 passes the check's DRC and LVS and fails it on spare_1 and tiehilo_1. tests/test_platform.py routes it on two cores
 in about 25 s.
 
