@@ -10,6 +10,8 @@ Each page gives a cell's layout, pins, timing and energy at 0.2 ns and 10 fF, le
 | [elkora__buf_4](elkora__buf_4.md) | X = A | 10 | 19.536 | X = A: an inverter driving a four-finger output inverter, both in one diffusion a band. |
 | [elkora__buf_8](elkora__buf_8.md) | X = A | 20 | 39.072 | X = A: a three-finger inverter driving an eight-finger output inverter, both in one diffusion a band. |
 | [elkora__decap_4](elkora__decap_4.md) | none | 4 | 7.8144 | VPWR to VGND capacitance: an n device with its gate on VPWR and a p device with its gate on VGND. |
+| [elkora__dfrtp_1](elkora__dfrtp_1.md) | Q = IQ | 28 | 54.7008 | As dfxtp_1, with Q cleared while RESET_B is low. |
+| [elkora__dfxtp_1](elkora__dfxtp_1.md) | Q = IQ | 22 | 42.9792 | Q takes D at the rising edge of CLK: a static master-slave flip-flop of transmission gates and clocked keepers. |
 | [elkora__diode_2](elkora__diode_2.md) | none | 3 | 5.8608 | An antenna diode: one n diffusion in the substrate, its cathode the DIODE pin, its anode the substrate (VNB). |
 | [elkora__fill_1](elkora__fill_1.md) | none | 1 | 1.9536 | Rails, wells, thick oxide and implant bands, nothing else. |
 | [elkora__fill_2](elkora__fill_2.md) | none | 2 | 3.9072 | Rails, wells, thick oxide and implant bands, nothing else. |

@@ -13,7 +13,7 @@ X = A: a small inverter driving a one-finger output inverter, both in one diffus
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 3.629 | 3.569 | 3.696 | 3.733 | 3.673 | 3.830 | 3.799 |
+| A | input | li1 | 3.628 | 3.569 | 3.696 | 3.732 | 3.673 | 3.830 | 3.798 |
 | X | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -28,15 +28,15 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to X | tt_025C_3v30 | 250.2 | 256.9 | 161.2 | 111.6 | 28.92 | 69.71 | 98.63 |
+| A to X | tt_025C_3v30 | 250.2 | 256.9 | 161.2 | 111.6 | 28.91 | 69.72 | 98.63 |
 | A to X | ss_100C_3v00 | 339.8 | 334.6 | 221.1 | 156.9 | 23.34 | 56.19 | 79.53 |
-| A to X | ff_n40C_3v60 | 188.5 | 205.0 | 119.3 | 85.11 | 37.78 | 88.05 | 125.8 |
-| A to X | tt_025C_5v00 | 183.9 | 196.9 | 117.1 | 89.55 | 94.99 | 193.3 | 288.3 |
-| A to X | ss_100C_4v50 | 239.1 | 244.7 | 153.9 | 118.4 | 64.68 | 142.1 | 206.7 |
-| A to X | ff_100C_5v50 | 180.6 | 191.1 | 116.3 | 93.21 | 137.0 | 259.0 | 396.0 |
-| A to X | ff_n40C_5v50 | 148.9 | 165.5 | 91.10 | 72.00 | 145.5 | 267.7 | 413.2 |
+| A to X | ff_n40C_3v60 | 188.5 | 205.0 | 119.3 | 85.13 | 37.78 | 88.05 | 125.8 |
+| A to X | tt_025C_5v00 | 184.0 | 196.9 | 117.1 | 89.57 | 95.00 | 193.3 | 288.3 |
+| A to X | ss_100C_4v50 | 239.2 | 244.7 | 153.9 | 118.4 | 64.68 | 142.1 | 206.7 |
+| A to X | ff_100C_5v50 | 180.7 | 191.1 | 116.3 | 93.23 | 137.0 | 259.0 | 396.0 |
+| A to X | ff_n40C_5v50 | 148.9 | 165.5 | 91.12 | 72.03 | 145.5 | 267.7 | 413.2 |
 
-X drives at most 222.7 fF at tt_025C_3v30 and 162.6 fF at ss_100C_3v00 and 301.9 fF at ff_n40C_3v60 and 311.0 fF at tt_025C_5v00 and 236.5 fF at ss_100C_4v50 and 315.4 fF at ff_100C_5v50 and 401.1 fF at ff_n40C_5v50 (max_capacitance).
+X drives at most 222.7 fF at tt_025C_3v30 and 162.6 fF at ss_100C_3v00 and 301.9 fF at ff_n40C_3v60 and 311.0 fF at tt_025C_5v00 and 236.4 fF at ss_100C_4v50 and 315.4 fF at ff_100C_5v50 and 401.1 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 

@@ -13,7 +13,7 @@ X = A: an inverter driving a two-finger output inverter, all three devices of a 
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 4.363 | 4.287 | 4.450 | 4.493 | 4.417 | 4.615 | 4.577 |
+| A | input | li1 | 4.363 | 4.286 | 4.449 | 4.492 | 4.416 | 4.614 | 4.577 |
 | X | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -28,15 +28,15 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to X | tt_025C_3v30 | 219.5 | 251.5 | 94.19 | 75.87 | 56.07 | 103.4 | 159.4 |
-| A to X | ss_100C_3v00 | 290.9 | 322.6 | 129.1 | 105.7 | 45.03 | 83.02 | 128.0 |
-| A to X | ff_n40C_3v60 | 170.0 | 203.7 | 70.73 | 58.32 | 72.54 | 131.1 | 203.6 |
-| A to X | tt_025C_5v00 | 165.1 | 193.7 | 70.49 | 61.72 | 178.0 | 293.8 | 471.8 |
-| A to X | ss_100C_4v50 | 210.4 | 235.7 | 92.28 | 79.46 | 124.4 | 215.2 | 339.6 |
-| A to X | ff_100C_5v50 | 164.1 | 189.4 | 71.71 | 65.49 | 255.3 | 400.7 | 656.0 |
-| A to X | ff_n40C_5v50 | 136.1 | 165.4 | 55.08 | 50.33 | 263.9 | 406.8 | 670.7 |
+| A to X | tt_025C_3v30 | 219.5 | 251.5 | 94.20 | 75.89 | 56.07 | 103.4 | 159.4 |
+| A to X | ss_100C_3v00 | 291.0 | 322.6 | 129.2 | 105.7 | 45.03 | 83.02 | 128.1 |
+| A to X | ff_n40C_3v60 | 170.0 | 203.7 | 70.76 | 58.35 | 72.54 | 131.1 | 203.6 |
+| A to X | tt_025C_5v00 | 165.1 | 193.7 | 70.49 | 61.74 | 178.0 | 293.8 | 471.8 |
+| A to X | ss_100C_4v50 | 210.4 | 235.7 | 92.29 | 79.48 | 124.4 | 215.2 | 339.6 |
+| A to X | ff_100C_5v50 | 164.1 | 189.4 | 71.71 | 65.50 | 255.3 | 400.7 | 656.0 |
+| A to X | ff_n40C_5v50 | 136.1 | 165.4 | 55.11 | 50.36 | 263.9 | 406.8 | 670.7 |
 
-X drives at most 446.3 fF at tt_025C_3v30 and 326.1 fF at ss_100C_3v00 and 604.7 fF at ff_n40C_3v60 and 623.0 fF at tt_025C_5v00 and 473.9 fF at ss_100C_4v50 and 631.8 fF at ff_100C_5v50 and 803.2 fF at ff_n40C_5v50 (max_capacitance).
+X drives at most 446.3 fF at tt_025C_3v30 and 326.1 fF at ss_100C_3v00 and 604.7 fF at ff_n40C_3v60 and 623.0 fF at tt_025C_5v00 and 473.9 fF at ss_100C_4v50 and 631.7 fF at ff_100C_5v50 and 803.2 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 

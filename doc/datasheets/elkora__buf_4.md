@@ -13,7 +13,7 @@ X = A: an inverter driving a four-finger output inverter, both in one diffusion 
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 5.118 | 5.018 | 5.230 | 5.285 | 5.185 | 5.441 | 5.394 |
+| A | input | li1 | 5.117 | 5.018 | 5.229 | 5.283 | 5.184 | 5.439 | 5.393 |
 | X | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -28,15 +28,15 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to X | tt_025C_3v30 | 220.8 | 255.4 | 79.44 | 65.09 | 98.35 | 165.0 | 263.3 |
-| A to X | ss_100C_3v00 | 289.9 | 326.4 | 110.1 | 89.18 | 78.82 | 131.4 | 210.2 |
-| A to X | ff_n40C_3v60 | 173.5 | 206.1 | 58.90 | 50.50 | 127.5 | 211.0 | 338.6 |
-| A to X | tt_025C_5v00 | 168.5 | 192.8 | 58.77 | 53.96 | 309.5 | 487.5 | 797.0 |
-| A to X | ss_100C_4v50 | 211.8 | 235.0 | 78.46 | 68.61 | 218.4 | 352.4 | 570.8 |
-| A to X | ff_100C_5v50 | 169.6 | 189.7 | 60.89 | 58.30 | 448.4 | 671.9 | 1120 |
-| A to X | ff_n40C_5v50 | 141.4 | 166.6 | 46.22 | 44.31 | 453.7 | 669.7 | 1123 |
+| A to X | tt_025C_3v30 | 220.8 | 255.4 | 79.46 | 65.11 | 98.36 | 165.0 | 263.3 |
+| A to X | ss_100C_3v00 | 289.9 | 326.4 | 110.1 | 89.20 | 78.82 | 131.4 | 210.2 |
+| A to X | ff_n40C_3v60 | 173.5 | 206.1 | 58.92 | 50.52 | 127.5 | 211.0 | 338.6 |
+| A to X | tt_025C_5v00 | 168.5 | 192.8 | 58.78 | 53.97 | 309.5 | 487.5 | 797.1 |
+| A to X | ss_100C_4v50 | 211.8 | 235.0 | 78.47 | 68.63 | 218.4 | 352.4 | 570.8 |
+| A to X | ff_100C_5v50 | 169.6 | 189.7 | 60.89 | 58.33 | 448.4 | 671.9 | 1120 |
+| A to X | ff_n40C_5v50 | 141.4 | 166.6 | 46.26 | 44.34 | 453.7 | 669.7 | 1123 |
 
-X drives at most 670.9 fF at tt_025C_3v30 and 482.6 fF at ss_100C_3v00 and 917.9 fF at ff_n40C_3v60 and 942.4 fF at tt_025C_5v00 and 709.4 fF at ss_100C_4v50 and 964.7 fF at ff_100C_5v50 and 1220 fF at ff_n40C_5v50 (max_capacitance).
+X drives at most 670.9 fF at tt_025C_3v30 and 482.6 fF at ss_100C_3v00 and 917.7 fF at ff_n40C_3v60 and 942.2 fF at tt_025C_5v00 and 709.3 fF at ss_100C_4v50 and 964.6 fF at ff_100C_5v50 and 1220 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 

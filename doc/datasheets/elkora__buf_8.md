@@ -13,7 +13,7 @@ X = A: a three-finger inverter driving an eight-finger output inverter, both in 
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 14.08 | 13.80 | 14.40 | 14.57 | 14.29 | 15.02 | 14.88 |
+| A | input | li1 | 14.08 | 13.79 | 14.40 | 14.57 | 14.28 | 15.02 | 14.87 |
 | X | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -28,15 +28,15 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to X | tt_025C_3v30 | 174.8 | 194.0 | 57.84 | 44.04 | 165.7 | 342.2 | 507.9 |
-| A to X | ss_100C_3v00 | 232.3 | 245.1 | 80.26 | 58.88 | 130.6 | 270.5 | 401.1 |
-| A to X | ff_n40C_3v60 | 136.1 | 158.4 | 43.21 | 34.76 | 221.0 | 441.3 | 662.2 |
-| A to X | tt_025C_5v00 | 134.0 | 147.5 | 43.46 | 37.61 | 561.4 | 1016 | 1577 |
-| A to X | ss_100C_4v50 | 169.0 | 177.4 | 57.54 | 46.67 | 380.8 | 724.5 | 1105 |
-| A to X | ff_100C_5v50 | 134.8 | 144.6 | 45.32 | 41.33 | 830.4 | 1385 | 2215 |
-| A to X | ff_n40C_5v50 | 112.6 | 128.6 | 34.15 | 31.90 | 856.0 | 1411 | 2267 |
+| A to X | tt_025C_3v30 | 174.8 | 194.0 | 57.84 | 44.06 | 165.7 | 342.2 | 507.9 |
+| A to X | ss_100C_3v00 | 232.3 | 245.1 | 80.26 | 58.89 | 130.6 | 270.5 | 401.1 |
+| A to X | ff_n40C_3v60 | 136.1 | 158.4 | 43.22 | 34.79 | 221.0 | 441.3 | 662.2 |
+| A to X | tt_025C_5v00 | 134.0 | 147.5 | 43.48 | 37.63 | 561.5 | 1016 | 1577 |
+| A to X | ss_100C_4v50 | 169.0 | 177.4 | 57.56 | 46.70 | 380.8 | 724.5 | 1105 |
+| A to X | ff_100C_5v50 | 134.8 | 144.6 | 45.33 | 41.36 | 830.5 | 1385 | 2215 |
+| A to X | ff_n40C_5v50 | 112.6 | 128.6 | 34.18 | 31.92 | 856.0 | 1411 | 2267 |
 
-X drives at most 1186 fF at tt_025C_3v30 and 844.7 fF at ss_100C_3v00 and 1638 fF at ff_n40C_3v60 and 1678 fF at tt_025C_5v00 and 1250 fF at ss_100C_4v50 and 1738 fF at ff_100C_5v50 and 2192 fF at ff_n40C_5v50 (max_capacitance).
+X drives at most 1186 fF at tt_025C_3v30 and 844.6 fF at ss_100C_3v00 and 1637 fF at ff_n40C_3v60 and 1677 fF at tt_025C_5v00 and 1250 fF at ss_100C_4v50 and 1738 fF at ff_100C_5v50 and 2190 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 

@@ -13,7 +13,7 @@ Y = !A with one n and one p device sharing a poly column.
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 4.397 | 4.311 | 4.496 | 4.555 | 4.468 | 4.696 | 4.651 |
+| A | input | li1 | 4.396 | 4.309 | 4.495 | 4.554 | 4.466 | 4.695 | 4.650 |
 | Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -28,15 +28,15 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 167.6 | 138.9 | 146.9 | 124.5 | 42.04 | -7.734 | 34.31 |
-| A to Y | ss_100C_3v00 | 206.3 | 182.7 | 187.4 | 159.4 | 33.37 | -6.805 | 26.56 |
-| A to Y | ff_n40C_3v60 | 138.5 | 110.0 | 116.9 | 104.5 | 55.07 | -6.475 | 48.59 |
-| A to Y | tt_025C_5v00 | 125.0 | 111.1 | 118.4 | 110.5 | 133.5 | 5.678 | 139.1 |
-| A to Y | ss_100C_4v50 | 148.3 | 139.6 | 143.4 | 132.2 | 91.39 | -6.213 | 85.18 |
-| A to Y | ff_100C_5v50 | 120.4 | 110.6 | 120.7 | 116.4 | 178.3 | 22.55 | 200.9 |
-| A to Y | ff_n40C_5v50 | 109.5 | 93.92 | 99.36 | 98.04 | 192.5 | 34.25 | 226.8 |
+| A to Y | tt_025C_3v30 | 167.6 | 138.9 | 146.9 | 124.5 | 42.04 | -7.733 | 34.31 |
+| A to Y | ss_100C_3v00 | 206.3 | 182.7 | 187.4 | 159.4 | 33.37 | -6.804 | 26.56 |
+| A to Y | ff_n40C_3v60 | 138.5 | 110.0 | 116.9 | 104.5 | 55.07 | -6.474 | 48.59 |
+| A to Y | tt_025C_5v00 | 125.0 | 111.1 | 118.5 | 110.5 | 133.5 | 5.681 | 139.1 |
+| A to Y | ss_100C_4v50 | 148.3 | 139.6 | 143.4 | 132.3 | 91.39 | -6.212 | 85.17 |
+| A to Y | ff_100C_5v50 | 120.4 | 110.6 | 120.8 | 116.4 | 178.3 | 22.55 | 200.9 |
+| A to Y | ff_n40C_5v50 | 109.5 | 93.91 | 99.37 | 98.06 | 192.5 | 34.25 | 226.8 |
 
-Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 and 370.6 fF at tt_025C_5v00 and 283.2 fF at ss_100C_4v50 and 371.0 fF at ff_100C_5v50 and 479.5 fF at ff_n40C_5v50 (max_capacitance).
+Y drives at most 268.6 fF at tt_025C_3v30 and 197.4 fF at ss_100C_3v00 and 362.4 fF at ff_n40C_3v60 and 370.6 fF at tt_025C_5v00 and 283.2 fF at ss_100C_4v50 and 371.0 fF at ff_100C_5v50 and 479.4 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 

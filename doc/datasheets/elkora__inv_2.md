@@ -13,7 +13,7 @@ Y = !A in two fingers that share the output drain.
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 8.618 | 8.445 | 8.817 | 8.934 | 8.759 | 9.216 | 9.126 |
+| A | input | li1 | 8.616 | 8.442 | 8.816 | 8.931 | 8.758 | 9.215 | 9.127 |
 | Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -28,15 +28,15 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 119.8 | 93.15 | 93.58 | 83.71 | 78.45 | -21.17 | 57.28 |
-| A to Y | ss_100C_3v00 | 143.5 | 124.1 | 114.6 | 99.73 | 60.54 | -19.75 | 40.79 |
-| A to Y | ff_n40C_3v60 | 101.2 | 71.95 | 78.18 | 73.53 | 106.3 | -16.84 | 89.48 |
-| A to Y | tt_025C_5v00 | 89.81 | 73.69 | 82.81 | 79.05 | 265.3 | 11.16 | 276.5 |
-| A to Y | ss_100C_4v50 | 104.7 | 93.92 | 94.88 | 89.47 | 176.0 | -18.65 | 157.4 |
-| A to Y | ff_100C_5v50 | 85.92 | 74.09 | 86.69 | 84.86 | 360.4 | 50.95 | 411.3 |
-| A to Y | ff_n40C_5v50 | 79.16 | 61.81 | 71.16 | 72.36 | 391.3 | 78.63 | 469.9 |
+| A to Y | tt_025C_3v30 | 119.8 | 93.15 | 93.59 | 83.71 | 78.45 | -21.17 | 57.28 |
+| A to Y | ss_100C_3v00 | 143.5 | 124.1 | 114.7 | 99.74 | 60.54 | -19.75 | 40.79 |
+| A to Y | ff_n40C_3v60 | 101.2 | 71.94 | 78.19 | 73.56 | 106.3 | -16.84 | 89.48 |
+| A to Y | tt_025C_5v00 | 89.81 | 73.68 | 82.82 | 79.08 | 265.3 | 11.15 | 276.5 |
+| A to Y | ss_100C_4v50 | 104.7 | 93.91 | 94.90 | 89.47 | 176.0 | -18.68 | 157.3 |
+| A to Y | ff_100C_5v50 | 85.92 | 74.08 | 86.71 | 84.87 | 360.4 | 50.97 | 411.4 |
+| A to Y | ff_n40C_5v50 | 79.16 | 61.80 | 71.17 | 72.37 | 391.3 | 78.63 | 469.9 |
 
-Y drives at most 538.2 fF at tt_025C_3v30 and 396.0 fF at ss_100C_3v00 and 725.9 fF at ff_n40C_3v60 and 742.2 fF at tt_025C_5v00 and 567.6 fF at ss_100C_4v50 and 742.9 fF at ff_100C_5v50 and 959.8 fF at ff_n40C_5v50 (max_capacitance).
+Y drives at most 538.2 fF at tt_025C_3v30 and 396.0 fF at ss_100C_3v00 and 725.7 fF at ff_n40C_3v60 and 742.0 fF at tt_025C_5v00 and 567.5 fF at ss_100C_4v50 and 742.7 fF at ff_100C_5v50 and 959.4 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 

@@ -13,7 +13,7 @@ Y = !A in four fingers, sources shared between neighbours.
 
 | pin | direction | layer | capacitance at tt_025C_3v30 (fF) | capacitance at ss_100C_3v00 (fF) | capacitance at ff_n40C_3v60 (fF) | capacitance at tt_025C_5v00 (fF) | capacitance at ss_100C_4v50 (fF) | capacitance at ff_100C_5v50 (fF) | capacitance at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 17.31 | 16.96 | 17.71 | 17.94 | 17.59 | 18.51 | 18.33 |
+| A | input | li1 | 17.31 | 16.97 | 17.70 | 17.94 | 17.59 | 18.50 | 18.33 |
 | Y | output | li1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VGND | inout, ground | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
 | VPWR | inout, power | met1 | n/a | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -28,15 +28,15 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_3v30 | 93.74 | 67.62 | 70.49 | 63.99 | 160.2 | -40.76 | 119.4 |
-| A to Y | ss_100C_3v00 | 112.3 | 94.27 | 85.29 | 75.02 | 121.9 | -40.07 | 81.86 |
-| A to Y | ff_n40C_3v60 | 79.77 | 49.86 | 59.32 | 57.04 | 219.9 | -27.81 | 192.1 |
-| A to Y | tt_025C_5v00 | 70.06 | 52.57 | 64.84 | 62.91 | 553.4 | 44.76 | 598.2 |
-| A to Y | ss_100C_4v50 | 80.95 | 68.98 | 73.44 | 69.54 | 364.6 | -27.48 | 337.1 |
-| A to Y | ff_100C_5v50 | 66.24 | 53.36 | 69.44 | 68.75 | 755.1 | 135.5 | 890.7 |
-| A to Y | ff_n40C_5v50 | 62.18 | 44.04 | 56.62 | 58.65 | 815.9 | 193.1 | 1009 |
+| A to Y | tt_025C_3v30 | 93.74 | 67.61 | 70.51 | 64.01 | 160.2 | -40.75 | 119.4 |
+| A to Y | ss_100C_3v00 | 112.3 | 94.26 | 85.30 | 75.04 | 121.9 | -40.07 | 81.87 |
+| A to Y | ff_n40C_3v60 | 79.77 | 49.85 | 59.35 | 57.06 | 219.9 | -27.80 | 192.1 |
+| A to Y | tt_025C_5v00 | 70.05 | 52.57 | 64.87 | 62.94 | 553.4 | 44.75 | 598.2 |
+| A to Y | ss_100C_4v50 | 80.94 | 68.98 | 73.47 | 69.56 | 364.6 | -27.46 | 337.1 |
+| A to Y | ff_100C_5v50 | 66.23 | 53.36 | 69.46 | 68.76 | 755.1 | 135.5 | 890.7 |
+| A to Y | ff_n40C_5v50 | 62.18 | 44.03 | 56.66 | 58.67 | 815.9 | 193.1 | 1009 |
 
-Y drives at most 1076 fF at tt_025C_3v30 and 791.9 fF at ss_100C_3v00 and 1451 fF at ff_n40C_3v60 and 1484 fF at tt_025C_5v00 and 1135 fF at ss_100C_4v50 and 1485 fF at ff_100C_5v50 and 1918 fF at ff_n40C_5v50 (max_capacitance).
+Y drives at most 1076 fF at tt_025C_3v30 and 791.8 fF at ss_100C_3v00 and 1450 fF at ff_n40C_3v60 and 1483 fF at tt_025C_5v00 and 1134 fF at ss_100C_4v50 and 1484 fF at ff_100C_5v50 and 1915 fF at ff_n40C_5v50 (max_capacitance).
 
 ## Leakage
 
