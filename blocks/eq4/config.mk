@@ -12,6 +12,6 @@ export DIE_AREA = 0 0 46.08 40.7
 export CORE_AREA = 3.84 4.07 42.24 36.63
 export PLACE_DENSITY ?= 0.45
 
-ifeq ($(origin NUM_CORES), undefined)
-  export NUM_CORES := $(shell nproc)
-endif
+# The router's result depends on its thread count, and runs/signoff.csv holds the figures of two threads, so the
+# block routes on two unless NUM_CORES is set.
+export NUM_CORES ?= 2

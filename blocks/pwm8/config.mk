@@ -30,6 +30,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(BLOCK_HOME)/post_cts.tcl
 export PWM8_SDC_FILE := $(SDC_FILE)
 
-ifeq ($(origin NUM_CORES), undefined)
-  export NUM_CORES := $(shell nproc)
-endif
+# The router's result depends on its thread count, and runs/signoff.csv holds the figures of two threads, so the
+# block routes on two unless NUM_CORES is set.
+export NUM_CORES ?= 2

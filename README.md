@@ -455,7 +455,7 @@ an asynchronous clear, dfrtp_1. config.mk sets the following:
 | VERILOG_FILES, SDC_FILE | the RTL and the SDC, by absolute path |
 | CORE_UTILIZATION | in percent, for a first floorplan |
 | DIE_AREA, CORE_AREA | in place of CORE_UTILIZATION, in um, with the core corner on the track grid (a multiple of 0.48 um across and 0.37 um up) and the core a whole number of 0.48 um sites wide and 4.07 um rows high |
-| NUM_CORES | threads of each flow step, nproc unless set (`make block NUM_CORES=2`), as blocks/eq4 sets it |
+| NUM_CORES | threads of each flow step, 2 unless set, as blocks/eq4 sets it: the router's result depends on its thread count, and the recorded figures are those of two |
 
 During placement the flow puts an elkora__buf_1 on every port that logic uses, rowcells.tcl an elkora__diode_2 on
 every input, and tapcell the taps, which on a small block is a large share of the area (the comparator grows from
