@@ -15,11 +15,14 @@ On a fresh machine of the project's kind (Magic, Netgen, KLayout, ngspice and `s
 under PDK_ROOT):
 
 ```
-make          # installs the package, builds the layouts, extracts, characterises and routes the comparator
-make test     # pytest, the comparator and its dense runs, then the whole sign-off (fails if sign-off fails)
+make          # installs the package, builds the layouts, extracts, characterises and routes eq4 and pwm8
+make test     # pytest, the blocks and the comparator's dense runs, then every sign-off (fails if one fails)
 ```
 
 `make` also needs OpenROAD-flow-scripts at FLOW_HOME (default /opt/orfs/flow) with Yosys and OpenROAD on PATH.
+On two cores `make` took about 18 minutes in the clean-clone run of .ci/run of 2026-12-21 (characterisation 906 s,
+each block about 73 s), and the whole .ci/run about 52 minutes. `make characterise WORKERS=N` runs N ngspice
+processes at once (by default as many as the cores the process may use).
 
 Every Python step runs in build/venv. `make` creates it over the site packages of the first Python 3.11 that imports
 klayout, trying $PYTHON_EXE, python3.11 and python3 in that order, and installs the package into it. With no such
