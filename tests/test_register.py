@@ -470,3 +470,38 @@ def test_clock_capacitance_against_its_gate_area(library):
     # between 1 and 2; a pin that reaches one gate only, or a third one, falls outside.
     assert 1.0 <= ratio <= 2.0, f"CLK capacitance {float(pin.value('capacitance')) * 1000:.3f} fF is {ratio:.2f} " \
                                 f"times Cox W L ({gate * 1000:.3f} fF)"
+
+
+def simulated_clock_to_q(folder, corner_name, clock_slew, load, step):
+    """dfrtp_1's CLK to Q rise in ns from our own deck at a corner, clock slew (ns, 20 to 80 percent) and load (pF),
+    with every internal step at most step (s)."""
+    corner = characterise.library_corners()[corner_name]
+    vdd = corner["vdd"]
+    values = {"MODEL_LINES": "\n".join(characterise.model_lines(corner["process"], characterise.pdk_root())),
+              "NETLIST": str(built(BUILD / "extracted" / "elkora__dfrtp_1.spice")), "TEMP": str(corner["temp"]),
+              "VDD": str(vdd), "HALF": str(vdd / 2), "CLOCK_RAMP": f"{clock_slew / 0.6 * 1e-9:.6g}",
+              "LOAD": f"{load * 1e-12:.6g}", "STEP": f"{step:.6g}"}
+    deck = (CASES / "dfrtp_clk_to_q.sp").read_text()
+    # the model lines go in last, since their own text may hold a placeholder's word
+    for key in sorted(values, key=lambda key: (key == "MODEL_LINES", -len(key))):
+        deck = re.sub(rf"\b{key}\b", lambda _: values[key], deck)
+    output = ngspice(folder, deck)
+    found = re.search(r"^before (\S+) delay (\S+)$", output, re.M)
+    assert found, output[-2000:]
+    before, delay = (float(value) for value in found.groups())
+    assert abs(before) <= 0.01 * vdd and delay > 0, f"Q at {before} V before the edge, delay {delay}"
+    return delay * 1e9
+
+
+def test_clock_to_q_at_the_slowest_clock_and_largest_load_against_a_fine_step(tmp_path):
+    # The table point that a coarse internal step once left 7.6 percent short: dfrtp_1's rise at ff_n40C_5v50, the
+    # slowest clock slew and Q's largest load, re-simulated with steps of at most 5 ps.
+    library = liberty.read(built(ROOT / "views" / "lib" / "elkora__ff_n40C_5v50.lib"))
+    pin = library.named("cell", "elkora__dfrtp_1").named("pin", "Q")
+    timing = next(timing for timing in pin.all("timing") if timing.value("related_pin") == "CLK")
+    table = next(group for group in timing.groups if group.kind == "cell_rise")
+    slew, load = (liberty.floats(table.value(index)[0][0])[-1] for index in ("index_1", "index_2"))
+    expected = liberty.lookup(table, slew, load)
+    found = simulated_clock_to_q(tmp_path, "ff_n40C_5v50", slew, load, 5e-12)
+    # signoff's arcs bar: 5 percent or 2 ps
+    assert abs(found - expected) <= max(0.05 * found, 0.002), (found, expected)
