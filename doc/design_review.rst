@@ -634,3 +634,18 @@ tests with the issues that build their parts.
      - A buffer's rise and fall pull apart with its first stage's threshold at slow input ramps.
      - the rise-fall match of clkbuf_4 bounded up to 0.3 ns, and the duty-cycle check at pwm8's register pins
        (issue Clock tree)
+
+Faults found after the third round's landing
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 60 35
+
+   * - #
+     - fault
+     - test
+   * - D1
+     - Register table steps of up to 375 ps missed the latch's flip inside a 5 ns clock ramp; dfrtp_1's CLK to Q
+       rise at ff_n40C_5v50 was 7.6 percent short. Steps now stop at 25 ps.
+     - tests/test_register.py, 5 ps steps

@@ -657,8 +657,11 @@ class Plan:
         return self.transition + (MAX_TRANSITION - self.transition) * min(max(share, 0), 1)
 
     def step(self, load):
-        """Largest internal step of a table point, in s: Q's expected transition over STEPS_PER_TRANSITION."""
-        return max(STEP[1], self.expected(load) * 1e-9 / STEPS_PER_TRANSITION)
+        """Largest internal step of a table point, in s: Q's expected transition over STEPS_PER_TRANSITION, and
+        never more than SEARCH_STEP. The latch nodes flip inside a slow clock ramp, where no breakpoint makes
+        ngspice shorten its step, and as fast at any load as the cell's own gates, so the bound that resolves them
+        in the searches holds at every slew and load."""
+        return max(STEP[1], min(self.expected(load) * 1e-9 / STEPS_PER_TRANSITION, SEARCH_STEP))
 
 
 # STATES

@@ -204,6 +204,13 @@ def test_plan_spans_max_transition_from_the_lightest_load():
     assert register.Plan(0.4, 0.001, 0.28).step(characterise.LOAD_FIRST) == characterise.STEP[1]
 
 
+@pytest.mark.parametrize("transition, step", [(0.199, 0.199e-9 / 8), (0.201, 25e-12)])
+def test_table_step_is_capped_by_the_search_step(transition, step):
+    # an eighth of Q's transition just under and just past the searches' 25 ps
+    assert register.Plan(0.4, transition, 0.28).step(characterise.LOAD_FIRST) == pytest.approx(step)
+    assert register.Plan(0.4, 0.06, 0.28).step(0.28) == register.SEARCH_STEP
+
+
 # SEARCH IN NGSPICE
 
 def search_deck(threshold, predicted, half, floor=None, passes=True):
@@ -386,6 +393,15 @@ def ngspice(folder, deck):
     return done.stdout + done.stderr
 
 
+def filled(name, values):
+    """A deck of tests/cases with each placeholder word replaced by its value."""
+    deck = (CASES / name).read_text()
+    # the model lines go in last, since their own text may hold a placeholder's word
+    for key in sorted(values, key=lambda key: (key == "MODEL_LINES", -len(key))):
+        deck = re.sub(rf"\b{key}\b", lambda _: values[key], deck)
+    return deck
+
+
 def swept_setup(folder, edge, data_slew, clock_slew, offsets):
     """CLK to Q at each D offset (ns) from our own deck, with the reference first at 2 ns; a run whose Q never
     crossed gives None."""
@@ -397,11 +413,7 @@ def swept_setup(folder, edge, data_slew, clock_slew, offsets):
               "DATA_RAMP": f"{data_slew / 0.6 * 1e-9:.6g}", "CLOCK_RAMP": f"{clock_slew / 0.6 * 1e-9:.6g}",
               "LOAD": f"{characterise.LOAD_FIRST * 1e-12:.6g}",
               "OFFSETS": " ".join(f"{offset * 1e-9:.6g}" for offset in [2.0, *offsets])}
-    deck = (CASES / "dfxtp_setup.sp").read_text()
-    # the model lines go in last, since their own text may hold a placeholder's word
-    for key in sorted(values, key=lambda key: (key == "MODEL_LINES", -len(key))):
-        deck = re.sub(rf"\b{key}\b", lambda _: values[key], deck)
-    output = ngspice(folder, deck)
+    output = ngspice(folder, filled("dfxtp_setup.sp", values))
     lines = re.findall(r"^offset (\S+) delay (\S+)$", output, re.M)
     assert len(lines) == len(offsets) + 1 and "sweep done" in output, output[-2000:]
     delays = [float(delay) for _, delay in lines]
@@ -481,11 +493,7 @@ def simulated_clock_to_q(folder, corner_name, clock_slew, load, step):
               "NETLIST": str(built(BUILD / "extracted" / "elkora__dfrtp_1.spice")), "TEMP": str(corner["temp"]),
               "VDD": str(vdd), "HALF": str(vdd / 2), "CLOCK_RAMP": f"{clock_slew / 0.6 * 1e-9:.6g}",
               "LOAD": f"{load * 1e-12:.6g}", "STEP": f"{step:.6g}"}
-    deck = (CASES / "dfrtp_clk_to_q.sp").read_text()
-    # the model lines go in last, since their own text may hold a placeholder's word
-    for key in sorted(values, key=lambda key: (key == "MODEL_LINES", -len(key))):
-        deck = re.sub(rf"\b{key}\b", lambda _: values[key], deck)
-    output = ngspice(folder, deck)
+    output = ngspice(folder, filled("dfrtp_clk_to_q.sp", values))
     found = re.search(r"^before (\S+) delay (\S+)$", output, re.M)
     assert found, output[-2000:]
     before, delay = (float(value) for value in found.groups())
@@ -494,8 +502,8 @@ def simulated_clock_to_q(folder, corner_name, clock_slew, load, step):
 
 
 def test_clock_to_q_at_the_slowest_clock_and_largest_load_against_a_fine_step(tmp_path):
-    # The table point that a coarse internal step once left 7.6 percent short: dfrtp_1's rise at ff_n40C_5v50, the
-    # slowest clock slew and Q's largest load, re-simulated with steps of at most 5 ps.
+    # dfrtp_1's rise at ff_n40C_5v50, the slowest clock slew and Q's largest load, where the latch nodes flip inside
+    # a 5 ns clock ramp, simulated again with steps of at most 5 ps
     library = liberty.read(built(ROOT / "views" / "lib" / "elkora__ff_n40C_5v50.lib"))
     pin = library.named("cell", "elkora__dfrtp_1").named("pin", "Q")
     timing = next(timing for timing in pin.all("timing") if timing.value("related_pin") == "CLK")

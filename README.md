@@ -341,9 +341,13 @@ would move the nodes between two devices that are off to the level their leakage
 never reaches, and gave a setup 5 ps shorter than the sweep of tests/test_register.py. Each bracket is centred where
 the neighbouring points already found put it and widened by doubling until its ends fail and pass. Searches take
 internal steps of at most 25 ps, which put every constraint of dfxtp_1 at tt within 4.6 ps of the same searches at
-15 ps. Tables take at most an eighth of Q's expected transition at their load, which moved a delay by 0.4 ps and a
-transition by 0.3 percent against 2 ps steps (dfxtp_1 at tt, 10 fF, 0.05 ns clock slew). The three comparisons were
-run on 2026-12-21 while the characteriser was written.
+15 ps, a comparison run while the characteriser was written. Tables take at most an eighth of Q's expected
+transition at their load and never more than the searches' 25 ps, since the latch nodes flip inside a slow clock
+ramp, where ngspice has no breakpoint to shorten its step. The characteriser run again with every table step at 5
+ps (2026-12-21, both registers at ff_n40C_5v50 and tt_025C_5v00, a scratch run not kept) put every CLK to Q and
+clear delay within 0.27 percent of the tables and every transition within 1.1 percent; at the slowest clock slew
+and the largest load the delays agree within 0.01 percent. tests/test_register.py simulates that point of dfrtp_1's
+rise at ff_n40C_5v50 again with its own deck and steps of at most 5 ps.
 
 Leakage comes from one operating point of a copy of the cell for each state, each copy with its own supply and
 inputs and every internal node set by `.nodeset` near the level that the transient through the states left it at.
@@ -372,29 +376,29 @@ against 1974 core-seconds (1256 s) for the characteriser of commit 5950020 on tw
 day. Other jobs ran on the machine during both runs.
 
 The table gives core-seconds (ngspice's user and system time) a cell and corner from build/char/budget.csv of the
-run that made the committed Liberty (2026-12-21, `make views` on eight cores, the commit that puts the flip-flops
-back at their characterised sizes, with 1000 steps a run). All cells at the seven corners take 1728
-core-seconds. A combinational cell takes two ngspice runs a corner, spare_1 seven (one for each of its outputs'
+run that made the committed Liberty (2026-12-21: `make characterise WORKERS=6` on a fresh build with 1000 steps a
+run, then `make views` for the registers once their table steps were capped at 25 ps; eight cores, other jobs
+running). All cells at the seven corners take 1548 core-seconds. A combinational cell takes two ngspice runs a corner, spare_1 seven (one for each of its outputs'
 cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one, and a flip-flop ten to twelve (its walk through the
 states, leakage, tables and one run for each constraint table).
 
 | cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
 |---|---|---|---|---|---|---|---|
-| inv_1 | 4.9 | 5.1 | 4.9 | 4.7 | 4.9 | 4.5 | 4.5 |
-| buf_2 | 9.4 | 6.2 | 8.1 | 8.8 | 8.2 | 10.0 | 8.4 |
-| nand2_1 | 13.3 | 13.4 | 13.1 | 10.9 | 17.3 | 13.1 | 14.0 |
-| nor2_1 | 12.3 | 8.9 | 8.8 | 14.4 | 13.8 | 14.4 | 15.4 |
-| spare_1 | 35.7 | 33.0 | 31.6 | 35.4 | 35.1 | 36.0 | 34.5 |
-| diode_2 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 0.6 |
-| tiehilo_1 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 | 0.4 | 0.5 |
-| buf_1 | 5.5 | 6.4 | 7.0 | 6.9 | 5.2 | 6.8 | 5.4 |
-| buf_4 | 13.3 | 9.0 | 11.3 | 11.3 | 12.7 | 12.5 | 12.6 |
-| buf_8 | 33.2 | 21.8 | 26.3 | 19.4 | 21.7 | 32.5 | 21.8 |
-| inv_2 | 5.1 | 6.4 | 7.0 | 4.6 | 4.9 | 6.4 | 6.3 |
-| inv_4 | 8.0 | 7.5 | 7.4 | 9.1 | 11.5 | 8.2 | 6.7 |
-| dfxtp_1 | 46.6 | 42.9 | 43.6 | 41.6 | 42.0 | 46.2 | 47.7 |
-| dfrtp_1 | 68.9 | 71.1 | 73.8 | 66.0 | 71.3 | 72.8 | 68.6 |
-| all | 257.1 | 232.5 | 243.8 | 233.9 | 249.5 | 264.2 | 247.0 |
+| inv_1 | 4.1 | 3.4 | 3.2 | 4.2 | 3.8 | 3.9 | 4.9 |
+| buf_2 | 6.7 | 6.7 | 7.4 | 6.3 | 6.6 | 6.0 | 5.4 |
+| nand2_1 | 9.7 | 9.7 | 9.3 | 9.2 | 13.1 | 12.1 | 13.0 |
+| nor2_1 | 11.3 | 11.1 | 10.5 | 9.9 | 10.5 | 8.7 | 9.8 |
+| spare_1 | 26.1 | 26.5 | 26.2 | 26.2 | 26.0 | 26.1 | 24.6 |
+| diode_2 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 |
+| tiehilo_1 | 0.2 | 0.2 | 0.2 | 0.3 | 0.4 | 0.3 | 0.4 |
+| buf_1 | 4.5 | 4.5 | 4.4 | 4.4 | 6.9 | 4.4 | 4.8 |
+| buf_4 | 10.1 | 10.9 | 9.9 | 11.3 | 13.6 | 12.1 | 10.8 |
+| buf_8 | 24.3 | 22.9 | 23.0 | 19.6 | 25.9 | 19.0 | 20.6 |
+| inv_2 | 7.7 | 7.3 | 8.3 | 5.1 | 5.8 | 4.9 | 6.7 |
+| inv_4 | 9.0 | 9.1 | 7.8 | 8.7 | 8.1 | 7.0 | 7.0 |
+| dfxtp_1 | 43.1 | 44.3 | 41.6 | 37.9 | 42.6 | 38.9 | 39.1 |
+| dfrtp_1 | 71.3 | 72.9 | 67.7 | 69.7 | 66.0 | 69.1 | 67.4 |
+| all | 228.4 | 229.8 | 219.8 | 213.1 | 229.6 | 212.8 | 214.8 |
 
 ## Platform and block
 

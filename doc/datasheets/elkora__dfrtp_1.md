@@ -31,14 +31,14 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
 | CLK to Q | tt_025C_3v30 | 569.2 | 532.9 | 168.8 | 172.5 | 91.22 | 83.27 | 174.5 |
-| CLK to Q | ss_100C_3v00 | 797.7 | 744.4 | 238.8 | 247.8 | 96.48 | 89.29 | 185.8 |
+| CLK to Q | ss_100C_3v00 | 797.6 | 744.4 | 238.8 | 248.0 | 96.45 | 89.36 | 185.8 |
 | CLK to Q | ff_n40C_3v60 | 418.3 | 395.0 | 122.1 | 125.7 | 103.9 | 93.86 | 197.7 |
 | CLK to Q | tt_025C_5v00 | 389.9 | 384.6 | 123.2 | 132.2 | 248.6 | 224.3 | 473.0 |
 | CLK to Q | ss_100C_4v50 | 523.3 | 513.3 | 166.0 | 179.0 | 197.5 | 178.3 | 375.8 |
 | CLK to Q | ff_100C_5v50 | 380.4 | 377.9 | 129.7 | 139.1 | 354.7 | 320.1 | 674.8 |
 | CLK to Q | ff_n40C_5v50 | 304.7 | 301.4 | 93.26 | 102.6 | 329.4 | 299.9 | 629.3 |
 | RESET_B to Q | tt_025C_3v30 | n/a | 564.8 | n/a | 191.8 | n/a | 180.3 | n/a |
-| RESET_B to Q | ss_100C_3v00 | n/a | 788.3 | n/a | 278.0 | n/a | 145.1 | n/a |
+| RESET_B to Q | ss_100C_3v00 | n/a | 788.4 | n/a | 277.9 | n/a | 145.2 | n/a |
 | RESET_B to Q | ff_n40C_3v60 | n/a | 422.0 | n/a | 138.2 | n/a | 225.2 | n/a |
 | RESET_B to Q | tt_025C_5v00 | n/a | 411.7 | n/a | 143.5 | n/a | 507.7 | n/a |
 | RESET_B to Q | ss_100C_4v50 | n/a | 540.2 | n/a | 196.8 | n/a | 384.1 | n/a |

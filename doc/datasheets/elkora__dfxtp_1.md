@@ -30,7 +30,7 @@ The Liberty splits the internal energy of a cycle between the two output edges. 
 | arc | corner | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy rise (fJ) | energy fall (fJ) | energy per cycle (fJ) |
 |---|---|---|---|---|---|---|---|---|
 | CLK to Q | tt_025C_3v30 | 530.8 | 514.8 | 158.2 | 170.0 | 81.42 | 76.58 | 158.0 |
-| CLK to Q | ss_100C_3v00 | 742.0 | 718.7 | 223.1 | 244.6 | 88.81 | 84.67 | 173.5 |
+| CLK to Q | ss_100C_3v00 | 741.9 | 718.7 | 222.7 | 244.7 | 88.80 | 84.70 | 173.5 |
 | CLK to Q | ff_n40C_3v60 | 390.9 | 381.5 | 115.3 | 124.2 | 96.69 | 90.45 | 187.1 |
 | CLK to Q | tt_025C_5v00 | 364.4 | 372.2 | 115.7 | 130.0 | 226.0 | 215.6 | 441.6 |
 | CLK to Q | ss_100C_4v50 | 488.1 | 496.5 | 155.4 | 176.5 | 175.7 | 167.1 | 342.8 |
