@@ -649,3 +649,7 @@ Faults found after the third round's landing
      - Register table steps of up to 375 ps missed the latch's flip inside a 5 ns clock ramp; dfrtp_1's CLK to Q
        rise at ff_n40C_5v50 was 7.6 percent short. Steps now stop at 25 ps.
      - tests/test_register.py, 5 ps steps
+   * - D2
+     - The README said both flops come up with Q at 1; that was the level benches/powerup.sp forces with its
+       mid-rail ``.ic``. Q's power-up level is not defined; the README says to clear a register that needs one.
+     - none: a document change

@@ -185,7 +185,8 @@ takes D at that edge.
 
 benches/powerup.sp ramps VPWR from 0 in 1 ns and in 100 ns with CLK and D low and Q starting at mid-rail, and the
 rows dfxtp_powerup and dfrtp_powerup of signoff/elkora.toml, our own bound, hold Q within 1 percent of vdd from a
-rail 10 ns after the ramp. Both flops come up with Q at 1 at tt, ss and ff_n40C_3v60.
+rail 10 ns after the ramp. The level that Q comes up at is not defined, so a register that needs a known state
+after power-up must be cleared (dfrtp_1, through RESET_B).
 
 ## Views
 
