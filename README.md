@@ -167,21 +167,20 @@ models.
 | hold, D rise / fall | tt_025C_3v30 | 116 / -26 | -66 / -56 | 119 / -32 | -152 / -82 |
 | recovery of RESET_B | tt_025C_3v30 | | | -152 | 260 |
 | CLK capacitance | tt_025C_3v30 | 4.00 | 3.10 | 3.96 | 3.08 |
-
-On the slower edge CLK to Q is 28 and 25 percent faster than the kit's at tt and 29 and 22 percent at ss, and the
-energy of a cycle with Q toggling is 13 to 15 percent lower. With Q quiet the energy is 3 to 4 percent higher
-(signoff/pending). A resizing for that energy (a skewed first clock inverter and a narrower slave gate) met it, but
-its searches found no setup of dfrtp_1 at a 3 ns clock ramp at tt_025C_5v00, so the committed cells keep the sizes
-that hold at every corner. D enters the master's gate directly, so D's capacitance is 7.4 and 7.9 fF against the
-kit's 2.6 fF.
 | D capacitance | tt_025C_3v30 | 7.56 | 2.56 | 7.91 | 2.65 |
 | area (um2, sites) | | 42.98, 22 | 48.84, 25 | 54.70, 28 | 62.52, 32 |
 
+Taking the slower edge of each, CLK to Q of dfxtp_1 and dfrtp_1 is 28 and 20 percent faster than the kit's at tt and
+29 and 21 percent at ss, and the energy of a cycle with Q toggling is 15 percent lower (14.6 to 15.5). With Q quiet
+the energy is 2 to 4 percent higher (signoff/pending). A resizing for that energy (a skewed first clock inverter and a narrower slave gate) met it, but
+its searches found no setup of dfrtp_1 at a 3 ns clock ramp at tt_025C_5v00, so the committed cells keep the sizes
+that hold at every corner.
+
 Because D drives the master's node through its open gate, D's capacitance is about three times the kit's, and the
 charge that goes with it is the driving cell's, which the energy a cycle leaves out for both libraries. At tt it is
-about 41 fJ a cycle with Q toggling, against 14 fJ for the kit's. Hold on a rising D is positive (63 ps at tt), well
-under the 509 ps of CLK to Q, and a negative recovery means that RESET_B may rise up to 136 ps after CLK and Q still
-takes D at that edge.
+about 41 fJ a cycle with Q toggling, against 14 fJ for the kit's. Hold on a rising D is positive (116 and 119 ps at
+tt), well under CLK to Q (at least 517 ps), and a negative recovery means that RESET_B may rise up to 152 ps after
+CLK and Q still takes D at that edge.
 
 benches/powerup.sp ramps VPWR from 0 in 1 ns and in 100 ns with CLK and D low and Q starting at mid-rail, and the
 rows dfxtp_powerup and dfrtp_powerup of signoff/elkora.toml, our own bound, hold Q within 1 percent of vdd from a
