@@ -172,9 +172,9 @@ models.
 
 Taking the slower edge of each, CLK to Q of dfxtp_1 and dfrtp_1 is 28 and 20 percent faster than the kit's at tt and
 29 and 21 percent at ss, and the energy of a cycle with Q toggling is 15 percent lower (14.6 to 15.5). With Q quiet
-the energy is 2 to 4 percent higher (signoff/pending). A resizing for that energy (a skewed first clock inverter and a narrower slave gate) met it, but
-its searches found no setup of dfrtp_1 at a 3 ns clock ramp at tt_025C_5v00, so the committed cells keep the sizes
-that hold at every corner.
+the energy is 2 to 4 percent higher (signoff/pending). A resizing for that energy (a skewed first clock inverter and a
+narrower slave gate) met it, but its searches found no setup of dfrtp_1 at a 3 ns clock ramp at tt_025C_5v00, so the
+committed cells keep the sizes that hold at every corner.
 
 Because D drives the master's node through its open gate, D's capacitance is about three times the kit's, and the
 charge that goes with it is the driving cell's, which the energy a cycle leaves out for both libraries. At tt it is
@@ -375,12 +375,12 @@ with the characteriser of commit 5d4209d, `taskset -c 6,7 make characterise WORK
 against 1974 core-seconds (1256 s) for the characteriser of commit 5950020 on two cores of the same machine that
 day. Other jobs ran on the machine during both runs.
 
-The table gives core-seconds (ngspice's user and system time) a cell and corner from build/char/budget.csv of the
-run that made the committed Liberty (2026-12-21: `make characterise WORKERS=6` on a fresh build with 1000 steps a
-run, then `make views` for the registers once their table steps were capped at 25 ps; eight cores, other jobs
-running). All cells at the seven corners take 1548 core-seconds. A combinational cell takes two ngspice runs a corner, spare_1 seven (one for each of its outputs'
-cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one, and a flip-flop ten to twelve (its walk through the
-states, leakage, tables and one run for each constraint table).
+The table gives core-seconds (ngspice's user and system time) a cell and corner from build/char/budget.csv of the run
+that made the committed Liberty (2026-12-21: `make characterise WORKERS=6` on a fresh build with 1000 steps a run,
+then `make views` for the registers once their table steps were capped at 25 ps; eight cores, other jobs running). All
+cells at the seven corners take 1548 core-seconds. A combinational cell takes two ngspice runs a corner, spare_1 seven
+(one for each of its outputs' cuts, the whole cell and its sizing), diode_2 and tiehilo_1 one, and a flip-flop ten to
+twelve (its walk through the states, leakage, tables and one run for each constraint table).
 
 | cell | tt_025C_3v30 | ss_100C_3v00 | ff_n40C_3v60 | tt_025C_5v00 | ss_100C_4v50 | ff_100C_5v50 | ff_n40C_5v50 |
 |---|---|---|---|---|---|---|---|
