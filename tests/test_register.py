@@ -208,6 +208,9 @@ def test_plan_spans_max_transition_from_the_lightest_load():
 def test_table_step_is_capped_by_the_search_step(transition, step):
     # an eighth of Q's transition just under and just past the searches' 25 ps
     assert register.Plan(0.4, transition, 0.28).step(characterise.LOAD_FIRST) == pytest.approx(step)
+
+
+def test_table_step_at_the_largest_load_is_the_search_step():
     assert register.Plan(0.4, 0.06, 0.28).step(0.28) == register.SEARCH_STEP
 
 
